@@ -1,0 +1,334 @@
+#!/usr/bin/env tclsh
+# Whole-modulator loop bench, run by signoff as a command bench (see signoff/marvix.toml).
+# MARVIX_LOOP selects the run: "sequence" (the 208-cycle start-up and three-level run),
+# "levels" (three 160-cycle runs at fixed inputs), "all" (both, in parallel) or
+# "step" (the step-setting study). Unset, the bench reports why it does not run in CI.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl measure.tcl]
+
+set tcycle 62.5e-9
+set nominal_fs 2.75
+set cost_note "a cycle of the whole modulator costs 40 CPU-s with the chosen step settings\
+(make step-study), so the 208-cycle run takes about 140 minutes on one thread, over the CI budget;\
+its figures come from make loop-typ and are recorded in the README"
+
+proc fail_run {message} {
+    puts stderr "loop: $message"
+    exit 1
+}
+
+proc env_or {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
+}
+
+# input waveforms as pwl point lists, full scale 0.4 V differential about 0.6 V
+proc input_pwl {levels tcycle} {
+    set points_p {}
+    set points_n {}
+    set previous ""
+    foreach {cycle level} $levels {
+        set time [expr {($cycle + 0.5) * $tcycle}]
+        if {$previous ne ""} {
+            lappend points_p [expr {$time}] [expr {0.6 + 0.2 * $previous}]
+            lappend points_n [expr {$time}] [expr {0.6 - 0.2 * $previous}]
+            set time [expr {$time + 10e-9}]
+        }
+        lappend points_p $time [expr {0.6 + 0.2 * $level}]
+        lappend points_n $time [expr {0.6 - 0.2 * $level}]
+        set previous $level
+    }
+    list [join $points_p " "] [join $points_n " "]
+}
+
+proc write_deck {folder cycles levels tmax options} {
+    global root tcycle
+    file mkdir $folder
+    lassign [input_pwl $levels $tcycle] input_p input_n
+    set saves {}
+    foreach half {a b} {
+        for {set bit 0} {$bit < 9} {incr bit} {
+            lappend saves v($half$bit)
+        }
+    }
+    lappend saves v(chop)
+    set stop [expr {($cycles + 0.1) * $tcycle}]
+    set deck [open [file join $folder run.sp] w]
+    puts $deck "* marvix loop run, $cycles cycles"
+    puts $deck ".include $::env(SIGNOFF_HEADER)"
+    puts $deck ".include $::env(SIGNOFF_NETLIST)"
+    puts $deck ".include [file join $root spice marvix.spice]"
+    puts $deck ".param tcycle=$tcycle"
+    puts $deck "vinput_p input_p 0 pwl(0 [lindex $input_p 1] $input_p)"
+    puts $deck "vinput_n input_n 0 pwl(0 [lindex $input_n 1] $input_n)"
+    puts $deck ".include [file join $root benches loop.cir]"
+    if {$options ne ""} {
+        puts $deck ".options $options"
+    }
+    puts $deck ".control"
+    puts $deck "save [join $saves] v(xm.ccop) v(xm.ccon) i(vsupply)"
+    # the transient starts from the power-up ramp; the rings give no reliable operating point
+    puts $deck "tran $tcycle $stop 0 $tmax uic"
+    puts $deck "rusage all"
+    puts $deck "set wr_singlescale"
+    puts $deck "set wr_vecnames"
+    puts $deck "wrdata wave.txt i(vsupply) v(xm.ccop) v(xm.ccon)"
+    puts $deck "wrdata digital.txt [join $saves]"
+    puts $deck "quit"
+    puts $deck ".endc"
+    puts $deck ".end"
+    close $deck
+}
+
+# fH of an SRO on the real bias at this corner, for the end-of-range count
+proc write_fh_deck {folder} {
+    file mkdir $folder
+    set deck [open [file join $folder run.sp] w]
+    puts $deck "* sro high frequency at the loop's corner"
+    puts $deck ".include $::env(SIGNOFF_HEADER)"
+    puts $deck ".include $::env(SIGNOFF_NETLIST)"
+    puts $deck "vsupply vdd 0 pwl(0 0 5n {vdd})"
+    puts $deck "ireference vdd iref 5u"
+    puts $deck "venable enable_source 0 pwl(0 0 15n 0 16n {vdd})"
+    puts $deck "renable enable_source en 1k"
+    puts $deck "xbias iref en vbp vbn vbc vdd 0 bias"
+    puts $deck "vcontrol control_source 0 pwl(0 0 5n {vdd})"
+    puts $deck "xdrive ctl control_source vdd 0 sg13g2_buf_4"
+    set taps {}
+    for {set tap 0} {$tap < 9} {incr tap} {
+        lappend taps ph$tap
+        puts $deck "xload$tap q$tap 0 ph$tap vdd vdd 0 sg13g2_dfrbpq_1"
+    }
+    puts $deck "xsro ctl [join $taps] vbn vbc en vdd 0 sro"
+    puts $deck ".control"
+    puts $deck "save v(ph0) v(vdd)"
+    puts $deck "tran 0.2n 3u 0 0.25n uic"
+    puts $deck "meas tran supply avg v(vdd) from=1u to=3u"
+    puts $deck "let half = supply / 2"
+    puts $deck "meas tran tfirst when v(ph0)=\$&half rise=1 td=1.5u"
+    puts $deck "meas tran tlast when v(ph0)=\$&half rise=7 td=1.5u"
+    puts $deck "let fh_mhz = 6 / (tlast - tfirst) / 1e6"
+    puts $deck "echo \"fh_mhz = \$&fh_mhz\""
+    puts $deck "quit"
+    puts $deck ".endc"
+    puts $deck ".end"
+    close $deck
+}
+
+proc read_fh {folder} {
+    set log [read_file [file join $folder run.log]]
+    if {![regexp -line {^fh_mhz = ([0-9.eE+-]+)$} $log -> fh]} {
+        fail_run "$folder: the SRO run printed no fH"
+    }
+    return $fh
+}
+
+proc wait_runs {folders} {
+    # ngspice in batch mode always exits 0, so success is read from the log and the tables
+    foreach folder $folders {
+        while {![file exists [file join $folder done]]} {
+            after 5000
+        }
+    }
+}
+
+proc run_all {folders {tables {digital.txt wave.txt}}} {
+    foreach folder $folders {
+        file delete [file join $folder done]
+        exec sh -c "cd [list $folder] && ngspice -b run.sp > run.log 2>&1; echo \$? > done" &
+    }
+    wait_runs $folders
+    foreach folder $folders {
+        check_log $folder $tables
+    }
+}
+
+proc check_log {folder {tables {digital.txt wave.txt}}} {
+    set log [read_file [file join $folder run.log]]
+    foreach pattern {{Timestep too small} {[Ee]rror} {singular matrix} {simulation interrupted}} {
+        if {[regexp -line "^.*$pattern.*$" $log line]} {
+            fail_run "$folder: $line"
+        }
+    }
+    foreach table $tables {
+        if {![file exists [file join $folder $table]]} {
+            fail_run "$folder: ngspice wrote no $table"
+        }
+    }
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ngspice's own counts, per clock cycle
+proc cost {folder cycles} {
+    set log [read_file [file join $folder run.log]]
+    set figures {}
+    foreach {name pattern} {
+        cpu_s {Total analysis time \(seconds\) = ([0-9.eE+-]+)}
+        timepoints {Transient timepoints = ([0-9]+)}
+        iterations {Transient iterations = ([0-9]+)}
+        load_s {Transient load time = ([0-9.eE+-]+)}
+    } {
+        if {![regexp $pattern $log -> value]} {
+            fail_run "$folder: no '$name' in the ngspice log"
+        }
+        dict set figures ${name}_per_cycle [expr {$value / double($cycles)}]
+    }
+    return $figures
+}
+
+proc column_names {} {
+    set a {}
+    set b {}
+    for {set bit 0} {$bit < 9} {incr bit} {
+        lappend a a$bit
+        lappend b b$bit
+    }
+    list $a $b
+}
+
+proc print_figures {figures {prefix ""}} {
+    dict for {name value} $figures {
+        puts [format "%s%s = %.6g" $prefix $name $value]
+    }
+}
+
+# the cycle table: every saved node sampled in the middle of each cycle
+proc write_cycle_table {folder vdd cycles} {
+    global tcycle
+    lassign [column_names] a b
+    set names [concat $a $b chop]
+    set columns {}
+    foreach name $names {
+        lappend columns v($name)
+    }
+    set table [measure::read_table [file join $folder digital.txt] [concat time $columns]]
+    set times {}
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        lappend times [expr {($cycle + 1) * $tcycle}]
+    }
+    set samples [measure::sample_cycles $table time $columns $times]
+    set channel [open [file join $folder cycles.txt] w]
+    puts $channel [join [concat time $names]]
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        set row [list [lindex $times $cycle]]
+        foreach column $columns {
+            lappend row [lindex [dict get $samples $column] $cycle]
+        }
+        puts $channel [join $row]
+    }
+    close $channel
+}
+
+proc sequence_figures {folder vdd} {
+    global nominal_fs
+    write_cycle_table $folder $vdd 208
+    lassign [column_names] a b
+    measure::bench_figures [file join $folder cycles.txt] [file join $folder wave.txt] \
+        -vdd $vdd -nominal $nominal_fs -a $a -b $b -chop chop \
+        -current i(vsupply) -cco_p v(xm.ccop) -cco_n v(xm.ccon)
+}
+
+proc cycle_codes {folder vdd cycles} {
+    write_cycle_table $folder $vdd $cycles
+    lassign [column_names] a b
+    set table [measure::read_table [file join $folder cycles.txt] [concat time $a $b chop]]
+    measure::codes [measure::cycle_counts $table $a $b chop [expr {$vdd / 2.0}]]
+}
+
+proc saturated_run {folder vdd end_count} {
+    lassign [column_names] a b
+    set table [measure::read_table [file join $folder cycles.txt] [concat time $a $b chop]]
+    set counts [measure::cycle_counts $table $a $b chop [expr {$vdd / 2.0}]]
+    measure::end_run_cycles $counts 48 $end_count
+}
+
+proc level_figures {folder vdd cycles} {
+    measure::window_mean [cycle_codes $folder $vdd $cycles] [expr {$cycles - 128}] 128
+}
+
+# runs that wait for the corner work
+set corner [env_or SIGNOFF_CORNER tt]
+set seed [env_or SIGNOFF_SEED ""]
+if {$corner ne "tt" || $seed ne ""} {
+    fail_run "corner and mismatch runs of the loop start with the corner work (corner $corner, seed '$seed')"
+}
+set mode [env_or MARVIX_LOOP ""]
+if {$mode eq ""} {
+    fail_run "not run in CI: $cost_note"
+}
+
+set vdd [env_or SIGNOFF_VDD 1.2]
+set tmax [env_or MARVIX_TMAX 0.25n]
+set options [env_or MARVIX_OPTIONS "reltol=1e-4"]
+set directory [env_or SIGNOFF_DIR [pwd]]
+set sequence_levels {0 0.8 116 0 162 -0.8}
+set folders {}
+
+switch -- $mode {
+    sequence - levels - all {
+        if {$mode in {sequence all}} {
+            write_deck [file join $directory sequence] 208 $sequence_levels $tmax $options
+            lappend folders [file join $directory sequence]
+            write_fh_deck [file join $directory sro_fh]
+        }
+        if {$mode in {levels all}} {
+            foreach {name level} {positive 0.8 zero 0 negative -0.8} {
+                write_deck [file join $directory level_$name] 160 [list 0 $level] $tmax $options
+                lappend folders [file join $directory level_$name]
+            }
+        }
+        if {$mode in {sequence all}} {
+            run_all [list [file join $directory sro_fh]] {}
+        }
+        run_all $folders
+        foreach folder $folders {
+            set name [file tail $folder]
+            if {$name eq "sequence"} {
+                print_figures [sequence_figures $folder $vdd]
+                print_figures [cost $folder 208]
+                set fh [read_fh [file join $directory sro_fh]]
+                set end_count [expr {int(floor(18.0 * $fh * 1e6 * $tcycle))}]
+                puts [format "sro_fh_mhz = %.6g" $fh]
+                puts "end_count = $end_count"
+                puts "end_run_saturated_cycles = [saturated_run $folder $vdd $end_count]"
+            } else {
+                print_figures [level_figures $folder $vdd 160] "${name}_"
+                print_figures [cost $folder 160] "${name}_"
+            }
+        }
+    }
+    step {
+        # short runs at fixed input: a 0.1 ns ceiling as the reference, then each candidate
+        set cycles [env_or MARVIX_STEP_CYCLES 48]
+        set candidates [env_or MARVIX_STEP_CANDIDATES {{0.1n ""} {0.25n ""}}]
+        set index 0
+        foreach candidate $candidates {
+            lassign $candidate ceiling extra
+            write_deck [file join $directory step_$index] $cycles {0 0.8} $ceiling $extra
+            lappend folders [file join $directory step_$index]
+            incr index
+        }
+        run_all $folders
+        set index 0
+        foreach candidate $candidates folder $folders {
+            set codes [cycle_codes $folder $vdd $cycles]
+            set mean [measure::window_mean $codes 16 [expr {$cycles - 16}]]
+            puts "step_$index: ceiling [lindex $candidate 0] options '[lindex $candidate 1]'"
+            print_figures $mean "step_${index}_"
+            print_figures [cost $folder $cycles] "step_${index}_"
+            incr index
+        }
+    }
+    default {
+        fail_run "unknown MARVIX_LOOP '$mode'"
+    }
+}

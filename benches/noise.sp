@@ -1,0 +1,135 @@
+marvix input-referred noise, rin, dac, bias and the two ccos
+
+vdd vdd 0 {vdd}
+vcm cm 0 0.6
+ven en 0 {vdd}
+iref vdd ref 5u
+
+* differential input through the source resistance
+vdiff diff 0 dc 0 ac 1
+einp inp_s cm diff 0 0.5
+einn inn_s cm diff 0 -0.5
+rsrcp inp_s inp_m 100
+rsrcn inn_s inn_m 100
+vinp inp_m vinp 0
+vinn inn_m vinn 0
+
+xrin vinp vinn topp topn 0 rin
+xbias ref en vbp vbn vbc vdd 0 bias
+xdac topp topn a0 a1 a2 a3 a4 a5 a6 a7 a8 b0 b1 b2 b3 b4 b5 b6 b7 b8 a_b0 a_b1 a_b2 a_b3 a_b4 a_b5 a_b6 a_b7 a_b8 b_b0 b_b1 b_b2 b_b3 b_b4 b_b5 b_b6 b_b7 b_b8 swap swap_b vbp vdd dac
+
+* current into each cco, made a voltage for .noise
+vsensep topp ringp 0
+vsensen topn ringn 0
+hsensep sensep 0 vsensep 1
+hsensen sensen 0 vsensen 1
+xccop ringp outp en vdd 0 cco
+xccon ringn outn en vdd 0 cco
+xffp qp outp vdd vdd vdd 0 sg13g2_dfrbpq_1
+xffn qn outn vdd vdd vdd 0 sg13g2_dfrbpq_1
+
+* steering code, dp = 5 and dm = 4
+vswap swap 0 0
+vswapb swap_b 0 {vdd}
+vsa0 a0 0 {vdd}
+vsab0 a_b0 0 0
+vsa1 a1 0 {vdd}
+vsab1 a_b1 0 0
+vsa2 a2 0 {vdd}
+vsab2 a_b2 0 0
+vsa3 a3 0 {vdd}
+vsab3 a_b3 0 0
+vsa4 a4 0 {vdd}
+vsab4 a_b4 0 0
+vsa5 a5 0 0
+vsab5 a_b5 0 {vdd}
+vsa6 a6 0 0
+vsab6 a_b6 0 {vdd}
+vsa7 a7 0 0
+vsab7 a_b7 0 {vdd}
+vsa8 a8 0 0
+vsab8 a_b8 0 {vdd}
+vsb0 b0 0 {vdd}
+vsbb0 b_b0 0 0
+vsb1 b1 0 {vdd}
+vsbb1 b_b1 0 0
+vsb2 b2 0 {vdd}
+vsbb2 b_b2 0 0
+vsb3 b3 0 {vdd}
+vsbb3 b_b3 0 0
+vsb4 b4 0 0
+vsbb4 b_b4 0 {vdd}
+vsb5 b5 0 0
+vsbb5 b_b5 0 {vdd}
+vsb6 b6 0 0
+vsbb6 b_b6 0 {vdd}
+vsb7 b7 0 0
+vsbb7 b_b7 0 {vdd}
+vsb8 b8 0 0
+vsbb8 b_b8 0 {vdd}
+
+* threshold of the ring's nmos for the excess factor
+vgate gate 0 pwl(0 0 1.7u 0.85)
+vdrain drain 0 0.1
+xvt drain gate 0 0 sg13_lv_nmos w=1u l=0.8u ng=1 m=1
+
+.options reltol=1e-3
+.save v(outp) v(outn) v(ringp) v(ringn) v(xccop.a5) v(vdd) v(gate) i(vsensep) i(vsensen) i(vinp) i(vinn) i(vdrain)
+
+.control
+* the rings have no dc solution, so every operating point is the end of a 3 us transient
+optran 0 0 0 0.5n 3u 0
+
+* one-unit step: half a gets 5 ones, so ccon has 10 units and ccop 8
+tran 0.1n 1.7u 0 0.25n uic
+meas tran supply avg v(vdd) from=0.1u to=1.6u
+set supply_v = "$&supply"
+meas tran tp1 when v(outp)=0.6 rise=5
+meas tran tp2 when v(outp)=0.6 rise=22
+meas tran tn1 when v(outn)=0.6 rise=5
+meas tran tn2 when v(outn)=0.6 rise=22
+meas tran vtopp avg v(ringp) from=0.6u to=1.6u
+meas tran vtopn avg v(ringn) from=0.6u to=1.6u
+meas tran itopp avg i(vsensep) from=0.6u to=1.6u
+meas tran itopn avg i(vsensen) from=0.6u to=1.6u
+meas tran iinp avg i(vinp) from=0.6u to=1.6u
+meas tran iinn avg i(vinn) from=0.6u to=1.6u
+meas tran tapmax max v(xccop.a5) from=0.6u to=1.6u
+meas tran tapmin min v(xccop.a5) from=0.6u to=1.6u
+meas tran vt_v find v(gate) when i(vdrain)=-125e-9
+let f8 = 17 / (tp2 - tp1)
+let f10 = 17 / (tn2 - tn1)
+let f0_mhz = (f8 + f10) / 2e6
+let kcco_idac_mhz = (f10 - f8) / 2e6
+let idac_ua = 1e6 * ((itopn - iinn) - (itopp - iinp)) / 2
+let kcco_hz_per_a = (f10 - f8) / (itopn - itopp)
+let vcco_v = (vtopp + vtopn) / 2
+let power_uw = 1e6 * (vtopp * itopp + vtopn * itopn) / 2
+let swing_v = tapmax - tapmin
+let rin_ohm = (0.6 - vtopp) / iinp
+echo "f0_mhz = $&f0_mhz"
+echo "kcco_idac_mhz = $&kcco_idac_mhz"
+echo "kcco_hz_per_a = $&kcco_hz_per_a"
+echo "idac_ua = $&idac_ua"
+echo "vcco_v = $&vcco_v"
+echo "power_uw = $&power_uw"
+echo "swing_v = $&swing_v"
+echo "rin_ohm = $&rin_ohm"
+echo "vt_v = $&vt_v"
+
+* balanced code, dp = dm = 4
+save all
+alter vsa4 dc = 0
+alter vsab4 dc = $supply_v
+noise v(sensep, sensen) vdiff dec 10 1 250k 1
+print all > noise_balanced.txt
+
+* unbalanced code, dp = 5 and dm = 3
+alter vsa4 dc = $supply_v
+alter vsab4 dc = 0
+alter vsb3 dc = 0
+alter vsbb3 dc = $supply_v
+noise v(sensep, sensen) vdiff dec 10 1 250k 1
+print all > noise_unbalanced.txt
+.endc
+.end

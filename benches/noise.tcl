@@ -1,0 +1,127 @@
+#!/usr/bin/env tclsh
+# Input-referred noise of the first integrator: .noise gives Rin, the DAC units and the bias;
+# the CCO phase diffusion is an estimate from the ring formula of "Phase Noise and Jitter in
+# CMOS Ring Oscillators" (Abidi), L(df) = (8/3 eta)(kT/P)(V/Vchar)(f0/df)^2, with the ring's
+# own P, V and f0 from the deck's transient. Every figure printed here is an estimate.
+
+set band 250e3
+set eta 1.0
+set gamma [expr {2.0 / 3.0}]
+set slope 1.3
+set source_ohm 100.0
+set boltzmann 1.380649e-23
+set charge 1.602176634e-19
+
+proc fail {message} {
+    puts stderr "noise: $message"
+    exit 1
+}
+
+proc read_lines {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    split $text \n
+}
+
+proc number {text what} {
+    if {![string is double -strict $text]} {
+        fail "$what is not a number: '$text'"
+    }
+    return $text
+}
+
+# figures that the deck echoed
+proc deck_figures {path names} {
+    set figures {}
+    foreach line [read_lines $path] {
+        if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            fail "the deck printed no $name"
+        }
+        dict set figures $name [number [dict get $figures $name] $name]
+    }
+    return $figures
+}
+
+# integrated input-referred noise of every source, grouped by block, in V^2
+proc noise_groups {path} {
+    set values {}
+    foreach line [read_lines $path] {
+        if {[regexp {^inoise_total_(.+?)\s+=\s+(\S+)$} $line -> name value]} {
+            lappend values $name [number $value $name]
+        }
+    }
+    if {[llength $values] == 0} {
+        fail "$path holds no noise contributions"
+    }
+    set names [dict keys $values]
+    set groups [dict create rin 0.0 dac 0.0 bias 0.0 dac_flicker 0.0 rin_flicker 0.0 bias_flicker 0.0]
+    foreach {name value} $values {
+        # a device's own total is the prefix of its sources
+        if {[lsearch -glob $names "${name}_*"] >= 0} {
+            continue
+        }
+        switch -glob -- $name {
+            n.xrin.* {set block rin}
+            n.xdac.* {set block dac}
+            n.xbias.* {set block bias}
+            default {continue}
+        }
+        if {[string match *flicker* $name] || [string match *1/f* $name]} {
+            append block _flicker
+        }
+        dict set groups $block [expr {[dict get $groups $block] + $value * $value}]
+    }
+    return $groups
+}
+
+set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
+set temperature [number [expr {[info exists env(SIGNOFF_TEMP)] ? $env(SIGNOFF_TEMP) : 27}] "temperature"]
+set kelvin [expr {$temperature + 273.15}]
+set thermal_voltage [expr {$boltzmann * $kelvin / $charge}]
+
+set deck [deck_figures [file join $directory run.log] \
+    {f0_mhz kcco_hz_per_a vcco_v power_uw swing_v rin_ohm vt_v}]
+dict with deck {}
+
+# ring formula, the same excess factor for both rings
+set overdrive [expr {$swing_v / 2.0 - $vt_v}]
+set vchar [expr {max($overdrive / $gamma, 2.0 * $slope * $thermal_voltage)}]
+set excess [expr {8.0 / (3.0 * $eta) * $swing_v / $vchar}]
+set power [expr {$power_uw * 1e-6}]
+set f0 [expr {$f0_mhz * 1e6}]
+if {$power <= 0 || $f0 <= 0 || $kcco_hz_per_a <= 0} {
+    fail "ring power, f0 and Kcco must be positive"
+}
+set frequency_noise [expr {2.0 * $excess * $boltzmann * $kelvin / $power * $f0 * $f0}]
+set hz_per_volt [expr {$kcco_hz_per_a / ($rin_ohm + $source_ohm)}]
+set cco_squared [expr {2.0 * $frequency_noise * $band / ($hz_per_volt * $hz_per_volt)}]
+
+puts [format "cco_excess_factor = %.4g" $excess]
+puts [format "cco_vchar_v = %.4g" $vchar]
+puts [format "cco_uvrms = %.4g" [expr {1e6 * sqrt($cco_squared)}]]
+
+# thermal total at each code, and the worse of the two
+set worst 0.0
+foreach code {balanced unbalanced} {
+    set groups [noise_groups [file join $directory noise_$code.txt]]
+    set total $cco_squared
+    foreach block {rin dac bias} {
+        set total [expr {$total + [dict get $groups $block]}]
+        puts [format "%s_%s_uvrms = %.4g" $code $block [expr {1e6 * sqrt([dict get $groups $block])}]]
+        puts [format "%s_%s_flicker_uvrms = %.4g" $code $block \
+            [expr {1e6 * sqrt([dict get $groups ${block}_flicker])}]]
+    }
+    set total [expr {1e6 * sqrt($total)}]
+    puts [format "%s_uvrms = %.4g" $code $total]
+    set worst [expr {max($worst, $total)}]
+}
+puts [format "vn_uvrms = %.4g" $worst]

@@ -1,0 +1,74 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first transistor-level modulator, with its cause
+and the fix taken.
+
+Whole-modulator operating point
+-------------------------------
+
+The first loop run stopped before its first time point: gmin and source stepping failed, then
+"Timestep too small; initial timepoint" with NaN on the input and ring nodes. The CCO rings, whose
+stages are cross-coupled latches, and the replica loop of the bias block have no well-conditioned
+DC solution. The loop bench now starts from a 5 ns supply ramp with ``uic`` and en held low through
+the ramp, so every latch starts from reset and no operating point is needed.
+
+Noise bench operating point
+---------------------------
+
+The same rings stopped .noise at its operating point. The noise deck now takes each operating
+point from the end of a 3 us transient (``optran``). For the rings this is a snapshot of the
+oscillation rather than a DC solution, which is acceptable because only the currents delivered into
+the CCO top nodes are read, but the bias contribution depends on the snapshot and is therefore the
+least certain figure of the bench.
+
+Noise analysis discarded
+------------------------
+
+.noise printed "no data saved for Noise analysis" because the deck's ``.save`` list, which keeps the
+transient small, also applied to the noise run. The deck now issues ``save all`` before the noise
+analyses.
+
+Kit clock buffer at a 0.25 ns step ceiling
+------------------------------------------
+
+A run of the samplers, chop and PFD with an ideal 0.5 ns clock edge driven straight into a
+sg13g2_buf_4 stopped with 'timestep too small' at that buffer's inner node. Every bench now drives
+the clock through 50 ohm.
+
+DAC wire-load estimates on a missing net
+----------------------------------------
+
+The DAC's estimated wire loads were first returned to vss, which the DAC cell does not have, so the
+netlist tied them to a floating local node. They now return to vdd, which is an AC ground for the
+PMOS array.
+
+Cascode bias generator drawn with PMOS source and drain swapped
+---------------------------------------------------------------
+
+The two PMOS devices of the vbc generator were first placed with source and drain exchanged, because
+the kit's PMOS symbol has its source on top. The netlist showed it before any simulation, and the
+labels were corrected.
+
+CCO gain above target with a plain ring
+---------------------------------------
+
+A current-fed ring gave about 1.08 MHz per DAC unit at 20 MHz, against 0.72 MHz, and a diode shunt
+at the top node raised the gain further, because an lv NMOS diode at 0.5 V has less g/I than the
+ring itself. Each stage is now fed from the top node through its own rppd resistor, which flattens
+the ring's current-voltage curve and brings the gain into the 30% window (0.85 to 0.93 MHz).
+
+SRO tap spacing
+---------------
+
+Starving both edges of every SRO inverter did not by itself give even tap spacing: the crossings
+alternate because the cascoded NMOS path and the plain PMOS path start to conduct at different
+input levels compared with the flip-flop threshold. Widening the PMOS inputs balances one corner only
+(slow passes, typical and fast fail). This is open and listed.
+
+SRO pseudo-differential ring
+----------------------------
+
+Cross-coupling inverters in the SRO, unstarved, overpowered the 0.05 to 0.5 uA starved edges, and
+couplers sharing the starving legs locked the ring. The SRO is a single-ended nine-stage ring, which
+still gives 18 transitions a cycle on its nine taps.
