@@ -72,3 +72,21 @@ SRO pseudo-differential ring
 Cross-coupling inverters in the SRO, unstarved, overpowered the 0.05 to 0.5 uA starved edges, and
 couplers sharing the starving legs locked the ring. The SRO is a single-ended nine-stage ring, which
 still gives 18 transitions a cycle on its nine taps.
+
+SRO start-up read from the DAC halves
+-------------------------------------
+
+The start-up check first summed the counts of the a and b words to decide whether each SRO runs.
+Those words belong to the DAC halves, and the chop moves the DP and DM words between them every 16
+cycles, so one live SRO could have made both look alive. The check now takes the DP word (SRO_A)
+and the DM word (SRO_B) through the chop phase.
+
+Loop transient stopping at the input and CCO top nodes
+------------------------------------------------------
+
+With the default tolerances every long loop run stopped between 1.4 and 2.6 us with 'Timestep too
+small' at vinp, topp or topn, and the r3_cmc resistor model then reported voltages beyond its vmax
+of 9.9e9 V, which is Newton diverging rather than a circuit event. Gear integration failed earlier,
+as did a 1 pF pad capacitance on the inputs and damped trapezoidal integration. The trapezoidal
+method with reltol=1e-4 ran 48 cycles through the failure points, at about twice the time points a
+cycle, and is the loop bench's setting.

@@ -314,8 +314,11 @@ proc measure::cco_running {times values threshold start stop {minimum 10}} {
     expr {[rising_crossings $times $values $threshold $start $stop] >= $minimum}
 }
 
-proc measure::sro_running {counts half first last {minimum 18}} {
-    set position [dict get {a 0 b 1} $half]
+# SRO_A takes UP and gives the DP word, SRO_B the DM word; the chop only moves the words between halves
+proc measure::sro_running {counts word first last {minimum 18}} {
+    if {$word ni {dp dm}} {
+        fail "word must be dp or dm, not \"$word\""
+    }
     check_index $first "first cycle"
     check_index $last "last cycle"
     if {$first < 0 || $last >= [llength $counts] || $last < $first} {
@@ -323,20 +326,23 @@ proc measure::sro_running {counts half first last {minimum 18}} {
     }
     set total 0
     foreach cycle [lrange $counts $first $last] {
-        incr total [lindex $cycle $position]
+        lassign $cycle count_a count_b chop
+        if {($word eq "dp") == !$chop} {
+            incr total $count_a
+        } else {
+            incr total $count_b
+        }
     }
     expr {$total >= $minimum}
 }
-
-# the chop swaps only the roles of the halves, so the SROs are read from a and b as they stand
 proc measure::rings_running {wave counts first last start stop threshold} {
     set times [dict get $wave time]
     set running 0
     foreach output {cco_p cco_n} {
         incr running [cco_running $times [dict get $wave $output] $threshold $start $stop]
     }
-    foreach half {a b} {
-        incr running [sro_running $counts $half $first $last]
+    foreach word {dp dm} {
+        incr running [sro_running $counts $word $first $last]
     }
     return $running
 }

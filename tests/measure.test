@@ -404,17 +404,21 @@ proc sro_counts {half sum {chop 0}} {
 }
 
 test measure-sro-threshold {an SRO runs from a count sum of 18 over cycles 16 to 47} -body {
-    list [measure::sro_running [sro_counts a 18] a 16 47] \
-        [measure::sro_running [sro_counts a 17] a 16 47] \
-        [measure::sro_running [sro_counts b 18] b 16 47] \
-        [measure::sro_running [sro_counts b 17] b 16 47] \
-        [measure::sro_running [sro_counts a 18] b 16 47]
+    list [measure::sro_running [sro_counts a 18] dp 16 47] \
+        [measure::sro_running [sro_counts a 17] dp 16 47] \
+        [measure::sro_running [sro_counts b 18] dm 16 47] \
+        [measure::sro_running [sro_counts b 17] dm 16 47] \
+        [measure::sro_running [sro_counts a 18] dm 16 47]
 } -result {1 0 1 0 0}
 
-test measure-sro-chop {the physical halves count whatever the chop} -body {
-    list [measure::sro_running [sro_counts a 18 1] a 16 47] \
-        [measure::sro_running [sro_counts a 18 1] b 16 47]
-} -result {1 0}
+test measure-sro-chop {with chop high the a half carries the DM word} -body {
+    list [measure::sro_running [sro_counts a 18 1] dp 16 47] \
+        [measure::sro_running [sro_counts a 18 1] dm 16 47]
+} -result {0 1}
+
+test measure-sro-word {an unknown word fails} -body {
+    measure::sro_running [sro_counts a 18] a 16 47
+} -returnCodes error -match glob -result {measure: word must be*}
 
 test measure-rings {two CCOs and one SRO} -body {
     lassign [pulse_wave 0.0 10 0] times values

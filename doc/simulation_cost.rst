@@ -1,0 +1,52 @@
+Simulation cost
+===============
+
+The whole modulator has 2,316 transistors, 1,232 of them in the kit cells of the samplers, chop and
+PFD. The loop bench runs it in one ngspice transient per point, one thread a run, with PSP103 from
+the kit's OSDI models. Device evaluation dominates: on every run below the matrix load took 85 to
+90% of the analysis time.
+
+Step settings
+-------------
+
+Every setting was tried on the loop bench's circuit at typical, with the input at +0.8 FS from
+power-up. All runs used a 0.25 ns step ceiling unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - run
+     - outcome
+   * - trapezoidal, default reltol 1e-3
+     - 20 cycles (build/try2), then the four make loop-typ runs of the first attempt
+     - 20 cycles at 22.5 CPU-s a cycle; every longer run stopped with 'Timestep too small' at
+       vinp, topp or topn between 1.4 and 2.6 us
+   * - gear
+     - 48 cycles
+     - stopped at 0.50 us (topp)
+   * - trapezoidal, 1 pF pad capacitance on each input
+     - 48 cycles
+     - stopped at 1.26 us (vinp)
+   * - gear, 1 pF pad capacitance on each input
+     - 48 cycles
+     - stopped at 16 ns (vinp)
+   * - trapezoidal, xmu 0.3
+     - 48 cycles
+     - stopped at 1.32 us (vinp)
+   * - gear, reltol 1e-4
+     - 48 cycles
+     - stopped by hand after 32 minutes without a failure, to free the core
+   * - trapezoidal, reltol 1e-4
+     - 48 cycles
+     - completed: 714 time points and 2,983 Newton iterations a cycle, 44 CPU-s a cycle with
+       nine runs sharing the eight cores
+
+Trapezoidal integration with reltol 1e-4 and a 0.25 ns ceiling is the loop bench's setting.
+
+@REFERENCE@
+
+Cost of a cycle
+---------------
+
+@COST@
