@@ -1,9 +1,4 @@
 #!/usr/bin/env tclsh
-# Whole-modulator loop bench, run by signoff as a command bench (see signoff/marvix.toml).
-# MARVIX_LOOP selects the run: "sequence" (the 208-cycle start-up and three-level run),
-# "levels" (three 160-cycle runs at fixed inputs), "all" (both, in parallel) or
-# "step" (the step-setting study). Unset, the bench reports why it does not run in CI.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
 
@@ -261,6 +256,7 @@ set seed [env_or SIGNOFF_SEED ""]
 if {$corner ne "tt" || $seed ne ""} {
     fail_run "corner and mismatch runs of the loop start with the corner work (corner $corner, seed '$seed')"
 }
+# sequence, levels, all or step; make loop-typ and make step-study set it, CI leaves it unset
 set mode [env_or MARVIX_LOOP ""]
 if {$mode eq ""} {
     fail_run "not run in CI: $cost_note"
@@ -308,8 +304,8 @@ switch -- $mode {
     }
     step {
         # short runs at fixed input: a 0.1 ns ceiling as the reference, then each candidate
-        set cycles [env_or MARVIX_STEP_CYCLES 48]
-        set candidates [env_or MARVIX_STEP_CANDIDATES {{0.1n ""} {0.25n ""}}]
+        set cycles [env_or MARVIX_STEP_CYCLES 40]
+        set candidates [env_or MARVIX_STEP_CANDIDATES {{0.1n reltol=1e-4} {0.25n reltol=1e-4}}]
         set index 0
         foreach candidate $candidates {
             lassign $candidate ceiling extra

@@ -1,8 +1,5 @@
 #!/usr/bin/env tclsh
-# Input-referred noise of the first integrator: .noise gives Rin, the DAC units and the bias;
-# the CCO phase diffusion is an estimate from the ring formula of "Phase Noise and Jitter in
-# CMOS Ring Oscillators" (Abidi), L(df) = (8/3 eta)(kT/P)(V/Vchar)(f0/df)^2, with the ring's
-# own P, V and f0 from the deck's transient. Every figure printed here is an estimate.
+# every figure here is an estimate: ngspice has no periodic noise analysis
 
 set band 250e3
 set eta 1.0
@@ -92,7 +89,8 @@ set deck [deck_figures [file join $directory run.log] \
     {f0_mhz kcco_hz_per_a vcco_v power_uw swing_v rin_ohm vt_v}]
 dict with deck {}
 
-# ring formula, the same excess factor for both rings
+# ring formula of "Phase Noise and Jitter in CMOS Ring Oscillators" (Abidi),
+# L(df) = (8/3 eta)(kT/P)(V/Vchar)(f0/df)^2, the same excess factor for both rings
 set overdrive [expr {$swing_v / 2.0 - $vt_v}]
 set vchar [expr {max($overdrive / $gamma, 2.0 * $slope * $thermal_voltage)}]
 set excess [expr {8.0 / (3.0 * $eta) * $swing_v / $vchar}]

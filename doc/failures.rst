@@ -64,7 +64,15 @@ SRO tap spacing
 Starving both edges of every SRO inverter did not by itself give even tap spacing: the crossings
 alternate because the cascoded NMOS path and the plain PMOS path start to conduct at different
 input levels compared with the flip-flop threshold. Widening the PMOS inputs balances one corner only
-(slow passes, typical and fast fail). This is open and listed.
+(slow passes, typical and fast fail). A second attempt narrowed the PMOS inputs from 0.8 um to
+0.55 um (signoff sim of the sro bench in a scratch copy): the spacing became 12.0% at tt, 8.7% at
+slow and 30.0% at fast, and fH at tt rose to 7.32 MHz, above its 7.11 MHz limit, so it was not
+taken. An edge is timed by where the next inverter stops conducting against its starving current,
+and the NMOS and PMOS levels for that do not track over the corners. A third attempt took the NMOS
+cascode out of the edge (its gate to vdd), so that both sides are plain mirror legs: the spacing
+became 13.2% at tt, 16.7% at slow and 21.9% at fast, and fH rose above its limit at tt (7.95 MHz)
+and slow, so it was not taken either. A ring whose stages force both edges together is the next
+step. This is open and listed.
 
 SRO pseudo-differential ring
 ----------------------------
@@ -90,3 +98,16 @@ of 9.9e9 V, which is Newton diverging rather than a circuit event. Gear integrat
 as did a 1 pF pad capacitance on the inputs and damped trapezoidal integration. The trapezoidal
 method with reltol=1e-4 ran 48 cycles through the failure points, at about twice the time points a
 cycle, and is the loop bench's setting.
+
+Noise of the replica bias
+-------------------------
+
+The noise bench put the bias at 63.5 uVrms input-referred at tt with an unbalanced code, against a
+budget of 8 uVrms. The reference branch carries half a unit, and the loop passes its noise, and the
+OTA's, to every unit up to about 1.4 MHz. A second attempt (scratch copy, noise and bias benches)
+quartered the OTA tail current and made the vbp MIM capacitor four times larger: the bias
+contribution fell only to 51 uVrms, because most of it lies below the new bandwidth, and the start-up
+broke its limit (1.96 us at tt and 2.26 us at slow against 1.875 us), so it was not taken. The loop
+bandwidth must fall below the band while start-up is made fast by other means, or the reference
+branch must carry more current. The CCO's own phase diffusion (64 uVrms at tt) is a separate,
+larger term, because the ring runs near threshold with an excess factor near 21.

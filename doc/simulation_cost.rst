@@ -44,7 +44,21 @@ power-up. All runs used a 0.25 ns step ceiling unless the table says otherwise.
 
 Trapezoidal integration with reltol 1e-4 and a 0.25 ns ceiling is the loop bench's setting.
 
-@REFERENCE@
+Reference comparison
+--------------------
+
+The chosen setting was compared with a 0.1 ns ceiling at the same reltol of 1e-4 on 40 cycles at
++0.8 FS from power-up (make step-study's reference case, run as build/step_ref, against the
+48-cycle run of the chosen setting). The two code sequences are identical for the first 21 cycles
+and then differ by single-code moves, as two runs of a noise-shaped loop do once their edges part
+by a fraction of a step. Over cycles 16 to 39 both give a sinc3-weighted mean code of 2.1406 and a
+plain mean of 2.0417, so the difference is 0.0% FS, within the 0.1% FS that the settings must hold.
+The 20-cycle run at the default reltol of 1e-3 also gave the reference's first 20 codes exactly,
+but longer runs at that setting stopped.
+
+The reference cost 49.7 CPU-s a cycle (820 time points and 3,163 Newton iterations a cycle),
+only 13% more than the chosen setting, because the tolerance, not the ceiling, sets the step.
+
 
 Cost of a cycle
 ---------------

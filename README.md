@@ -29,7 +29,60 @@ the decimator do not exist yet. What is met and what is open is listed below and
 All figures are from ngspice on the schematics (estimated wire loads, junction areas from the
 kit's device wrappers). The run that made each figure is named beside it.
 
-@RESULTS@
+### Loop at typical
+
+@LOOPRESULTS@
+
+### Blocks at every corner
+
+Block benches, run by `signoff run signoff/marvix.toml` (benches cco, sro, bias). Corners are tt
+(1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors and capacitors at worst case) and fast (ff,
+1.32 V, 85 C, best case).
+
+| figure | limit | tt | slow | fast |
+| --- | --- | --- | --- | --- |
+| CCO f0 (MHz) | 16.5 to 23.75 | 19.19 | 16.71 | 23.22 |
+| Kcco Idac, one DAC unit (MHz) | 0.504 to 0.936 | 0.897 | 0.931 | 0.850 |
+| SRO fL (MHz) | 0.5 to 1.5 | 0.956 | 0.871 | 1.002 |
+| SRO fH (MHz) | at most 7.11 | 6.385 | 6.197 | 5.844 |
+| a2 = 18 (fH - fL) / fs | 4.62 to 8.58 | 6.11 | 5.99 | 5.45 |
+| SRO low-level margin to the flip-flop threshold (V) | at least 0.1 | 0.594 | 0.542 | 0.645 |
+| SRO tap spacing, worst deviation (%) | at most 10 | 15.3 (unmet) | 5.2 | 32.0 (unmet) |
+| Idac (µA) | 5 to 10 | 7.73 | 8.34 | 7.14 |
+| bias start-up from en to 1% (µs) | at most 1.875 | 0.63 | 1.54 | 0.48 |
+| bias loop phase margin, estimate (deg) | at least 45 | 76 | 76 | 76 |
+
+The bias loop's plant is an oscillating replica ring, which has no DC operating point to break the
+loop at, so its phase margin is estimated from a 0.3 µA load step on vbp: the ratio of the
+overshoot to the first dip gives the damping of a second-order loop. No overshoot above the
+replica's ripple was seen at any corner, which the bench reports as a damping of 1 and 76 degrees,
+so the figure is a lower bound.
+
+### Noise at every corner
+
+Bench noise, run by `signoff run signoff/marvix.toml`. This is an estimate: .noise at an operating
+point taken from the end of a 3 µs transient, integrated from 1 Hz to 250 kHz and referred to the
+differential input, plus the CCO phase diffusion from the ring formula of "Phase Noise and Jitter
+in CMOS Ring Oscillators" (Abidi) with each ring's own simulated power, swing and f0, and an excess
+factor C = (8/3 eta)(V/Vchar) with eta = 1, Vchar = max((V/2 - Vt)/gamma, 2 n kT/q), gamma = 2/3,
+n = 1.3. Thermal figures are in µVrms. The unbalanced code (DP 5, DM 3) shows the bias noise that
+cancels at a balanced code.
+
+| contributor | tt | slow | fast |
+| --- | --- | --- | --- |
+| CCO phase diffusion (excess factor) | 64.1 (21.2) | 65.6 (28.9) | 47.6 (7.8) |
+| Rin | 8.0 | 7.7 | 8.3 |
+| DAC units | 20.2 | 21.4 | 18.9 |
+| bias, balanced code | 0.0 | 0.0 | 0.0 |
+| bias, unbalanced code | 63.5 | 61.9 | 32.2 |
+| total, balanced code | 67.7 | 69.4 | 51.9 |
+| total, unbalanced code (the row's figure, limit 60) | 93.1 | 93.0 | 61.1 |
+| DAC unit flicker, balanced code (not in the row) | 50.0 | 57.5 | 42.9 |
+
+The noise row is not met. The ring runs near threshold (Vcco about 0.53 V against a Vt of 0.23 V),
+so its excess factor is about three times the budget's 7, and the replica bias passes its own
+noise to every unit inside the band.
+
 
 ## Running it
 
