@@ -3,7 +3,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist test unit signoff loop-typ step-study clean
+.PHONY: all netlist test unit signoff loop-typ levels-typ step-study clean
 
 all: netlist
 
@@ -30,6 +30,10 @@ signoff: netlist
 # the whole modulator at typical: the start-up and three-level run, and three 160-cycle level runs
 loop-typ: netlist
 	MARVIX_LOOP=all signoff sim signoff/marvix.toml loop --corner tt
+
+# the three 160-cycle level runs alone
+levels-typ: netlist
+	MARVIX_LOOP=levels signoff sim signoff/marvix.toml loop --corner tt
 
 # short runs against a 0.1 ns step ceiling
 step-study: netlist

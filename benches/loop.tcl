@@ -4,9 +4,9 @@ source [file join $root tcl measure.tcl]
 
 set tcycle 62.5e-9
 set nominal_fs 2.75
-set cost_note "a cycle of the whole modulator costs 40 CPU-s with the chosen step settings\
-(make step-study), so the 208-cycle run takes about 140 minutes on one thread, over the CI budget;\
-its figures come from make loop-typ and are recorded in the README"
+set cost_note "a cycle of the whole modulator costs about 40 CPU-s with the loop bench's step\
+settings (39.7 CPU-s in the zero-level run of make loop-typ), so the 208-cycle run takes about\
+140 minutes on one thread, beyond the CI budget; make loop-typ records its figures in the README"
 
 proc fail_run {message} {
     puts stderr "loop: $message"

@@ -63,4 +63,29 @@ only 13% more than the chosen setting, because the tolerance, not the ceiling, s
 Cost of a cycle
 ---------------
 
-@COST@
+Measured by make loop-typ (four runs sharing the eight cores with up to four other ngspice runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - CPU-s a cycle
+     - time points a cycle
+     - Newton iterations a cycle
+   * - 160 cycles, zero input
+     - 39.7
+     - 632
+     - 2,614
+
+Device evaluation took about 85% of the analysis time in every run, so neither KLU nor a
+different matrix ordering would change this much. At about 40 CPU-s a cycle the 208-cycle
+start-up and three-level run takes about 140 minutes on one thread, against a CI budget of 100
+minutes for everything, and the nine corner and mismatch points would take about 21 hours of CPU.
+The 12 CPU-s a cycle that the corner work needs is not reached: the tolerance that keeps the loop
+from stopping more than doubles the time points of the default setting (632 against 292 a cycle).
+The loop bench therefore does not run in CI. It exits at every corner and sample with that reason,
+its rows stay on the pending list, and make loop-typ records the typical figures in the README.
+
+CI itself (make test: netlists, measurement tests and signoff run whole) took 366 s of wall time on
+a clean clone, with four loop runs sharing the machine.
+

@@ -155,7 +155,12 @@ en rises in the first clock with the input at +0.8 FS, the input steps to 0 at c
 12-cycle boxcars) over a 36-cycle window, cycles 80 to 115, 126 to 161 and 172 to 207, and the
 plain mean is printed beside it. The start-up window is cycles 48 to 80.
 
-@LOOPCI@
+The loop bench does not run in CI. With the step settings that keep the transient from stopping
+(trapezoidal, reltol 1e-4, 0.25 ns ceiling) a cycle costs about 40 CPU-s, so the 208-cycle run
+takes about 140 minutes on one thread. In CI the bench exits at every corner and sample with that
+reason and its rows stay on the pending list; `make loop-typ` runs it at typical and its results are
+recorded above. Corner and mismatch runs of the loop start with the corner work. CI (`make test` on
+a clean clone) took 366 s of wall time.
 
 `doc/simulation_cost.rst` records the step settings and the cost of a cycle.
 
