@@ -72,20 +72,28 @@ Measured by make loop-typ (four runs sharing the eight cores with up to four oth
      - CPU-s a cycle
      - time points a cycle
      - Newton iterations a cycle
+   * - 160 cycles, +0.8 FS
+     - 47.3
+     - 732
+     - 3,066
    * - 160 cycles, zero input
      - 39.7
      - 632
      - 2,614
+   * - 160 cycles, −0.8 FS
+     - 47.1
+     - 733
+     - 3,061
 
 Device evaluation took about 85% of the analysis time in every run, so neither KLU nor a
-different matrix ordering would change this much. At about 40 CPU-s a cycle the 208-cycle
-start-up and three-level run takes about 140 minutes on one thread, against a CI budget of 100
+different matrix ordering would change this much. At 40 to 47 CPU-s a cycle the 208-cycle
+start-up and three-level run takes 140 to 165 minutes on one thread, against a CI budget of 100
 minutes for everything, and the nine corner and mismatch points would take about 21 hours of CPU.
 The 12 CPU-s a cycle that the corner work needs is not reached: the tolerance that keeps the loop
 from stopping more than doubles the time points of the default setting (632 against 292 a cycle).
 The loop bench therefore does not run in CI. It exits at every corner and sample with that reason,
 its rows stay on the pending list, and make loop-typ records the typical figures in the README.
 
-CI itself (make test: netlists, measurement tests and signoff run whole) took 366 s of wall time on
-a clean clone, with four loop runs sharing the machine.
+CI itself (make test: netlists, measurement tests and signoff run whole) took 366 s and 281 s of
+wall time on two clean clones, with four and then one loop run sharing the machine.
 

@@ -31,7 +31,31 @@ kit's device wrappers). The run that made each figure is named beside it.
 
 ### Loop at typical
 
-@LOOPRESULTS@
+The 160-cycle runs of each DC level (`make loop-typ`, level runs at tt, 1.2 V, 27 C, one
+transient each from power-up with en rising in the first clock), averaged over their last 128
+cycles. FS is the measured full-scale code, (code(+0.8) − code(−0.8)) / 1.6, and the nominal
+full-scale code is 2.75.
+
+| figure | sinc3 weight | plain mean | limit |
+| --- | --- | --- | --- |
+| code at +0.8 FS | 2.1262 | 2.1094 | |
+| code at 0 | −0.0001 | 0.0000 | |
+| code at −0.8 FS | −2.1274 | −2.1172 | |
+| span over the nominal full-scale code (FS) | 1.547 | 1.537 | 1.2 to 2.0 (function_typ) |
+| offset (% FS) | −0.004 | 0.000 | ±1 with the extracted DAC (offset_typ) |
+| bow (% FS) | −0.02 | −0.15 | ±1 with the extracted DAC (bow_typ) |
+| gain error (%) | −3.3 | −3.9 | reported |
+| largest sampler count | 5 | | end of range is 9, and 7 at fH of 6.39 MHz |
+| longest run at the end of range from cycle 48 (cycles) | 0 | | at most 8 (end_run) |
+
+| figure | +0.8 FS | 0 | −0.8 FS | limit |
+| --- | --- | --- | --- | --- |
+| supply power over cycles 32 to 159 (µW), iref included | 232.9 | 229.1 | 233.0 | at most 250 (power) |
+| CPU-s a cycle | 47.3 | 39.7 | 47.1 | |
+
+These runs use the schematic DAC, so offset and bow are not yet the extracted figures that the
+specification asks for. They are recorded here because the loop bench does not run in CI (see
+Simulation). The start-up and three-level run of the same target (208 cycles) had not finished when these figures were recorded, so the start-up error, the rings running between cycles 16 and 48 and the saturated end-of-range run are not recorded yet.
 
 ### Blocks at every corner
 
@@ -160,7 +184,7 @@ The loop bench does not run in CI. With the step settings that keep the transien
 takes about 140 minutes on one thread. In CI the bench exits at every corner and sample with that
 reason and its rows stay on the pending list; `make loop-typ` runs it at typical and its results are
 recorded above. Corner and mismatch runs of the loop start with the corner work. CI (`make test` on
-a clean clone) took 366 s of wall time.
+a clean clone) took 281 s of wall time on the last run.
 
 `doc/simulation_cost.rst` records the step settings and the cost of a cycle.
 
