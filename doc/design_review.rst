@@ -72,7 +72,7 @@ Faults of the first review
      - medium
      - Step settings against a 0.1 ns reference and a measured cost a cycle; the loop sets its
        own time.
-     - step study and cost record in doc/simulation_cost.rst
+     - step study and cost record (Simulation cost)
    * - 9
      - A 24-cycle sinc3 window leaves up to 0.99% FS of shaped quantization error against a 1%
        agreement limit.

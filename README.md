@@ -117,7 +117,7 @@ Two commands do the set-up and the work on a fresh machine, from the project's r
 | `make loop-typ` | the main job: builds the netlists and runs the whole modulator at typical (the start-up and three-level run, and the three 160-cycle level runs), printing the loop figures |
 | `make test` | builds the netlists, runs the measurement tests and runs `signoff run` whole on each configuration in `signoff/`; this is what CI runs (`.ci/run`) |
 
-`make step-study` runs the step-setting study of `doc/simulation_cost.rst`.
+`make step-study` runs the step-setting study described in Simulation cost.
 
 The project needs these tools of the machine image: ngspice 45 with the kit's OSDI models, xschem,
 tclsh 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off
@@ -186,12 +186,14 @@ reason and its rows stay on the pending list; `make loop-typ` runs it at typical
 recorded above. Corner and mismatch runs of the loop start with the corner work. CI (`make test` on
 a clean clone) took 281 s of wall time on the last run.
 
-`doc/simulation_cost.rst` records the step settings and the cost of a cycle.
+The Simulation cost document records the step settings and the cost of a cycle.
 
 ## Documents
 
+The doc folder holds three documents.
+
 | document | contents |
 | --- | --- |
-| doc/design_review.rst | the faults found in the plan, their fixes and what covers each |
-| doc/failures.rst | design failures met, with cause and fix |
-| doc/simulation_cost.rst | step settings and CPU time of the whole-modulator transient |
+| Design review | the faults found in the plan, their fixes and what covers each |
+| Design failures | design failures met, with cause and fix |
+| Simulation cost | step settings and CPU time of the whole-modulator transient |
