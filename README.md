@@ -78,9 +78,10 @@ Block benches, run by `signoff run signoff/marvix.toml` (benches cco, sro, bias)
 
 The bias loop's plant is an oscillating replica ring, which has no DC operating point to break the
 loop at, so its phase margin is estimated from a 0.3 µA load step on vbp: the ratio of the
-overshoot to the first dip gives the damping of a second-order loop. No overshoot above the
-replica's ripple was seen at any corner, which the bench reports as a damping of 1 and 76 degrees,
-so the figure is a lower bound.
+overshoot to the first dip gives the damping of a second-order loop. No overshoot above three
+times the replica's ripple was seen at any corner, which the bench reports as a damping of 1 (76
+degrees). An overshoot hidden in the ripple would mean less margin, so the figure is an estimate,
+not a bound.
 
 ### Noise at every corner
 
