@@ -118,7 +118,8 @@ Two commands do the set-up and the work on a fresh machine, from the project's r
 | `make loop-typ` | the main job: builds the netlists and runs the whole modulator at typical (the start-up and three-level run, and the three 160-cycle level runs), printing the loop figures |
 | `make test` | builds the netlists, runs the measurement tests and runs `signoff run` whole on each configuration in `signoff/`; this is what CI runs (`.ci/run`) |
 
-`make step-study` runs the step-setting study described in Simulation cost.
+`make loop-typ` takes about two and a half hours on four cores. `make levels-typ` runs the three
+level runs alone, and `make step-study` runs the step-setting study described in Simulation cost.
 
 The project needs these tools of the machine image: ngspice 45 with the kit's OSDI models, xschem,
 tclsh 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off
