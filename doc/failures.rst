@@ -111,3 +111,10 @@ broke its limit (1.96 us at tt and 2.26 us at slow against 1.875 us), so it was 
 bandwidth must fall below the band while start-up is made fast by other means, or the reference
 branch must carry more current. The CCO's own phase diffusion (64 uVrms at tt) is a separate,
 larger term, because the ring runs near threshold with an excess factor near 21.
+
+Loop run stopped by its own time limit
+--------------------------------------
+
+The 208-cycle run of make loop-typ was stopped after 150 minutes, the limit that the loop bench
+set for itself, because four runs shared the machine and a cycle cost up to 47 CPU-s. The three
+level runs had finished and are recorded. The limit is now 240 minutes.

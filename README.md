@@ -55,7 +55,7 @@ full-scale code is 2.75.
 
 These runs use the schematic DAC, so offset and bow are not yet the extracted figures that the
 specification asks for. They are recorded here because the loop bench does not run in CI (see
-Simulation). The start-up and three-level run of the same target (208 cycles) had not finished when these figures were recorded, so the start-up error, the rings running between cycles 16 and 48 and the saturated end-of-range run are not recorded yet.
+Simulation). The start-up and three-level run of the same target (208 cycles) was stopped by the bench's 150-minute limit before it finished, so the start-up error, the rings running between cycles 16 and 48 and the saturated end-of-range run are not recorded yet. The limit is now 240 minutes.
 
 ### Blocks at every corner
 
