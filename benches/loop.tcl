@@ -4,9 +4,8 @@ source [file join $root tcl measure.tcl]
 
 set tcycle 62.5e-9
 set nominal_fs 2.75
-set cost_note "a cycle of the whole modulator costs about 40 CPU-s with the loop bench's step\
-settings (39.7 CPU-s in the zero-level run of make loop-typ), so the 208-cycle run takes about\
-140 minutes on one thread, beyond the CI budget; make loop-typ records its figures in the README"
+set sequence_cycles 204
+set sequence_levels {0 0.8 116 0 160 -0.8}
 
 proc fail_run {message} {
     puts stderr "loop: $message"
@@ -224,8 +223,8 @@ proc write_cycle_table {folder vdd cycles} {
 }
 
 proc sequence_figures {folder vdd} {
-    global nominal_fs
-    write_cycle_table $folder $vdd 208
+    global nominal_fs sequence_cycles
+    write_cycle_table $folder $vdd $sequence_cycles
     lassign [column_names] a b
     measure::bench_figures [file join $folder cycles.txt] [file join $folder wave.txt] \
         -vdd $vdd -nominal $nominal_fs -a $a -b $b -chop chop \
@@ -256,23 +255,19 @@ set seed [env_or SIGNOFF_SEED ""]
 if {$corner ne "tt" || $seed ne ""} {
     fail_run "corner and mismatch runs of the loop start with the corner work (corner $corner, seed '$seed')"
 }
-# sequence, levels, all or step; make loop-typ and make step-study set it, CI leaves it unset
-set mode [env_or MARVIX_LOOP ""]
-if {$mode eq ""} {
-    fail_run "not run in CI: $cost_note"
-}
+# the start-up and three-level run in CI; make loop-typ, levels-typ and step-study set the others
+set mode [env_or MARVIX_LOOP sequence]
 
 set vdd [env_or SIGNOFF_VDD 1.2]
 set tmax [env_or MARVIX_TMAX 0.25n]
-set options [env_or MARVIX_OPTIONS "reltol=1e-4"]
+set options [env_or MARVIX_OPTIONS "reltol=1e-4 trtol=20 klu"]
 set directory [env_or SIGNOFF_DIR [pwd]]
-set sequence_levels {0 0.8 116 0 162 -0.8}
 set folders {}
 
 switch -- $mode {
     sequence - levels - all {
         if {$mode in {sequence all}} {
-            write_deck [file join $directory sequence] 208 $sequence_levels $tmax $options
+            write_deck [file join $directory sequence] $sequence_cycles $sequence_levels $tmax $options
             lappend folders [file join $directory sequence]
             write_fh_deck [file join $directory sro_fh]
         }
@@ -290,7 +285,7 @@ switch -- $mode {
             set name [file tail $folder]
             if {$name eq "sequence"} {
                 print_figures [sequence_figures $folder $vdd]
-                print_figures [cost $folder 208]
+                print_figures [cost $folder $sequence_cycles]
                 set fh [read_fh [file join $directory sro_fh]]
                 set end_count [expr {int(floor(18.0 * $fh * 1e6 * $tcycle))}]
                 puts [format "sro_fh_mhz = %.6g" $fh]

@@ -379,10 +379,10 @@ proc measure::bench_windows {} {
     dict create \
         startup {48 33} \
         positive {80 36} \
-        zero {126 36} \
-        negative {172 36} \
+        zero {124 36} \
+        negative {168 36} \
         rings {16 32} \
-        power {126 36} \
+        power {124 36} \
         end_run_from 48
 }
 

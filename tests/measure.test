@@ -107,7 +107,7 @@ proc write_wave_table {name stop {cco_n_frequency 0.0} {columns {time i_vdd cco_
 # the reference loop run, codes known per window
 proc reference_counts {} {
     set counts {}
-    for {set cycle 0} {$cycle < 208} {incr cycle} {
+    for {set cycle 0} {$cycle < 204} {incr cycle} {
         set chop [expr {$cycle % 2}]
         if {$cycle < 48} {
             lappend counts [list 1 1 $chop]
@@ -115,11 +115,11 @@ proc reference_counts {} {
             lappend counts [code_counts 2 $chop]
         } elseif {$cycle < 116} {
             lappend counts [code_counts 3 $chop]
-        } elseif {$cycle < 126} {
+        } elseif {$cycle < 124} {
             lappend counts [code_counts 8 $chop 1]
-        } elseif {$cycle < 162} {
+        } elseif {$cycle < 160} {
             lappend counts [code_counts 1 $chop]
-        } elseif {$cycle < 172} {
+        } elseif {$cycle < 168} {
             lappend counts [code_counts 7 $chop 1]
         } else {
             lappend counts [code_counts -2 $chop]
@@ -138,7 +138,7 @@ proc step_codes {values} {
     return $codes
 }
 
-set reference_codes [step_codes {0 47 -7 48 79 2 80 115 3 116 125 8 126 161 1 162 171 8 172 207 -2}]
+set reference_codes [step_codes {0 47 -7 48 79 2 80 115 3 116 123 8 124 159 1 160 167 8 168 203 -2}]
 
 # tables
 
@@ -487,10 +487,10 @@ test measure-loop-figures-windows {the windows are arguments} -body {
 test measure-loop-figures-end-run {the end run comes from the counts} -body {
     set figures [measure::loop_figures $reference_codes [measure::bench_windows] -counts [reference_counts]]
     dict get $figures end_run_cycles
-} -result 10
+} -result 8
 
 test measure-loop-figures-zero-span {equal codes at +0.8 and -0.8 fail} -body {
-    measure::loop_figures [lrepeat 208 1] [measure::bench_windows]
+    measure::loop_figures [lrepeat 204 1] [measure::bench_windows]
 } -returnCodes error -match glob -result {*full-scale code is zero*}
 
 test measure-loop-figures-short {too few cycles for the windows fail} -body {
@@ -512,12 +512,10 @@ test measure-bench-figures {every figure from the two bench tables} -setup {
     set b_columns [lmap bit {0 1 2 3 4 5 6 7 8} {string cat v(b $bit )}]
 } -body {
     set figures [measure::bench_figures $cycle_path $bench_wave -a $a_columns -b $b_columns]
-    set zero_start [expr {$enable_time + 126 * $period}]
-    set zero_stop [expr {$enable_time + 162 * $period}]
     concat [figure_list $figures] [dict get $figures end_run_cycles] [dict get $figures rings_running] \
         [dict get $figures power_uw]
-} -match close -result [concat $reference_figures 10 3 \
-    [expr {-1.2e6 * [supply_current [expr {$enable_time + 144 * $period}]]}]]
+} -match close -result [concat $reference_figures 8 3 \
+    [expr {-1.2e6 * [supply_current [expr {$enable_time + 142 * $period}]]}]]
 
 test measure-bench-rings-four {a running cco_n makes four rings} -setup {
     set cycle_path [write_cycle_table bench_cycles_plain.txt [reference_counts]]
