@@ -4,8 +4,8 @@ source [file join $root tcl measure.tcl]
 
 set tcycle 62.5e-9
 set nominal_fs 2.75
-set sequence_cycles 204
-set sequence_levels {0 0.8 116 0 160 -0.8}
+set run_cycles 116
+set levels {positive 0.8 zero 0 negative -0.8}
 
 proc fail_run {message} {
     puts stderr "loop: $message"
@@ -222,12 +222,16 @@ proc write_cycle_table {folder vdd cycles} {
     close $channel
 }
 
-proc sequence_figures {folder vdd} {
-    global nominal_fs sequence_cycles
-    write_cycle_table $folder $vdd $sequence_cycles
+proc typical_figures {directory vdd} {
+    global nominal_fs run_cycles levels
+    set records {}
+    foreach {name level} $levels {
+        set folder [file join $directory run_$name]
+        write_cycle_table $folder $vdd $run_cycles
+        dict set records $name [list [file join $folder cycles.txt] [file join $folder wave.txt]]
+    }
     lassign [column_names] a b
-    measure::bench_figures [file join $folder cycles.txt] [file join $folder wave.txt] \
-        -vdd $vdd -nominal $nominal_fs -a $a -b $b -chop chop \
+    measure::run_bench_figures $records -vdd $vdd -nominal $nominal_fs -a $a -b $b -chop chop \
         -current i(vsupply) -cco_p v(xm.ccop) -cco_n v(xm.ccon)
 }
 
@@ -255,52 +259,61 @@ set seed [env_or SIGNOFF_SEED ""]
 if {$corner ne "tt" || $seed ne ""} {
     fail_run "corner and mismatch runs of the loop start with the corner work (corner $corner, seed '$seed')"
 }
-# the start-up and three-level run in CI; make loop-typ, levels-typ and step-study set the others
-set mode [env_or MARVIX_LOOP sequence]
+# one run a level in CI; make loop-typ, levels-typ and step-study set the others
+set mode [env_or MARVIX_LOOP typical]
 
 set vdd [env_or SIGNOFF_VDD 1.2]
 set tmax [env_or MARVIX_TMAX 0.25n]
-set options [env_or MARVIX_OPTIONS "reltol=1e-4 trtol=20 klu"]
+set options [env_or MARVIX_OPTIONS "reltol=1e-4"]
 set directory [env_or SIGNOFF_DIR [pwd]]
 set folders {}
 
 switch -- $mode {
-    sequence - levels - all {
-        if {$mode in {sequence all}} {
-            write_deck [file join $directory sequence] $sequence_cycles $sequence_levels $tmax $options
-            lappend folders [file join $directory sequence]
+    typical - levels - all {
+        if {$mode in {typical all}} {
             write_fh_deck [file join $directory sro_fh]
+            run_all [list [file join $directory sro_fh]] {}
+            foreach {name level} $levels {
+                write_deck [file join $directory run_$name] $run_cycles [list 0 $level] $tmax $options
+                lappend folders [file join $directory run_$name]
+            }
         }
         if {$mode in {levels all}} {
-            foreach {name level} {positive 0.8 zero 0 negative -0.8} {
+            foreach {name level} $levels {
                 write_deck [file join $directory level_$name] 160 [list 0 $level] $tmax $options
                 lappend folders [file join $directory level_$name]
             }
         }
-        if {$mode in {sequence all}} {
-            run_all [list [file join $directory sro_fh]] {}
-        }
+
+        # the level runs share nothing, so they run side by side
         run_all $folders
-        foreach folder $folders {
-            set name [file tail $folder]
-            if {$name eq "sequence"} {
-                print_figures [sequence_figures $folder $vdd]
-                print_figures [cost $folder $sequence_cycles]
-                set fh [read_fh [file join $directory sro_fh]]
-                set end_count [expr {int(floor(18.0 * $fh * 1e6 * $tcycle))}]
-                puts [format "sro_fh_mhz = %.6g" $fh]
-                puts "end_count = $end_count"
-                puts "end_run_saturated_cycles = [saturated_run $folder $vdd $end_count]"
-            } else {
-                print_figures [level_figures $folder $vdd 160] "${name}_"
-                print_figures [cost $folder 160] "${name}_"
+
+        if {$mode in {typical all}} {
+            print_figures [typical_figures $directory $vdd]
+            set fh [read_fh [file join $directory sro_fh]]
+            set end_count [expr {int(floor(18.0 * $fh * 1e6 * $tcycle))}]
+            puts [format "sro_fh_mhz = %.6g" $fh]
+            puts "end_count = $end_count"
+            set longest 0
+            foreach {name level} $levels {
+                set folder [file join $directory run_$name]
+                set longest [expr {max($longest, [saturated_run $folder $vdd $end_count])}]
+                print_figures [cost $folder $run_cycles] "${name}_"
+            }
+            puts "end_run_saturated_cycles = $longest"
+        }
+        if {$mode in {levels all}} {
+            foreach {name level} $levels {
+                set folder [file join $directory level_$name]
+                print_figures [level_figures $folder $vdd 160] "${name}_level_"
+                print_figures [cost $folder 160] "${name}_level_"
             }
         }
     }
     step {
         # short runs at fixed input: a 0.1 ns ceiling as the reference, then each candidate
         set cycles [env_or MARVIX_STEP_CYCLES 40]
-        set candidates [env_or MARVIX_STEP_CANDIDATES {{0.1n reltol=1e-4} {0.25n reltol=1e-4}}]
+        set candidates [env_or MARVIX_STEP_CANDIDATES {{0.1n reltol=1e-4} {0.25n reltol=1e-4} {0.25n {reltol=1e-4 trtol=20 klu}}}]
         set index 0
         foreach candidate $candidates {
             lassign $candidate ceiling extra

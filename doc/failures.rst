@@ -117,4 +117,5 @@ Loop run stopped by its own time limit
 
 The 208-cycle run of make loop-typ was stopped after 150 minutes, the limit that the loop bench
 set for itself, because four runs shared the machine and a cycle cost up to 47 CPU-s. The three
-level runs had finished and are recorded. The limit is now 240 minutes.
+level runs had finished and are recorded. With trtol 20 and KLU a cycle costs about half as much,
+and the bench's limit is now 100 minutes, the CI budget, for the 204-cycle run alone.

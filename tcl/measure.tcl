@@ -4,7 +4,8 @@ package provide marvix_measure 1.0
 namespace eval measure {
     namespace export read_table cycle_counts codes sinc3_weights window_mean \
         end_run_cycles cycle_span rising_crossings cco_running sro_running \
-        rings_running power_uw bench_windows loop_figures bench_figures sample_cycles
+        rings_running power_uw sample_cycles \
+        level_summary run_windows run_figures run_bench_figures
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
@@ -375,61 +376,99 @@ proc measure::power_uw {times currents vdd start stop} {
 
 # figures
 
-proc measure::bench_windows {} {
-    dict create \
-        startup {48 33} \
-        positive {80 36} \
-        zero {124 36} \
-        negative {168 36} \
-        rings {16 32} \
-        power {124 36} \
-        end_run_from 48
-}
-
-proc measure::loop_figures {codes windows args} {
-    set options [merge_options {-nominal 2.75 -counts {} -end_count 9} $args]
-    set nominal [dict get $options -nominal]
+proc measure::check_nominal {nominal} {
     check_number $nominal "nominal full-scale code"
     if {$nominal <= 0} {
         fail "nominal full-scale code $nominal is not positive"
     }
+}
 
-    set figures {}
-    foreach level {positive zero negative startup} {
-        if {![dict exists $windows $level]} {
-            fail "no $level window"
-        }
-        lassign [dict get $windows $level] start length
-        set mean [window_mean $codes $start $length $level]
-        dict set figures code_$level [dict get $mean sinc3]
-        dict set figures plain_$level [dict get $mean plain]
-    }
-
-    set positive [dict get $figures code_positive]
-    set zero [dict get $figures code_zero]
-    set negative [dict get $figures code_negative]
+# offset, bow, gain and start-up error from the three level codes
+proc measure::level_summary {positive zero negative startup nominal} {
     set span [expr {$positive - $negative}]
     if {$span == 0} {
         fail "the +0.8 and -0.8 codes are equal, so the full-scale code is zero"
     }
     set fs [expr {$span / 1.6}]
+    dict create \
+        fs $fs \
+        span_fs [expr {$span / $nominal}] \
+        offset_pct [expr {100.0 * $zero / $fs}] \
+        bow_pct [expr {100.0 * ($positive + $negative - 2.0 * $zero) / 2.0 / $fs}] \
+        gain_error_pct [expr {100.0 * ($fs / $nominal - 1.0)}] \
+        startup_error_pct [expr {100.0 * ($startup - $positive) / $fs}]
+}
 
-    dict set figures fs $fs
-    dict set figures span_fs [expr {$span / $nominal}]
-    dict set figures offset_pct [expr {100.0 * $zero / $fs}]
-    dict set figures bow_pct [expr {100.0 * ($positive + $negative - 2.0 * $zero) / 2.0 / $fs}]
-    dict set figures gain_error_pct [expr {100.0 * ($fs / $nominal - 1.0)}]
-    dict set figures startup_error_pct [expr {100.0 * ([dict get $figures code_startup] - $positive) / $fs}]
+# one run a level from power-up: the level window is the same cycles in each run, and the
+# start-up window belongs to the +0.8 run
+proc measure::run_windows {} {
+    dict create level {80 36} startup {48 33} rings {16 32} end_run_from 48
+}
 
-    set counts [dict get $options -counts]
-    if {[llength $counts] > 0} {
-        set from [expr {[dict exists $windows end_run_from] ? [dict get $windows end_run_from] : 48}]
-        dict set figures end_run_cycles [end_run_cycles $counts $from [dict get $options -end_count]]
+proc measure::run_figures {runs windows args} {
+    set options [merge_options {-nominal 2.75 -end_count 9} $args]
+    set nominal [dict get $options -nominal]
+    check_nominal $nominal
+    foreach name {level startup end_run_from} {
+        if {![dict exists $windows $name]} {
+            fail "no $name window"
+        }
     }
+
+    set figures {}
+    set longest 0
+    foreach level {positive zero negative} {
+        if {![dict exists $runs $level]} {
+            fail "no $level run"
+        }
+        set counts [dict get $runs $level]
+        set codes [codes $counts]
+        lassign [dict get $windows level] start length
+        set mean [window_mean $codes $start $length $level]
+        dict set figures code_$level [dict get $mean sinc3]
+        dict set figures plain_$level [dict get $mean plain]
+        if {$level eq "positive"} {
+            lassign [dict get $windows startup] start length
+            set mean [window_mean $codes $start $length startup]
+            dict set figures code_startup [dict get $mean sinc3]
+            dict set figures plain_startup [dict get $mean plain]
+        }
+        set run [end_run_cycles $counts [dict get $windows end_run_from] [dict get $options -end_count]]
+        set longest [expr {max($longest, $run)}]
+    }
+    set figures [dict merge $figures [level_summary [dict get $figures code_positive] \
+        [dict get $figures code_zero] [dict get $figures code_negative] \
+        [dict get $figures code_startup] $nominal]]
+    dict set figures end_run_cycles $longest
     return $figures
 }
 
-proc measure::bench_figures {cycle_path wave_path args} {
+proc measure::read_counts {path options} {
+    set columns [concat [list [dict get $options -time]] \
+        [dict get $options -a] [dict get $options -b] [list [dict get $options -chop]]]
+    set table [read_table $path $columns]
+    set times [dict get $table [dict get $options -time]]
+    check_times $times "cycle table"
+    set counts [cycle_counts $table [dict get $options -a] [dict get $options -b] \
+        [dict get $options -chop] [expr {[dict get $options -vdd] / 2.0}]]
+    list $times $counts
+}
+
+proc measure::read_wave {path options} {
+    set columns [list [dict get $options -wave_time] [dict get $options -current] \
+        [dict get $options -cco_p] [dict get $options -cco_n]]
+    set table [read_table $path $columns]
+    set wave [dict create \
+        time [dict get $table [dict get $options -wave_time]] \
+        current [dict get $table [dict get $options -current]] \
+        cco_p [dict get $table [dict get $options -cco_p]] \
+        cco_n [dict get $table [dict get $options -cco_n]]]
+    check_times [dict get $wave time] "waveform" 0
+    return $wave
+}
+
+# records: for each level, its cycle table and waveform table
+proc measure::run_bench_figures {records args} {
     set default_a {}
     set default_b {}
     for {set bit 0} {$bit < 9} {incr bit} {
@@ -437,45 +476,51 @@ proc measure::bench_figures {cycle_path wave_path args} {
         lappend default_b b$bit
     }
     set options [merge_options [dict create \
-        -vdd 1.2 -nominal 2.75 -end_count 9 -windows [bench_windows] \
+        -vdd 1.2 -nominal 2.75 -end_count 9 -windows [run_windows] \
         -time time -a $default_a -b $default_b -chop chop \
         -wave_time time -current i_vdd -cco_p cco_p -cco_n cco_n] $args]
     set vdd [dict get $options -vdd]
     check_number $vdd "vdd"
-    set threshold [expr {$vdd / 2.0}]
     set windows [dict get $options -windows]
+    foreach name {level rings} {
+        if {![dict exists $windows $name]} {
+            fail "no $name window"
+        }
+    }
 
-    set cycle_columns [concat [list [dict get $options -time]] \
-        [dict get $options -a] [dict get $options -b] [list [dict get $options -chop]]]
-    set table [read_table $cycle_path $cycle_columns]
-    set times [dict get $table [dict get $options -time]]
-    check_times $times "cycle table"
-    set counts [cycle_counts $table [dict get $options -a] [dict get $options -b] \
-        [dict get $options -chop] $threshold]
+    set runs {}
+    foreach level {positive zero negative} {
+        if {![dict exists $records $level]} {
+            fail "no $level record"
+        }
+        lassign [dict get $records $level] cycle_path wave_path
+        lassign [read_counts $cycle_path $options] times counts
+        dict set runs $level $counts
+        dict set cycle_times $level $times
+    }
+    set figures [run_figures $runs $windows \
+        -nominal [dict get $options -nominal] -end_count [dict get $options -end_count]]
 
-    set figures [loop_figures [codes $counts] $windows \
-        -nominal [dict get $options -nominal] -counts $counts -end_count [dict get $options -end_count]]
-
-    set wave_columns [list [dict get $options -wave_time] [dict get $options -current] \
-        [dict get $options -cco_p] [dict get $options -cco_n]]
-    set table [read_table $wave_path $wave_columns]
-    set wave [dict create \
-        time [dict get $table [dict get $options -wave_time]] \
-        cco_p [dict get $table [dict get $options -cco_p]] \
-        cco_n [dict get $table [dict get $options -cco_n]]]
-    check_times [dict get $wave time] "waveform" 0
-
+    # rings at the start of the +0.8 run
+    set counts [dict get $runs positive]
+    set times [dict get $cycle_times positive]
+    set wave [read_wave [lindex [dict get $records positive] 1] $options]
     lassign [dict get $windows rings] start length
     check_window [llength $counts] $start $length "rings"
     set last [expr {$start + $length - 1}]
     lassign [cycle_span $times $start $last] span_start span_stop
-    dict set figures rings_running [rings_running $wave $counts $start $last $span_start $span_stop $threshold]
+    dict set figures rings_running [rings_running $wave $counts $start $last \
+        $span_start $span_stop [expr {$vdd / 2.0}]]
 
-    lassign [dict get $windows power] start length
+    # power over the level window of the zero run
+    set counts [dict get $runs zero]
+    set times [dict get $cycle_times zero]
+    set wave [read_wave [lindex [dict get $records zero] 1] $options]
+    lassign [dict get $windows level] start length
     check_window [llength $counts] $start $length "power"
     lassign [cycle_span $times $start [expr {$start + $length - 1}]] span_start span_stop
-    dict set figures power_uw [power_uw [dict get $wave time] \
-        [dict get $table [dict get $options -current]] $vdd $span_start $span_stop]
+    dict set figures power_uw [power_uw [dict get $wave time] [dict get $wave current] \
+        $vdd $span_start $span_stop]
 
     return $figures
 }

@@ -104,28 +104,27 @@ proc write_wave_table {name stop {cco_n_frequency 0.0} {columns {time i_vdd cco_
     write_file $name "[join $lines \n]\n"
 }
 
-# the reference loop run, codes known per window
-proc reference_counts {} {
+# the reference level runs, codes known per window; stretches are {first last code base}
+proc level_counts {stretches} {
     set counts {}
-    for {set cycle 0} {$cycle < 204} {incr cycle} {
+    for {set cycle 0} {$cycle < 116} {incr cycle} {
         set chop [expr {$cycle % 2}]
-        if {$cycle < 48} {
-            lappend counts [list 1 1 $chop]
-        } elseif {$cycle < 80} {
-            lappend counts [code_counts 2 $chop]
-        } elseif {$cycle < 116} {
-            lappend counts [code_counts 3 $chop]
-        } elseif {$cycle < 124} {
-            lappend counts [code_counts 8 $chop 1]
-        } elseif {$cycle < 160} {
-            lappend counts [code_counts 1 $chop]
-        } elseif {$cycle < 168} {
-            lappend counts [code_counts 7 $chop 1]
-        } else {
-            lappend counts [code_counts -2 $chop]
+        set count [list 1 1 $chop]
+        foreach {first last code base} $stretches {
+            if {$cycle >= $first && $cycle <= $last} {
+                set count [code_counts $code $chop $base]
+            }
         }
+        lappend counts $count
     }
     return $counts
+}
+
+proc reference_runs {{zero_run 8} {negative_run 10}} {
+    dict create \
+        positive [level_counts {0 47 -7 2 48 79 2 2 80 115 3 2}] \
+        zero [level_counts [list 0 59 0 2 60 [expr {59 + $zero_run}] 8 1 80 115 1 2]] \
+        negative [level_counts [list 0 79 -4 2 80 115 -2 2 90 [expr {89 + $negative_run}] -2 7]]
 }
 
 proc step_codes {values} {
@@ -137,8 +136,6 @@ proc step_codes {values} {
     }
     return $codes
 }
-
-set reference_codes [step_codes {0 47 -7 48 79 2 80 115 3 116 123 8 124 159 1 160 167 8 168 203 -2}]
 
 # tables
 
@@ -449,7 +446,7 @@ test measure-power-outside {a span outside the waveform fails} -body {
     measure::power_uw {0 1e-9 3e-9} {-1e-6 -1e-6 -1e-6} 1.2 0 4e-9
 } -returnCodes error -match glob -result {*outside*}
 
-# loop figures
+# level figures
 
 set reference_figures [list \
     [expr {5 / 1.6}] 32.0 -16.0 [expr {100 * (5 / 1.6 / 2.75 - 1)}] [expr {5 / 2.75}] -32.0 \
@@ -462,94 +459,136 @@ proc figure_list {figures} {
     }
 }
 
-test measure-loop-figures {the figures of known window codes} -body {
-    figure_list [measure::loop_figures $reference_codes [measure::bench_windows]]
+test measure-run-figures {the figures of known window codes} -body {
+    figure_list [measure::run_figures [reference_runs] [measure::run_windows]]
 } -match close -result $reference_figures
 
-test measure-loop-figures-plain {plain means beside the sinc3 means} -body {
-    set codes $reference_codes
-    lset codes 81 39
-    set figures [measure::loop_figures $codes [measure::bench_windows]]
+test measure-run-figures-plain {plain means beside the sinc3 means} -body {
+    set runs [reference_runs]
+    dict set runs positive [lreplace [dict get $runs positive] 81 81 {40 1 0}]
+    set figures [measure::run_figures $runs [measure::run_windows]]
     list [dict get $figures code_positive] [dict get $figures plain_positive]
 } -match close -result [list [expr {3 + 36 / 1728.}] 4.0]
 
-test measure-loop-figures-nominal {the nominal full-scale code is a parameter} -body {
-    set figures [measure::loop_figures $reference_codes [measure::bench_windows] -nominal 2.5]
+test measure-run-figures-nominal {the nominal full-scale code is a parameter} -body {
+    set figures [measure::run_figures [reference_runs] [measure::run_windows] -nominal 2.5]
     list [dict get $figures gain_error_pct] [dict get $figures span_fs]
 } -match close -result {25.0 2.0}
 
-test measure-loop-figures-windows {the windows are arguments} -body {
-    set codes [step_codes {0 9 4 10 45 6 46 81 0 82 117 -4 118 149 5}]
-    set windows {startup {118 32} positive {10 36} zero {46 36} negative {82 36}}
-    figure_list [measure::loop_figures $codes $windows]
-} -match close -result [list 6.25 0.0 16.0 [expr {100 * (6.25 / 2.75 - 1)}] [expr {10 / 2.75}] -16.0 6.0 0.0 -4.0 5.0]
+test measure-run-figures-windows {the windows are arguments} -body {
+    set windows {level {40 36} startup {20 20} end_run_from 48}
+    set runs [dict create \
+        positive [level_counts {0 39 4 2 40 115 6 2}] \
+        zero [level_counts {0 115 0 2}] \
+        negative [level_counts {0 115 -4 2}]]
+    figure_list [measure::run_figures $runs $windows]
+} -match close -result [list 6.25 0.0 16.0 [expr {100 * (6.25 / 2.75 - 1)}] [expr {10 / 2.75}] -32.0 6.0 0.0 -4.0 4.0]
 
-test measure-loop-figures-end-run {the end run comes from the counts} -body {
-    set figures [measure::loop_figures $reference_codes [measure::bench_windows] -counts [reference_counts]]
-    dict get $figures end_run_cycles
-} -result 8
+test measure-run-figures-end-run-later {the longest end run is picked, in the later run} -body {
+    dict get [measure::run_figures [reference_runs 8 10] [measure::run_windows]] end_run_cycles
+} -result 10
 
-test measure-loop-figures-zero-span {equal codes at +0.8 and -0.8 fail} -body {
-    measure::loop_figures [lrepeat 204 1] [measure::bench_windows]
+test measure-run-figures-end-run-earlier {the longest end run is picked, in the earlier run} -body {
+    dict get [measure::run_figures [reference_runs 11 6] [measure::run_windows]] end_run_cycles
+} -result 11
+
+test measure-run-figures-zero-span {equal codes at +0.8 and -0.8 fail} -body {
+    set runs [reference_runs]
+    dict set runs negative [dict get $runs positive]
+    measure::run_figures $runs [measure::run_windows]
 } -returnCodes error -match glob -result {*full-scale code is zero*}
 
-test measure-loop-figures-short {too few cycles for the windows fail} -body {
-    measure::loop_figures [lrange $reference_codes 0 199] [measure::bench_windows]
-} -returnCodes error -match glob -result {*negative window*outside*}
+test measure-run-figures-short {a run too short for the level window fails} -body {
+    set runs [reference_runs]
+    dict set runs zero [lrange [dict get $runs zero] 0 99]
+    measure::run_figures $runs [measure::run_windows]
+} -returnCodes error -match glob -result {*zero window*outside the 100 cycles*}
 
-test measure-loop-figures-option {an unknown option fails} -body {
-    measure::loop_figures $reference_codes [measure::bench_windows] -nominl 2.5
+test measure-run-figures-missing-run {a missing level run fails} -body {
+    measure::run_figures [dict remove [reference_runs] negative] [measure::run_windows]
+} -returnCodes error -match glob -result {*no negative run*}
+
+test measure-run-figures-option {an unknown option fails} -body {
+    measure::run_figures [reference_runs] [measure::run_windows] -nominl 2.5
 } -returnCodes error -match glob -result {*unknown option -nominl*}
 
 # bench files
 
-set bench_stop [expr {$enable_time + 210 * $period}]
+set bench_stop [expr {$enable_time + 118 * $period}]
 set bench_wave [write_wave_table bench_wave.txt $bench_stop]
 
-test measure-bench-figures {every figure from the two bench tables} -setup {
-    set cycle_path [write_cycle_table bench_cycles.txt [reference_counts] v]
+proc reference_records {{prefix ""} {wave ""}} {
+    if {$wave eq ""} {
+        set wave $::bench_wave
+    }
+    set records {}
+    dict for {level counts} [reference_runs] {
+        set path [write_cycle_table bench_cycles_$level$prefix.txt $counts $prefix]
+        dict set records $level [list $path $wave]
+    }
+    return $records
+}
+
+test measure-bench-figures {every figure from the three pairs of bench tables} -setup {
+    set records [reference_records v]
     set a_columns [lmap bit {0 1 2 3 4 5 6 7 8} {string cat v(a $bit )}]
     set b_columns [lmap bit {0 1 2 3 4 5 6 7 8} {string cat v(b $bit )}]
 } -body {
-    set figures [measure::bench_figures $cycle_path $bench_wave -a $a_columns -b $b_columns]
+    set figures [measure::run_bench_figures $records -a $a_columns -b $b_columns]
     concat [figure_list $figures] [dict get $figures end_run_cycles] [dict get $figures rings_running] \
         [dict get $figures power_uw]
-} -match close -result [concat $reference_figures 8 3 \
-    [expr {-1.2e6 * [supply_current [expr {$enable_time + 142 * $period}]]}]]
+} -match close -result [concat $reference_figures 10 3 \
+    [expr {-1.2e6 * [supply_current [expr {$enable_time + 98 * $period}]]}]]
 
 test measure-bench-rings-four {a running cco_n makes four rings} -setup {
-    set cycle_path [write_cycle_table bench_cycles_plain.txt [reference_counts]]
-    set wave_path [write_wave_table bench_wave_four.txt $bench_stop 9e6]
+    set records [reference_records "" [write_wave_table bench_wave_four.txt $bench_stop 9e6]]
 } -body {
-    dict get [measure::bench_figures $cycle_path $wave_path] rings_running
+    dict get [measure::run_bench_figures $records] rings_running
 } -result 4
 
-test measure-bench-short-table {a cycle table too short for the windows fails} -setup {
-    set cycle_path [write_cycle_table bench_cycles_short.txt [lrange [reference_counts] 0 149]]
+test measure-bench-rings-positive-run {the rings are read from the +0.8 run} -setup {
+    set records [reference_records]
+    set four [write_wave_table bench_wave_four.txt $bench_stop 9e6]
+    dict set records zero [list [lindex [dict get $records zero] 0] $four]
+    dict set records negative [list [lindex [dict get $records negative] 0] $four]
 } -body {
-    measure::bench_figures $cycle_path $bench_wave
-} -returnCodes error -match glob -result {*outside the 150 cycles*}
+    dict get [measure::run_bench_figures $records] rings_running
+} -result 3
+
+test measure-bench-short-table {a cycle table too short for the windows fails} -setup {
+    set records [reference_records]
+    set short [write_cycle_table bench_cycles_short.txt [lrange [dict get [reference_runs] zero] 0 99]]
+    dict set records zero [list $short $bench_wave]
+} -body {
+    measure::run_bench_figures $records
+} -returnCodes error -match glob -result {*outside the 100 cycles*}
 
 test measure-bench-missing-wave-column {a waveform table without cco_n fails} -setup {
-    set cycle_path [write_cycle_table bench_cycles_plain.txt [reference_counts]]
+    set records [reference_records]
     set wave_path [write_wave_table bench_wave_columns.txt 20e-9 0.0 {time i_vdd cco_p cco_x}]
+    dict set records positive [list [lindex [dict get $records positive] 0] $wave_path]
 } -body {
-    measure::bench_figures $cycle_path $wave_path
+    measure::run_bench_figures $records
 } -returnCodes error -match glob -result {*no column "cco_n"*}
 
 test measure-bench-missing-file {a missing waveform file fails} -setup {
-    set cycle_path [write_cycle_table bench_cycles_plain.txt [reference_counts]]
+    set records [reference_records]
+    dict set records zero [list [lindex [dict get $records zero] 0] [file join $cases no_such_wave.txt]]
 } -body {
-    measure::bench_figures $cycle_path [file join $cases no_such_wave.txt]
+    measure::run_bench_figures $records
 } -returnCodes error -match glob -result {*cannot read*}
 
-test measure-bench-wave-short {a waveform that ends before the power window fails} -setup {
-    set cycle_path [write_cycle_table bench_cycles_plain.txt [reference_counts]]
-    set wave_path [write_wave_table bench_wave_early.txt 8e-6]
-} -body {
-    measure::bench_figures $cycle_path $wave_path
-} -returnCodes error -match glob -result {*power span*outside*}
+test measure-bench-missing-record {a missing level record fails} -body {
+    measure::run_bench_figures [dict remove [reference_records] zero]
+} -returnCodes error -match glob -result {*no zero record*}
 
+test measure-bench-wave-short {a waveform that ends before the power window fails} -setup {
+    set records [reference_records]
+    set early [write_wave_table bench_wave_early.txt 6e-6]
+    dict set records zero [list [lindex [dict get $records zero] 0] $early]
+} -body {
+    measure::run_bench_figures $records
+} -returnCodes error -match glob -result {*power span*outside*}
 
 test measure-sample-cycles {each sample takes the last point at or before its time} -body {
     set table [dict create time {0 1 2 2 3 5} level {10 11 12 13 14 15}]

@@ -115,11 +115,12 @@ Two commands do the set-up and the work on a fresh machine, from the project's r
 
 | command | what it does |
 | --- | --- |
-| `make loop-typ` | the main job: builds the netlists and runs the whole modulator at typical (the start-up and three-level run, and the three 160-cycle level runs), printing the loop figures |
+| `make loop-typ` | the main job: builds the netlists and runs the whole modulator at typical (the start-up and three-level run, and the three 160-cycle level runs, side by side), printing the loop figures |
 | `make test` | builds the netlists, runs the measurement tests and runs `signoff run` whole on each configuration in `signoff/`; this is what CI runs (`.ci/run`) |
 
-`make loop-typ` takes about two and a half hours on four cores. `make levels-typ` runs the three
-level runs alone, and `make step-study` runs the step-setting study described in Simulation cost.
+`make loop-typ` takes about LOOPTYP on four free cores. `make levels-typ` runs the three
+level runs alone, and `make step-study` runs the step-setting comparison described in Simulation
+cost.
 
 The project needs these tools of the machine image: ngspice 45 with the kit's OSDI models, xschem,
 tclsh 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off
@@ -177,18 +178,18 @@ The whole modulator has 2,316 transistors.
 The loop bench (`benches/loop.tcl`) runs the whole modulator in one transient per point from a
 supply ramp with en low, because the rings and the replica loop give no reliable operating point.
 en rises in the first clock with the input at +0.8 FS, the input steps to 0 at cycle 116 and to
-−0.8 FS at cycle 162, and the run ends at cycle 208. Each level is read with a sinc3 weight (three
-12-cycle boxcars) over a 36-cycle window, cycles 80 to 115, 126 to 161 and 172 to 207, and the
-plain mean is printed beside it. The start-up window is cycles 48 to 80.
+−0.8 FS at cycle 160, and the run ends at cycle 204, so each step has 8 cycles to settle. Each
+level is read with a sinc3 weight (three 12-cycle boxcars) over a 36-cycle window, cycles 80 to
+115, 124 to 159 and 168 to 203, and the plain mean is printed beside it. The start-up window is
+cycles 48 to 80, the rings are checked over cycles 16 to 48, and the power is the mean over the
+zero-input window.
 
-The loop bench does not run in CI. With the step settings that keep the transient from stopping
-(trapezoidal, reltol 1e-4, 0.25 ns ceiling) a cycle costs about 40 CPU-s, so the 208-cycle run
-takes about 140 minutes on one thread. In CI the bench exits at every corner and sample with that
-reason and its rows stay on the pending list; `make loop-typ` runs it at typical and its results are
-recorded above. Corner and mismatch runs of the loop start with the corner work. CI (`make test` on
-a clean clone) took 281 s of wall time on the last run.
-
-The Simulation cost document records the step settings and the cost of a cycle.
+The transient uses trapezoidal integration with reltol 1e-4, trtol 20, KLU and a 0.25 ns step
+ceiling. A cycle costs about CYCLECOST CPU-s, so the run takes about RUNMINUTES minutes on one thread, and it runs
+in CI at the typical corner. Corner and mismatch points of the loop exit at once with the reason
+that they start with the corner work, and their rows stay on the pending list. The Simulation
+cost document records the step settings, their error against a 0.1 ns reference and the cost of
+a cycle. CI (`make test` on a clean clone) took CITIME of wall time on the last run.
 
 ## Documents
 
