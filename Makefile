@@ -27,7 +27,7 @@ signoff: netlist
 	@echo "pending rows (signoff/pending):"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# the whole modulator at typical: the start-up and three-level run, and three 160-cycle level runs
+# the whole modulator at typical: the three 116-cycle runs of the loop bench, and three 160-cycle level runs
 loop-typ: netlist
 	MARVIX_LOOP=all signoff sim signoff/marvix.toml loop --corner tt
 

@@ -6,6 +6,10 @@ set tcycle 62.5e-9
 set nominal_fs 2.75
 set run_cycles 116
 set levels {positive 0.8 zero 0 negative -0.8}
+set cost_note "the three 116-cycle level runs at the step setting that runs through (reltol 1e-4)\
+cost more than 48 CPU-s a cycle and had not finished after 100 minutes in CI; with trtol 20 a cycle\
+costs about half as much, but three of five long runs stopped on a Newton failure (Simulation\
+cost); make loop-typ runs this point"
 
 proc fail_run {message} {
     puts stderr "loop: $message"
@@ -259,8 +263,11 @@ set seed [env_or SIGNOFF_SEED ""]
 if {$corner ne "tt" || $seed ne ""} {
     fail_run "corner and mismatch runs of the loop start with the corner work (corner $corner, seed '$seed')"
 }
-# one run a level in CI; make loop-typ, levels-typ and step-study set the others
-set mode [env_or MARVIX_LOOP typical]
+# typical, levels, all or step; make loop-typ, levels-typ and step-study set it, CI leaves it unset
+set mode [env_or MARVIX_LOOP ""]
+if {$mode eq ""} {
+    fail_run "not run in CI: $cost_note"
+}
 
 set vdd [env_or SIGNOFF_VDD 1.2]
 set tmax [env_or MARVIX_TMAX 0.25n]

@@ -117,5 +117,22 @@ Loop run stopped by its own time limit
 
 The 208-cycle run of make loop-typ was stopped after 150 minutes, the limit that the loop bench
 set for itself, because four runs shared the machine and a cycle cost up to 47 CPU-s. The three
-level runs had finished and are recorded. With trtol 20 and KLU a cycle costs about half as much,
-and the bench's limit is now 100 minutes, the CI budget, for the 204-cycle run alone.
+level runs had finished and are recorded. The bench now runs one 116-cycle transient a level side
+by side, and its limit is 100 minutes, the CI budget.
+
+Loop transient stopping on a Newton failure at trtol 20
+-------------------------------------------------------
+
+To fit the start-up and three-level run (204 cycles in one transient) into CI, the truncation
+tolerance was loosened to trtol 20 with KLU, which cut a cycle to about 27 CPU-s. The run stopped
+at 6.04331 us (cycle 96.7) with 'Timestep too small' at vinp, twice and at the same time point, so
+the stop is deterministic for a given deck. The step was cut to 3e-22 s without convergence, which
+is a Newton failure rather than a circuit event, and vinp is only the first node in ngspice's list.
+A rerun that saved more nodes stopped at the same point, with the P ring's level-shifted tap
+falling from 1.2 V to 0.43 V within the last step into the clock input of the PFD's flip-flop.
+A delay gate that stretched the PFD's reset pulse to about 0.5 ns did not help, because
+a -0.8 FS level run with it stopped at cycle 38.5, 0.25 ns after a rising clock edge, where the
+samplers and the chop switch, and the +0.8 FS run stopped at cycle 127.3. The change was not kept. The bench went back to reltol 1e-4 at the default trtol,
+which no run has stopped, and cut the wall time instead by running the three levels as separate
+transients side by side, each 116 cycles from power-up.
+

@@ -10,7 +10,7 @@ Step settings
 -------------
 
 Every setting was tried on the loop bench's circuit at typical, with the input at +0.8 FS from
-power-up. All runs used a 0.25 ns step ceiling unless the table says otherwise.
+power-up unless the table says otherwise. All runs used a 0.25 ns step ceiling.
 
 .. list-table::
    :header-rows: 1
@@ -42,19 +42,28 @@ power-up. All runs used a 0.25 ns step ceiling unless the table says otherwise.
      - completed: 714 time points and 2,983 Newton iterations a cycle, 44 CPU-s a cycle with
        nine runs sharing the eight cores
 
-Trapezoidal integration with reltol 1e-4 runs through, but at 40 to 47 CPU-s a cycle the
-start-up and three-level run does not fit the CI budget. Most of its time points come from the
-truncation-error control, not from the ceiling, so the loop bench now keeps reltol at 1e-4 for
-Newton and loosens the truncation tolerance alone with trtol 20, with KLU as the matrix solver.
-The product of reltol and trtol (2e-3) must not be raised further, because the Newton failure at
-kit flip-flop events returns above it (see Design failures).
+   * - trapezoidal, reltol 1e-4, trtol 20, KLU
+     - 204 cycles, start-up and three levels in one transient (the loop bench in CI, twice, in a
+       scratch copy and on a clean clone)
+     - stopped both times at exactly 6.04331 us (cycle 96.7) with 'Timestep too small', after
+       about 27 CPU-s a cycle
+   * - the same, with a 0.4 ns delay gate in the PFD reset path
+     - three 160-cycle level runs (make levels-typ in a scratch copy)
+     - the -0.8 FS run stopped at 2.4065 us (cycle 38.5), 0.25 ns after a rising clock edge,
+       and the +0.8 FS run at 7.954 us (cycle 127.3); the zero run completed; the change was not
+       kept
+
+Trapezoidal integration with reltol 1e-4 and a 0.25 ns ceiling is the loop bench's setting. No
+run at this setting has stopped. Loosening the truncation tolerance alone (trtol 20) nearly
+halves the time points, but long runs then stop on a Newton failure (three of the five runs made at this setting stopped, after 38.5 to
+127.3 cycles), and a stop is
+deterministic, so a deck that stops does so every time on the same machine.
 
 Reference comparison
 --------------------
 
 ``make step-study`` runs 40 cycles at +0.8 FS from power-up with a 0.1 ns ceiling at reltol 1e-4
-as the reference, and the loop bench's setting beside it, two runs sharing the eight cores with
-six other ngspice runs. Means are taken over cycles 16 to 39.
+as the reference, and the candidate settings beside it. Means are taken over cycles 16 to 39.
 
 .. list-table::
    :header-rows: 1
@@ -71,6 +80,12 @@ six other ngspice runs. Means are taken over cycles 16 to 39.
      - 49.9
      - 820
      - 3,163
+   * - 0.25 ns, reltol 1e-4 (the loop bench)
+     - 2.1406
+     - 2.0417
+     - 44
+     - 714
+     - 2,983
    * - 0.25 ns, reltol 1e-4, trtol 20, KLU
      - 2.1465
      - 2.0417
@@ -78,18 +93,20 @@ six other ngspice runs. Means are taken over cycles 16 to 39.
      - 422
      - 2,051
 
-The two code sequences are identical for the first 27 cycles and then differ by single-code
-moves between neighbouring cycles, as two runs of a noise-shaped loop do once their edges part by
-a fraction of a step. The running sum of the codes never differs by more than one code, so the
-plain mean is exact. The sinc3 mean differs by 0.0059 codes, 0.22% FS with the 2.66-code full
-scale of the level runs. That is above the 0.1% FS asked of the setting. The difference is a
-reshuffle of the quantization noise inside the window, not a bias, and it lies inside the 0.33% FS
-of shaped error that a sinc3 window leaves. It is recorded as a known error of the loop figures.
-The earlier setting (reltol 1e-4 alone) gave the reference's sinc3 mean exactly on the same case,
-at 1.7 times the cost.
+The 0.25 ns run at reltol 1e-4 is the 48-cycle run of the first step study, read over the same
+cycles. The other two rows come from one run of ``make step-study`` with the two runs sharing the
+eight cores with six other ngspice runs. The loop bench's setting gives the reference's means
+exactly, within the 0.1% FS that the setting must hold. With trtol 20 the code sequence is
+identical to the reference for the first 27 cycles and then differs by single-code moves between
+neighbouring cycles. The running sum never differs by more than one code, so the plain mean is
+exact, but the sinc3 mean differs by 0.0059 codes, 0.22% FS with the 2.66-code full scale of the
+level runs, which is above the 0.1% FS asked of a setting.
 
 Cost of a cycle
 ---------------
+
+The level runs of ``make loop-typ`` (160 cycles, four runs sharing the eight cores with up to four
+other ngspice runs) gave these counts:
 
 .. list-table::
    :header-rows: 1
@@ -98,16 +115,31 @@ Cost of a cycle
      - CPU-s a cycle
      - time points a cycle
      - Newton iterations a cycle
-COSTROWS
+   * - 160 cycles, +0.8 FS
+     - 47.3
+     - 732
+     - 3,066
+   * - 160 cycles, zero input
+     - 39.7
+     - 632
+     - 2,614
+   * - 160 cycles, −0.8 FS
+     - 47.1
+     - 733
+     - 3,061
 
 Device evaluation took about 90% of the analysis time in every run (matrix load time against
 analysis time in the ngspice log), so the solver is not the bottleneck. ngspice's analysis time
 is wall time, and it rises by about a fifth when eight runs share the eight cores.
 
-The start-up and three-level run (204 cycles) runs in CI at the typical corner only. Corner and
-mismatch points of the loop bench exit at once with the reason that they start with the corner
-work, and their rows stay on the pending list. The 12 CPU-s a cycle that nine points in CI would
-need is not reached.
+The loop bench's typical point runs its three levels as separate 116-cycle transients side by side.
+In its one CI run (``signoff run`` on a clean clone, with up to four other ngspice runs sharing the
+machine for most of the time) none of the three had finished when the bench's 100-minute limit
+stopped them, after about 93 CPU-minutes each (82 at a reading eleven minutes before the limit),
+so a cycle cost more than 48 CPU-s there. At 40
+CPU-s a cycle on a quiet machine the point would take about 78 minutes, too close to the CI budget
+of 100 minutes to rely on. The loop bench therefore exits in CI at every point with that reason.
+The 12 CPU-s a cycle that the corner and mismatch points need is not reached.
 
-CI (`make test` on a clean clone: netlists, measurement tests and ``signoff run`` whole) took
+CI (``make test`` on a clean clone: netlists, measurement tests and ``signoff run`` whole) took
 CITIME of wall time on this 8-core machine.

@@ -9,9 +9,9 @@ its 18 units of Idac are steered between the two CCO top nodes, so the current t
 feedback also sets the CCO centre frequency. A constant-frequency bias sets Idac from a replica of
 the CCO ring, so f0 follows R C and not the device corners.
 
-This is the first transistor-level build. Every block is a schematic with first-cut sizes and the
-whole modulator converts at the typical corner. The DAC array is not drawn yet, and the model and
-the decimator do not exist yet. What is met and what is open is listed below and in
+This is the first transistor-level build. Every block is a schematic with first-cut sizes, and the
+whole modulator converts at the typical corner. The DAC array is not drawn yet, and the model
+and the decimator do not exist yet. What is met and what is open is listed below and in
 `signoff/pending`.
 
 ```
@@ -31,10 +31,11 @@ kit's device wrappers). The run that made each figure is named beside it.
 
 ### Loop at typical
 
-The 160-cycle runs of each DC level (`make loop-typ`, level runs at tt, 1.2 V, 27 C, one
-transient each from power-up with en rising in the first clock), averaged over their last 128
-cycles. FS is the measured full-scale code, (code(+0.8) − code(−0.8)) / 1.6, and the nominal
-full-scale code is 2.75.
+The loop bench does not run in CI yet (see Simulation), so its rows are on the pending list. The
+figures below are from the level runs of `make loop-typ` (the same decks as `make levels-typ`):
+160 cycles at each DC level at tt (1.2 V, 27 C), one transient each from power-up with en rising in
+the first clock, averaged over the last 128 cycles. FS is the measured full-scale code,
+(code(+0.8) − code(−0.8)) / 1.6, and the nominal full-scale code is 2.75.
 
 | figure | sinc3 weight | plain mean | limit |
 | --- | --- | --- | --- |
@@ -51,11 +52,12 @@ full-scale code is 2.75.
 | figure | +0.8 FS | 0 | −0.8 FS | limit |
 | --- | --- | --- | --- | --- |
 | supply power over cycles 32 to 159 (µW), iref included | 232.9 | 229.1 | 233.0 | at most 250 (power) |
-| CPU-s a cycle | 47.3 | 39.7 | 47.1 | |
+| CPU-s a cycle, four runs sharing eight cores with up to four others | 47.3 | 39.7 | 47.1 | |
 
-These runs use the schematic DAC, so offset and bow are not yet the extracted figures that the
-specification asks for. They are recorded here because the loop bench does not run in CI (see
-Simulation). The start-up and three-level run of the same target (208 cycles) was stopped by the bench's 150-minute limit before it finished, so the start-up error, the rings running between cycles 16 and 48 and the saturated end-of-range run are not recorded yet. The limit is now 240 minutes.
+The DAC is still the schematic with estimated wire loads, so offset and bow are not yet the
+extracted figures that the specification asks for. The start-up error and the rings running
+between cycles 16 and 48 come from the loop bench's own +0.8 FS run, which has not finished in any
+run yet, so they are not recorded.
 
 ### Blocks at every corner
 
@@ -115,10 +117,10 @@ Two commands do the set-up and the work on a fresh machine, from the project's r
 
 | command | what it does |
 | --- | --- |
-| `make loop-typ` | the main job: builds the netlists and runs the whole modulator at typical (the start-up and three-level run, and the three 160-cycle level runs, side by side), printing the loop figures |
+| `make loop-typ` | the main job: builds the netlists and runs the whole modulator at typical (the three 116-cycle runs of CI and the three 160-cycle level runs, side by side on six cores), printing the loop figures |
 | `make test` | builds the netlists, runs the measurement tests and runs `signoff run` whole on each configuration in `signoff/`; this is what CI runs (`.ci/run`) |
 
-`make loop-typ` takes about LOOPTYP on four free cores. `make levels-typ` runs the three
+`make loop-typ` takes more than two hours on six free cores, because the 160-cycle runs cost 40 to 47 CPU-s a cycle. `make levels-typ` runs the three
 level runs alone, and `make step-study` runs the step-setting comparison described in Simulation
 cost.
 
@@ -175,21 +177,24 @@ The whole modulator has 2,316 transistors.
 
 ## Simulation
 
-The loop bench (`benches/loop.tcl`) runs the whole modulator in one transient per point from a
-supply ramp with en low, because the rings and the replica loop give no reliable operating point.
-en rises in the first clock with the input at +0.8 FS, the input steps to 0 at cycle 116 and to
-−0.8 FS at cycle 160, and the run ends at cycle 204, so each step has 8 cycles to settle. Each
-level is read with a sinc3 weight (three 12-cycle boxcars) over a 36-cycle window, cycles 80 to
-115, 124 to 159 and 168 to 203, and the plain mean is printed beside it. The start-up window is
-cycles 48 to 80, the rings are checked over cycles 16 to 48, and the power is the mean over the
-zero-input window.
+The loop bench (`benches/loop.tcl`) runs the whole modulator from a supply ramp with en low,
+because the rings and the replica loop give no reliable operating point. At the typical corner it
+runs three transients side by side, one a level, each 116 cycles from power-up with en rising in
+the first clock and the input held at +0.8, 0 or −0.8 FS. Each level is read with a sinc3 weight
+(three 12-cycle boxcars) over cycles 80 to 115, with the plain mean printed beside it. The
+start-up window is cycles 48 to 80 and the ring check cycles 16 to 48 of the +0.8 FS run, the power
+is the mean over the level window of the zero run, and the end-of-range runs are counted from
+cycle 48 in all three.
 
-The transient uses trapezoidal integration with reltol 1e-4, trtol 20, KLU and a 0.25 ns step
-ceiling. A cycle costs about CYCLECOST CPU-s, so the run takes about RUNMINUTES minutes on one thread, and it runs
-in CI at the typical corner. Corner and mismatch points of the loop exit at once with the reason
-that they start with the corner work, and their rows stay on the pending list. The Simulation
-cost document records the step settings, their error against a 0.1 ns reference and the cost of
-a cycle. CI (`make test` on a clean clone) took CITIME of wall time on the last run.
+The transients use trapezoidal integration with reltol 1e-4 and a 0.25 ns step ceiling, which
+holds the reference's mean codes exactly and has not stopped in any run made here. In the one CI
+run of this bench the three runs had not finished after the bench's 100 minutes, on a machine
+shared with up to four other ngspice runs, so a cycle cost more than 48 CPU-s. Loosening the
+truncation tolerance (trtol 20) halves the cost, but three of five long runs at that setting
+stopped on a Newton failure. The loop bench therefore exits in CI at every corner and sample with
+that reason, its rows stay on the pending list, and `make loop-typ` runs the typical point. The
+Simulation cost document records the step settings, their error against a 0.1 ns reference and the
+cost of a cycle. CI (`make test` on a clean clone) took CITIME of wall time on the last run.
 
 ## Documents
 
