@@ -71,9 +71,9 @@ Faults of the first review
      - Nine loop runs at 23 CPU-s a cycle take about 99 minutes before any other bench.
      - medium
      - Step settings against a 0.1 ns reference and a measured cost a cycle; the loop sets its
-       own time. The typical point runs its three levels as separate transients side by side,
-       and the corner and mismatch points wait for a cheaper cycle.
-     - step study and cost record (Simulation cost); loop bench at tt in CI
+       own time. The typical point runs its three levels as separate transients side by side.
+       This is open: a cycle still costs 40 to 48 CPU-s, so no loop point fits CI yet.
+     - step study and cost record (Simulation cost); loop rows on the pending list
    * - 9
      - A 24-cycle sinc3 window leaves up to 0.99% FS of shaped quantization error against a 1%
        agreement limit.

@@ -136,10 +136,9 @@ The loop bench's typical point runs its three levels as separate 116-cycle trans
 In its one CI run (``signoff run`` on a clean clone, with up to four other ngspice runs sharing the
 machine for most of the time) none of the three had finished when the bench's 100-minute limit
 stopped them, after about 93 CPU-minutes each (82 at a reading eleven minutes before the limit),
-so a cycle cost more than 48 CPU-s there. At 40
-CPU-s a cycle on a quiet machine the point would take about 78 minutes, too close to the CI budget
-of 100 minutes to rely on. The loop bench therefore exits in CI at every point with that reason.
+so a cycle cost more than 48 CPU-s there. At 40 CPU-s a cycle on a quiet machine the point would
+take about 78 minutes, too close to the CI budget of 100 minutes to rely on. The loop bench therefore exits in CI at every point with that reason.
 The 12 CPU-s a cycle that the corner and mismatch points need is not reached.
 
 CI (``make test`` on a clean clone: netlists, measurement tests and ``signoff run`` whole) took
-CITIME of wall time on this 8-core machine.
+467 s of wall time on this 8-core machine, with three other ngspice runs sharing it.

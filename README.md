@@ -117,7 +117,7 @@ Two commands do the set-up and the work on a fresh machine, from the project's r
 
 | command | what it does |
 | --- | --- |
-| `make loop-typ` | the main job: builds the netlists and runs the whole modulator at typical (the three 116-cycle runs of CI and the three 160-cycle level runs, side by side on six cores), printing the loop figures |
+| `make loop-typ` | the main job: builds the netlists and runs the whole modulator at typical (the loop bench's three 116-cycle runs and the three 160-cycle level runs, side by side on six cores), printing the loop figures |
 | `make test` | builds the netlists, runs the measurement tests and runs `signoff run` whole on each configuration in `signoff/`; this is what CI runs (`.ci/run`) |
 
 `make loop-typ` takes more than two hours on six free cores, because the 160-cycle runs cost 40 to 47 CPU-s a cycle. `make levels-typ` runs the three
@@ -194,7 +194,8 @@ truncation tolerance (trtol 20) halves the cost, but three of five long runs at 
 stopped on a Newton failure. The loop bench therefore exits in CI at every corner and sample with
 that reason, its rows stay on the pending list, and `make loop-typ` runs the typical point. The
 Simulation cost document records the step settings, their error against a 0.1 ns reference and the
-cost of a cycle. CI (`make test` on a clean clone) took CITIME of wall time on the last run.
+cost of a cycle. CI (`make test` on a clean clone) took 467 s of wall time on the last run, with three other
+ngspice runs sharing the machine.
 
 ## Documents
 
