@@ -118,7 +118,7 @@ Loop run stopped by its own time limit
 The 208-cycle run of make loop-typ was stopped after 150 minutes, the limit that the loop bench
 set for itself, because four runs shared the machine and a cycle cost up to 47 CPU-s. The three
 level runs had finished and are recorded. The bench now runs one 116-cycle transient a level side
-by side, and its limit is 100 minutes, the CI budget.
+by side. Its limit is 240 minutes, so that the 160-cycle level runs of make loop-typ can finish.
 
 Loop transient stopping on a Newton failure at trtol 20
 -------------------------------------------------------
