@@ -4,12 +4,17 @@ source [file join $root tcl measure.tcl]
 
 set tcycle 62.5e-9
 set nominal_fs 2.75
-set run_cycles 116
 set levels {positive 0.8 zero 0 negative -0.8}
-set cost_note "the three 116-cycle level runs at the step setting that runs through (reltol 1e-4)\
-cost more than 48 CPU-s a cycle and had not finished after 100 minutes in CI; with trtol 20 a cycle\
-costs about half as much, but three of five long runs stopped on a Newton failure (Simulation\
-cost); make loop-typ runs this point"
+# the typical point: four 81-cycle runs from power-up, side by side, as {cycle level} steps; the
+# start-up run holds +0.8 FS from en, the level runs power up at zero and step at cycle 36, and
+# their level windows (cycles 45 to 80) start after 8 cycles of settling
+set run_cycles 81
+set runs {
+    startup {0 0.8}
+    positive {0 0 36 0.8}
+    zero {0 0}
+    negative {0 0 36 -0.8}
+}
 
 proc fail_run {message} {
     puts stderr "loop: $message"
@@ -53,7 +58,8 @@ proc write_deck {folder cycles levels tmax options} {
         }
     }
     lappend saves v(chop)
-    set stop [expr {($cycles + 0.1) * $tcycle}]
+    # the last cycle's span runs half a period past its mid-cycle sample, and the power reads it
+    set stop [expr {($cycles + 0.6) * $tcycle}]
     set deck [open [file join $folder run.sp] w]
     puts $deck "* marvix loop run, $cycles cycles"
     puts $deck ".include $::env(SIGNOFF_HEADER)"
@@ -133,14 +139,16 @@ proc wait_runs {folders} {
     }
 }
 
-proc run_all {folders {tables {digital.txt wave.txt}}} {
-    foreach folder $folders {
+# runs is a list of {folder tables}: the tables that each run must write
+proc run_all {runs} {
+    foreach run $runs {
+        set folder [lindex $run 0]
         file delete [file join $folder done]
         exec sh -c "cd [list $folder] && ngspice -b run.sp > run.log 2>&1; echo \$? > done" &
     }
-    wait_runs $folders
-    foreach folder $folders {
-        check_log $folder $tables
+    wait_runs [lmap run $runs {lindex $run 0}]
+    foreach run $runs {
+        check_log {*}$run
     }
 }
 
@@ -227,9 +235,9 @@ proc write_cycle_table {folder vdd cycles} {
 }
 
 proc typical_figures {directory vdd} {
-    global nominal_fs run_cycles levels
+    global nominal_fs run_cycles runs
     set records {}
-    foreach {name level} $levels {
+    foreach name [dict keys $runs] {
         set folder [file join $directory run_$name]
         write_cycle_table $folder $vdd $run_cycles
         dict set records $name [list [file join $folder cycles.txt] [file join $folder wave.txt]]
@@ -250,7 +258,7 @@ proc saturated_run {folder vdd end_count} {
     lassign [column_names] a b
     set table [measure::read_table [file join $folder cycles.txt] [concat time $a $b chop]]
     set counts [measure::cycle_counts $table $a $b chop [expr {$vdd / 2.0}]]
-    measure::end_run_cycles $counts 48 $end_count
+    measure::end_run_cycles $counts [dict get [measure::run_windows] end_run_from] $end_count
 }
 
 proc level_figures {folder vdd cycles} {
@@ -263,11 +271,8 @@ set seed [env_or SIGNOFF_SEED ""]
 if {$corner ne "tt" || $seed ne ""} {
     fail_run "corner and mismatch runs of the loop start with the corner work (corner $corner, seed '$seed')"
 }
-# typical, levels, all or step; make loop-typ, levels-typ and step-study set it, CI leaves it unset
-set mode [env_or MARVIX_LOOP ""]
-if {$mode eq ""} {
-    fail_run "not run in CI: $cost_note"
-}
+# typical (CI), levels, all or step; make loop-typ, levels-typ and step-study set it
+set mode [env_or MARVIX_LOOP typical]
 
 set vdd [env_or SIGNOFF_VDD 1.2]
 set tmax [env_or MARVIX_TMAX 0.25n]
@@ -277,22 +282,23 @@ set folders {}
 
 switch -- $mode {
     typical - levels - all {
+        set tables {digital.txt wave.txt}
         if {$mode in {typical all}} {
             write_fh_deck [file join $directory sro_fh]
-            run_all [list [file join $directory sro_fh]] {}
-            foreach {name level} $levels {
-                write_deck [file join $directory run_$name] $run_cycles [list 0 $level] $tmax $options
-                lappend folders [file join $directory run_$name]
+            lappend folders [list [file join $directory sro_fh] {}]
+            foreach {name steps} $runs {
+                write_deck [file join $directory run_$name] $run_cycles $steps $tmax $options
+                lappend folders [list [file join $directory run_$name] $tables]
             }
         }
         if {$mode in {levels all}} {
             foreach {name level} $levels {
                 write_deck [file join $directory level_$name] 160 [list 0 $level] $tmax $options
-                lappend folders [file join $directory level_$name]
+                lappend folders [list [file join $directory level_$name] $tables]
             }
         }
 
-        # the level runs share nothing, so they run side by side
+        # the runs share nothing, so they run side by side
         run_all $folders
 
         if {$mode in {typical all}} {
@@ -302,7 +308,7 @@ switch -- $mode {
             puts [format "sro_fh_mhz = %.6g" $fh]
             puts "end_count = $end_count"
             set longest 0
-            foreach {name level} $levels {
+            foreach name [dict keys $runs] {
                 set folder [file join $directory run_$name]
                 set longest [expr {max($longest, [saturated_run $folder $vdd $end_count])}]
                 print_figures [cost $folder $run_cycles] "${name}_"
@@ -325,12 +331,13 @@ switch -- $mode {
         foreach candidate $candidates {
             lassign $candidate ceiling extra
             write_deck [file join $directory step_$index] $cycles {0 0.8} $ceiling $extra
-            lappend folders [file join $directory step_$index]
+            lappend folders [list [file join $directory step_$index] {digital.txt wave.txt}]
             incr index
         }
         run_all $folders
         set index 0
-        foreach candidate $candidates folder $folders {
+        foreach candidate $candidates run $folders {
+            set folder [lindex $run 0]
             set codes [cycle_codes $folder $vdd $cycles]
             set mean [measure::window_mean $codes 16 [expr {$cycles - 16}]]
             puts "step_$index: ceiling [lindex $candidate 0] options '[lindex $candidate 1]'"

@@ -399,10 +399,11 @@ proc measure::level_summary {positive zero negative startup nominal} {
         startup_error_pct [expr {100.0 * ($startup - $positive) / $fs}]
 }
 
-# one run a level from power-up: the level window is the same cycles in each run, and the
-# start-up window belongs to the +0.8 run
+# four runs from power-up, 81 cycles each: the start-up run holds +0.8 FS from power-up and
+# carries the ring check and the start-up window; the level runs power up at zero, the +0.8 and
+# -0.8 runs step at cycle 36, and each level window starts after 8 cycles of settling
 proc measure::run_windows {} {
-    dict create level {80 36} startup {48 33} rings {16 32} end_run_from 48
+    dict create level {45 36} startup {48 33} rings {16 32} end_run_from 48
 }
 
 proc measure::run_figures {runs windows args} {
@@ -417,24 +418,19 @@ proc measure::run_figures {runs windows args} {
 
     set figures {}
     set longest 0
-    foreach level {positive zero negative} {
-        if {![dict exists $runs $level]} {
-            fail "no $level run"
+    foreach run {positive zero negative startup} {
+        if {![dict exists $runs $run]} {
+            fail "no $run run"
         }
-        set counts [dict get $runs $level]
+        set counts [dict get $runs $run]
         set codes [codes $counts]
-        lassign [dict get $windows level] start length
-        set mean [window_mean $codes $start $length $level]
-        dict set figures code_$level [dict get $mean sinc3]
-        dict set figures plain_$level [dict get $mean plain]
-        if {$level eq "positive"} {
-            lassign [dict get $windows startup] start length
-            set mean [window_mean $codes $start $length startup]
-            dict set figures code_startup [dict get $mean sinc3]
-            dict set figures plain_startup [dict get $mean plain]
-        }
-        set run [end_run_cycles $counts [dict get $windows end_run_from] [dict get $options -end_count]]
-        set longest [expr {max($longest, $run)}]
+        set window [expr {$run eq "startup" ? "startup" : "level"}]
+        lassign [dict get $windows $window] start length
+        set mean [window_mean $codes $start $length $run]
+        dict set figures code_$run [dict get $mean sinc3]
+        dict set figures plain_$run [dict get $mean plain]
+        set longest [expr {max($longest, [end_run_cycles $counts [dict get $windows end_run_from] \
+            [dict get $options -end_count]])}]
     }
     set figures [dict merge $figures [level_summary [dict get $figures code_positive] \
         [dict get $figures code_zero] [dict get $figures code_negative] \
@@ -467,7 +463,7 @@ proc measure::read_wave {path options} {
     return $wave
 }
 
-# records: for each level, its cycle table and waveform table
+# records: for each run, its cycle table and waveform table
 proc measure::run_bench_figures {records args} {
     set default_a {}
     set default_b {}
@@ -489,22 +485,22 @@ proc measure::run_bench_figures {records args} {
     }
 
     set runs {}
-    foreach level {positive zero negative} {
-        if {![dict exists $records $level]} {
-            fail "no $level record"
+    foreach run {positive zero negative startup} {
+        if {![dict exists $records $run]} {
+            fail "no $run record"
         }
-        lassign [dict get $records $level] cycle_path wave_path
+        lassign [dict get $records $run] cycle_path wave_path
         lassign [read_counts $cycle_path $options] times counts
-        dict set runs $level $counts
-        dict set cycle_times $level $times
+        dict set runs $run $counts
+        dict set cycle_times $run $times
     }
     set figures [run_figures $runs $windows \
         -nominal [dict get $options -nominal] -end_count [dict get $options -end_count]]
 
-    # rings at the start of the +0.8 run
-    set counts [dict get $runs positive]
-    set times [dict get $cycle_times positive]
-    set wave [read_wave [lindex [dict get $records positive] 1] $options]
+    # rings at the start of the start-up run
+    set counts [dict get $runs startup]
+    set times [dict get $cycle_times startup]
+    set wave [read_wave [lindex [dict get $records startup] 1] $options]
     lassign [dict get $windows rings] start length
     check_window [llength $counts] $start $length "rings"
     set last [expr {$start + $length - 1}]

@@ -104,10 +104,11 @@ proc write_wave_table {name stop {cco_n_frequency 0.0} {columns {time i_vdd cco_
     write_file $name "[join $lines \n]\n"
 }
 
-# the reference level runs, codes known per window; stretches are {first last code base}
-proc level_counts {stretches} {
+# the reference runs, codes known per window; stretches are {first last code base}, and a later
+# stretch overrides an earlier one
+proc level_counts {stretches {length 81}} {
     set counts {}
-    for {set cycle 0} {$cycle < 116} {incr cycle} {
+    for {set cycle 0} {$cycle < $length} {incr cycle} {
         set chop [expr {$cycle % 2}]
         set count [list 1 1 $chop]
         foreach {first last code base} $stretches {
@@ -120,11 +121,14 @@ proc level_counts {stretches} {
     return $counts
 }
 
-proc reference_runs {{zero_run 8} {negative_run 10}} {
+# end runs are codes whose a or b count is 9 (code 1 on base 8, -2 on base 7, 2 on base 7), so
+# they do not move the window means; the settling cycles before each window hold other codes
+proc reference_runs {{zero_run 8} {negative_run 10} {startup_run 0}} {
     dict create \
-        positive [level_counts {0 47 -7 2 48 79 2 2 80 115 3 2}] \
-        zero [level_counts [list 0 59 0 2 60 [expr {59 + $zero_run}] 8 1 80 115 1 2]] \
-        negative [level_counts [list 0 79 -4 2 80 115 -2 2 90 [expr {89 + $negative_run}] -2 7]]
+        positive [level_counts {0 35 0 2 36 44 -7 2 45 80 3 2}] \
+        zero [level_counts [list 0 44 5 2 45 80 1 2 50 [expr {49 + $zero_run}] 1 8]] \
+        negative [level_counts [list 0 35 0 2 36 44 4 2 45 80 -2 2 60 [expr {59 + $negative_run}] -2 7]] \
+        startup [level_counts [list 0 47 -7 2 48 80 2 2 55 [expr {54 + $startup_run}] 2 7]]
 }
 
 proc step_codes {values} {
@@ -465,7 +469,7 @@ test measure-run-figures {the figures of known window codes} -body {
 
 test measure-run-figures-plain {plain means beside the sinc3 means} -body {
     set runs [reference_runs]
-    dict set runs positive [lreplace [dict get $runs positive] 81 81 {40 1 0}]
+    dict set runs positive [lreplace [dict get $runs positive] 46 46 {40 1 0}]
     set figures [measure::run_figures $runs [measure::run_windows]]
     list [dict get $figures code_positive] [dict get $figures plain_positive]
 } -match close -result [list [expr {3 + 36 / 1728.}] 4.0]
@@ -478,9 +482,10 @@ test measure-run-figures-nominal {the nominal full-scale code is a parameter} -b
 test measure-run-figures-windows {the windows are arguments} -body {
     set windows {level {40 36} startup {20 20} end_run_from 48}
     set runs [dict create \
-        positive [level_counts {0 39 4 2 40 115 6 2}] \
-        zero [level_counts {0 115 0 2}] \
-        negative [level_counts {0 115 -4 2}]]
+        positive [level_counts {0 39 4 2 40 80 6 2}] \
+        zero [level_counts {0 80 0 2}] \
+        negative [level_counts {0 80 -4 2}] \
+        startup [level_counts {0 80 4 2}]]
     figure_list [measure::run_figures $runs $windows]
 } -match close -result [list 6.25 0.0 16.0 [expr {100 * (6.25 / 2.75 - 1)}] [expr {10 / 2.75}] -32.0 6.0 0.0 -4.0 4.0]
 
@@ -492,6 +497,10 @@ test measure-run-figures-end-run-earlier {the longest end run is picked, in the 
     dict get [measure::run_figures [reference_runs 11 6] [measure::run_windows]] end_run_cycles
 } -result 11
 
+test measure-run-figures-end-run-startup {the longest end run is picked in the start-up run too} -body {
+    dict get [measure::run_figures [reference_runs 8 10 12] [measure::run_windows]] end_run_cycles
+} -result 12
+
 test measure-run-figures-zero-span {equal codes at +0.8 and -0.8 fail} -body {
     set runs [reference_runs]
     dict set runs negative [dict get $runs positive]
@@ -500,9 +509,13 @@ test measure-run-figures-zero-span {equal codes at +0.8 and -0.8 fail} -body {
 
 test measure-run-figures-short {a run too short for the level window fails} -body {
     set runs [reference_runs]
-    dict set runs zero [lrange [dict get $runs zero] 0 99]
+    dict set runs zero [lrange [dict get $runs zero] 0 69]
     measure::run_figures $runs [measure::run_windows]
-} -returnCodes error -match glob -result {*zero window*outside the 100 cycles*}
+} -returnCodes error -match glob -result {*zero window*outside the 70 cycles*}
+
+test measure-run-figures-missing-startup {a missing start-up run fails} -body {
+    measure::run_figures [dict remove [reference_runs] startup] [measure::run_windows]
+} -returnCodes error -match glob -result {*no startup run*}
 
 test measure-run-figures-missing-run {a missing level run fails} -body {
     measure::run_figures [dict remove [reference_runs] negative] [measure::run_windows]
@@ -514,7 +527,7 @@ test measure-run-figures-option {an unknown option fails} -body {
 
 # bench files
 
-set bench_stop [expr {$enable_time + 118 * $period}]
+set bench_stop [expr {$enable_time + 83 * $period}]
 set bench_wave [write_wave_table bench_wave.txt $bench_stop]
 
 proc reference_records {{prefix ""} {wave ""}} {
@@ -538,7 +551,7 @@ test measure-bench-figures {every figure from the three pairs of bench tables} -
     concat [figure_list $figures] [dict get $figures end_run_cycles] [dict get $figures rings_running] \
         [dict get $figures power_uw]
 } -match close -result [concat $reference_figures 10 3 \
-    [expr {-1.2e6 * [supply_current [expr {$enable_time + 98 * $period}]]}]]
+    [expr {-1.2e6 * [supply_current [expr {$enable_time + 63 * $period}]]}]]
 
 test measure-bench-rings-four {a running cco_n makes four rings} -setup {
     set records [reference_records "" [write_wave_table bench_wave_four.txt $bench_stop 9e6]]
@@ -546,27 +559,28 @@ test measure-bench-rings-four {a running cco_n makes four rings} -setup {
     dict get [measure::run_bench_figures $records] rings_running
 } -result 4
 
-test measure-bench-rings-positive-run {the rings are read from the +0.8 run} -setup {
+test measure-bench-rings-startup-run {the rings are read from the start-up run} -setup {
     set records [reference_records]
     set four [write_wave_table bench_wave_four.txt $bench_stop 9e6]
-    dict set records zero [list [lindex [dict get $records zero] 0] $four]
-    dict set records negative [list [lindex [dict get $records negative] 0] $four]
+    foreach run {positive zero negative} {
+        dict set records $run [list [lindex [dict get $records $run] 0] $four]
+    }
 } -body {
     dict get [measure::run_bench_figures $records] rings_running
 } -result 3
 
 test measure-bench-short-table {a cycle table too short for the windows fails} -setup {
     set records [reference_records]
-    set short [write_cycle_table bench_cycles_short.txt [lrange [dict get [reference_runs] zero] 0 99]]
+    set short [write_cycle_table bench_cycles_short.txt [lrange [dict get [reference_runs] zero] 0 69]]
     dict set records zero [list $short $bench_wave]
 } -body {
     measure::run_bench_figures $records
-} -returnCodes error -match glob -result {*outside the 100 cycles*}
+} -returnCodes error -match glob -result {*outside the 70 cycles*}
 
 test measure-bench-missing-wave-column {a waveform table without cco_n fails} -setup {
     set records [reference_records]
     set wave_path [write_wave_table bench_wave_columns.txt 20e-9 0.0 {time i_vdd cco_p cco_x}]
-    dict set records positive [list [lindex [dict get $records positive] 0] $wave_path]
+    dict set records startup [list [lindex [dict get $records startup] 0] $wave_path]
 } -body {
     measure::run_bench_figures $records
 } -returnCodes error -match glob -result {*no column "cco_n"*}
@@ -578,13 +592,17 @@ test measure-bench-missing-file {a missing waveform file fails} -setup {
     measure::run_bench_figures $records
 } -returnCodes error -match glob -result {*cannot read*}
 
+test measure-bench-missing-startup {a missing start-up record fails} -body {
+    measure::run_bench_figures [dict remove [reference_records] startup]
+} -returnCodes error -match glob -result {*no startup record*}
+
 test measure-bench-missing-record {a missing level record fails} -body {
     measure::run_bench_figures [dict remove [reference_records] zero]
 } -returnCodes error -match glob -result {*no zero record*}
 
 test measure-bench-wave-short {a waveform that ends before the power window fails} -setup {
     set records [reference_records]
-    set early [write_wave_table bench_wave_early.txt 6e-6]
+    set early [write_wave_table bench_wave_early.txt 4e-6]
     dict set records zero [list [lindex [dict get $records zero] 0] $early]
 } -body {
     measure::run_bench_figures $records
