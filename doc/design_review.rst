@@ -72,8 +72,10 @@ Faults of the first review
      - medium
      - Step settings against a 0.1 ns reference and a measured cost a cycle; the loop sets its
        own time. The typical point runs its three levels as separate transients side by side.
-       This is open: a cycle still costs 40 to 48 CPU-s, so no loop point fits CI yet.
-     - step study and cost record (Simulation cost); loop rows on the pending list
+       This is open: a cycle still costs 40 to 51 CPU-s. Only the typical point fits CI, as four
+       81-cycle runs side by side; the corner and mismatch points do not.
+     - step study and cost record (Simulation cost); the typical loop rows in CI; corner and
+       mismatch loop rows on the pending list
    * - 9
      - A 24-cycle sinc3 window leaves up to 0.99% FS of shaped quantization error against a 1%
        agreement limit.

@@ -117,8 +117,8 @@ Loop run stopped by its own time limit
 
 The 208-cycle run of make loop-typ was stopped after 150 minutes, the limit that the loop bench
 set for itself, because four runs shared the machine and a cycle cost up to 47 CPU-s. The three
-level runs had finished and are recorded. The bench now runs one 116-cycle transient a level side
-by side. Its limit is 240 minutes, so that the 160-cycle level runs of make loop-typ can finish.
+level runs had finished and are recorded. The bench then ran one 116-cycle transient a level side
+by side (it now runs four of 81 cycles, below).
 
 Loop transient stopping on a Newton failure at trtol 20
 -------------------------------------------------------
@@ -136,3 +136,17 @@ samplers and the chop switch, and the +0.8 FS run stopped at cycle 127.3. The ch
 which no run has stopped, and cut the wall time instead by running the three levels as separate
 transients side by side, each 116 cycles from power-up.
 
+
+Loop deck ending before the power window, and trtol 10
+------------------------------------------------------
+
+The three 116-cycle runs at reltol 1e-4 finished in a scratch copy (about 51 CPU-s a cycle at +0.8
+and -0.8 FS, 42 at zero), but the bench stopped in its measurement: the power span of the level
+window ran to the end of cycle 115, half a period after its mid-cycle sample, while the deck
+stopped 0.1 period after that sample. The measurement tests had written a waveform long enough for
+the window, so they did not see it. Each deck now runs 0.6 period past its last sample. A run at
+trtol 10 (reltol 1e-4, scratch copy) stopped with 'Timestep too small' at 1.076 us, cycle 17 of the
++0.8 FS run, so trtol stays at its default.
+
+The typical point was then cut to four 81-cycle runs: the start-up run at +0.8 FS, and three level
+runs that power up at zero, step at cycle 36 and read their level over cycles 45 to 80.

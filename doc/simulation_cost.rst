@@ -52,6 +52,10 @@ power-up unless the table says otherwise. All runs used a 0.25 ns step ceiling.
      - the -0.8 FS run stopped at 2.4065 us (cycle 38.5), 0.25 ns after a rising clock edge,
        and the +0.8 FS run at 7.954 us (cycle 127.3); the zero run completed; the change was not
        kept
+   * - trapezoidal, reltol 1e-4, trtol 10
+     - the three 116-cycle runs of the earlier typical point (scratch copy)
+     - the +0.8 FS run stopped at 1.07558 us (cycle 17) with 'Timestep too small' at vinp, after
+       9,847 time points; the other two runs were stopped by hand
 
 Trapezoidal integration with reltol 1e-4 and a 0.25 ns ceiling is the loop bench's setting. No
 run at this setting has stopped. Loosening the truncation tolerance alone (trtol 20) nearly
@@ -132,13 +136,33 @@ Device evaluation took about 90% of the analysis time in every run (matrix load 
 analysis time in the ngspice log), so the solver is not the bottleneck. ngspice's analysis time
 is wall time, and it rises by about a fifth when eight runs share the eight cores.
 
-The loop bench's typical point runs its three levels as separate 116-cycle transients side by side.
-In its one CI run (``signoff run`` on a clean clone, with up to four other ngspice runs sharing the
-machine for most of the time) none of the three had finished when the bench's 100-minute limit
-stopped them, after about 93 CPU-minutes each (82 at a reading eleven minutes before the limit),
-so a cycle cost more than 48 CPU-s there. At 40 CPU-s a cycle on a quiet machine the point would
-take about 78 minutes, too close to the CI budget of 100 minutes to rely on. The loop bench therefore exits in CI at every point with that reason.
-The 12 CPU-s a cycle that the corner and mismatch points need is not reached.
+The three 116-cycle runs of the earlier typical point (reltol 1e-4, one transient a level from
+power-up) were run once to the end in a scratch copy, sharing the machine with up to five other
+ngspice runs:
 
-CI (``make test`` on a clean clone: netlists, measurement tests and ``signoff run`` whole) took
-467 s of wall time on this 8-core machine, with three other ngspice runs sharing it.
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - CPU-s a cycle
+     - time points a cycle
+     - Newton iterations a cycle
+   * - 116 cycles, +0.8 FS
+     - 51.3
+     - 729
+     - 3,052
+   * - 116 cycles, zero input
+     - 42.1
+     - 621
+     - 2,565
+   * - 116 cycles, −0.8 FS
+     - 51.0
+     - 728
+     - 3,038
+
+Matrix load took 86% of the analysis time. At 51 CPU-s a cycle the 116-cycle point takes about
+100 minutes, more than CI allows, so the typical point is now four 81-cycle runs (README,
+Simulation). Their longest run is the start-up run, which has to reach cycle 80; the three level
+runs power up at zero and step at cycle 36, and read their level after 8 cycles of settling. In the clean-clone .ci/run of commit 2e1f6d9, 3911 s of wall time, the four runs cost 48.0, 44.7, 40.0, 44.8 CPU-s a cycle (start-up, +0.8 FS, zero, −0.8 FS).
+
+The 12 CPU-s a cycle that the corner and mismatch points need is not reached.

@@ -31,33 +31,50 @@ kit's device wrappers). The run that made each figure is named beside it.
 
 ### Loop at typical
 
-The loop bench does not run in CI yet (see Simulation), so its rows are on the pending list. The
-figures below are from the level runs of `make loop-typ` (the same decks as `make levels-typ`):
-160 cycles at each DC level at tt (1.2 V, 27 C), one transient each from power-up with en rising in
-the first clock, averaged over the last 128 cycles. FS is the measured full-scale code,
-(code(+0.8) − code(−0.8)) / 1.6, and the nominal full-scale code is 2.75.
+The loop bench at tt (1.2 V, 27 C), run by `signoff run signoff/marvix.toml` in CI (clean-clone .ci/run of commit 2e1f6d9, 3911 s of wall time): four
+81-cycle transients from power-up side by side (see Simulation). Each level is read with a sinc3
+weight over cycles 45 to 80 of its run, with the plain mean beside it. FS is the measured
+full-scale code, (code(+0.8) − code(−0.8)) / 1.6, and the nominal full-scale code is 2.75.
 
 | figure | sinc3 weight | plain mean | limit |
 | --- | --- | --- | --- |
-| code at +0.8 FS | 2.1262 | 2.1094 | |
-| code at 0 | −0.0001 | 0.0000 | |
-| code at −0.8 FS | −2.1274 | −2.1172 | |
-| span over the nominal full-scale code (FS) | 1.547 | 1.537 | 1.2 to 2.0 (function_typ) |
-| offset (% FS) | −0.004 | 0.000 | ±1 with the extracted DAC (offset_typ) |
-| bow (% FS) | −0.02 | −0.15 | ±1 with the extracted DAC (bow_typ) |
-| gain error (%) | −3.3 | −3.9 | reported |
-| largest sampler count | 5 | | end of range is 9, and 7 at fH of 6.39 MHz |
+| code at +0.8 FS | 2.1319 | 2.0556 | |
+| code at 0 | 0.0006 | 0.0000 | |
+| code at −0.8 FS | −2.1319 | −2.0556 | |
+| span over the nominal full-scale code (FS) | 1.551 | 1.495 | 1.2 to 2.0 (function_typ) |
+| offset (% FS) | 0.022 | 0.000 | ±1 (offset_typ) |
+| bow (% FS) | −0.022 | 0.000 | ±1 (bow_typ) |
+| gain error (%) | −3.09 | | reported |
+| start-up code, cycles 48 to 80 of the start-up run | 2.1247 | 2.1212 | |
+| start-up error (% FS) | −0.271 | | ±2 (startup_settle) |
+| rings running over cycles 16 to 48 | 4 | | at least 4 (startup_rings) |
 | longest run at the end of range from cycle 48 (cycles) | 0 | | at most 8 (end_run) |
+| longest run at floor(18 fH / fs) = 7 from cycle 48 (cycles), fH 6.387 MHz | 0 | | at most 8 (end_run_saturated) |
+| supply power over cycles 45 to 80 of the zero run (µW), iref included | 228.9 | | at most 250 (power) |
 
-| figure | +0.8 FS | 0 | −0.8 FS | limit |
-| --- | --- | --- | --- | --- |
-| supply power over cycles 32 to 159 (µW), iref included | 232.9 | 229.1 | 233.0 | at most 250 (power) |
-| CPU-s a cycle, four runs sharing eight cores with up to four others | 47.3 | 39.7 | 47.1 | |
+| run | CPU-s a cycle | time points a cycle | Newton iterations a cycle |
+| --- | --- | --- | --- |
+| startup | 48.0 | 731 | 3,061 |
+| positive | 44.7 | 675 | 2,804 |
+| zero | 40.0 | 602 | 2,483 |
+| negative | 44.8 | 674 | 2,800 |
 
 The DAC is still the schematic with estimated wire loads, so offset and bow are not yet the
-extracted figures that the specification asks for. The start-up error and the rings running
-between cycles 16 and 48 come from the loop bench's own +0.8 FS run, which has not finished in any
-run yet, so they are not recorded.
+extracted figures that the specification asks for (the drawn array is on the pending list).
+
+The 160-cycle level runs of `make levels-typ` (one transient a DC level from power-up, averaged
+over the last 128 cycles; an earlier run of the same circuit, before the deck ran half a cycle
+longer) gave:
+
+| figure | sinc3 weight | plain mean |
+| --- | --- | --- |
+| code at +0.8 FS | 2.1262 | 2.1094 |
+| code at 0 | −0.0001 | 0.0000 |
+| code at −0.8 FS | −2.1274 | −2.1172 |
+| span over the nominal full-scale code (FS) | 1.547 | 1.537 |
+| offset (% FS) | −0.004 | 0.000 |
+| bow (% FS) | −0.02 | −0.15 |
+| supply power over cycles 32 to 159 (µW), iref included, at +0.8 / 0 / −0.8 FS | 232.9 / 229.1 / 233.0 | |
 
 ### Blocks at every corner
 
@@ -117,12 +134,13 @@ Two commands do the set-up and the work on a fresh machine, from the project's r
 
 | command | what it does |
 | --- | --- |
-| `make loop-typ` | the main job: builds the netlists and runs the whole modulator at typical (the loop bench's three 116-cycle runs and the three 160-cycle level runs, side by side on six cores), printing the loop figures |
+| `make loop-typ` | the main job: builds the netlists and runs the loop bench at typical as CI does (four 81-cycle runs side by side on four cores, about an hour), printing the loop figures |
 | `make test` | builds the netlists, runs the measurement tests and runs `signoff run` whole on each configuration in `signoff/`; this is what CI runs (`.ci/run`) |
 
-`make loop-typ` takes more than two hours on six free cores, because the 160-cycle runs cost 40 to 47 CPU-s a cycle. `make levels-typ` runs the three
-level runs alone, and `make step-study` runs the step-setting comparison described in Simulation
-cost.
+`make levels-typ` runs the three 160-cycle level runs (more than two hours on three free cores, at
+40 to 51 CPU-s a cycle), and `make step-study` runs the step-setting comparison described in
+Simulation cost. Both go through `build/long.toml`, which the Makefile writes: the project's
+configuration with three times its time-outs, since the loop bench allows its runs 90 minutes.
 
 The project needs these tools of the machine image: ngspice 45 with the kit's OSDI models, xschem,
 tclsh 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off
@@ -179,23 +197,30 @@ The whole modulator has 2,316 transistors.
 
 The loop bench (`benches/loop.tcl`) runs the whole modulator from a supply ramp with en low,
 because the rings and the replica loop give no reliable operating point. At the typical corner it
-runs three transients side by side, one a level, each 116 cycles from power-up with en rising in
-the first clock and the input held at +0.8, 0 or −0.8 FS. Each level is read with a sinc3 weight
-(three 12-cycle boxcars) over cycles 80 to 115, with the plain mean printed beside it. The
-start-up window is cycles 48 to 80 and the ring check cycles 16 to 48 of the +0.8 FS run, the power
-is the mean over the level window of the zero run, and the end-of-range runs are counted from
-cycle 48 in all three.
+runs four transients of 81 cycles side by side, each from power-up with en rising in the first
+clock:
+
+| run | input | windows |
+| --- | --- | --- |
+| start-up | +0.8 FS from power-up | rings running over cycles 16 to 48; start-up window, sinc3 weight over cycles 48 to 80 |
+| +0.8 FS | 0 from power-up, a step to +0.8 FS at cycle 36 | level, sinc3 weight over cycles 45 to 80 |
+| zero | 0 from power-up | level over cycles 45 to 80; supply power over the same cycles |
+| −0.8 FS | 0 from power-up, a step to −0.8 FS at cycle 36 | level over cycles 45 to 80 |
+
+Each level window starts after 8 cycles of settling from its step (36 in the zero run), the
+start-up error is the start-up window's code less the +0.8 FS run's level, and the end-of-range
+runs are counted from cycle 48 in all four runs. The longest run, 81 cycles, is the start-up
+window's end; a sequence in one transient would take 160 cycles or more, which does not fit CI's
+100 minutes at this cost. The earlier bench ran three 116-cycle runs from power-up, each holding
+its level, with the level window at cycles 80 to 115.
 
 The transients use trapezoidal integration with reltol 1e-4 and a 0.25 ns step ceiling, which
-holds the reference's mean codes exactly and has not stopped in any run made here. In the one CI
-run of this bench the three runs had not finished after the bench's 100 minutes, on a machine
-shared with up to four other ngspice runs, so a cycle cost more than 48 CPU-s. Loosening the
-truncation tolerance (trtol 20) halves the cost, but three of five long runs at that setting
-stopped on a Newton failure. The loop bench therefore exits in CI at every corner and sample with
-that reason, its rows stay on the pending list, and `make loop-typ` runs the typical point. The
-Simulation cost document records the step settings, their error against a 0.1 ns reference and the
-cost of a cycle. CI (`make test` on a clean clone) took 467 s of wall time on the last run, with three other
-ngspice runs sharing the machine.
+holds the reference's mean codes exactly and has not stopped in any run made here. Looser
+truncation tolerances stopped on Newton failures (trtol 20 in three of five long runs, trtol 10 at
+cycle 17 of the one run made). A cycle costs 40 to 51 CPU-s, so the 81-cycle runs take about an
+hour; the bench allows them 90 minutes. Corner and mismatch points of the loop exit at once with
+the message that they start with the corner work. The Simulation cost document records the step
+settings, their error against a 0.1 ns reference and the cost of a cycle. CI (`make test` on a clean clone, the loop bench included) took 3911 s of wall time on this 8-core machine, with nothing else running.
 
 ## Documents
 
