@@ -3,7 +3,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist test unit signoff loop-typ levels-typ step-study clean
+.PHONY: all netlist test unit signoff loop-typ loop-corner levels-typ step-study clean
 
 all: netlist
 
@@ -27,9 +27,9 @@ signoff: netlist
 	@echo "pending rows (signoff/pending):"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# the whole modulator at typical, as CI runs it: the loop bench's four 81-cycle runs
+# the whole modulator at typical, as CI runs it: the start-up run, the prefix and its three level runs
 loop-typ: netlist
-	MARVIX_LOOP=typical signoff sim signoff/marvix.toml loop --corner tt
+	MARVIX_LOOP=typical signoff sim signoff/marvix.toml loop --corner tt --samples 0
 
 # longer runs than the loop bench's 90 minutes allow go through a configuration, generated here,
 # that includes the project's one and triples every time-out
@@ -40,6 +40,13 @@ build/long.toml:
 # the three 160-cycle level runs, averaged over their last 128 cycles
 levels-typ: netlist build/long.toml
 	MARVIX_LOOP=levels signoff sim build/long.toml loop --corner tt
+
+# one corner's nominal point and its mismatch samples, which CI leaves out for their cost, for
+# example make loop-corner CORNER=slow SAMPLES=2
+CORNER ?= slow
+SAMPLES ?= 2
+loop-corner: netlist build/long.toml
+	MARVIX_POINTS=all signoff sim build/long.toml loop --corner $(CORNER) --samples $(SAMPLES)
 
 # short runs against a 0.1 ns step ceiling
 step-study: netlist build/long.toml

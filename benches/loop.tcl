@@ -5,16 +5,8 @@ source [file join $root tcl measure.tcl]
 set tcycle 62.5e-9
 set nominal_fs 2.75
 set levels {positive 0.8 zero 0 negative -0.8}
-# the typical point: four 81-cycle runs from power-up, side by side, as {cycle level} steps; the
-# start-up run holds +0.8 FS from en, the level runs power up at zero and step at cycle 36, and
-# their level windows (cycles 45 to 80) start after 8 cycles of settling
-set run_cycles 81
-set runs {
-    startup {0 0.8}
-    positive {0 0 36 0.8}
-    zero {0 0}
-    negative {0 0 36 -0.8}
-}
+set windows [measure::run_windows]
+set prefix_cycles [dict get $windows prefix]
 
 proc fail_run {message} {
     puts stderr "loop: $message"
@@ -36,8 +28,10 @@ proc input_pwl {levels tcycle} {
     foreach {cycle level} $levels {
         set time [expr {($cycle + 0.5) * $tcycle}]
         if {$previous ne ""} {
-            lappend points_p [expr {$time}] [expr {0.6 + 0.2 * $previous}]
-            lappend points_n [expr {$time}] [expr {0.6 - 0.2 * $previous}]
+            if {$time > [lindex $points_p end-1]} {
+                lappend points_p [expr {$time}] [expr {0.6 + 0.2 * $previous}]
+                lappend points_n [expr {$time}] [expr {0.6 - 0.2 * $previous}]
+            }
             set time [expr {$time + 10e-9}]
         }
         lappend points_p $time [expr {0.6 + 0.2 * $level}]
@@ -47,21 +41,23 @@ proc input_pwl {levels tcycle} {
     list [join $points_p " "] [join $points_n " "]
 }
 
-proc write_deck {folder cycles levels tmax options} {
-    global root tcycle
-    file mkdir $folder
-    lassign [input_pwl $levels $tcycle] input_p input_n
-    set saves {}
-    foreach half {a b} {
-        for {set bit 0} {$bit < 9} {incr bit} {
-            lappend saves v($half$bit)
-        }
+proc write_sources {deck state} {
+    global tcycle
+    if {$state eq ""} {
+        # the supply ramps up with en low, so every latch starts from reset
+        puts $deck "vsupply vdd 0 pwl(0 0 5n {vdd})"
+        puts $deck "venable enable_source 0 pwl(0 0 {0.25*tcycle} 0 {0.25*tcycle+1n} {vdd})"
+    } else {
+        puts $deck "vsupply vdd 0 {vdd}"
+        puts $deck "venable enable_source 0 {vdd}"
+        puts $deck ".include $state"
     }
-    lappend saves v(chop)
-    # the last cycle's span runs half a period past its mid-cycle sample, and the power reads it
-    set stop [expr {($cycles + 0.6) * $tcycle}]
-    set deck [open [file join $folder run.sp] w]
-    puts $deck "* marvix loop run, $cycles cycles"
+}
+
+proc write_header {deck title levels options} {
+    global root tcycle
+    lassign [input_pwl $levels $tcycle] input_p input_n
+    puts $deck "* $title"
     puts $deck ".include $::env(SIGNOFF_HEADER)"
     puts $deck ".include $::env(SIGNOFF_NETLIST)"
     puts $deck ".include [file join $root spice marvix.spice]"
@@ -72,10 +68,30 @@ proc write_deck {folder cycles levels tmax options} {
     if {$options ne ""} {
         puts $deck ".options $options"
     }
+}
+
+# a run from power-up, or from the state that a prefix run saved
+proc write_deck {folder cycles levels tmax options {state ""}} {
+    global tcycle
+    file mkdir $folder
+    set saves {}
+    foreach half {a b} {
+        for {set bit 0} {$bit < 9} {incr bit} {
+            lappend saves v($half$bit)
+        }
+    }
+    lappend saves v(chop)
+    # the last cycle's span runs half a period past its mid-cycle sample, and the power reads it
+    set stop [expr {($cycles + 0.6) * $tcycle}]
+    set deck [open [file join $folder run.sp] w]
+    write_header $deck "marvix loop run, $cycles cycles" $levels $options
+    write_sources $deck $state
     puts $deck ".control"
     puts $deck "save [join $saves] v(xm.ccop) v(xm.ccon) i(vsupply)"
-    # the transient starts from the power-up ramp; the rings give no reliable operating point
-    puts $deck "tran $tcycle $stop 0 $tmax uic"
+    # from power-up the rings give no reliable operating point, so the run starts from the ramp; a
+    # continued run starts from an operating point with every node held at its saved voltage, so
+    # the devices' internal nodes agree with the saved state
+    puts $deck "tran $tcycle $stop 0 $tmax[expr {$state eq "" ? " uic" : ""}]"
     puts $deck "rusage all"
     puts $deck "set wr_singlescale"
     puts $deck "set wr_vecnames"
@@ -85,6 +101,63 @@ proc write_deck {folder cycles levels tmax options} {
     puts $deck ".endc"
     puts $deck ".end"
     close $deck
+}
+
+# power-up at zero input; only the last time point is kept, with every node
+proc write_prefix_deck {folder cycles tmax options} {
+    global tcycle
+    file mkdir $folder
+    set stop [expr {$cycles * $tcycle}]
+    set deck [open [file join $folder run.sp] w]
+    write_header $deck "marvix loop prefix, $cycles cycles" {0 0} $options
+    write_sources $deck ""
+    puts $deck ".control"
+    puts $deck "tran $tcycle $stop [expr {$stop - 0.01 * $tcycle}] $tmax uic"
+    puts $deck "rusage all"
+    puts $deck "set wr_singlescale"
+    puts $deck "set wr_vecnames"
+    puts $deck "wrdata state.txt all"
+    puts $deck "quit"
+    puts $deck ".endc"
+    puts $deck ".end"
+    close $deck
+}
+
+# the prefix's last time point as initial conditions; device-internal nodes and branch currents
+# follow from the operating point, and source nodes are held by their sources
+proc write_state {folder} {
+    set channel [open [file join $folder state.txt] r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] < 2} {
+        fail_run "$folder: state.txt has no time point"
+    }
+    set names [lindex $lines 0]
+    set values [lindex $lines end]
+    if {[llength $names] != [llength $values]} {
+        fail_run "$folder: state.txt has [llength $names] names and [llength $values] values"
+    }
+    set held {time vdd clock_source enable_source input_p input_n}
+    set conditions {}
+    foreach name $names value $values {
+        if {[string first "#" $name] >= 0 || $name in $held} {
+            continue
+        }
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            fail_run "$folder: node $name has no voltage in state.txt: '$value'"
+        }
+        lappend conditions ".ic v($name)=$value"
+    }
+    foreach node {xm.topp xm.topn xm.vbp xm.ccop xm.ccon a0 b0 chop} {
+        if {$node ni $names} {
+            fail_run "$folder: state.txt holds no voltage for $node"
+        }
+    }
+    set path [file join $folder state.ic]
+    set channel [open $path w]
+    puts $channel [join $conditions \n]
+    close $channel
+    return $path
 }
 
 # fH of an SRO on the real bias at this corner, for the end-of-range count
@@ -130,6 +203,11 @@ proc read_fh {folder} {
     return $fh
 }
 
+proc start_run {folder} {
+    file delete [file join $folder done]
+    exec sh -c "cd [list $folder] && ngspice -b run.sp > run.log 2>&1; echo \$? > done" &
+}
+
 proc wait_runs {folders} {
     # ngspice in batch mode always exits 0, so success is read from the log and the tables
     foreach folder $folders {
@@ -142,9 +220,7 @@ proc wait_runs {folders} {
 # runs is a list of {folder tables}: the tables that each run must write
 proc run_all {runs} {
     foreach run $runs {
-        set folder [lindex $run 0]
-        file delete [file join $folder done]
-        exec sh -c "cd [list $folder] && ngspice -b run.sp > run.log 2>&1; echo \$? > done" &
+        start_run [lindex $run 0]
     }
     wait_runs [lmap run $runs {lindex $run 0}]
     foreach run $runs {
@@ -234,17 +310,21 @@ proc write_cycle_table {folder vdd cycles} {
     close $channel
 }
 
-proc typical_figures {directory vdd} {
-    global nominal_fs run_cycles runs
+proc run_names {startup} {
+    expr {$startup ? {startup positive zero negative} : {positive zero negative}}
+}
+
+proc point_figures {directory vdd startup} {
+    global nominal_fs windows
     set records {}
-    foreach name [dict keys $runs] {
+    foreach name [run_names $startup] {
         set folder [file join $directory run_$name]
-        write_cycle_table $folder $vdd $run_cycles
+        write_cycle_table $folder $vdd [measure::run_cycles $windows $name]
         dict set records $name [list [file join $folder cycles.txt] [file join $folder wave.txt]]
     }
     lassign [column_names] a b
     measure::run_bench_figures $records -vdd $vdd -nominal $nominal_fs -a $a -b $b -chop chop \
-        -current i(vsupply) -cco_p v(xm.ccop) -cco_n v(xm.ccon)
+        -current i(vsupply) -cco_p v(xm.ccop) -cco_n v(xm.ccon) -startup $startup
 }
 
 proc cycle_codes {folder vdd cycles} {
@@ -254,25 +334,27 @@ proc cycle_codes {folder vdd cycles} {
     measure::codes [measure::cycle_counts $table $a $b chop [expr {$vdd / 2.0}]]
 }
 
-proc saturated_run {folder vdd end_count} {
+# end runs at the count that fH allows, from cycle 48 after en
+proc saturated_run {folder run vdd end_count} {
+    global windows
     lassign [column_names] a b
     set table [measure::read_table [file join $folder cycles.txt] [concat time $a $b chop]]
     set counts [measure::cycle_counts $table $a $b chop [expr {$vdd / 2.0}]]
-    measure::end_run_cycles $counts [dict get [measure::run_windows] end_run_from] $end_count
+    set from [expr {max(0, [dict get $windows end_run_from] - [measure::run_offset $windows $run])}]
+    measure::end_run_cycles $counts $from $end_count
 }
 
 proc level_figures {folder vdd cycles} {
     measure::window_mean [cycle_codes $folder $vdd $cycles] [expr {$cycles - 128}] 128
 }
 
-# runs that wait for the corner work
 set corner [env_or SIGNOFF_CORNER tt]
 set seed [env_or SIGNOFF_SEED ""]
-if {$corner ne "tt" || $seed ne ""} {
-    fail_run "corner and mismatch runs of the loop start with the corner work (corner $corner, seed '$seed')"
-}
-# typical (CI), levels, all or step; make loop-typ, levels-typ and step-study set it
+# typical (CI), levels or step; make loop-typ, loop-corner, levels-typ and step-study set it
 set mode [env_or MARVIX_LOOP typical]
+if {($corner ne "tt" || $seed ne "") && [env_or MARVIX_POINTS typical] ne "all"} {
+    fail_run "corner and mismatch points of the loop run outside CI, by make loop-corner (corner $corner, seed '$seed')"
+}
 
 set vdd [env_or SIGNOFF_VDD 1.2]
 set tmax [env_or MARVIX_TMAX 0.25n]
@@ -281,46 +363,65 @@ set directory [env_or SIGNOFF_DIR [pwd]]
 set folders {}
 
 switch -- $mode {
-    typical - levels - all {
+    typical {
+        # nominal points carry the start-up run; seeded points read the levels alone
+        set startup [expr {$seed eq ""}]
         set tables {digital.txt wave.txt}
-        if {$mode in {typical all}} {
-            write_fh_deck [file join $directory sro_fh]
-            lappend folders [list [file join $directory sro_fh] {}]
-            foreach {name steps} $runs {
-                write_deck [file join $directory run_$name] $run_cycles $steps $tmax $options
-                lappend folders [list [file join $directory run_$name] $tables]
-            }
-        }
-        if {$mode in {levels all}} {
-            foreach {name level} $levels {
-                write_deck [file join $directory level_$name] 160 [list 0 $level] $tmax $options
-                lappend folders [list [file join $directory level_$name] $tables]
-            }
+        set fh_folder [file join $directory sro_fh]
+        write_fh_deck $fh_folder
+        start_run $fh_folder
+        set running [list $fh_folder]
+        if {$startup} {
+            set folder [file join $directory run_startup]
+            write_deck $folder [measure::run_cycles $windows startup] {0 0.8} $tmax $options
+            start_run $folder
+            lappend running $folder
         }
 
-        # the runs share nothing, so they run side by side
+        # the level runs continue from the prefix's state, side by side
+        set prefix_folder [file join $directory prefix]
+        write_prefix_deck $prefix_folder $prefix_cycles $tmax $options
+        start_run $prefix_folder
+        wait_runs [list $prefix_folder]
+        check_log $prefix_folder state.txt
+        set state [write_state $prefix_folder]
+        foreach {name level} $levels {
+            set folder [file join $directory run_$name]
+            write_deck $folder [measure::run_cycles $windows $name] [list 0 0 0 $level] $tmax $options $state
+            start_run $folder
+            lappend running $folder
+        }
+        wait_runs $running
+        check_log $fh_folder {}
+        foreach name [run_names $startup] {
+            check_log [file join $directory run_$name] $tables
+        }
+
+        print_figures [point_figures $directory $vdd $startup]
+        set fh [read_fh $fh_folder]
+        set end_count [expr {int(floor(18.0 * $fh * 1e6 * $tcycle))}]
+        puts [format "sro_fh_mhz = %.6g" $fh]
+        puts "end_count = $end_count"
+        set longest 0
+        print_figures [cost $prefix_folder $prefix_cycles] "prefix_"
+        foreach name [run_names $startup] {
+            set folder [file join $directory run_$name]
+            set longest [expr {max($longest, [saturated_run $folder $name $vdd $end_count])}]
+            print_figures [cost $folder [measure::run_cycles $windows $name]] "${name}_"
+        }
+        puts "end_run_saturated_cycles = $longest"
+    }
+    levels {
+        set tables {digital.txt wave.txt}
+        foreach {name level} $levels {
+            write_deck [file join $directory level_$name] 160 [list 0 $level] $tmax $options
+            lappend folders [list [file join $directory level_$name] $tables]
+        }
         run_all $folders
-
-        if {$mode in {typical all}} {
-            print_figures [typical_figures $directory $vdd]
-            set fh [read_fh [file join $directory sro_fh]]
-            set end_count [expr {int(floor(18.0 * $fh * 1e6 * $tcycle))}]
-            puts [format "sro_fh_mhz = %.6g" $fh]
-            puts "end_count = $end_count"
-            set longest 0
-            foreach name [dict keys $runs] {
-                set folder [file join $directory run_$name]
-                set longest [expr {max($longest, [saturated_run $folder $vdd $end_count])}]
-                print_figures [cost $folder $run_cycles] "${name}_"
-            }
-            puts "end_run_saturated_cycles = $longest"
-        }
-        if {$mode in {levels all}} {
-            foreach {name level} $levels {
-                set folder [file join $directory level_$name]
-                print_figures [level_figures $folder $vdd 160] "${name}_level_"
-                print_figures [cost $folder 160] "${name}_level_"
-            }
+        foreach {name level} $levels {
+            set folder [file join $directory level_$name]
+            print_figures [level_figures $folder $vdd 160] "${name}_level_"
+            print_figures [cost $folder 160] "${name}_level_"
         }
     }
     step {

@@ -5,7 +5,7 @@ namespace eval measure {
     namespace export read_table cycle_counts codes sinc3_weights window_mean \
         end_run_cycles cycle_span rising_crossings cco_running sro_running \
         rings_running power_uw sample_cycles \
-        level_summary run_windows run_figures run_bench_figures
+        level_summary run_windows run_cycles run_offset run_figures run_bench_figures
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
@@ -383,58 +383,102 @@ proc measure::check_nominal {nominal} {
     }
 }
 
-# offset, bow, gain and start-up error from the three level codes
+# offset, bow and gain from the three level codes, and the start-up error where a start-up code is
+# given
 proc measure::level_summary {positive zero negative startup nominal} {
     set span [expr {$positive - $negative}]
     if {$span == 0} {
         fail "the +0.8 and -0.8 codes are equal, so the full-scale code is zero"
     }
     set fs [expr {$span / 1.6}]
-    dict create \
+    set figures [dict create \
         fs $fs \
         span_fs [expr {$span / $nominal}] \
         offset_pct [expr {100.0 * $zero / $fs}] \
         bow_pct [expr {100.0 * ($positive + $negative - 2.0 * $zero) / 2.0 / $fs}] \
-        gain_error_pct [expr {100.0 * ($fs / $nominal - 1.0)}] \
-        startup_error_pct [expr {100.0 * ($startup - $positive) / $fs}]
+        gain_error_pct [expr {100.0 * ($fs / $nominal - 1.0)}]]
+    if {$startup ne ""} {
+        dict set figures startup_error_pct [expr {100.0 * ($startup - $positive) / $fs}]
+    }
+    return $figures
 }
 
-# four runs from power-up, 81 cycles each: the start-up run holds +0.8 FS from power-up and
-# carries the ring check and the start-up window; the level runs power up at zero, the +0.8 and
-# -0.8 runs step at cycle 36, and each level window starts after 8 cycles of settling
+# Cycles count from en. The start-up run holds +0.8 FS from power-up and carries the ring check and
+# the start-up window. The level runs continue a prefix run that powers up at zero, so their first
+# cycle is the prefix's length: they step to their level there and read it after nine cycles of
+# settling.
 proc measure::run_windows {} {
-    dict create level {45 36} startup {48 33} rings {16 32} end_run_from 48
+    dict create prefix 30 level {39 36} startup {48 33} rings {16 32} end_run_from 48
 }
 
-proc measure::run_figures {runs windows args} {
-    set options [merge_options {-nominal 2.75 -end_count 9} $args]
-    set nominal [dict get $options -nominal]
-    check_nominal $nominal
-    foreach name {level startup end_run_from} {
+proc measure::check_windows {windows names} {
+    foreach name $names {
         if {![dict exists $windows $name]} {
             fail "no $name window"
         }
     }
+    set prefix [dict get $windows prefix]
+    check_index $prefix "prefix length"
+    lassign [dict get $windows level] start length
+    check_index $start "level window start"
+    if {$prefix < 1 || $start < $prefix} {
+        fail "the level window starts at cycle $start, before the prefix of $prefix cycles ends"
+    }
+}
+
+# cycles that each run must cover
+proc measure::run_cycles {windows run} {
+    check_windows $windows {prefix level startup}
+    if {$run eq "startup"} {
+        lassign [dict get $windows startup] start length
+        return [expr {$start + $length}]
+    }
+    lassign [dict get $windows level] start length
+    expr {$start + $length - [dict get $windows prefix]}
+}
+
+# the first cycle of a run, counted from en
+proc measure::run_offset {windows run} {
+    expr {$run eq "startup" ? 0 : [dict get $windows prefix]}
+}
+
+proc measure::run_names {startup} {
+    expr {$startup ? {positive zero negative startup} : {positive zero negative}}
+}
+
+proc measure::run_figures {runs windows args} {
+    set options [merge_options {-nominal 2.75 -end_count 9 -startup 1} $args]
+    set nominal [dict get $options -nominal]
+    check_nominal $nominal
+    set startup [dict get $options -startup]
+    if {![string is boolean -strict $startup]} {
+        fail "-startup must be a boolean: \"$startup\""
+    }
+    check_windows $windows {prefix level startup end_run_from}
+    if {!$startup && [dict exists $runs startup]} {
+        fail "a start-up run was given to a point without one"
+    }
 
     set figures {}
     set longest 0
-    foreach run {positive zero negative startup} {
+    foreach run [run_names $startup] {
         if {![dict exists $runs $run]} {
             fail "no $run run"
         }
         set counts [dict get $runs $run]
         set codes [codes $counts]
+        set offset [run_offset $windows $run]
         set window [expr {$run eq "startup" ? "startup" : "level"}]
         lassign [dict get $windows $window] start length
-        set mean [window_mean $codes $start $length $run]
+        set mean [window_mean $codes [expr {$start - $offset}] $length $run]
         dict set figures code_$run [dict get $mean sinc3]
         dict set figures plain_$run [dict get $mean plain]
-        set longest [expr {max($longest, [end_run_cycles $counts [dict get $windows end_run_from] \
-            [dict get $options -end_count]])}]
+        set from [expr {max(0, [dict get $windows end_run_from] - $offset)}]
+        set longest [expr {max($longest, [end_run_cycles $counts $from [dict get $options -end_count]])}]
     }
     set figures [dict merge $figures [level_summary [dict get $figures code_positive] \
         [dict get $figures code_zero] [dict get $figures code_negative] \
-        [dict get $figures code_startup] $nominal]]
+        [expr {$startup ? [dict get $figures code_startup] : ""}] $nominal]]
     dict set figures end_run_cycles $longest
     return $figures
 }
@@ -463,7 +507,7 @@ proc measure::read_wave {path options} {
     return $wave
 }
 
-# records: for each run, its cycle table and waveform table
+# records: for each run, its cycle table and waveform table, with times from the run's own start
 proc measure::run_bench_figures {records args} {
     set default_a {}
     set default_b {}
@@ -472,20 +516,20 @@ proc measure::run_bench_figures {records args} {
         lappend default_b b$bit
     }
     set options [merge_options [dict create \
-        -vdd 1.2 -nominal 2.75 -end_count 9 -windows [run_windows] \
+        -vdd 1.2 -nominal 2.75 -end_count 9 -windows [run_windows] -startup 1 \
         -time time -a $default_a -b $default_b -chop chop \
         -wave_time time -current i_vdd -cco_p cco_p -cco_n cco_n] $args]
     set vdd [dict get $options -vdd]
     check_number $vdd "vdd"
     set windows [dict get $options -windows]
-    foreach name {level rings} {
-        if {![dict exists $windows $name]} {
-            fail "no $name window"
-        }
+    check_windows $windows {prefix level rings}
+    set startup [dict get $options -startup]
+    if {![string is boolean -strict $startup]} {
+        fail "-startup must be a boolean: \"$startup\""
     }
 
     set runs {}
-    foreach run {positive zero negative startup} {
+    foreach run [run_names $startup] {
         if {![dict exists $records $run]} {
             fail "no $run record"
         }
@@ -494,25 +538,28 @@ proc measure::run_bench_figures {records args} {
         dict set runs $run $counts
         dict set cycle_times $run $times
     }
-    set figures [run_figures $runs $windows \
-        -nominal [dict get $options -nominal] -end_count [dict get $options -end_count]]
+    set figures [run_figures $runs $windows -nominal [dict get $options -nominal] \
+        -end_count [dict get $options -end_count] -startup $startup]
 
     # rings at the start of the start-up run
-    set counts [dict get $runs startup]
-    set times [dict get $cycle_times startup]
-    set wave [read_wave [lindex [dict get $records startup] 1] $options]
-    lassign [dict get $windows rings] start length
-    check_window [llength $counts] $start $length "rings"
-    set last [expr {$start + $length - 1}]
-    lassign [cycle_span $times $start $last] span_start span_stop
-    dict set figures rings_running [rings_running $wave $counts $start $last \
-        $span_start $span_stop [expr {$vdd / 2.0}]]
+    if {$startup} {
+        set counts [dict get $runs startup]
+        set times [dict get $cycle_times startup]
+        set wave [read_wave [lindex [dict get $records startup] 1] $options]
+        lassign [dict get $windows rings] start length
+        check_window [llength $counts] $start $length "rings"
+        set last [expr {$start + $length - 1}]
+        lassign [cycle_span $times $start $last] span_start span_stop
+        dict set figures rings_running [rings_running $wave $counts $start $last \
+            $span_start $span_stop [expr {$vdd / 2.0}]]
+    }
 
     # power over the level window of the zero run
     set counts [dict get $runs zero]
     set times [dict get $cycle_times zero]
     set wave [read_wave [lindex [dict get $records zero] 1] $options]
     lassign [dict get $windows level] start length
+    set start [expr {$start - [run_offset $windows zero]}]
     check_window [llength $counts] $start $length "power"
     lassign [cycle_span $times $start [expr {$start + $length - 1}]] span_start span_stop
     dict set figures power_uw [power_uw [dict get $wave time] [dict get $wave current] \

@@ -122,12 +122,13 @@ proc level_counts {stretches {length 81}} {
 }
 
 # end runs are codes whose a or b count is 9 (code 1 on base 8, -2 on base 7, 2 on base 7), so
-# they do not move the window means; the settling cycles before each window hold other codes
+# they do not move the window means; the settling cycles before each window hold other codes. The
+# level runs start at cycle 30 from en, so their window is cycles 9 to 44 of their own.
 proc reference_runs {{zero_run 8} {negative_run 10} {startup_run 0}} {
     dict create \
-        positive [level_counts {0 35 0 2 36 44 -7 2 45 80 3 2}] \
-        zero [level_counts [list 0 44 5 2 45 80 1 2 50 [expr {49 + $zero_run}] 1 8]] \
-        negative [level_counts [list 0 35 0 2 36 44 4 2 45 80 -2 2 60 [expr {59 + $negative_run}] -2 7]] \
+        positive [level_counts {0 8 -7 2 9 44 3 2} 45] \
+        zero [level_counts [list 0 8 5 2 9 44 1 2 20 [expr {19 + $zero_run}] 1 8] 45] \
+        negative [level_counts [list 0 8 4 2 9 44 -2 2 30 [expr {29 + $negative_run}] -2 7] 45] \
         startup [level_counts [list 0 47 -7 2 48 80 2 2 55 [expr {54 + $startup_run}] 2 7]]
 }
 
@@ -469,7 +470,7 @@ test measure-run-figures {the figures of known window codes} -body {
 
 test measure-run-figures-plain {plain means beside the sinc3 means} -body {
     set runs [reference_runs]
-    dict set runs positive [lreplace [dict get $runs positive] 46 46 {40 1 0}]
+    dict set runs positive [lreplace [dict get $runs positive] 10 10 {40 1 0}]
     set figures [measure::run_figures $runs [measure::run_windows]]
     list [dict get $figures code_positive] [dict get $figures plain_positive]
 } -match close -result [list [expr {3 + 36 / 1728.}] 4.0]
@@ -480,11 +481,11 @@ test measure-run-figures-nominal {the nominal full-scale code is a parameter} -b
 } -match close -result {25.0 2.0}
 
 test measure-run-figures-windows {the windows are arguments} -body {
-    set windows {level {40 36} startup {20 20} end_run_from 48}
+    set windows {prefix 20 level {30 36} startup {20 20} end_run_from 48}
     set runs [dict create \
-        positive [level_counts {0 39 4 2 40 80 6 2}] \
-        zero [level_counts {0 80 0 2}] \
-        negative [level_counts {0 80 -4 2}] \
+        positive [level_counts {0 9 4 2 10 45 6 2} 46] \
+        zero [level_counts {0 45 0 2} 46] \
+        negative [level_counts {0 45 -4 2} 46] \
         startup [level_counts {0 80 4 2}]]
     figure_list [measure::run_figures $runs $windows]
 } -match close -result [list 6.25 0.0 16.0 [expr {100 * (6.25 / 2.75 - 1)}] [expr {10 / 2.75}] -32.0 6.0 0.0 -4.0 4.0]
@@ -509,9 +510,9 @@ test measure-run-figures-zero-span {equal codes at +0.8 and -0.8 fail} -body {
 
 test measure-run-figures-short {a run too short for the level window fails} -body {
     set runs [reference_runs]
-    dict set runs zero [lrange [dict get $runs zero] 0 69]
+    dict set runs zero [lrange [dict get $runs zero] 0 39]
     measure::run_figures $runs [measure::run_windows]
-} -returnCodes error -match glob -result {*zero window*outside the 70 cycles*}
+} -returnCodes error -match glob -result {*zero window*outside the 40 cycles*}
 
 test measure-run-figures-missing-startup {a missing start-up run fails} -body {
     measure::run_figures [dict remove [reference_runs] startup] [measure::run_windows]
@@ -524,6 +525,40 @@ test measure-run-figures-missing-run {a missing level run fails} -body {
 test measure-run-figures-option {an unknown option fails} -body {
     measure::run_figures [reference_runs] [measure::run_windows] -nominl 2.5
 } -returnCodes error -match glob -result {*unknown option -nominl*}
+
+test measure-run-figures-end-run-prefix {a level run counts end runs from cycle 48 after en, its own cycle 18} -body {
+    set runs [reference_runs 0 0]
+    set zero [dict get $runs zero]
+    foreach cycle {14 15 16 17} {
+        lset zero $cycle {9 8 0}
+    }
+    lset zero 18 {9 8 0}
+    lset zero 19 {9 8 0}
+    dict set runs zero $zero
+    dict get [measure::run_figures $runs [measure::run_windows]] end_run_cycles
+} -result 2
+
+test measure-run-cycles {the start-up run covers 81 cycles and each level run 45} -body {
+    list [measure::run_cycles [measure::run_windows] startup] [measure::run_cycles [measure::run_windows] zero]
+} -result {81 45}
+
+test measure-run-figures-level-before-prefix {a level window that starts inside the prefix fails} -body {
+    measure::run_figures [reference_runs] {prefix 40 level {39 36} startup {48 33} end_run_from 48}
+} -returnCodes error -match glob -result {*before the prefix*}
+
+test measure-run-figures-seeded {a point without a start-up run gives the level figures alone} -body {
+    set figures [measure::run_figures [dict remove [reference_runs] startup] [measure::run_windows] -startup 0]
+    list [dict get $figures offset_pct] [dict get $figures bow_pct] [dict get $figures end_run_cycles] \
+        [dict exists $figures startup_error_pct] [dict exists $figures code_startup]
+} -match glob -result {32.0 -16.0 10 0 0}
+
+test measure-run-figures-seeded-extra {a start-up run given to a point without one fails} -body {
+    measure::run_figures [reference_runs] [measure::run_windows] -startup 0
+} -returnCodes error -match glob -result {*start-up run was given*}
+
+test measure-run-figures-startup-flag {a start-up flag that is not a boolean fails} -body {
+    measure::run_figures [reference_runs] [measure::run_windows] -startup maybe
+} -returnCodes error -match glob -result {*must be a boolean*}
 
 # bench files
 
@@ -551,7 +586,7 @@ test measure-bench-figures {every figure from the three pairs of bench tables} -
     concat [figure_list $figures] [dict get $figures end_run_cycles] [dict get $figures rings_running] \
         [dict get $figures power_uw]
 } -match close -result [concat $reference_figures 10 3 \
-    [expr {-1.2e6 * [supply_current [expr {$enable_time + 63 * $period}]]}]]
+    [expr {-1.2e6 * [supply_current [expr {$enable_time + 27 * $period}]]}]]
 
 test measure-bench-rings-four {a running cco_n makes four rings} -setup {
     set records [reference_records "" [write_wave_table bench_wave_four.txt $bench_stop 9e6]]
@@ -571,11 +606,11 @@ test measure-bench-rings-startup-run {the rings are read from the start-up run} 
 
 test measure-bench-short-table {a cycle table too short for the windows fails} -setup {
     set records [reference_records]
-    set short [write_cycle_table bench_cycles_short.txt [lrange [dict get [reference_runs] zero] 0 69]]
+    set short [write_cycle_table bench_cycles_short.txt [lrange [dict get [reference_runs] zero] 0 39]]
     dict set records zero [list $short $bench_wave]
 } -body {
     measure::run_bench_figures $records
-} -returnCodes error -match glob -result {*outside the 70 cycles*}
+} -returnCodes error -match glob -result {*outside the 40 cycles*}
 
 test measure-bench-missing-wave-column {a waveform table without cco_n fails} -setup {
     set records [reference_records]
@@ -602,11 +637,17 @@ test measure-bench-missing-record {a missing level record fails} -body {
 
 test measure-bench-wave-short {a waveform that ends before the power window fails} -setup {
     set records [reference_records]
-    set early [write_wave_table bench_wave_early.txt 4e-6]
+    set early [write_wave_table bench_wave_early.txt 2e-6]
     dict set records zero [list [lindex [dict get $records zero] 0] $early]
 } -body {
     measure::run_bench_figures $records
 } -returnCodes error -match glob -result {*power span*outside*}
+
+test measure-bench-seeded {a point without a start-up record gives no ring count} -body {
+    set figures [measure::run_bench_figures [dict remove [reference_records] startup] -startup 0]
+    list [dict exists $figures rings_running] [dict get $figures offset_pct] \
+        [expr {abs([dict get $figures power_uw] + 1.2e6 * [supply_current [expr {$enable_time + 27 * $period}]]) < 1e-6}]
+} -result {0 32.0 1}
 
 test measure-sample-cycles {each sample takes the last point at or before its time} -body {
     set table [dict create time {0 1 2 2 3 5} level {10 11 12 13 14 15}]
