@@ -2,8 +2,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
 
-.PHONY: all netlist test unit signoff loop-typ levels-typ step-study clean
+.PHONY: all netlist layout layout-png test unit signoff loop-typ levels-typ step-study clean
 
 all: netlist
 
@@ -17,13 +19,28 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { cat $@.log; echo "no netlist for $<"; exit 1; }
 	@grep -q '^\.subckt $*' $@ || { echo "$@ has no .subckt $*"; exit 1; }
 
+layout: build/layout/dac.gds build/layout/dac.spice
+
+build/layout/dac.gds: layout/dac.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/dac.py $@
+
+# the array's LVS netlist is its schematic without the estimated wire loads, which the drawn wires replace
+build/layout/dac.spice: build/xschem/dac.spice
+	@mkdir -p $(@D)
+	grep -v ' cparasitic ' $< > $@
+
+# the committed picture of the array
+layout-png: build/layout/dac.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/render.py $< doc/dac_layout.png
+
 test: netlist unit signoff
 
 unit:
 	tclsh tests/run.tcl
 
 # every configuration, whole; the pending list is printed with the verdict
-signoff: netlist
+signoff: netlist layout
 	@echo "pending rows (signoff/pending):"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
