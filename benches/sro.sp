@@ -110,11 +110,13 @@ end
 let fl = 1e-6*freq[0]
 let fh = 1e-6*freq[1]
 let a2 = 18*(freq[1] - freq[0])/16e6
+let idle = 18*freq[0]/16e6
 let margin = vth - highlow
 let idd = -1e6*ihigh
 echo "fl_mhz = $&fl"
 echo "fh_mhz = $&fh"
 echo "a2 = $&a2"
+echo "idle_count = $&idle"
 echo "low_margin_v = $&margin"
 echo "tap_spacing_pct = $&spacing"
 echo "idd_ua = $&idd"
