@@ -150,3 +150,43 @@ trtol 10 (reltol 1e-4, scratch copy) stopped with 'Timestep too small' at 1.076 
 
 The typical point was then cut to four 81-cycle runs: the start-up run at +0.8 FS, and three level
 runs that power up at zero, step at cycle 36 and read their level over cycles 45 to 80.
+
+DAC array refused by LVS with its wire-load estimates
+-----------------------------------------------------
+
+The array's schematic carried estimated wire loads (cparasitic) on its select lines and outputs.
+LVS refused that netlist, because an ideal capacitor has no drawn counterpart. Once the array was
+drawn, the estimates were taken out of the schematic, since the extracted netlist replaces them.
+
+DAC array DRC at the line-swap switch gates
+-------------------------------------------
+
+The first DRC run found eight M2.c1 violations at the gate vias of the line-swap switches: the Metal2
+lead started below its Via1 and left no end cap. The lead now starts above the via.
+
+DAC matching bench steering 17 units
+------------------------------------
+
+The first matching run read 17 units in place of one, because the bench drove the select levels
+inverted. A PMOS steering switch conducts with its gate low, and the levels were corrected.
+
+Coupling between opposite DAC select lines
+------------------------------------------
+
+The first extraction showed about 50 fF between a_one and a_zero and between b_one and b_zero,
+lines that feed opposite outputs on neighbouring Metal3 buses. The buses were reordered so that
+lines feeding the same output are neighbours, and narrowed to 0.22 um. One opposite pair is left,
+at 40 fF. The extracted loads on the select lines (61 to 92 fF) are well above the 10 fF that the
+schematic had estimated.
+
+Level run at trtol 20 stopping on a Newton failure
+--------------------------------------------------
+
+The typical point was run once with the level runs continued from the prefix's state, at
+reltol 1e-4, trtol 20 and KLU (scratch copy, before the array was drawn). The prefix reached its 30
+cycles at 22 CPU-s a cycle, but the zero level run stopped with 'Timestep too small' at 1.196 us of
+its own time, its cycle 19. The start-up run and the other two level runs had not stopped when they
+were stopped by hand, to free the cores. With the earlier runs (the 204-cycle deck, which stopped at
+the same point twice, and the three 160-cycle runs, of which two stopped), trtol 20 has stopped about
+once in 80 simulated cycles here, so a run remade from its start at reltol 1e-4 after each stop
+would cost more on average than reltol 1e-4 alone. The loop bench keeps reltol 1e-4.
