@@ -187,6 +187,8 @@ reltol 1e-4, trtol 20 and KLU (scratch copy, before the array was drawn). The pr
 cycles at 22 CPU-s a cycle, but the zero level run stopped with 'Timestep too small' at 1.196 us of
 its own time, its cycle 19. The start-up run and the other two level runs had not stopped when they
 were stopped by hand, to free the cores. With the earlier runs (the 204-cycle deck, which stopped at
-the same point twice, and the three 160-cycle runs, of which two stopped), trtol 20 has stopped about
-once in 80 simulated cycles here, so a run remade from its start at reltol 1e-4 after each stop
-would cost more on average than reltol 1e-4 alone. The loop bench keeps reltol 1e-4.
+the same point twice, and the three 160-cycle runs, of which two stopped), trtol 20 has met four
+distinct stops in about 570 simulated cycles here. If a run were remade from its start at
+reltol 1e-4 after a stop, an 81-cycle run would cost more on average than at reltol 1e-4 alone, a
+45-cycle run would save about a tenth, and a stop late in a run would nearly double its wall time.
+The loop bench keeps reltol 1e-4.
