@@ -208,12 +208,37 @@ proc start_run {folder} {
     exec sh -c "cd [list $folder] && ngspice -b run.sp > run.log 2>&1; echo \$? > done" &
 }
 
+# A run that stops on 'Timestep too small' is made again from its start with the fallback
+# options, once. The stop is a Newton failure at a flip-flop event, which repeats at the same step
+# settings but not at others.
 proc wait_runs {folders} {
-    # ngspice in batch mode always exits 0, so success is read from the log and the tables
-    foreach folder $folders {
-        while {![file exists [file join $folder done]]} {
-            after 5000
+    global fallback restarted
+    set waiting $folders
+    while {[llength $waiting]} {
+        after 5000
+        set still {}
+        foreach folder $waiting {
+            if {![file exists [file join $folder done]]} {
+                lappend still $folder
+                continue
+            }
+            set log [read_file [file join $folder run.log]]
+            if {$fallback ne "" && $folder ni $restarted && [string match "*Timestep too small*" $log]} {
+                file rename -force [file join $folder run.log] [file join $folder stopped.log]
+                set deck [read_file [file join $folder run.sp]]
+                if {![regsub -line {^\.options .*$} $deck ".options $fallback" deck]} {
+                    fail_run "$folder: the deck has no options line to replace"
+                }
+                set channel [open [file join $folder run.sp] w]
+                puts -nonewline $channel $deck
+                close $channel
+                puts stderr "loop: $folder stopped, made again with '$fallback'"
+                lappend restarted $folder
+                start_run $folder
+                lappend still $folder
+            }
         }
+        set waiting $still
     }
 }
 
@@ -357,8 +382,10 @@ if {($corner ne "tt" || $seed ne "") && [env_or MARVIX_POINTS typical] ne "all"}
 }
 
 set vdd [env_or SIGNOFF_VDD 1.2]
-set tmax [env_or MARVIX_TMAX 0.25n]
+set tmax [env_or MARVIX_TMAX 0.24n]
 set options [env_or MARVIX_OPTIONS "reltol=1e-4"]
+set fallback [env_or MARVIX_FALLBACK "reltol=1e-4 trtol=5"]
+set restarted {}
 set directory [env_or SIGNOFF_DIR [pwd]]
 set folders {}
 
@@ -410,6 +437,7 @@ switch -- $mode {
             print_figures [cost $folder [measure::run_cycles $windows $name]] "${name}_"
         }
         puts "end_run_saturated_cycles = $longest"
+        puts "restarted_runs = [llength $restarted]"
     }
     levels {
         set tables {digital.txt wave.txt}
@@ -425,7 +453,9 @@ switch -- $mode {
         }
     }
     step {
-        # short runs at fixed input: a 0.1 ns ceiling as the reference, then each candidate
+        # short runs at fixed input: a 0.1 ns ceiling as the reference, then each candidate, with
+        # no fallback, since each run stands for its own setting
+        set fallback ""
         set cycles [env_or MARVIX_STEP_CYCLES 40]
         set candidates [env_or MARVIX_STEP_CANDIDATES {{0.1n reltol=1e-4} {0.25n reltol=1e-4} {0.25n {reltol=1e-4 trtol=20 klu}}}]
         set index 0

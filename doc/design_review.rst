@@ -148,3 +148,93 @@ Cases of the second reading
        typical input current, and f0 stays inside its window at the three corners (16.7 to
        23.2 MHz), with little margin at slow. Holding Vcco from the replica loop is open.
      - cco_f0 row at every corner; function row at the corners (pending)
+
+Faults of the first build
+-------------------------
+
+The typical build was read as netlists and recorded runs, CI was run on a clean clone, and the loop
+was run in a phase-domain model with the block figures that the build measured at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A cycle of the whole modulator costs 38.5 to 51 CPU-s at reltol 1e-4, so the loop's corner
+       and mismatch points cannot run in CI and the locked rows at those points go unjudged.
+       Looser settings stop on a Newton failure at a kit flip-flop event.
+     - high
+     - The level runs continue from a 30-cycle prefix's saved state, so a nominal point simulates
+       246 cycles and a seeded point 165 (324 and 243 before). trtol 20 was not taken: it stopped
+       a level run of the new point at its cycle 19, the fourth distinct stop in about 570 cycles.
+       The nine points still do not fit CI. Open.
+     - loop rows at tt in CI; corner and mismatch points by make loop-corner (pending)
+   * - 2
+     - Kcco Idac is 0.897 MHz a unit at tt, 25% above the 0.72 MHz of a1 = 0.09. With +30% on
+       both gains and half a clock of excess delay the PFD phase runs away in the phase-domain
+       model (SNDR 13 dB), where 0.72 MHz holds it at 0.64 to 0.80 cycle.
+     - high
+     - The cco_gain row is narrowed to 0.61 to 0.83 MHz. A reworked ring (stage feed of 22
+       squares of rppd, 0.3 um devices, replica at 1/18) gave 0.792, 0.836 and 0.589 MHz at tt,
+       slow and fast and 0.984 MHz at the slow crossing with best-case passives. Over feeds of 13
+       to 26 um, lengths of 0.25 to 0.5 um and couplers of an eighth to half strength the ring's
+       frequency rose as the 0.34 to 0.38 power of its current, against the 0.32 needed. The
+       rework was not taken (row 7). Open.
+     - cco_gain row at every corner (unmet, listed)
+   * - 3
+     - fL is 0.871 MHz at slow, so the idle SRO count 18 fL / fs is 0.98, where the loop's idle
+       tones fall in band (4 to 6 dB of SNDR lost near counts of 1 and 2).
+     - high
+     - The SRO's low-current legs were made stronger: fL 1.23, 1.13 and 1.28 MHz and counts 1.39,
+       1.27 and 1.44 at tt, slow and fast, fH 6.92 MHz at tt. At the fast and hot crossing with a
+       1.08 V supply the count is 1.96 and fH 9.44 MHz, because the ring's frequency falls steeply
+       with the supply. Open at that crossing.
+     - sro_idle_count row at every corner; the crossings, run outside CI (pending)
+   * - 4
+     - The full-scale code is 2.66, and every input-referred noise term falls as 1 / (a1 u_fs).
+       A full-scale code of 3.2 gains about 1 dB of SQNR.
+     - medium
+     - Not in this build. The rework of row 2 set Rin to 8.3 kohm for 3.01 codes at tt, but the
+       code followed the CCO top voltage over the corners (row 7). Open.
+     - pending (fs_code)
+   * - 5
+     - The ring runs near threshold (excess factor 21), so the CCO alone gives 64 uVrms, and the
+       bench's weak-inversion Vchar of 2nkT/q also drops gamma.
+     - high
+     - Not in this build. The rework of row 2 took Vchar = 2 (ID/gm) / gamma from the ring NMOS's
+       own operating point and .noise at half the swing (0.115 V at tt) and gave idle totals of
+       48.7, 50.1 and 43.2 uVrms at tt, slow and fast, with 44.6, 45.7 and 40.0 uVrms from the
+       CCOs against a 35 uVrms budget. Open.
+     - noise row at every corner (unmet, listed)
+   * - 6
+     - The bias noise at a code is a gain noise: 63.5 uVrms at code 2, about 44 uVrms at the rms
+       code of the -3 dBFS tone, which alone holds SNDR under 68 dB.
+     - high
+     - Not in this build. In the rework an NMOS-input amplifier gave 4.7, 36.0 and 56.5 uVrms at
+       the tone's rms code at tt, slow and fast, and the tt figure moved from 38.9 to 4.7 uVrms
+       between two builds with the same noise sources, because .noise linearises the oscillating
+       replica at the instant its pre-run ends. Open, with the estimate itself.
+     - pending (noise_reference)
+   * - 7
+     - A ring at a higher Vcco draws current from the input at its 0.6 V common mode, so the
+       replica must carry the input common-mode current to hold f0 (16.7 MHz at slow against
+       16.5).
+     - medium
+     - In the rework, resistors of 36 Rin from each input into the replica top and into the set
+       resistor held f0 at 19.5, 17.1 and 22.5 MHz. Idac then absorbs (0.6 V - Vcco) / Rin, +19
+       uA a CCO at fast and -10 uA at slow, so Idac fell to 4.72 uA at fast (the bias_idac row
+       needs 5) and the full-scale code spread from 2.33 to 5.58. Holding f0 and the full-scale
+       code together needs Vcco near 0.6 V at every corner or another return for the
+       common-mode current. The rework was not taken, because it broke the met bias_idac row at
+       fast and moved the full-scale code far outside its window. Open.
+     - cco_f0 and bias_idac rows at every corner; pending (replica_input_current)
+   * - 8
+     - The README described the design as changes against a document outside the project.
+     - low
+     - The README describes the design as it is (Design notes).
+     - README

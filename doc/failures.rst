@@ -192,3 +192,27 @@ distinct stops in about 570 simulated cycles here. If a run were remade from its
 reltol 1e-4 after a stop, an 81-cycle run would cost more on average than at reltol 1e-4 alone, a
 45-cycle run would save about a tenth, and a stop late in a run would nearly double its wall time.
 The loop bench keeps reltol 1e-4.
+
+CCO and bias rework not taken
+-----------------------------
+
+A rework of the CCO, the input resistors and the bias block aimed at the narrowed CCO gain, a
+full-scale code of 3.2 and lower noise (block benches at tt, slow and fast, on a branch). The stage
+feed grew to 22 squares of rppd, the ring devices shortened to 0.3 um, Rin fell to 8.3 kohm, and
+resistors of 36 Rin from each input fed the replica top and the set resistor with the input
+common-mode current. It met the noise row (idle totals 48.7, 50.1 and 43.2 uVrms) and held f0 at
+19.5, 17.1 and 22.5 MHz, but it was not taken, for these failures:
+
+- The CCO gain stayed out of its window at slow and fast (0.836 and 0.589 MHz) and reached
+  0.984 MHz at the slow crossing with best-case passives. Every ring tried gave a frequency that
+  rose as the 0.34 to 0.38 power of its current, where 0.32 is needed.
+- Holding f0 made Idac absorb the input common-mode current (0.6 V - Vcco) / Rin, so Idac fell to
+  4.72 uA at fast, below the bias_idac row's 5 uA, and the full-scale code spread from 2.33 at slow
+  to 5.58 at fast.
+- The replica loop's PMOS input pair ran out of input range at slow, with the replica top at
+  0.68 V on 1.08 V (Idac 9.4 uA, start-up 2.30 us); an NMOS input pair mended it.
+- The headroom VDD - Vcco fell to 0.384 V at slow, below the 0.43 V budget.
+- The CCO pair mismatch read 0.246% (six samples at tt) against 0.13%.
+- The reference noise at the tone's rms code read 4.7, 36.0 and 56.5 uVrms, and the tt figure
+  moved from 38.9 to 4.7 uVrms between two builds with the same noise sources, because .noise
+  linearises the oscillating replica at the instant its pre-run ends.

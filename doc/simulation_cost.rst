@@ -161,8 +161,38 @@ ngspice runs:
      - 3,038
 
 Matrix load took 86% of the analysis time. At 51 CPU-s a cycle the 116-cycle point takes about
-100 minutes, more than CI allows, so the typical point is now four 81-cycle runs (README,
-Simulation). Their longest run is the start-up run, which has to reach cycle 80; the three level
-runs power up at zero and step at cycle 36, and read their level after 8 cycles of settling. In the clean-clone .ci/run of commit 2e1f6d9, 3911 s of wall time, the four runs cost 48.0, 44.7, 40.0, 44.8 CPU-s a cycle (start-up, +0.8 FS, zero, −0.8 FS).
+100 minutes, more than CI allows, so the typical point was cut to four 81-cycle runs. In the
+clean-clone .ci/run of commit 2e1f6d9 (3911 s of wall time) they cost 48.0, 44.7, 40.0 and 44.8
+CPU-s a cycle (start-up, +0.8 FS, zero, −0.8 FS).
 
-The 12 CPU-s a cycle that the corner and mismatch points need is not reached.
+Level runs continued from a saved state
+---------------------------------------
+
+A level run only needs the loop settled at zero before its step, so the three level runs now
+continue from one 30-cycle prefix run instead of each powering up on its own. The prefix keeps only
+its last time point, with every node. Each level run includes those node voltages as .ic lines and
+starts from an operating point with them held, without uic, so the devices' internal nodes (which
+the saved table leaves out, with the branch currents) agree with the saved state. A check on a
+three-cycle prefix and a three-cycle continuation against six cycles in one run (tt, scratch copy)
+gave the same ring, top-node and supply voltages at the seven times compared. The largest
+difference, 3 mV, was on an edge of a level-shifted tap, which moves about 12 mV a picosecond there.
+At a mismatch sample the prefix and its level runs draw the same mismatch, because they read the
+same header and netlist in the same order (checked on the threshold shift of two devices
+at tt, sample 1).
+
+A nominal point now simulates 81 + 30 + 3 × 45 = 246 cycles and a seeded point 165, against 324 and
+243 before. The wall time of a nominal point is still set by the 81-cycle start-up run, and the
+prefix and one level run take 75 cycles in sequence.
+
+Nine points
+-----------
+
+The loop rows name nine points: tt, slow and fast nominal, and two mismatch samples at each
+corner. They take 3 × 246 + 6 × 165 = 1,728 simulated cycles, which at 40 to 51 CPU-s a cycle is
+about 78,000 CPU-s, more than two and a half hours on eight cores, against CI's 100 minutes. The levers tried do not close that
+gap: trtol 20 halves a cycle but stops on Newton failures (Design failures), trtol 10 stopped at
+cycle 17, device evaluation is about 90% of the time and ngspice evaluates every compiled-model
+instance at every Newton iteration, and the kit cells of the samplers (1,340 transistors) are fixed by the architecture. A level
+estimate shorter than the 36-cycle sinc3 weight, corrected by the CCO phase difference at the
+window's ends, would save about 12 cycles a level and is not built. CI therefore runs the typical
+nominal point, and ``make loop-corner`` runs the others outside CI.

@@ -9,10 +9,10 @@ its 18 units of Idac are steered between the two CCO top nodes, so the current t
 feedback also sets the CCO centre frequency. A constant-frequency bias sets Idac from a replica of
 the CCO ring, so f0 follows R C and not the device corners.
 
-This is the first transistor-level build. Every block is a schematic with first-cut sizes, and the
-whole modulator converts at the typical corner. The DAC array is not drawn yet, and the model
-and the decimator do not exist yet. What is met and what is open is listed below and in
-`signoff/pending`.
+This is the first transistor-level build. The DAC array is drawn and enters the modulator as its
+extracted netlist, the other blocks are schematics, and the whole modulator converts at the
+typical corner. The model and the decimator do not exist yet. What is met and what is open is
+listed below and in `signoff/pending`.
 
 ```
  vinp --Rin--+--[CCO_P]--level shifter--+            +--UP--> SRO_A --ph[8:0]--> sampler --dp--+
@@ -26,8 +26,9 @@ and the decimator do not exist yet. What is met and what is open is listed below
 
 ## Results
 
-All figures are from ngspice on the schematics (estimated wire loads, junction areas from the
-kit's device wrappers). The run that made each figure is named beside it.
+All figures are from ngspice. The DAC array is simulated from its extracted netlist (capacitance
+only) and every other block from its schematic, with estimated wire loads and junction areas from
+the kit's device wrappers. The run that made each figure is named beside it.
 
 ### Loop at typical
 
@@ -134,16 +135,20 @@ Two commands do the set-up and the work on a fresh machine, from the project's r
 
 | command | what it does |
 | --- | --- |
-| `make loop-typ` | the main job: builds the netlists and runs the loop bench at typical as CI does (four 81-cycle runs side by side on four cores, about an hour), printing the loop figures |
-| `make test` | builds the netlists, runs the measurement tests and runs `signoff run` whole on each configuration in `signoff/`; this is what CI runs (`.ci/run`) |
+| `make loop-typ` | the main job: builds the netlists and the DAC layout and runs the loop bench at typical as CI does (the start-up run, the prefix and three level runs, on up to four cores, about an hour), printing the loop figures |
+| `make test` | builds the netlists and the DAC layout, runs the measurement tests and runs `signoff run` whole on each configuration in `signoff/`; this is what CI runs (`.ci/run`) |
 
-`make levels-typ` runs the three 160-cycle level runs (more than two hours on three free cores, at
-40 to 51 CPU-s a cycle), and `make step-study` runs the step-setting comparison described in
-Simulation cost. Both go through `build/long.toml`, which the Makefile writes: the project's
-configuration with three times its time-outs, since the loop bench allows its runs 90 minutes.
+`make loop-corner CORNER=slow SAMPLES=2` runs one corner's nominal point and its two mismatch
+samples, which CI leaves out for their cost. `make levels-typ` runs the three 160-cycle level runs
+(more than two hours on three free cores, at 40 to 51 CPU-s a cycle), and `make step-study` runs
+the step-setting comparison described in Simulation cost. These go through `build/long.toml`,
+which the Makefile writes: the project's configuration with three times its time-outs, since the
+loop bench allows its runs 90 minutes. `make layout` draws the DAC array into `build/layout/` and
+`make layout-png` renders its picture.
 
 The project needs these tools of the machine image: ngspice 45 with the kit's OSDI models, xschem,
-tclsh 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off
+tclsh 8.6, the IHP SG13G2 kit under `$PDK_ROOT` and a Python with the klayout module in
+`$PYTHON_EXE` for the layout. It also needs `signoff`, the project's sign-off
 command, which judges every row of the specification from the project's benches. Only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list. `.ci/run` installs the Debian packages that it uses (make, tcl, tcllib) when they are
@@ -177,50 +182,98 @@ top level `spice/marvix.spice` is hand-written SPICE.
 | sro | nine single-ended stages, each starved on both edges by its own legs (cascoded NMOS from vbn and vbc, PMOS from an inner mirror), I_L always on and I_H switched by ctl | 95 |
 | sampler | nine sample and nine delay sg13g2_dfrbpq_1 and nine sg13g2_xor2_1 | 670 |
 | chop | divide-by-32 ripple counter retimed to the clock, and the word select (a22oi and inverter per bit) that gives each DAC half its word and complement | 388 |
-| dac | 18 PMOS units (w 6 µm, l 3 µm) with steering pairs, the line-swap switches and four dummies | 66 |
+| dac | 18 PMOS units (w 6 µm, l 3 µm) with steering pairs, the line-swap switches and dummies; drawn (DAC array below) | 66 |
 | bias | replica of the CCO ring at 1/20, rppd set resistor, OTA driving vbp with a 20 µm × 20 µm MIM filter, start-up leak, iref diode and the SRO cascode bias | 94 |
 
 The whole modulator has 2,316 transistors.
 
-### Changes against the architecture
+### Design notes
 
-- The chop no longer swaps the UP and DN drives between the SROs. SRO_A always takes UP and SRO_B
-  DN, and the chop selects which sampler word steers each DAC half, at the same clock edge as the
-  line swap. Swapping the drives moved the SROs' uncounted phase residues into the opposite role,
-  which is an error that only the first integrator shapes. The complements for the steering pairs
-  therefore come from the chop cell, after the selection, and no delayed phase is needed.
+- SRO_A always takes UP and SRO_B DN. At each chop toggle the chop cell selects which sampler word
+  steers each DAC half, at the same clock edge as the line swap. Swapping the UP and DN drives
+  instead would move the SROs' uncounted phase residues into the opposite role, an error that only
+  the first integrator shapes. The complements for the steering pairs come from the chop cell,
+  after the selection.
 - The SRO is a single-ended nine-stage ring. Unstarved cross-coupling inverters overpowered the
   starved edges, and couplers sharing the starving legs locked the ring.
-- Each CCO stage is fed through its own rppd resistor, which lowers the CCO gain to the loop budget.
+- Each CCO stage is fed from the top node through its own rppd resistor, which flattens the ring's
+  current-voltage curve and lowers the CCO gain.
+
+### DAC array
+
+The array is drawn by `layout/dac.py` from the kit's PCells, one PCell at a time, and written to
+`build/layout/dac.gds` by `make layout`. It is a 9 × 5 grid of 5.6 µm × 16.8 µm tiles, 57.6 µm ×
+95.0 µm in all. Each tile holds a unit source (w 6 µm, l 3 µm), its steering pair (w 2 µm, l
+0.13 µm) below it, and a channel for the select lines below that. The 18 units fill the inner 7 × 3
+tiles, inside a ring of dummy tiles, and three inner tiles are dummies too. Every dummy has all
+four terminals on vdd. The positions of each half, and of the inner dummies, sum to zero about the
+centre of the core, so both halves share one centroid.
+
+| row | tiles |
+| --- | --- |
+| top | D D D D D D D D D |
+| | D B9 B10 A0 D A1 A2 B11 D |
+| | D A3 D B12 A4 B13 B14 A5 D |
+| | D B15 A6 A7 B16 A8 D B17 D |
+| bottom | D D D D D D D D D |
+
+vbp runs on Metal3 over the source gates, and the four steering lines (a_one, b_zero, b_one,
+a_zero) run on Metal3 over the steering pairs, ordered so that lines feeding the same output lie
+side by side. Metal2 trunks take them down the right side to the eight line-swap switches (w 16 µm,
+four fingers) below the grid. An n-well tap strip runs under each row's vdd rail, and a tap ring
+surrounds the array. The select lines leave on Metal3 at the left edge, outp, outn, swap and
+swap_b on Metal3 at the bottom left, vbp on its Metal2 trunk at the bottom right, and vdd is on the
+tap ring.
+
+![DAC array layout](doc/dac_layout.png)
+
+`signoff run signoff/dac.toml` (a configuration of kind analog, in CI) checks the array alone:
+
+| check or row | result | limit |
+| --- | --- | --- |
+| DRC, the kit's KLayout deck | no violation | none |
+| LVS, Magic and netgen | 66 devices and 42 ports match | match |
+| extracted wiring capacitance (fF) | 498.8 | |
+| unit current spread, standard deviation of the 18 units over their mean (%), five mismatch samples at tt | 0.24 to 0.35 | at most 1 (dac_matching) |
+| the same at slow | 0.25 to 0.37 | at most 1 |
+| the same at fast | 0.23 to 0.34 | at most 1 |
+| planted fault, one steering switch drain left open | caught by LVS | caught |
+
+The matching bench settles the bias block with the array's own gates on vbp, holds the gates at
+the settled vbp, and steers each unit alone to outn, with both outputs at the corner's CCO top
+voltage (0.532, 0.603 and 0.446 V at tt, slow and fast, the cco bench's vcco_v). Because the bias
+block is a schematic, signoff counts the row as met on the schematic, not on the extracted array,
+and it stays on the pending list with a 'tool:' reason. The extracted select lines carry 61 to
+92 fF each, against the 10 fF that the schematic had estimated.
 
 ## Simulation
 
-The loop bench (`benches/loop.tcl`) runs the whole modulator from a supply ramp with en low,
-because the rings and the replica loop give no reliable operating point. At the typical corner it
-runs four transients of 81 cycles side by side, each from power-up with en rising in the first
-clock:
+The loop bench (`benches/loop.tcl`) starts the whole modulator from a supply ramp with en low,
+because the rings and the replica loop give no reliable operating point. A point is a set of
+transients from power-up, with en rising in the first clock. Cycles count from en.
 
-| run | input | windows |
-| --- | --- | --- |
-| start-up | +0.8 FS from power-up | rings running over cycles 16 to 48; start-up window, sinc3 weight over cycles 48 to 80 |
-| +0.8 FS | 0 from power-up, a step to +0.8 FS at cycle 36 | level, sinc3 weight over cycles 45 to 80 |
-| zero | 0 from power-up | level over cycles 45 to 80; supply power over the same cycles |
-| −0.8 FS | 0 from power-up, a step to −0.8 FS at cycle 36 | level over cycles 45 to 80 |
+| run | input | length | windows |
+| --- | --- | --- | --- |
+| start-up (nominal points only) | +0.8 FS from power-up | 81 cycles | rings running over cycles 16 to 48; start-up window, sinc3 weight over cycles 48 to 80 |
+| prefix | 0 from power-up | 30 cycles | none; the node voltages of its last time point are saved |
+| +0.8 FS, zero, −0.8 FS | continue from the prefix's state and step to their level at cycle 30 | 45 cycles each | level, sinc3 weight over cycles 39 to 74; the zero run also gives the supply power over the same cycles |
 
-Each level window starts after 8 cycles of settling from its step (36 in the zero run), the
-start-up error is the start-up window's code less the +0.8 FS run's level, and the end-of-range
-runs are counted from cycle 48 in all four runs. The longest run, 81 cycles, is the start-up
-window's end; a sequence in one transient would take 160 cycles or more, which does not fit CI's
-100 minutes at this cost. The earlier bench ran three 116-cycle runs from power-up, each holding
-its level, with the level window at cycles 80 to 115.
+The three level runs start when the prefix ends and run side by side. Each starts from an
+operating point in which every node is held at the voltage that the prefix saved, so the devices'
+internal nodes agree with that state, and the mismatch draws of a seeded point are the same in the
+prefix and in its level runs. The end-of-range runs are counted from cycle 48 in every run, and the
+start-up error is the start-up window's code less the +0.8 FS level. Seeded points have no start-up
+run. A nominal point simulates 246 cycles and a seeded point 165, against 324 when each level run
+powered up on its own.
 
-The transients use trapezoidal integration with reltol 1e-4 and a 0.25 ns step ceiling, which
-holds the reference's mean codes exactly and has not stopped in any run made here. Looser
-truncation tolerances stopped on Newton failures (trtol 20 in three of five long runs, trtol 10 at
-cycle 17 of the one run made). A cycle costs 40 to 51 CPU-s, so the 81-cycle runs take about an
-hour; the bench allows them 90 minutes. Corner and mismatch points of the loop exit at once with
-the message that they start with the corner work. The Simulation cost document records the step
-settings, their error against a 0.1 ns reference and the cost of a cycle. CI (`make test` on a clean clone, the loop bench included) took 3911 s of wall time on this 8-core machine, with nothing else running.
+The transients use trapezoidal integration with reltol 1e-4 and a 0.25 ns step ceiling. A cycle
+costs 40 to 51 CPU-s, so a point takes about an hour on four cores. Looser truncation tolerances
+stop on Newton failures at flip-flop events (trtol 20 met four distinct stops in about 570
+simulated cycles, trtol 10 stopped at cycle 17 of its one run). At this cost the nine points of the
+loop rows (tt, slow and fast nominal, and two seeds at each corner) do not fit CI's 100 minutes, so
+CI runs the typical nominal point, and `make loop-corner` runs a corner's nominal point and its
+mismatch samples outside CI. The Simulation cost document records the step settings, their error
+against a 0.1 ns reference and the cost of a cycle.
 
 ## Documents
 
