@@ -382,7 +382,7 @@ if {($corner ne "tt" || $seed ne "") && [env_or MARVIX_POINTS typical] ne "all"}
 }
 
 set vdd [env_or SIGNOFF_VDD 1.2]
-set tmax [env_or MARVIX_TMAX 0.24n]
+set tmax [env_or MARVIX_TMAX 0.25n]
 set options [env_or MARVIX_OPTIONS "reltol=1e-4"]
 set fallback [env_or MARVIX_FALLBACK "reltol=1e-4 trtol=5"]
 set restarted {}

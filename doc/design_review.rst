@@ -172,7 +172,8 @@ was run in a phase-domain model with the block figures that the build measured a
      - The level runs continue from a 30-cycle prefix's saved state, so a nominal point simulates
        246 cycles and a seeded point 165 (324 and 243 before). trtol 20 was not taken: it stopped
        a level run of the new point at its cycle 19, the fourth distinct stop in about 570 cycles.
-       The nine points still do not fit CI. Open.
+       reltol 1e-4 also stopped once, in a start-up run in CI, so a run that stops is remade once
+       with trtol 5. The nine points still do not fit CI. Open.
      - loop rows at tt in CI; corner and mismatch points by make loop-corner (pending)
    * - 2
      - Kcco Idac is 0.897 MHz a unit at tt, 25% above the 0.72 MHz of a1 = 0.09. With +30% on

@@ -216,3 +216,28 @@ common-mode current. It met the noise row (idle totals 48.7, 50.1 and 43.2 uVrms
 - The reference noise at the tone's rms code read 4.7, 36.0 and 56.5 uVrms, and the tt figure
   moved from 38.9 to 4.7 uVrms between two builds with the same noise sources, because .noise
   linearises the oscillating replica at the instant its pre-run ends.
+
+Start-up run stopping at reltol 1e-4
+------------------------------------
+
+The first clean-clone .ci/run with the extracted DAC array and the retuned SRO (commit 1859e3c)
+stopped in the start-up run with 'Timestep too small' at 2.340 us (cycle 37), at reltol 1e-4 and a
+0.25 ns ceiling, the setting that no run of the earlier circuit had stopped. The level runs of the
+same point completed. The next .ci/run (commit 522d80b), with a 0.24 ns ceiling, stopped in the
+start-up run again, at 3.127 us (cycle 50); the bench remade the run with trtol 5, which could not
+finish within the bench's 90 minutes, and that run was stopped by hand. The stop is the Newton
+failure at a flip-flop event that the looser settings meet more often, and with these two changes
+the +0.8 FS start-up met it twice in two runs. The extracted array in the loop and the SRO retune
+were therefore taken back from the modulator's configuration: the drawn array keeps its own
+configuration, and the loop simulates the schematic array and the earlier SRO, on which no run at
+reltol 1e-4 and 0.25 ns had stopped before. The bench keeps the remake with trtol 5 for a run that
+stops. Which of the two changes makes the start-up run fragile was not found.
+
+Noise bench at slow with the extracted array
+--------------------------------------------
+
+With the extracted array in the noise bench, the bias contribution at the unbalanced code read
+445 uVrms at slow (38 uVrms at tt), against 62 uVrms with the schematic array. The .noise operating
+point is the end of a 3 us transient, which for the oscillating replica is a snapshot, and the
+extracted array's gate capacitance on vbp moves that snapshot. The figure is not trusted, and the
+noise row stays pending with the estimate itself open.

@@ -57,8 +57,10 @@ power-up unless the table says otherwise. All runs used a 0.25 ns step ceiling.
      - the +0.8 FS run stopped at 1.07558 us (cycle 17) with 'Timestep too small' at vinp, after
        9,847 time points; the other two runs were stopped by hand
 
-Trapezoidal integration with reltol 1e-4 and a 0.25 ns ceiling is the loop bench's setting. No
-run at this setting has stopped. Loosening the truncation tolerance alone (trtol 20) nearly
+Trapezoidal integration with reltol 1e-4 and a 0.25 ns ceiling was the loop bench's setting until
+a start-up run of the circuit with the extracted array and the retuned SRO stopped at it in CI
+(Design failures). It is still the setting, and the bench now remakes a run that stops, once, with
+trtol 5. Loosening the truncation tolerance alone (trtol 20) nearly
 halves the time points, but long runs then stop on a Newton failure (three of the five runs made at this setting stopped, after 38.5 to
 127.3 cycles), and a stop is
 deterministic, so a deck that stops does so every time on the same machine.

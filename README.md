@@ -79,22 +79,35 @@ longer) gave:
 
 ### Blocks at every corner
 
-Block benches, run by `signoff run signoff/marvix.toml` (benches cco, sro, bias). Corners are tt
-(1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors and capacitors at worst case) and fast (ff,
-1.32 V, 85 C, best case).
+Block benches (cco, sro, bias), run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run
+of commit 522d80b. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors and capacitors
+at worst case) and fast (ff, 1.32 V, 85 C, best case).
 
 | figure | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
 | CCO f0 (MHz) | 16.5 to 23.75 | 19.19 | 16.71 | 23.22 |
-| Kcco Idac, one DAC unit (MHz) | 0.504 to 0.936 | 0.897 | 0.931 | 0.850 |
-| SRO fL (MHz) | 0.5 to 1.5 | 0.956 | 0.871 | 1.002 |
-| SRO fH (MHz) | at most 7.11 | 6.385 | 6.197 | 5.844 |
-| a2 = 18 (fH - fL) / fs | 4.62 to 8.58 | 6.11 | 5.99 | 5.45 |
-| SRO low-level margin to the flip-flop threshold (V) | at least 0.1 | 0.594 | 0.542 | 0.645 |
-| SRO tap spacing, worst deviation (%) | at most 10 | 15.3 (unmet) | 5.2 | 32.0 (unmet) |
+| Kcco Idac, one DAC unit (MHz) | 0.61 to 0.83 | 0.897 (unmet) | 0.931 (unmet) | 0.850 (unmet) |
+| CCO top voltage (V) | | 0.532 | 0.603 | 0.446 |
+| SRO fL (MHz) | 0.5 to 1.5 | 1.233 | 1.132 | 1.284 |
+| idle SRO count 18 fL / fs | 1.15 to 1.85 | 1.39 | 1.27 | 1.44 |
+| SRO fH (MHz) | at most 7.11 | 6.915 | 6.652 | 6.350 |
+| a2 = 18 (fH − fL) / fs | 4.62 to 8.58 | 6.39 | 6.21 | 5.70 |
+| SRO low-level margin to the flip-flop threshold (V) | at least 0.1 | 0.594 | 0.542 | 0.646 |
+| SRO tap spacing, worst deviation (%) | at most 10 | 19.0 (unmet) | 7.5 | 31.7 (unmet) |
 | Idac (µA) | 5 to 10 | 7.73 | 8.34 | 7.14 |
 | bias start-up from en to 1% (µs) | at most 1.875 | 0.63 | 1.54 | 0.48 |
 | bias loop phase margin, estimate (deg) | at least 45 | 76 | 76 | 76 |
+
+The SRO was also run at crossings of process, supply and temperature, outside CI (`signoff sim`
+with `--at`, on the same schematic). It misses at the fast process with a 1.08 V supply, because
+with fixed leg currents from iref its frequency falls steeply with the supply:
+
+| crossing | fL (MHz) | fH (MHz) | 18 fL / fs |
+| --- | --- | --- | --- |
+| ff, 1.08 V, 85 C | 1.741 | 9.444 (unmet) | 1.96 (unmet) |
+| ff, 1.08 V, −20 C | 2.001 | 9.936 (unmet) | 2.25 (unmet) |
+| ss, 1.32 V, −20 C | 0.799 | 4.765 | 0.90 (unmet) |
+| tt, 1.08 V, 27 C | 1.484 | 8.674 (unmet) | 1.67 |
 
 The bias loop's plant is an oscillating replica ring, which has no DC operating point to break the
 loop at, so its phase margin is estimated from a 0.3 µA load step on vbp: the ratio of the
@@ -105,7 +118,8 @@ not a bound.
 
 ### Noise at every corner
 
-Bench noise, run by `signoff run signoff/marvix.toml`. This is an estimate: .noise at an operating
+Bench noise, run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run of commit 522d80b,
+with the extracted DAC array. This is an estimate: .noise at an operating
 point taken from the end of a 3 µs transient, integrated from 1 Hz to 250 kHz and referred to the
 differential input, plus the CCO phase diffusion from the ring formula of "Phase Noise and Jitter
 in CMOS Ring Oscillators" (Abidi) with each ring's own simulated power, swing and f0, and an excess
@@ -115,18 +129,22 @@ cancels at a balanced code.
 
 | contributor | tt | slow | fast |
 | --- | --- | --- | --- |
-| CCO phase diffusion (excess factor) | 64.1 (21.2) | 65.6 (28.9) | 47.6 (7.8) |
+| CCO phase diffusion (excess factor) | 63.0 (21.2) | 65.6 (28.9) | 47.6 (7.8) |
 | Rin | 8.0 | 7.7 | 8.3 |
 | DAC units | 20.2 | 21.4 | 18.9 |
-| bias, balanced code | 0.0 | 0.0 | 0.0 |
-| bias, unbalanced code | 63.5 | 61.9 | 32.2 |
-| total, balanced code | 67.7 | 69.4 | 51.9 |
-| total, unbalanced code (the row's figure, limit 60) | 93.1 | 93.0 | 61.1 |
+| bias, balanced code | 0.0 | 0.3 | 0.1 |
+| bias, unbalanced code | 38.4 | 445.3 | 3.8 |
+| total, balanced code | 66.6 | 69.4 | 51.9 |
+| total, unbalanced code (the row's figure, limit 60) | 76.9 | 450.7 | 51.9 |
 | DAC unit flicker, balanced code (not in the row) | 50.0 | 57.5 | 42.9 |
 
 The noise row is not met. The ring runs near threshold (Vcco about 0.53 V against a Vt of 0.23 V),
-so its excess factor is about three times the budget's 7, and the replica bias passes its own
-noise to every unit inside the band.
+so its excess factor is about three times the budget's 7. The bias contribution at the unbalanced
+code comes from .noise linearised on the oscillating replica at the instant its pre-run ends, and
+it moved from 62 to 445 µVrms at slow when the extracted array replaced the schematic one, so it is
+not a trusted figure. The idle noise, at a balanced code, is the figure that the noise row should
+carry, and the bias noise belongs in a separate row at the tone's rms code; neither change is made
+in this build (design review, third table).
 
 
 ## Running it
@@ -266,14 +284,15 @@ start-up error is the start-up window's code less the +0.8 FS level. Seeded poin
 run. A nominal point simulates 246 cycles and a seeded point 165, against 324 when each level run
 powered up on its own.
 
-The transients use trapezoidal integration with reltol 1e-4 and a 0.25 ns step ceiling. A cycle
-costs 40 to 51 CPU-s, so a point takes about an hour on four cores. Looser truncation tolerances
-stop on Newton failures at flip-flop events (trtol 20 met four distinct stops in about 570
-simulated cycles, trtol 10 stopped at cycle 17 of its one run). At this cost the nine points of the
-loop rows (tt, slow and fast nominal, and two seeds at each corner) do not fit CI's 100 minutes, so
-CI runs the typical nominal point, and `make loop-corner` runs a corner's nominal point and its
-mismatch samples outside CI. The Simulation cost document records the step settings, their error
-against a 0.1 ns reference and the cost of a cycle.
+The transients use trapezoidal integration with reltol 1e-4 and a 0.25 ns step ceiling. ngspice
+can stop on a Newton failure at a kit flip-flop event ('Timestep too small'), which repeats at the
+same settings but not at others, so a run that stops is made once more from its start with trtol 5.
+Looser truncation tolerances stop far more often (trtol 20 met four distinct stops in about 570
+simulated cycles). A cycle costs 40 to 51 CPU-s, so a point takes about an hour on four cores. At
+this cost the nine points of the loop rows (tt, slow and fast nominal, and two seeds at each corner)
+do not fit CI's 100 minutes, so CI runs the typical nominal point, and `make loop-corner` runs a
+corner's nominal point and its mismatch samples outside CI. The Simulation cost document records
+the step settings, their error against a 0.1 ns reference and the cost of a cycle.
 
 ## Documents
 
