@@ -172,8 +172,9 @@ was run in a phase-domain model with the block figures that the build measured a
      - The level runs continue from a 30-cycle prefix's saved state, so a nominal point simulates
        246 cycles and a seeded point 165 (324 and 243 before). trtol 20 was not taken: it stopped
        a level run of the new point at its cycle 19, the fourth distinct stop in about 570 cycles.
-       reltol 1e-4 also stopped once, in a start-up run in CI, so a run that stops is remade once
-       with trtol 5. The nine points still do not fit CI. Open.
+       reltol 1e-4 also stopped, in the start-up run of the circuit with the extracted array and
+       the SRO retune (twice in CI), so a run that stops is remade once with trtol 5. The nine
+       points still do not fit CI. Open.
      - loop rows at tt in CI; corner and mismatch points by make loop-corner (pending)
    * - 2
      - Kcco Idac is 0.897 MHz a unit at tt, 25% above the 0.72 MHz of a1 = 0.09. With +30% on
@@ -191,11 +192,12 @@ was run in a phase-domain model with the block figures that the build measured a
      - fL is 0.871 MHz at slow, so the idle SRO count 18 fL / fs is 0.98, where the loop's idle
        tones fall in band (4 to 6 dB of SNDR lost near counts of 1 and 2).
      - high
-     - The SRO's low-current legs were made stronger: fL 1.23, 1.13 and 1.28 MHz and counts 1.39,
-       1.27 and 1.44 at tt, slow and fast, fH 6.92 MHz at tt. At the fast and hot crossing with a
-       1.08 V supply the count is 1.96 and fH 9.44 MHz, because the ring's frequency falls steeply
-       with the supply. Open at that crossing.
-     - sro_idle_count row at every corner; the crossings, run outside CI (pending)
+     - Stronger low-current legs gave fL 1.23, 1.13 and 1.28 MHz and counts 1.39, 1.27 and 1.44
+       at tt, slow and fast (fH 6.92 MHz at tt), but at the fast and hot crossing with a 1.08 V
+       supply the count was 1.96 and fH 9.44 MHz, because the ring's frequency falls steeply with
+       the supply. The retune was taken back, because with it and the extracted array the loop's
+       start-up run stopped twice in CI. Open.
+     - sro_idle_count row at every corner (unmet, listed); the crossings (pending)
    * - 4
      - The full-scale code is 2.66, and every input-referred noise term falls as 1 / (a1 u_fs).
        A full-scale code of 3.2 gains about 1 dB of SQNR.

@@ -155,8 +155,9 @@ DAC array refused by LVS with its wire-load estimates
 -----------------------------------------------------
 
 The array's schematic carried estimated wire loads (cparasitic) on its select lines and outputs.
-LVS refused that netlist, because an ideal capacitor has no drawn counterpart. Once the array was
-drawn, the estimates were taken out of the schematic, since the extracted netlist replaces them.
+LVS refused that netlist, because an ideal capacitor has no drawn counterpart. The array is
+matched against its schematic netlist without those lines, which the Makefile writes, while the
+modulator's configuration still simulates the schematic with its estimates.
 
 DAC array DRC at the line-swap switch gates
 -------------------------------------------

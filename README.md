@@ -9,8 +9,8 @@ its 18 units of Idac are steered between the two CCO top nodes, so the current t
 feedback also sets the CCO centre frequency. A constant-frequency bias sets Idac from a replica of
 the CCO ring, so f0 follows R C and not the device corners.
 
-This is the first transistor-level build. The DAC array is drawn and enters the modulator as its
-extracted netlist, the other blocks are schematics, and the whole modulator converts at the
+This is the first transistor-level build. The DAC array is drawn and checked in a configuration of
+its own, the modulator is simulated from the schematics, and the whole modulator converts at the
 typical corner. The model and the decimator do not exist yet. What is met and what is open is
 listed below and in `signoff/pending`.
 
@@ -26,45 +26,47 @@ listed below and in `signoff/pending`.
 
 ## Results
 
-All figures are from ngspice. The DAC array is simulated from its extracted netlist (capacitance
-only) and every other block from its schematic, with estimated wire loads and junction areas from
-the kit's device wrappers. The run that made each figure is named beside it.
+All figures are from ngspice on the schematics (estimated wire loads, junction areas from the
+kit's device wrappers), except the DAC array's own rows, which are on its extracted netlist
+(capacitance only). The run that made each figure is named beside it.
 
 ### Loop at typical
 
-The loop bench at tt (1.2 V, 27 C), run by `signoff run signoff/marvix.toml` in CI (clean-clone .ci/run of commit 2e1f6d9, 3911 s of wall time): four
-81-cycle transients from power-up side by side (see Simulation). Each level is read with a sinc3
-weight over cycles 45 to 80 of its run, with the plain mean beside it. FS is the measured
-full-scale code, (code(+0.8) − code(−0.8)) / 1.6, and the nominal full-scale code is 2.75.
+The loop bench at tt (1.2 V, 27 C), run by `signoff run signoff/marvix.toml` in CI (clean-clone
+.ci/run of commit 3b85139, 3800 s of wall time): the start-up run, the 30-cycle prefix and the
+three level runs continued from it (see Simulation). Each level is read with a sinc3 weight over
+cycles 39 to 74 after en, with the plain mean beside it. FS is the measured full-scale code,
+(code(+0.8) − code(−0.8)) / 1.6, and the nominal full-scale code is 2.75. No run stopped.
 
 | figure | sinc3 weight | plain mean | limit |
 | --- | --- | --- | --- |
-| code at +0.8 FS | 2.1319 | 2.0556 | |
-| code at 0 | 0.0006 | 0.0000 | |
-| code at −0.8 FS | −2.1319 | −2.0556 | |
-| span over the nominal full-scale code (FS) | 1.551 | 1.495 | 1.2 to 2.0 (function_typ) |
-| offset (% FS) | 0.022 | 0.000 | ±1 (offset_typ) |
-| bow (% FS) | −0.022 | 0.000 | ±1 (bow_typ) |
-| gain error (%) | −3.09 | | reported |
+| code at +0.8 FS | 2.1262 | 2.1389 | |
+| code at 0 | 0.0000 | 0.0000 | |
+| code at −0.8 FS | −2.1325 | −2.1389 | |
+| span over the nominal full-scale code (FS) | 1.549 | | 1.2 to 2.0 (function_typ) |
+| offset (% FS) | 0.000 | | ±1 (offset_typ) |
+| bow (% FS) | −0.120 | | ±1 (bow_typ) |
+| gain error (%) | −3.21 | | reported |
 | start-up code, cycles 48 to 80 of the start-up run | 2.1247 | 2.1212 | |
-| start-up error (% FS) | −0.271 | | ±2 (startup_settle) |
+| start-up error (% FS) | −0.054 | | ±2 (startup_settle) |
 | rings running over cycles 16 to 48 | 4 | | at least 4 (startup_rings) |
 | longest run at the end of range from cycle 48 (cycles) | 0 | | at most 8 (end_run) |
 | longest run at floor(18 fH / fs) = 7 from cycle 48 (cycles), fH 6.387 MHz | 0 | | at most 8 (end_run_saturated) |
-| supply power over cycles 45 to 80 of the zero run (µW), iref included | 228.9 | | at most 250 (power) |
+| supply power over cycles 39 to 74 of the zero run (µW), iref included | 228.8 | | at most 250 (power) |
 
-| run | CPU-s a cycle | time points a cycle | Newton iterations a cycle |
-| --- | --- | --- | --- |
-| startup | 48.0 | 731 | 3,061 |
-| positive | 44.7 | 675 | 2,804 |
-| zero | 40.0 | 602 | 2,483 |
-| negative | 44.8 | 674 | 2,800 |
+| run | cycles | CPU-s a cycle | time points a cycle | Newton iterations a cycle |
+| --- | --- | --- | --- | --- |
+| start-up | 81 | 45.0 | 731 | 3,061 |
+| prefix | 30 | 36.2 | 576 | 2,363 |
+| +0.8 FS | 45 | 45.6 | 748 | 3,133 |
+| zero | 45 | 37.0 | 613 | 2,532 |
+| −0.8 FS | 45 | 46.2 | 747 | 3,131 |
 
-The DAC is still the schematic with estimated wire loads, so offset and bow are not yet the
-extracted figures that the specification asks for (the drawn array is on the pending list).
+The DAC is simulated from its schematic with estimated wire loads, so offset and bow are not yet
+the extracted figures that the specification asks for (dac_in_loop on the pending list).
 
 The 160-cycle level runs of `make levels-typ` (one transient a DC level from power-up, averaged
-over the last 128 cycles; an earlier run of the same circuit, before the deck ran half a cycle
+over the last 128 cycles; an earlier run of the same circuit with the earlier bench, before the deck ran half a cycle
 longer) gave:
 
 | figure | sinc3 weight | plain mean |
@@ -80,7 +82,7 @@ longer) gave:
 ### Blocks at every corner
 
 Block benches (cco, sro, bias), run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run
-of commit 522d80b. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors and capacitors
+of commit 3b85139. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors and capacitors
 at worst case) and fast (ff, 1.32 V, 85 C, best case).
 
 | figure | limit | tt | slow | fast |
@@ -88,19 +90,23 @@ at worst case) and fast (ff, 1.32 V, 85 C, best case).
 | CCO f0 (MHz) | 16.5 to 23.75 | 19.19 | 16.71 | 23.22 |
 | Kcco Idac, one DAC unit (MHz) | 0.61 to 0.83 | 0.897 (unmet) | 0.931 (unmet) | 0.850 (unmet) |
 | CCO top voltage (V) | | 0.532 | 0.603 | 0.446 |
-| SRO fL (MHz) | 0.5 to 1.5 | 1.233 | 1.132 | 1.284 |
-| idle SRO count 18 fL / fs | 1.15 to 1.85 | 1.39 | 1.27 | 1.44 |
-| SRO fH (MHz) | at most 7.11 | 6.915 | 6.652 | 6.350 |
-| a2 = 18 (fH − fL) / fs | 4.62 to 8.58 | 6.39 | 6.21 | 5.70 |
-| SRO low-level margin to the flip-flop threshold (V) | at least 0.1 | 0.594 | 0.542 | 0.646 |
-| SRO tap spacing, worst deviation (%) | at most 10 | 19.0 (unmet) | 7.5 | 31.7 (unmet) |
+| SRO fL (MHz) | 0.5 to 1.5 | 0.956 | 0.871 | 1.002 |
+| idle SRO count 18 fL / fs | 1.15 to 1.85 | 1.08 (unmet) | 0.98 (unmet) | 1.13 (unmet) |
+| SRO fH (MHz) | at most 7.11 | 6.385 | 6.197 | 5.844 |
+| a2 = 18 (fH − fL) / fs | 4.62 to 8.58 | 6.11 | 5.99 | 5.45 |
+| SRO low-level margin to the flip-flop threshold (V) | at least 0.1 | 0.594 | 0.542 | 0.645 |
+| SRO tap spacing, worst deviation (%) | at most 10 | 15.3 (unmet) | 5.2 | 32.0 (unmet) |
 | Idac (µA) | 5 to 10 | 7.73 | 8.34 | 7.14 |
 | bias start-up from en to 1% (µs) | at most 1.875 | 0.63 | 1.54 | 0.48 |
 | bias loop phase margin, estimate (deg) | at least 45 | 76 | 76 | 76 |
 
-The SRO was also run at crossings of process, supply and temperature, outside CI (`signoff sim`
-with `--at`, on the same schematic). It misses at the fast process with a 1.08 V supply, because
-with fixed leg currents from iref its frequency falls steeply with the supply:
+A retune of the SRO's low-current legs (fL 1.233, 1.132 and 1.284 MHz, idle counts 1.39, 1.27 and
+1.44, fH 6.915, 6.652 and 6.350 MHz at tt, slow and fast, in `signoff sim` runs on a branch) met the
+idle-count row at the three corners, but it was taken back with the extracted array, because the
+loop's start-up run stopped twice with both (Design failures). That retune was also run at
+crossings of process, supply and temperature (`signoff sim` with `--at`). It missed at the fast
+process with a 1.08 V supply, because with fixed leg currents from iref the ring's frequency falls
+steeply with the supply:
 
 | crossing | fL (MHz) | fH (MHz) | 18 fL / fs |
 | --- | --- | --- | --- |
@@ -118,8 +124,8 @@ not a bound.
 
 ### Noise at every corner
 
-Bench noise, run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run of commit 522d80b,
-with the extracted DAC array. This is an estimate: .noise at an operating
+Bench noise, run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run of commit 3b85139.
+This is an estimate: .noise at an operating
 point taken from the end of a 3 µs transient, integrated from 1 Hz to 250 kHz and referred to the
 differential input, plus the CCO phase diffusion from the ring formula of "Phase Noise and Jitter
 in CMOS Ring Oscillators" (Abidi) with each ring's own simulated power, swing and f0, and an excess
@@ -129,22 +135,18 @@ cancels at a balanced code.
 
 | contributor | tt | slow | fast |
 | --- | --- | --- | --- |
-| CCO phase diffusion (excess factor) | 63.0 (21.2) | 65.6 (28.9) | 47.6 (7.8) |
+| CCO phase diffusion (excess factor) | 64.1 (21.2) | 65.6 (28.9) | 47.6 (7.8) |
 | Rin | 8.0 | 7.7 | 8.3 |
 | DAC units | 20.2 | 21.4 | 18.9 |
-| bias, balanced code | 0.0 | 0.3 | 0.1 |
-| bias, unbalanced code | 38.4 | 445.3 | 3.8 |
-| total, balanced code | 66.6 | 69.4 | 51.9 |
-| total, unbalanced code (the row's figure, limit 60) | 76.9 | 450.7 | 51.9 |
+| bias, balanced code | 0.0 | 0.0 | 0.0 |
+| bias, unbalanced code | 63.5 | 61.9 | 32.2 |
+| total, balanced code | 67.7 | 69.4 | 51.9 |
+| total, unbalanced code (the row's figure, limit 60) | 93.1 | 93.0 | 61.1 |
 | DAC unit flicker, balanced code (not in the row) | 50.0 | 57.5 | 42.9 |
 
 The noise row is not met. The ring runs near threshold (Vcco about 0.53 V against a Vt of 0.23 V),
-so its excess factor is about three times the budget's 7. The bias contribution at the unbalanced
-code comes from .noise linearised on the oscillating replica at the instant its pre-run ends, and
-it moved from 62 to 445 µVrms at slow when the extracted array replaced the schematic one, so it is
-not a trusted figure. The idle noise, at a balanced code, is the figure that the noise row should
-carry, and the bias noise belongs in a separate row at the tone's rms code; neither change is made
-in this build (design review, third table).
+so its excess factor is about three times the budget's 7, and the replica bias passes its own
+noise to every unit inside the band.
 
 
 ## Running it
@@ -245,7 +247,8 @@ tap ring.
 
 ![DAC array layout](doc/dac_layout.png)
 
-`signoff run signoff/dac.toml` (a configuration of kind analog, in CI) checks the array alone:
+`signoff run signoff/dac.toml` (a configuration of kind analog, in CI) checks the array alone
+(clean-clone .ci/run of commit 3b85139):
 
 | check or row | result | limit |
 | --- | --- | --- |
@@ -257,7 +260,9 @@ tap ring.
 | the same at fast | 0.23 to 0.34 | at most 1 |
 | planted fault, one steering switch drain left open | caught by LVS | caught |
 
-The matching bench settles the bias block with the array's own gates on vbp, holds the gates at
+The modulator's configuration still simulates the array's schematic, with estimated wire loads on
+its select lines and outputs: with the extracted array in the loop the start-up run stopped twice
+(Design failures). The matching bench settles the bias block with the array's own gates on vbp, holds the gates at
 the settled vbp, and steers each unit alone to outn, with both outputs at the corner's CCO top
 voltage (0.532, 0.603 and 0.446 V at tt, slow and fast, the cco bench's vcco_v). Because the bias
 block is a schematic, signoff counts the row as met on the schematic, not on the extracted array,
