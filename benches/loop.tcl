@@ -143,7 +143,8 @@ proc write_state {folder} {
         if {[string first "#" $name] >= 0 || $name in $held} {
             continue
         }
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] \
+                || [string match -nocase *inf* $value]} {
             fail_run "$folder: node $name has no voltage in state.txt: '$value'"
         }
         lappend conditions ".ic v($name)=$value"
@@ -335,14 +336,10 @@ proc write_cycle_table {folder vdd cycles} {
     close $channel
 }
 
-proc run_names {startup} {
-    expr {$startup ? {startup positive zero negative} : {positive zero negative}}
-}
-
 proc point_figures {directory vdd startup} {
     global nominal_fs windows
     set records {}
-    foreach name [run_names $startup] {
+    foreach name [measure::run_names $startup] {
         set folder [file join $directory run_$name]
         write_cycle_table $folder $vdd [measure::run_cycles $windows $name]
         dict set records $name [list [file join $folder cycles.txt] [file join $folder wave.txt]]
@@ -420,7 +417,7 @@ switch -- $mode {
         }
         wait_runs $running
         check_log $fh_folder {}
-        foreach name [run_names $startup] {
+        foreach name [measure::run_names $startup] {
             check_log [file join $directory run_$name] $tables
         }
 
@@ -431,7 +428,7 @@ switch -- $mode {
         puts "end_count = $end_count"
         set longest 0
         print_figures [cost $prefix_folder $prefix_cycles] "prefix_"
-        foreach name [run_names $startup] {
+        foreach name [measure::run_names $startup] {
             set folder [file join $directory run_$name]
             set longest [expr {max($longest, [saturated_run $folder $name $vdd $end_count])}]
             print_figures [cost $folder [measure::run_cycles $windows $name]] "${name}_"

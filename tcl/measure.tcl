@@ -5,7 +5,7 @@ namespace eval measure {
     namespace export read_table cycle_counts codes sinc3_weights window_mean \
         end_run_cycles cycle_span rising_crossings cco_running sro_running \
         rings_running power_uw sample_cycles \
-        level_summary run_windows run_cycles run_offset run_figures run_bench_figures
+        level_summary run_windows run_cycles run_offset run_names run_figures run_bench_figures
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
