@@ -380,22 +380,3 @@ C {lab_pin.sym} 5980 0 0 0 {name=l304 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6020 30 0 0 {name=l305 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6020 0 0 0 {name=l306 sig_type=std_logic lab=vdd}
 T {array edge dummies, off} 5400 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=cwa_one model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 770 0 0 {name=l307 sig_type=std_logic lab=a_one}
-C {lab_pin.sym} 0 830 0 0 {name=l308 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 200 800 0 0 {name=cwa_zero model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 770 0 0 {name=l309 sig_type=std_logic lab=a_zero}
-C {lab_pin.sym} 200 830 0 0 {name=l310 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 400 800 0 0 {name=cwb_one model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 400 770 0 0 {name=l311 sig_type=std_logic lab=b_one}
-C {lab_pin.sym} 400 830 0 0 {name=l312 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 600 800 0 0 {name=cwb_zero model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 770 0 0 {name=l313 sig_type=std_logic lab=b_zero}
-C {lab_pin.sym} 600 830 0 0 {name=l314 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 800 800 0 0 {name=cwoutp model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 800 770 0 0 {name=l315 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 800 830 0 0 {name=l316 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 1000 800 0 0 {name=cwoutn model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1000 770 0 0 {name=l317 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1000 830 0 0 {name=l318 sig_type=std_logic lab=vdd}
-T {estimated wire load} 0 880 0 0 0.2 0.2 {}
