@@ -41,9 +41,9 @@ signoff: netlist layout
 
 # the whole modulator at typical, as CI runs it: the start-up run, the prefix and its three level runs
 loop-typ: netlist layout
-	MARVIX_LOOP=typical signoff sim signoff/marvix.toml loop --corner tt --samples 0
+	signoff sim signoff/marvix.toml loop --corner tt --samples 0
 
-# longer runs than the loop bench's 90 minutes allow go through a configuration, generated here,
+# longer runs than the loop bench's 110 minutes allow go through a configuration, generated here,
 # that includes the project's one and triples every time-out
 build/long.toml:
 	@mkdir -p $(@D)
@@ -53,16 +53,17 @@ build/long.toml:
 levels-typ: netlist layout build/long.toml
 	MARVIX_LOOP=levels signoff sim build/long.toml loop --corner tt
 
-# one corner's nominal point and its mismatch samples, which CI leaves out for their cost, for
-# example make loop-corner CORNER=slow SAMPLES=2
+# one corner's nominal point and its mismatch samples, as CI runs them, for example
+# make loop-corner CORNER=slow SAMPLES=2
 CORNER ?= slow
 SAMPLES ?= 2
-loop-corner: netlist layout build/long.toml
-	MARVIX_POINTS=all signoff sim build/long.toml loop --corner $(CORNER) --samples $(SAMPLES)
+loop-corner: netlist layout
+	signoff sim signoff/marvix.toml loop --corner $(CORNER) --samples $(SAMPLES)
 
-# short runs against a 0.1 ns step ceiling
+# the segmented setting against one unsegmented run at reltol 1e-4
+STEP_CYCLES ?= 48
 step-study: netlist layout build/long.toml
-	MARVIX_LOOP=step signoff sim build/long.toml loop --corner tt
+	MARVIX_LOOP=step MARVIX_STEP_CYCLES=$(STEP_CYCLES) signoff sim build/long.toml loop --corner tt
 
 clean:
 	rm -rf build

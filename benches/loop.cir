@@ -4,7 +4,7 @@ xm vinp vinn clk en iref a0 a1 a2 a3 a4 a5 a6 a7 a8 b0 b1 b2 b3 b4 b5 b6 b7 b8 c
 
 * clock and enable with real edges; the run writes the supply and enable sources, which ramp
 * from zero at power-up and hold when a run continues from a saved state
-vclock clock_source 0 pulse(0 {vdd} {0.5*tcycle} 0.5n 0.5n {0.5*tcycle-0.5n} {tcycle})
+vclock clock_source 0 pulse(0 {vdd} {clock_delay} 0.5n 0.5n {0.5*tcycle-0.5n} {tcycle})
 rclock clock_source clk 50
 renable enable_source en 1k
 

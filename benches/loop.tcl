@@ -4,9 +4,19 @@ source [file join $root tcl measure.tcl]
 
 set tcycle 62.5e-9
 set nominal_fs 2.75
-set levels {positive 0.8 zero 0 negative -0.8}
 set windows [measure::run_windows]
 set prefix_cycles [dict get $windows prefix]
+set segment_cycles 8
+set careful_cycles 16
+
+# A segment that stops is made again from the same state with the next setting; the next segment
+# goes back to the first.
+set settings {
+    {reltol=1e-4 trtol=20 klu}
+    {reltol=1e-4 trtol=18 klu}
+    {reltol=1e-4 klu}
+    {reltol=1e-4 trtol=1 klu}
+}
 
 proc fail_run {message} {
     puts stderr "loop: $message"
@@ -20,30 +30,134 @@ proc env_or {name default} {
     return $default
 }
 
-# input waveforms as pwl point lists, full scale 0.4 V differential about 0.6 V
-proc input_pwl {levels tcycle} {
-    set points_p {}
-    set points_n {}
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc column_names {} {
+    set a {}
+    set b {}
+    for {set bit 0} {$bit < 9} {incr bit} {
+        lappend a a$bit
+        lappend b b$bit
+    }
+    list $a $b
+}
+
+proc tap_nodes {ring} {
+    set nodes {}
+    for {set stage 1} {$stage <= 9} {incr stage} {
+        lappend nodes xm.xcco$ring.a$stage xm.xcco$ring.b$stage
+    }
+    return $nodes
+}
+
+# input as pwl points in deck time; levels are run cycle and level pairs, full scale 0.4 V
+# differential about 0.6 V, and each change starts at that cycle's clock edge with a 10 ns ramp
+proc input_pwl {levels start} {
+    global tcycle
+    set points {}
     set previous ""
     foreach {cycle level} $levels {
         set time [expr {($cycle + 0.5) * $tcycle}]
         if {$previous ne ""} {
-            if {$time > [lindex $points_p end-1]} {
-                lappend points_p [expr {$time}] [expr {0.6 + 0.2 * $previous}]
-                lappend points_n [expr {$time}] [expr {0.6 - 0.2 * $previous}]
+            if {$time > [lindex $points end-1]} {
+                lappend points $time $previous
             }
             set time [expr {$time + 10e-9}]
         }
-        lappend points_p $time [expr {0.6 + 0.2 * $level}]
-        lappend points_n $time [expr {0.6 - 0.2 * $level}]
+        if {[llength $points] == 0 || $time > [lindex $points end-1]} {
+            lappend points $time $level
+        }
         set previous $level
     }
-    list [join $points_p " "] [join $points_n " "]
+
+    # the level at the segment's start, then the later points
+    set value [lindex $points 1]
+    foreach {time level} $points {
+        if {$time > $start} {
+            break
+        }
+        set value $level
+    }
+    foreach {time level} $points {
+        if {$time > $start} {
+            break
+        }
+        set left_time $time
+        set left_level $level
+    }
+    set deck [list 0 $value]
+    foreach {time level} $points {
+        if {$time > $start} {
+            if {[info exists left_time] && [llength $deck] == 2 && $level != $left_level} {
+                lset deck 1 [expr {$left_level + ($level - $left_level) * ($start - $left_time) / ($time - $left_time)}]
+            }
+            lappend deck [expr {$time - $start}] $level
+        }
+    }
+    set points_p {}
+    set points_n {}
+    foreach {time level} $deck {
+        lappend points_p $time [expr {0.6 + 0.2 * $level}]
+        lappend points_n $time [expr {0.6 - 0.2 * $level}]
+    }
+    list $points_p $points_n
 }
 
-proc write_sources {deck state} {
+# segments of a run in run time: boundaries fall a quarter period after a cycle starts, while
+# the clock is low, and the last segment runs tail periods past the last cycle's start
+proc segment_spans {first_start cycles tail segment_cycles} {
     global tcycle
-    if {$state eq ""} {
+    set stop [expr {($cycles + $tail) * $tcycle}]
+    set spans {}
+    set start $first_start
+    set boundary [expr {$segment_cycles + 0.25}]
+    while {($boundary + 4) * $tcycle < $stop} {
+        if {$boundary * $tcycle > $start} {
+            lappend spans [list $start [expr {$boundary * $tcycle}]]
+            set start [expr {$boundary * $tcycle}]
+        }
+        set boundary [expr {$boundary + $segment_cycles}]
+    }
+    lappend spans [list $start $stop]
+    return $spans
+}
+
+proc write_segment {folder run index span setting state} {
+    global root tcycle careful_cycles
+    lassign $span start stop
+    set powered [expr {$state eq ""}]
+    set ceiling [expr {[dict get $run origin] eq "power" && $start < $careful_cycles * $tcycle ? "0.15n" : "0.25n"}]
+    if {[dict exists $run ceiling]} {
+        set ceiling [dict get $run ceiling]
+    }
+    lassign [input_pwl [dict get $run levels] $start] input_p input_n
+    set clock_delay [expr {fmod(fmod(0.5 * $tcycle - $start, $tcycle) + $tcycle, $tcycle)}]
+    lassign [column_names] a b
+    set digital [lmap name [concat $a $b chop] {string cat v( $name )}]
+    set taps [lmap node [concat [tap_nodes p] [tap_nodes n]] {string cat v( $node )}]
+
+    set deck [open [file join $folder run.sp] w]
+    puts $deck "* marvix loop [dict get $run name], segment $index, [format %.4g [expr {$start / $tcycle}]] to [format %.4g [expr {$stop / $tcycle}]] cycles"
+    puts $deck ".include $::env(SIGNOFF_HEADER)"
+    puts $deck ".include $::env(SIGNOFF_NETLIST)"
+    puts $deck ".include [file join $root spice marvix.spice]"
+    puts $deck ".param tcycle=$tcycle clock_delay=$clock_delay"
+    puts $deck "vinput_p input_p 0 pwl([join $input_p])"
+    puts $deck "vinput_n input_n 0 pwl([join $input_n])"
+    puts $deck ".include [file join $root benches loop.cir]"
+    puts $deck ".options $setting"
+    if {$powered} {
         # the supply ramps up with en low, so every latch starts from reset
         puts $deck "vsupply vdd 0 pwl(0 0 5n {vdd})"
         puts $deck "venable enable_source 0 pwl(0 0 {0.25*tcycle} 0 {0.25*tcycle+1n} {vdd})"
@@ -52,90 +166,37 @@ proc write_sources {deck state} {
         puts $deck "venable enable_source 0 {vdd}"
         puts $deck ".include $state"
     }
-}
-
-proc write_header {deck title levels options} {
-    global root tcycle
-    lassign [input_pwl $levels $tcycle] input_p input_n
-    puts $deck "* $title"
-    puts $deck ".include $::env(SIGNOFF_HEADER)"
-    puts $deck ".include $::env(SIGNOFF_NETLIST)"
-    puts $deck ".include [file join $root spice marvix.spice]"
-    puts $deck ".param tcycle=$tcycle"
-    puts $deck "vinput_p input_p 0 pwl(0 [lindex $input_p 1] $input_p)"
-    puts $deck "vinput_n input_n 0 pwl(0 [lindex $input_n 1] $input_n)"
-    puts $deck ".include [file join $root benches loop.cir]"
-    if {$options ne ""} {
-        puts $deck ".options $options"
-    }
-}
-
-# a run from power-up, or from the state that a prefix run saved
-proc write_deck {folder cycles levels tmax options {state ""}} {
-    global tcycle
-    file mkdir $folder
-    set saves {}
-    foreach half {a b} {
-        for {set bit 0} {$bit < 9} {incr bit} {
-            lappend saves v($half$bit)
-        }
-    }
-    lappend saves v(chop)
-    # the last cycle's span runs half a period past its mid-cycle sample, and the power reads it
-    set stop [expr {($cycles + 0.6) * $tcycle}]
-    set deck [open [file join $folder run.sp] w]
-    write_header $deck "marvix loop run, $cycles cycles" $levels $options
-    write_sources $deck $state
     puts $deck ".control"
-    puts $deck "save [join $saves] v(xm.ccop) v(xm.ccon) i(vsupply)"
-    # from power-up the rings give no reliable operating point, so the run starts from the ramp; a
-    # continued run starts from an operating point with every node held at its saved voltage, so
-    # the devices' internal nodes agree with the saved state
-    puts $deck "tran $tcycle $stop 0 $tmax[expr {$state eq "" ? " uic" : ""}]"
+    # from power-up the rings give no operating point, so the run starts from the ramp; a
+    # continued segment starts from an operating point with every node held at its saved voltage
+    # the step divides the segment, so that linearize keeps its last time point
+    puts $deck "tran [expr {($stop - $start) / 8.0}] [expr {$stop - $start}] 0 $ceiling[expr {$powered ? " uic" : ""}]"
     puts $deck "rusage all"
     puts $deck "set wr_singlescale"
     puts $deck "set wr_vecnames"
+    puts $deck "wrdata digital.txt [join $digital]"
     puts $deck "wrdata wave.txt i(vsupply) v(xm.ccop) v(xm.ccon)"
-    puts $deck "wrdata digital.txt [join $saves]"
-    puts $deck "quit"
-    puts $deck ".endc"
-    puts $deck ".end"
-    close $deck
-}
-
-# power-up at zero input; only the last time point is kept, with every node
-proc write_prefix_deck {folder cycles tmax options} {
-    global tcycle
-    file mkdir $folder
-    set stop [expr {$cycles * $tcycle}]
-    set deck [open [file join $folder run.sp] w]
-    write_header $deck "marvix loop prefix, $cycles cycles" {0 0} $options
-    write_sources $deck ""
-    puts $deck ".control"
-    puts $deck "tran $tcycle $stop [expr {$stop - 0.01 * $tcycle}] $tmax uic"
-    puts $deck "rusage all"
-    puts $deck "set wr_singlescale"
-    puts $deck "set wr_vecnames"
+    puts $deck "wrdata taps.txt [join $taps]"
+    puts $deck "linearize"
     puts $deck "wrdata state.txt all"
     puts $deck "quit"
     puts $deck ".endc"
     puts $deck ".end"
     close $deck
+    return $ceiling
 }
 
-# the prefix's last time point as initial conditions; device-internal nodes and branch currents
+# the segment's last time point as initial conditions; device-internal nodes and branch currents
 # follow from the operating point, and source nodes are held by their sources
 proc write_state {folder} {
-    set channel [open [file join $folder state.txt] r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [read_file [file join $folder state.txt]]] \n]
     if {[llength $lines] < 2} {
-        fail_run "$folder: state.txt has no time point"
+        error "state.txt has no time point"
     }
     set names [lindex $lines 0]
     set values [lindex $lines end]
     if {[llength $names] != [llength $values]} {
-        fail_run "$folder: state.txt has [llength $names] names and [llength $values] values"
+        error "state.txt has [llength $names] names and [llength $values] values"
     }
     set held {time vdd clock_source enable_source input_p input_n}
     set conditions {}
@@ -145,20 +206,292 @@ proc write_state {folder} {
         }
         if {![string is double -strict $value] || [string match -nocase *nan* $value] \
                 || [string match -nocase *inf* $value]} {
-            fail_run "$folder: node $name has no voltage in state.txt: '$value'"
+            error "node $name has no voltage in state.txt: '$value'"
         }
         lappend conditions ".ic v($name)=$value"
     }
     foreach node {xm.topp xm.topn xm.vbp xm.ccop xm.ccon a0 b0 chop} {
         if {$node ni $names} {
-            fail_run "$folder: state.txt holds no voltage for $node"
+            error "state.txt holds no voltage for $node"
         }
     }
     set path [file join $folder state.ic]
-    set channel [open $path w]
-    puts $channel [join $conditions \n]
-    close $channel
+    write_file $path [join $conditions \n]\n
     return $path
+}
+
+proc start_segment {folder nice} {
+    foreach file {done digital.txt wave.txt taps.txt state.txt cpu.txt} {
+        file delete [file join $folder $file]
+    }
+    exec bash -c "cd [list $folder] && { time -p nice -n $nice ngspice -b run.sp > run.log 2>&1 ; } 2> cpu.txt; echo \$? > done" &
+}
+
+# what a finished segment left, or why it is not usable
+proc segment_outcome {folder stop} {
+    set log [read_file [file join $folder run.log]]
+    foreach pattern {{Timestep too small} {[Ee]rror} {singular matrix} {simulation interrupted} {[Aa]borted}} {
+        if {[regexp -line "^.*$pattern.*$" $log line]} {
+            return [string trim $line]
+        }
+    }
+    foreach table {digital.txt wave.txt taps.txt state.txt} {
+        if {![file exists [file join $folder $table]]} {
+            return "ngspice wrote no $table"
+        }
+    }
+    set last [lindex [split [string trim [read_file [file join $folder state.txt]]] \n] end]
+    if {abs([lindex $last 0] - $stop) > 1e-12} {
+        return "the transient ended at [lindex $last 0] s, not at $stop s"
+    }
+    return ""
+}
+
+# ngspice's counts, and the CPU time of the shell's time
+proc segment_cost {folder} {
+    set log [read_file [file join $folder run.log]]
+    set figures {}
+    foreach {name pattern} {
+        timepoints {Transient timepoints = ([0-9]+)}
+        iterations {Transient iterations = ([0-9]+)}
+    } {
+        if {![regexp $pattern $log -> value]} {
+            error "no '$name' in the ngspice log"
+        }
+        dict set figures $name $value
+    }
+    set times [read_file [file join $folder cpu.txt]]
+    if {![regexp {user\s+([0-9.]+)} $times -> user] || ![regexp {sys\s+([0-9.]+)} $times -> system]} {
+        error "no CPU time in cpu.txt"
+    }
+    dict set figures cpu_s [expr {$user + $system}]
+    return $figures
+}
+
+proc cpu_only {folder} {
+    set times [read_file [file join $folder cpu.txt]]
+    if {[regexp {user\s+([0-9.]+)} $times -> user] && [regexp {sys\s+([0-9.]+)} $times -> system]} {
+        return [expr {$user + $system}]
+    }
+    return 0.0
+}
+
+# Runs go side by side, each a chain of segments. A run is a dict: name, cycles, levels, origin
+# (power, or the name of the run whose last state it continues), nice.
+proc run_all {directory runs} {
+    global settings tcycle
+    set active {}
+    set finished {}
+    set results {}
+    foreach run $runs {
+        set name [dict get $run name]
+        dict set run folder [file join $directory run_$name]
+        dict set run start [expr {[dict get $run origin] eq "power" ? 0.0 : 0.25 * $tcycle}]
+        if {![dict exists $run settings]} {
+            dict set run settings $settings
+        }
+        set length [expr {[dict exists $run segment_cycles] ? [dict get $run segment_cycles] : $::segment_cycles}]
+        dict set run spans [segment_spans [dict get $run start] [dict get $run cycles] [dict get $run tail] $length]
+        dict set run segment 0
+        dict set run attempt 0
+        dict set run state ""
+        dict set run cost {cpu_s 0.0 timepoints 0 iterations 0}
+        dict set run remade {}
+        dict set run running 0
+        file mkdir [dict get $run folder]
+        dict set active $name $run
+    }
+
+    while {[dict size $active]} {
+        set waiting 1
+        dict for {name run} $active {
+            set origin [dict get $run origin]
+            if {![dict get $run running]} {
+                if {$origin ne "power" && $origin ni $finished} {
+                    continue
+                }
+                if {$origin ne "power" && [dict get $run segment] == 0} {
+                    dict set run state [dict get $results $origin state]
+                }
+                set index [dict get $run segment]
+                set folder [file join [dict get $run folder] segment_$index]
+                file mkdir $folder
+                set span [lindex [dict get $run spans] $index]
+                set setting [lindex [dict get $run settings] [dict get $run attempt]]
+                write_segment $folder $run $index $span $setting [dict get $run state]
+                start_segment $folder [dict get $run nice]
+                dict set run running 1
+                dict set active $name $run
+                set waiting 0
+                continue
+            }
+            set index [dict get $run segment]
+            set folder [file join [dict get $run folder] segment_$index]
+            if {![file exists [file join $folder done]]} {
+                continue
+            }
+            set waiting 0
+            dict set run running 0
+            lassign [lindex [dict get $run spans] $index] start stop
+            set outcome [segment_outcome $folder [expr {$stop - $start}]]
+            if {$outcome ne ""} {
+                set run_settings [dict get $run settings]
+                set setting [lindex $run_settings [dict get $run attempt]]
+                dict set run cost cpu_s [expr {[dict get $run cost cpu_s] + [cpu_only $folder]}]
+                dict lappend run remade [list $index $setting $outcome]
+                set attempt [expr {[dict get $run attempt] + 1}]
+                set at [format %.4g [expr {$start / $tcycle}]]
+                if {$attempt >= [llength $run_settings]} {
+                    fail_run "$name segment $index, from cycle $at: stopped at every setting; last '$setting': $outcome"
+                }
+                puts stderr "loop: $name segment $index, from cycle $at, '$setting': $outcome; made again with '[lindex $run_settings $attempt]'"
+                file rename -force [file join $folder run.log] [file join $folder stopped_$attempt.log]
+                dict set run attempt $attempt
+                dict set active $name $run
+                continue
+            }
+            if {[catch {segment_cost $folder} cost]} {
+                fail_run "$name segment $index: $cost"
+            }
+            foreach part {cpu_s timepoints iterations} {
+                dict set run cost $part [expr {[dict get $run cost $part] + [dict get $cost $part]}]
+            }
+            if {[catch {write_state $folder} state]} {
+                fail_run "$name segment $index: $state"
+            }
+            dict set run state $state
+            dict set run attempt 0
+            dict incr run segment
+            if {[dict get $run segment] >= [llength [dict get $run spans]]} {
+                dict set results $name $run
+                lappend finished $name
+                dict unset active $name
+            } else {
+                dict set active $name $run
+            }
+        }
+        if {$waiting} {
+            after 2000
+        }
+    }
+    return $results
+}
+
+# the segments' tables joined into the run's own, in run time
+proc join_tables {run table} {
+    set folder [dict get $run folder]
+    set lines {}
+    set header ""
+    set index 0
+    foreach span [dict get $run spans] {
+        lassign $span start stop
+        set rows [split [string trim [read_file [file join $folder segment_$index $table]]] \n]
+        if {$header eq ""} {
+            set header [lindex $rows 0]
+            lappend lines $header
+        } elseif {[lindex $rows 0] ne $header} {
+            fail_run "[dict get $run name]: segment $index writes other columns in $table"
+        }
+        set first [expr {$index == 0 ? 1 : 2}]
+        foreach row [lrange $rows $first end] {
+            set fields [regexp -all -inline {\S+} $row]
+            lset fields 0 [format %.12e [expr {[lindex $fields 0] + $start}]]
+            lappend lines [join $fields " "]
+        }
+        incr index
+    }
+    set path [file join $folder $table]
+    write_file $path [join $lines \n]\n
+    return $path
+}
+
+# every stage's differential crossings, one line each: ring, stage, time and direction
+proc write_crossings {run} {
+    set folder [dict get $run folder]
+    set columns {}
+    foreach ring {p n} {
+        foreach node [tap_nodes $ring] {
+            lappend columns v($node)
+        }
+    }
+    set table [measure::read_table [join_tables $run taps.txt] [concat time $columns]]
+    set times [dict get $table time]
+    set lines {}
+    foreach ring {p n} {
+        for {set stage 1} {$stage <= 9} {incr stage} {
+            set events [measure::crossings $times [dict get $table v(xm.xcco$ring.a$stage)] \
+                [dict get $table v(xm.xcco$ring.b$stage)]]
+            foreach {time direction} $events {
+                lappend lines [format "%s %d %.12e %d" $ring [expr {$stage - 1}] $time $direction]
+            }
+        }
+    }
+    set path [file join $folder crossings.txt]
+    write_file $path [join $lines \n]\n
+    return $path
+}
+
+# every saved bit sampled in the middle of each cycle
+proc write_cycle_table {run} {
+    global tcycle
+    set folder [dict get $run folder]
+    set cycles [dict get $run cycles]
+    lassign [column_names] a b
+    set names [concat $a $b chop]
+    set columns [lmap name $names {string cat v( $name )}]
+    set table [measure::read_table [join_tables $run digital.txt] [concat time $columns]]
+    set times {}
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        lappend times [expr {($cycle + 1) * $tcycle}]
+    }
+    set samples [measure::sample_cycles $table time $columns $times]
+    set lines [list [join [concat time $names]]]
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        set row [list [lindex $times $cycle]]
+        foreach column $columns {
+            lappend row [lindex [dict get $samples $column] $cycle]
+        }
+        lappend lines [join $row]
+    }
+    set path [file join $folder cycles.txt]
+    write_file $path [join $lines \n]\n
+    return $path
+}
+
+proc run_records {results names} {
+    set records {}
+    foreach name $names {
+        set run [dict get $results $name]
+        dict set records $name [list [write_cycle_table $run] [join_tables $run wave.txt] [write_crossings $run]]
+    }
+    return $records
+}
+
+proc print_figures {figures {prefix ""}} {
+    dict for {name value} $figures {
+        puts [format "%s%s = %.6g" $prefix $name $value]
+    }
+}
+
+proc print_cost {results names} {
+    global tcycle
+    set remade 0
+    foreach name $names {
+        set run [dict get $results $name]
+        set spans [dict get $run spans]
+        set cycles [expr {([lindex $spans end 1] - [lindex $spans 0 0]) / $tcycle}]
+        set cost [dict get $run cost]
+        puts [format "%s_cpu_s_per_cycle = %.4g" $name [expr {[dict get $cost cpu_s] / $cycles}]]
+        puts [format "%s_timepoints_per_cycle = %.4g" $name [expr {[dict get $cost timepoints] / $cycles}]]
+        puts [format "%s_iterations_per_cycle = %.4g" $name [expr {[dict get $cost iterations] / $cycles}]]
+        puts "${name}_remade_segments = [llength [dict get $run remade]]"
+        foreach stop [dict get $run remade] {
+            lassign $stop index setting outcome
+            puts stderr "loop: $name segment $index stopped at '$setting': $outcome"
+        }
+        incr remade [llength [dict get $run remade]]
+    }
+    puts "remade_segments = $remade"
 }
 
 # fH of an SRO on the real bias at this corner, for the end-of-range count
@@ -204,275 +537,100 @@ proc read_fh {folder} {
     return $fh
 }
 
-proc start_run {folder} {
-    file delete [file join $folder done]
-    exec sh -c "cd [list $folder] && ngspice -b run.sp > run.log 2>&1; echo \$? > done" &
-}
-
-# A run that stops on 'Timestep too small' is made again from its start with the fallback
-# options, once. The stop is a Newton failure at a flip-flop event, which repeats at the same step
-# settings but not at others.
-proc wait_runs {folders} {
-    global fallback restarted
-    set waiting $folders
-    while {[llength $waiting]} {
-        after 5000
-        set still {}
-        foreach folder $waiting {
-            if {![file exists [file join $folder done]]} {
-                lappend still $folder
-                continue
-            }
-            set log [read_file [file join $folder run.log]]
-            if {$fallback ne "" && $folder ni $restarted && [string match "*Timestep too small*" $log]} {
-                file rename -force [file join $folder run.log] [file join $folder stopped.log]
-                set deck [read_file [file join $folder run.sp]]
-                if {![regsub -line {^\.options .*$} $deck ".options $fallback" deck]} {
-                    fail_run "$folder: the deck has no options line to replace"
-                }
-                set channel [open [file join $folder run.sp] w]
-                puts -nonewline $channel $deck
-                close $channel
-                puts stderr "loop: $folder stopped, made again with '$fallback'"
-                lappend restarted $folder
-                start_run $folder
-                lappend still $folder
-            }
-        }
-        set waiting $still
-    }
-}
-
-# runs is a list of {folder tables}: the tables that each run must write
-proc run_all {runs} {
-    foreach run $runs {
-        start_run [lindex $run 0]
-    }
-    wait_runs [lmap run $runs {lindex $run 0}]
-    foreach run $runs {
-        check_log {*}$run
-    }
-}
-
-proc check_log {folder {tables {digital.txt wave.txt}}} {
-    set log [read_file [file join $folder run.log]]
-    foreach pattern {{Timestep too small} {[Ee]rror} {singular matrix} {simulation interrupted}} {
-        if {[regexp -line "^.*$pattern.*$" $log line]} {
-            fail_run "$folder: $line"
-        }
-    }
-    foreach table $tables {
-        if {![file exists [file join $folder $table]]} {
-            fail_run "$folder: ngspice wrote no $table"
-        }
-    }
-}
-
-proc read_file {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# ngspice's own counts, per clock cycle
-proc cost {folder cycles} {
-    set log [read_file [file join $folder run.log]]
-    set figures {}
-    foreach {name pattern} {
-        cpu_s {Total analysis time \(seconds\) = ([0-9.eE+-]+)}
-        timepoints {Transient timepoints = ([0-9]+)}
-        iterations {Transient iterations = ([0-9]+)}
-        load_s {Transient load time = ([0-9.eE+-]+)}
-    } {
-        if {![regexp $pattern $log -> value]} {
-            fail_run "$folder: no '$name' in the ngspice log"
-        }
-        dict set figures ${name}_per_cycle [expr {$value / double($cycles)}]
-    }
-    return $figures
-}
-
-proc column_names {} {
-    set a {}
-    set b {}
-    for {set bit 0} {$bit < 9} {incr bit} {
-        lappend a a$bit
-        lappend b b$bit
-    }
-    list $a $b
-}
-
-proc print_figures {figures {prefix ""}} {
-    dict for {name value} $figures {
-        puts [format "%s%s = %.6g" $prefix $name $value]
-    }
-}
-
-# the cycle table: every saved node sampled in the middle of each cycle
-proc write_cycle_table {folder vdd cycles} {
+proc end_count {directory} {
     global tcycle
-    lassign [column_names] a b
-    set names [concat $a $b chop]
-    set columns {}
-    foreach name $names {
-        lappend columns v($name)
+    set folder [file join $directory sro_fh]
+    while {![file exists [file join $folder done]]} {
+        after 1000
     }
-    set table [measure::read_table [file join $folder digital.txt] [concat time $columns]]
-    set times {}
-    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
-        lappend times [expr {($cycle + 1) * $tcycle}]
-    }
-    set samples [measure::sample_cycles $table time $columns $times]
-    set channel [open [file join $folder cycles.txt] w]
-    puts $channel [join [concat time $names]]
-    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
-        set row [list [lindex $times $cycle]]
-        foreach column $columns {
-            lappend row [lindex [dict get $samples $column] $cycle]
-        }
-        puts $channel [join $row]
-    }
-    close $channel
-}
-
-proc point_figures {directory vdd startup} {
-    global nominal_fs windows
-    set records {}
-    foreach name [measure::run_names $startup] {
-        set folder [file join $directory run_$name]
-        write_cycle_table $folder $vdd [measure::run_cycles $windows $name]
-        dict set records $name [list [file join $folder cycles.txt] [file join $folder wave.txt]]
-    }
-    lassign [column_names] a b
-    measure::run_bench_figures $records -vdd $vdd -nominal $nominal_fs -a $a -b $b -chop chop \
-        -current i(vsupply) -cco_p v(xm.ccop) -cco_n v(xm.ccon) -startup $startup
-}
-
-proc cycle_codes {folder vdd cycles} {
-    write_cycle_table $folder $vdd $cycles
-    lassign [column_names] a b
-    set table [measure::read_table [file join $folder cycles.txt] [concat time $a $b chop]]
-    measure::codes [measure::cycle_counts $table $a $b chop [expr {$vdd / 2.0}]]
-}
-
-# end runs at the count that fH allows, from cycle 48 after en
-proc saturated_run {folder run vdd end_count} {
-    global windows
-    lassign [column_names] a b
-    set table [measure::read_table [file join $folder cycles.txt] [concat time $a $b chop]]
-    set counts [measure::cycle_counts $table $a $b chop [expr {$vdd / 2.0}]]
-    set from [expr {max(0, [dict get $windows end_run_from] - [measure::run_offset $windows $run])}]
-    measure::end_run_cycles $counts $from $end_count
-}
-
-proc level_figures {folder vdd cycles} {
-    measure::window_mean [cycle_codes $folder $vdd $cycles] [expr {$cycles - 128}] 128
+    set fh [read_fh $folder]
+    set count [expr {int(floor(18.0 * $fh * 1e6 * $tcycle))}]
+    puts [format "sro_fh_mhz = %.6g" $fh]
+    puts "end_count = $count"
+    return $count
 }
 
 set corner [env_or SIGNOFF_CORNER tt]
 set seed [env_or SIGNOFF_SEED ""]
-# typical (CI), levels or step; make loop-typ, loop-corner, levels-typ and step-study set it
-set mode [env_or MARVIX_LOOP typical]
-if {($corner ne "tt" || $seed ne "") && [env_or MARVIX_POINTS typical] ne "all"} {
-    fail_run "corner and mismatch points of the loop run outside CI, by make loop-corner (corner $corner, seed '$seed')"
-}
-
 set vdd [env_or SIGNOFF_VDD 1.2]
-set tmax [env_or MARVIX_TMAX 0.25n]
-set options [env_or MARVIX_OPTIONS "reltol=1e-4"]
-set fallback [env_or MARVIX_FALLBACK "reltol=1e-4 trtol=5"]
-set restarted {}
 set directory [env_or SIGNOFF_DIR [pwd]]
-set folders {}
+# points (CI and make loop-typ, loop-corner), levels (make levels-typ) or step (make step-study)
+set mode [env_or MARVIX_LOOP points]
 
 switch -- $mode {
-    typical {
-        # nominal points carry the start-up run; seeded points read the levels alone
+    points {
+        # nominal points carry the start-up run; seeded points read the +0.8 FS level in a run
+        # of its own. The start-up run is the longest chain, so the others yield to it.
         set startup [expr {$seed eq ""}]
-        set tables {digital.txt wave.txt}
         set fh_folder [file join $directory sro_fh]
         write_fh_deck $fh_folder
-        start_run $fh_folder
-        set running [list $fh_folder]
+        exec sh -c "cd [list $fh_folder] && nice -n 10 ngspice -b run.sp > run.log 2>&1; echo \$? > done" &
+        set runs [list [dict create name prefix cycles $prefix_cycles levels {0 0} origin power nice 10 tail 0.25]]
         if {$startup} {
-            set folder [file join $directory run_startup]
-            write_deck $folder [measure::run_cycles $windows startup] {0 0.8} $tmax $options
-            start_run $folder
-            lappend running $folder
+            lappend runs [dict create name startup cycles [measure::run_cycles $windows startup] \
+                levels {0 0.8} origin power nice 0 tail 0.6]
         }
-
-        # the level runs continue from the prefix's state, side by side
-        set prefix_folder [file join $directory prefix]
-        write_prefix_deck $prefix_folder $prefix_cycles $tmax $options
-        start_run $prefix_folder
-        wait_runs [list $prefix_folder]
-        check_log $prefix_folder state.txt
-        set state [write_state $prefix_folder]
-        foreach {name level} $levels {
-            set folder [file join $directory run_$name]
-            write_deck $folder [measure::run_cycles $windows $name] [list 0 0 0 $level] $tmax $options $state
-            start_run $folder
-            lappend running $folder
+        foreach {name level} {positive 0.8 zero 0 negative -0.8} {
+            if {$startup && $name eq "positive"} {
+                continue
+            }
+            lappend runs [dict create name $name cycles [measure::run_cycles $windows $name] \
+                levels [list 0 0 0 $level] origin prefix nice 10 tail 0.6]
         }
-        wait_runs $running
-        check_log $fh_folder {}
-        foreach name [measure::run_names $startup] {
-            check_log [file join $directory run_$name] $tables
+        set results [run_all $directory $runs]
+        set names [measure::run_names $startup]
+        lassign [column_names] a b
+        set count [end_count $directory]
+        if {[catch {
+            measure::run_bench_figures [run_records $results $names] -vdd $vdd -nominal $nominal_fs \
+                -end_count $count -a $a -b $b -chop chop -current i(vsupply) -cco_p v(xm.ccop) \
+                -cco_n v(xm.ccon) -startup $startup -period $tcycle
+        } figures]} {
+            fail_run $figures
         }
-
-        print_figures [point_figures $directory $vdd $startup]
-        set fh [read_fh $fh_folder]
-        set end_count [expr {int(floor(18.0 * $fh * 1e6 * $tcycle))}]
-        puts [format "sro_fh_mhz = %.6g" $fh]
-        puts "end_count = $end_count"
-        set longest 0
-        print_figures [cost $prefix_folder $prefix_cycles] "prefix_"
-        foreach name [measure::run_names $startup] {
-            set folder [file join $directory run_$name]
-            set longest [expr {max($longest, [saturated_run $folder $name $vdd $end_count])}]
-            print_figures [cost $folder [measure::run_cycles $windows $name]] "${name}_"
-        }
-        puts "end_run_saturated_cycles = $longest"
-        puts "restarted_runs = [llength $restarted]"
+        print_figures $figures
+        print_cost $results [concat prefix $names]
     }
     levels {
-        set tables {digital.txt wave.txt}
-        foreach {name level} $levels {
-            write_deck [file join $directory level_$name] 160 [list 0 $level] $tmax $options
-            lappend folders [list [file join $directory level_$name] $tables]
+        # the three 160-cycle level runs from power-up, read over their last 128 cycles
+        set runs {}
+        foreach {name level} {positive 0.8 zero 0 negative -0.8} {
+            lappend runs [dict create name $name cycles 160 levels [list 0 $level] origin power nice 0 tail 0.6]
         }
-        run_all $folders
-        foreach {name level} $levels {
-            set folder [file join $directory level_$name]
-            print_figures [level_figures $folder $vdd 160] "${name}_level_"
-            print_figures [cost $folder 160] "${name}_level_"
+        set results [run_all $directory $runs]
+        foreach name {positive zero negative} {
+            set run [dict get $results $name]
+            lassign [column_names] a b
+            set table [measure::read_table [write_cycle_table $run] [concat time $a $b chop]]
+            set codes [measure::codes [measure::cycle_counts $table $a $b chop [expr {$vdd / 2.0}]]]
+            print_figures [measure::window_mean $codes 32 128] "${name}_level_"
         }
+        print_cost $results {positive zero negative}
     }
     step {
-        # short runs at fixed input: a 0.1 ns ceiling as the reference, then each candidate, with
-        # no fallback, since each run stands for its own setting
-        set fallback ""
-        set cycles [env_or MARVIX_STEP_CYCLES 40]
-        set candidates [env_or MARVIX_STEP_CANDIDATES {{0.1n reltol=1e-4} {0.25n reltol=1e-4} {0.25n {reltol=1e-4 trtol=20 klu}}}]
-        set index 0
-        foreach candidate $candidates {
-            lassign $candidate ceiling extra
-            write_deck [file join $directory step_$index] $cycles {0 0.8} $ceiling $extra
-            lappend folders [list [file join $directory step_$index] {digital.txt wave.txt}]
-            incr index
+        # the segmented setting against one unsegmented run at reltol 1e-4 from the same power-up
+        set cycles [env_or MARVIX_STEP_CYCLES 48]
+        set runs [list [dict create name segmented cycles $cycles levels {0 0.8} origin power nice 0 tail 0.6] \
+            [dict create name reference cycles $cycles levels {0 0.8} origin power nice 0 tail 0.6 \
+                ceiling 0.25n segment_cycles 100000 settings {reltol=1e-4}]]
+        set results [run_all $directory $runs]
+        lassign [column_names] a b
+        set codes {}
+        foreach name {segmented reference} {
+            set table [measure::read_table [write_cycle_table [dict get $results $name]] [concat time $a $b chop]]
+            dict set codes $name [measure::codes [measure::cycle_counts $table $a $b chop [expr {$vdd / 2.0}]]]
         }
-        run_all $folders
-        set index 0
-        foreach candidate $candidates run $folders {
-            set folder [lindex $run 0]
-            set codes [cycle_codes $folder $vdd $cycles]
-            set mean [measure::window_mean $codes 16 [expr {$cycles - 16}]]
-            puts "step_$index: ceiling [lindex $candidate 0] options '[lindex $candidate 1]'"
-            print_figures $mean "step_${index}_"
-            print_figures [cost $folder $cycles] "step_${index}_"
-            incr index
+        set sum 0
+        set worst 0
+        foreach segmented [dict get $codes segmented] reference [dict get $codes reference] {
+            incr sum [expr {$segmented - $reference}]
+            set worst [expr {max($worst, abs($sum))}]
         }
+        puts "running_sum_difference_codes = $worst"
+        foreach name {segmented reference} {
+            print_figures [measure::window_mean [dict get $codes $name] 16 [expr {$cycles - 16}]] "${name}_"
+        }
+        print_cost $results {segmented reference}
     }
     default {
         fail_run "unknown MARVIX_LOOP '$mode'"

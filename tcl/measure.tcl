@@ -4,7 +4,7 @@ package provide marvix_measure 1.0
 namespace eval measure {
     namespace export read_table cycle_counts codes sinc3_weights window_mean \
         end_run_cycles cycle_span rising_crossings cco_running sro_running \
-        rings_running power_uw sample_cycles \
+        rings_running power_uw sample_cycles crossings ring_phase phase_level read_crossings edge_phases \
         level_summary run_windows run_cycles run_offset run_names run_figures run_bench_figures
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -241,8 +241,13 @@ proc measure::window_mean {values start length {what "level"}} {
     return [dict create sinc3 $weighted plain [expr {$plain / $length}]]
 }
 
-proc measure::end_run_cycles {counts {from 48} {end_count 9}} {
+# cycles in which either sampler counts at or above the end count, the count of an SRO held at fH
+proc measure::end_run_cycles {counts from end_count} {
     check_index $from "end-run start"
+    check_index $end_count "end count"
+    if {$end_count < 1 || $end_count > 9} {
+        fail "end count $end_count lies outside 1 to 9"
+    }
     if {$from < 0 || $from >= [llength $counts]} {
         fail "end-run start $from lies outside the [llength $counts] cycles of data"
     }
@@ -250,7 +255,7 @@ proc measure::end_run_cycles {counts {from 48} {end_count 9}} {
     set run 0
     foreach cycle [lrange $counts $from end] {
         lassign $cycle count_a count_b
-        if {$count_a == $end_count || $count_b == $end_count} {
+        if {$count_a >= $end_count || $count_b >= $end_count} {
             incr run
             if {$run > $longest} {
                 set longest $run
@@ -374,6 +379,253 @@ proc measure::power_uw {times currents vdd start stop} {
     expr {-$vdd * $charge / ($stop - $start) * 1e6}
 }
 
+# ring phase
+
+# zero crossings of plus - minus, as a flat list of time and direction (1 rising, 0 falling)
+proc measure::crossings {times plus minus} {
+    if {[llength $times] != [llength $plus] || [llength $times] != [llength $minus]} {
+        fail "crossing columns differ in length"
+    }
+    check_times $times "waveform" 0
+    set events {}
+    set previous_time {}
+    foreach time $times high $plus low $minus {
+        set difference [expr {$high - $low}]
+        if {$previous_time ne "" && $time > $previous_time
+                && (($previous < 0 && $difference >= 0) || ($previous >= 0 && $difference < 0))} {
+            set at [expr {$previous_time + (0.0 - $previous) * ($time - $previous_time) / ($difference - $previous)}]
+            lappend events $at [expr {$difference >= 0}]
+        }
+        set previous_time $time
+        set previous $difference
+    }
+    return $events
+}
+
+# Phase in ring cycles at each query time, from the crossings of every stage of the ring. Each
+# stage and edge is one class of event; its place in the cycle is averaged over the record
+# against the rising crossings of the first stage, so that uneven stages read no phase error.
+proc measure::ring_phase {stages queries} {
+    if {[llength $stages] < 2} {
+        fail "a ring phase needs at least two stages, got [llength $stages]"
+    }
+    set events {}
+    set index 0
+    foreach stage $stages {
+        if {[llength $stage] % 2} {
+            fail "stage $index crossings do not come in time and direction pairs"
+        }
+        if {[llength $stage] < 8} {
+            fail "stage $index has [expr {[llength $stage] / 2}] crossings, too few for a phase"
+        }
+        set previous_time {}
+        set previous_direction {}
+        foreach {time direction} $stage {
+            check_number $time "stage $index crossing time"
+            if {$direction ni {0 1}} {
+                fail "stage $index crossing direction is not 0 or 1: \"$direction\""
+            }
+            if {$previous_time ne "" && $time <= $previous_time} {
+                fail "stage $index crossing times do not increase at $time"
+            }
+            if {$previous_direction ne "" && $direction == $previous_direction} {
+                fail "stage $index crossings do not alternate at $time"
+            }
+            lappend events [list $time [expr {2 * $index + $direction}]]
+            set previous_time $time
+            set previous_direction $direction
+        }
+        incr index
+    }
+    set events [lsort -real -index 0 $events]
+    set classes [expr {2 * [llength $stages]}]
+
+    # the reference is the first stage's rising crossing
+    set references {}
+    foreach event $events {
+        if {[lindex $event 1] == 1} {
+            lappend references [lindex $event 0]
+        }
+    }
+    if {[llength $references] < 3} {
+        fail "the first stage has fewer than three rising crossings"
+    }
+
+    # place of each class in the cycle
+    set sums [lrepeat $classes 0.0]
+    set counts [lrepeat $classes 0]
+    set cycle 0
+    set last [expr {[llength $references] - 1}]
+    foreach event $events {
+        lassign $event time class
+        while {$cycle < $last && [lindex $references [expr {$cycle + 1}]] <= $time} {
+            incr cycle
+        }
+        set start [lindex $references $cycle]
+        if {$time < $start || $cycle == $last} {
+            continue
+        }
+        set fraction [expr {($time - $start) / ([lindex $references [expr {$cycle + 1}]] - $start)}]
+        lset sums $class [expr {[lindex $sums $class] + $fraction}]
+        lset counts $class [expr {[lindex $counts $class] + 1}]
+    }
+    set places {}
+    for {set class 0} {$class < $classes} {incr class} {
+        if {[lindex $counts $class] == 0} {
+            fail "stage [expr {$class / 2}] has no crossing inside a cycle of the first stage"
+        }
+        lappend places [expr {[lindex $sums $class] / [lindex $counts $class]}]
+    }
+
+    # phase of every event, then the queries between events
+    set points {}
+    set passed 0
+    set previous_phase {}
+    foreach event $events {
+        lassign $event time class
+        if {$class == 1} {
+            incr passed
+        }
+        set place [lindex $places $class]
+        set phase [expr {$class == 1 ? $passed - 1.0 : $passed - 1.0 + $place}]
+        if {$previous_phase ne "" && $phase <= $previous_phase} {
+            fail "ring phase does not increase at [format %.6g $time] s, so a stage is out of order"
+        }
+        lappend points $time $phase
+        set previous_phase $phase
+    }
+    set first [lindex $points 0]
+    set final [lindex $points end-1]
+    set result {}
+    set row 0
+    set rows [expr {[llength $points] / 2 - 1}]
+    set previous_query {}
+    foreach query $queries {
+        check_number $query "phase query time"
+        if {$previous_query ne "" && $query < $previous_query} {
+            fail "phase query times go back at $query"
+        }
+        if {$query < $first || $query > $final} {
+            fail "phase query at $query s lies outside the crossings, $first to $final s"
+        }
+        while {$row < $rows - 1 && [lindex $points [expr {2 * ($row + 1)}]] <= $query} {
+            incr row
+        }
+        lassign [lrange $points [expr {2 * $row}] [expr {2 * $row + 3}]] left_time left_phase right_time right_phase
+        lappend result [expr {$left_phase + ($right_phase - $left_phase) * ($query - $left_time) / ($right_time - $left_time)}]
+        set previous_query $query
+    }
+    return $result
+}
+
+proc measure::solve3 {matrix vector} {
+    for {set column 0} {$column < 3} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < 3} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-12} {
+            return {}
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $column]
+            lset matrix $column [lindex $matrix $pivot]
+            lset matrix $pivot $swap
+            set swap [lindex $vector $column]
+            lset vector $column [lindex $vector $pivot]
+            lset vector $pivot $swap
+        }
+        for {set row 0} {$row < 3} {incr row} {
+            if {$row == $column} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k 0} {$k < 3} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
+        }
+    }
+    lmap row {0 1 2} {expr {[lindex $vector $row] / [lindex $matrix $row $row]}}
+}
+
+# Level of a short window, from the first integrator's balance. Over cycle k the CCO phase
+# difference grows by c - b0 y(k) - b1 y(k-1): the code applied in the cycle, and the previous one
+# for the part of the cycle before the DAC updates. c, b0 and b1 are fitted over the cycles from
+# fit_from to the window's end, and the level is the mean of the applied codes plus the phase
+# gained over the window, over a1 = b0 + b1 and the window length. phases holds the CCO phase
+# difference at the clock edge that starts each cycle, and one more at the end.
+proc measure::phase_level {codes phases first length fit_from} {
+    check_window [llength $codes] $first $length "phase level"
+    check_index $fit_from "fit start"
+    set last [expr {$first + $length - 1}]
+    if {$fit_from < 1 || $fit_from > $first} {
+        fail "the fit starts at cycle $fit_from, outside 1 to the window start $first"
+    }
+    if {[llength $phases] < $last + 2} {
+        fail "[llength $phases] phases for a window that ends at cycle $last"
+    }
+    for {set cycle [expr {$fit_from - 1}]} {$cycle <= $last} {incr cycle} {
+        check_number [lindex $codes $cycle] "code of cycle $cycle"
+    }
+    for {set cycle $fit_from} {$cycle <= $last + 1} {incr cycle} {
+        check_number [lindex $phases $cycle] "phase at cycle $cycle"
+    }
+
+    # least squares on the phase steps
+    set matrix {{0.0 0.0 0.0} {0.0 0.0 0.0} {0.0 0.0 0.0}}
+    set vector {0.0 0.0 0.0}
+    set steps 0
+    for {set cycle $fit_from} {$cycle <= $last} {incr cycle} {
+        set step [expr {[lindex $phases [expr {$cycle + 1}]] - [lindex $phases $cycle]}]
+        set regressors [list 1.0 [expr {-double([lindex $codes $cycle])}] \
+            [expr {-double([lindex $codes [expr {$cycle - 1}]])}]]
+        for {set row 0} {$row < 3} {incr row} {
+            for {set column 0} {$column < 3} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] \
+                    + [lindex $regressors $row] * [lindex $regressors $column]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] + [lindex $regressors $row] * $step}]
+        }
+        incr steps
+    }
+
+    set plain 0.0
+    foreach code [lrange $codes $first $last] {
+        set plain [expr {$plain + $code}]
+    }
+    set plain [expr {$plain / $length}]
+    set gained [expr {[lindex $phases [expr {$last + 1}]] - [lindex $phases $first]}]
+    set solution [solve3 $matrix $vector]
+
+    # a code that never moves leaves a1 unknown; only a window that gained no phase is then read
+    if {$solution eq ""} {
+        if {abs($gained) > 1e-3} {
+            fail "the codes do not move, so a1 cannot be fitted, and the window gained [format %.4g $gained] cycles"
+        }
+        return [dict create level $plain plain $plain a1 0.0 delay 0.0 gained $gained residual 0.0]
+    }
+    lassign $solution offset now before
+    set a1 [expr {$now + $before}]
+    if {$a1 <= 0.01 || $a1 > 1.0} {
+        fail "fitted a1 [format %.4g $a1] lies outside 0.01 to 1"
+    }
+    set residual 0.0
+    for {set cycle $fit_from} {$cycle <= $last} {incr cycle} {
+        set step [expr {[lindex $phases [expr {$cycle + 1}]] - [lindex $phases $cycle]}]
+        set model [expr {$offset - $now * [lindex $codes $cycle] - $before * [lindex $codes [expr {$cycle - 1}]]}]
+        set residual [expr {$residual + ($step - $model) ** 2}]
+    }
+    set applied 0.0
+    for {set cycle $first} {$cycle <= $last} {incr cycle} {
+        set applied [expr {$applied + $now * [lindex $codes $cycle] + $before * [lindex $codes [expr {$cycle - 1}]]}]
+    }
+    dict create level [expr {($applied + $gained) / ($a1 * $length)}] plain $plain a1 $a1 \
+        delay [expr {$before / $a1}] gained $gained residual [expr {sqrt($residual / $steps)}]
+}
+
 # figures
 
 proc measure::check_nominal {nominal} {
@@ -403,12 +655,15 @@ proc measure::level_summary {positive zero negative startup nominal} {
     return $figures
 }
 
-# Cycles count from en. The start-up run holds +0.8 FS from power-up and carries the ring check and
-# the start-up window. The level runs continue a prefix run that powers up at zero, so their first
-# cycle is the prefix's length: they step to their level there and read it after nine cycles of
-# settling.
+# Cycles count from en. A nominal point holds +0.8 FS from power-up in its start-up run, which
+# carries the ring check, the start-up window and then the +0.8 FS level; a seeded point has a
+# +0.8 FS level run instead. The level runs continue a prefix that powers up at zero, so their
+# first cycle is the prefix's length: they step to their level there, settle for eight cycles and
+# are read over sixteen. The fits of the phase level start two cycles after the step, and at
+# cycle 48 in the start-up run.
 proc measure::run_windows {} {
-    dict create prefix 30 level {39 36} startup {48 33} rings {16 32} end_run_from 48
+    dict create prefix 30 level {38 16} startup {48 33} startup_level {81 16} rings {16 32} \
+        end_run_from 48 fit_level 32 fit_startup 48
 }
 
 proc measure::check_windows {windows names} {
@@ -428,9 +683,9 @@ proc measure::check_windows {windows names} {
 
 # cycles that each run must cover
 proc measure::run_cycles {windows run} {
-    check_windows $windows {prefix level startup}
+    check_windows $windows {prefix level startup_level}
     if {$run eq "startup"} {
-        lassign [dict get $windows startup] start length
+        lassign [dict get $windows startup_level] start length
         return [expr {$start + $length}]
     }
     lassign [dict get $windows level] start length
@@ -443,42 +698,72 @@ proc measure::run_offset {windows run} {
 }
 
 proc measure::run_names {startup} {
-    expr {$startup ? {positive zero negative startup} : {positive zero negative}}
+    expr {$startup ? {startup zero negative} : {positive zero negative}}
 }
 
+# the run, window and fit start of each level, in the run's own cycles
+proc measure::level_window {windows startup level} {
+    if {$startup && $level eq "positive"} {
+        lassign [dict get $windows startup_level] start length
+        return [list startup $start $length [dict get $windows fit_startup]]
+    }
+    set offset [dict get $windows prefix]
+    lassign [dict get $windows level] start length
+    list $level [expr {$start - $offset}] $length [expr {[dict get $windows fit_level] - $offset}]
+}
+
+# runs: for each run, its cycle counts and the CCO phase difference at each cycle's clock edge
 proc measure::run_figures {runs windows args} {
-    set options [merge_options {-nominal 2.75 -end_count 9 -startup 1} $args]
+    set options [merge_options {-nominal 2.75 -end_count "" -startup 1} $args]
     set nominal [dict get $options -nominal]
     check_nominal $nominal
     set startup [dict get $options -startup]
     if {![string is boolean -strict $startup]} {
         fail "-startup must be a boolean: \"$startup\""
     }
-    check_windows $windows {prefix level startup end_run_from}
+    check_windows $windows {prefix level startup startup_level end_run_from fit_level fit_startup}
     if {!$startup && [dict exists $runs startup]} {
         fail "a start-up run was given to a point without one"
+    }
+    if {$startup && [dict exists $runs positive]} {
+        fail "a +0.8 FS level run was given to a point with a start-up run"
     }
 
     set figures {}
     set longest 0
+    set codes {}
     foreach run [run_names $startup] {
         if {![dict exists $runs $run]} {
             fail "no $run run"
         }
-        set counts [dict get $runs $run]
-        set codes [codes $counts]
-        set offset [run_offset $windows $run]
-        set window [expr {$run eq "startup" ? "startup" : "level"}]
-        lassign [dict get $windows $window] start length
-        set mean [window_mean $codes [expr {$start - $offset}] $length $run]
-        dict set figures code_$run [dict get $mean sinc3]
-        dict set figures plain_$run [dict get $mean plain]
-        set from [expr {max(0, [dict get $windows end_run_from] - $offset)}]
+        foreach part {counts phases} {
+            if {![dict exists $runs $run $part]} {
+                fail "the $run run has no $part"
+            }
+        }
+        set counts [dict get $runs $run counts]
+        dict set codes $run [codes $counts]
+        set from [expr {max(0, [dict get $windows end_run_from] - [run_offset $windows $run])}]
         set longest [expr {max($longest, [end_run_cycles $counts $from [dict get $options -end_count]])}]
     }
+
+    foreach level {positive zero negative} {
+        lassign [level_window $windows $startup $level] run start length fit
+        set reading [phase_level [dict get $codes $run] [dict get $runs $run phases] $start $length $fit]
+        dict set figures code_$level [dict get $reading level]
+        dict set figures plain_$level [dict get $reading plain]
+        dict set figures a1_$level [dict get $reading a1]
+    }
+    set startup_code ""
+    if {$startup} {
+        lassign [dict get $windows startup] start length
+        set mean [window_mean [dict get $codes startup] $start $length "startup"]
+        set startup_code [dict get $mean sinc3]
+        dict set figures code_startup $startup_code
+        dict set figures plain_startup [dict get $mean plain]
+    }
     set figures [dict merge $figures [level_summary [dict get $figures code_positive] \
-        [dict get $figures code_zero] [dict get $figures code_negative] \
-        [expr {$startup ? [dict get $figures code_startup] : ""}] $nominal]]
+        [dict get $figures code_zero] [dict get $figures code_negative] $startup_code $nominal]]
     dict set figures end_run_cycles $longest
     return $figures
 }
@@ -507,7 +792,59 @@ proc measure::read_wave {path options} {
     return $wave
 }
 
-# records: for each run, its cycle table and waveform table, with times from the run's own start
+# a crossing table has one line a crossing: ring (p or n), stage, time and direction
+proc measure::read_crossings {path stages} {
+    variable number
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "cannot read crossing table $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set rings [dict create p [lrepeat $stages {}] n [lrepeat $stages {}]]
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4} {
+            fail "$path line $line_number has [llength $fields] fields, not ring, stage, time and direction"
+        }
+        lassign $fields ring stage time direction
+        if {$ring ni {p n}} {
+            fail "$path line $line_number names ring \"$ring\", not p or n"
+        }
+        if {![string is entier -strict $stage] || $stage < 0 || $stage >= $stages} {
+            fail "$path line $line_number has stage \"$stage\" outside 0 to [expr {$stages - 1}]"
+        }
+        if {![regexp $number $time]} {
+            fail "$path line $line_number has a time that is not a number: \"$time\""
+        }
+        dict set rings $ring [lreplace [dict get $rings $ring] $stage $stage \
+            [concat [lindex [dict get $rings $ring] $stage] [list [expr {double($time)}] $direction]]]
+    }
+    return $rings
+}
+
+# CCO phase difference, p less n, at the clock edge that starts each cycle, from fit_from on
+proc measure::edge_phases {crossings cycles period fit_from} {
+    set queries {}
+    for {set cycle $fit_from} {$cycle <= $cycles} {incr cycle} {
+        lappend queries [expr {($cycle + 0.5) * $period}]
+    }
+    set phase_p [ring_phase [dict get $crossings p] $queries]
+    set phase_n [ring_phase [dict get $crossings n] $queries]
+    set phases [lrepeat $fit_from ""]
+    foreach p $phase_p n $phase_n {
+        lappend phases [expr {$p - $n}]
+    }
+    return $phases
+}
+
+# records: for each run, its cycle table, waveform table and crossing table, with times from the
+# run's own start
 proc measure::run_bench_figures {records args} {
     set default_a {}
     set default_b {}
@@ -516,13 +853,15 @@ proc measure::run_bench_figures {records args} {
         lappend default_b b$bit
     }
     set options [merge_options [dict create \
-        -vdd 1.2 -nominal 2.75 -end_count 9 -windows [run_windows] -startup 1 \
-        -time time -a $default_a -b $default_b -chop chop \
+        -vdd 1.2 -nominal 2.75 -end_count "" -windows [run_windows] -startup 1 -period 62.5e-9 \
+        -stages 9 -time time -a $default_a -b $default_b -chop chop \
         -wave_time time -current i_vdd -cco_p cco_p -cco_n cco_n] $args]
     set vdd [dict get $options -vdd]
     check_number $vdd "vdd"
+    set period [dict get $options -period]
+    check_number $period "period"
     set windows [dict get $options -windows]
-    check_windows $windows {prefix level rings}
+    check_windows $windows {prefix level rings fit_level fit_startup}
     set startup [dict get $options -startup]
     if {![string is boolean -strict $startup]} {
         fail "-startup must be a boolean: \"$startup\""
@@ -533,9 +872,14 @@ proc measure::run_bench_figures {records args} {
         if {![dict exists $records $run]} {
             fail "no $run record"
         }
-        lassign [dict get $records $run] cycle_path wave_path
+        lassign [dict get $records $run] cycle_path wave_path crossing_path
         lassign [read_counts $cycle_path $options] times counts
-        dict set runs $run $counts
+        set cycles [llength $counts]
+        set fit [expr {$run eq "startup" ? [dict get $windows fit_startup] \
+            : [dict get $windows fit_level] - [run_offset $windows $run]}]
+        set crossings [read_crossings $crossing_path [dict get $options -stages]]
+        dict set runs $run counts $counts
+        dict set runs $run phases [edge_phases $crossings $cycles $period [expr {$fit - 1}]]
         dict set cycle_times $run $times
     }
     set figures [run_figures $runs $windows -nominal [dict get $options -nominal] \
@@ -543,7 +887,7 @@ proc measure::run_bench_figures {records args} {
 
     # rings at the start of the start-up run
     if {$startup} {
-        set counts [dict get $runs startup]
+        set counts [dict get $runs startup counts]
         set times [dict get $cycle_times startup]
         set wave [read_wave [lindex [dict get $records startup] 1] $options]
         lassign [dict get $windows rings] start length
@@ -555,7 +899,7 @@ proc measure::run_bench_figures {records args} {
     }
 
     # power over the level window of the zero run
-    set counts [dict get $runs zero]
+    set counts [dict get $runs zero counts]
     set times [dict get $cycle_times zero]
     set wave [read_wave [lindex [dict get $records zero] 1] $options]
     lassign [dict get $windows level] start length

@@ -34,7 +34,7 @@ proc write_file {name text} {
 }
 
 set period 62.5e-9
-set enable_time 100e-9
+set enable_time [expr {0.5 * $period}]
 
 proc cycle_time {cycle} {
     expr {$::enable_time + ($cycle + 0.5) * $::period}
@@ -104,9 +104,8 @@ proc write_wave_table {name stop {cco_n_frequency 0.0} {columns {time i_vdd cco_
     write_file $name "[join $lines \n]\n"
 }
 
-# the reference runs, codes known per window; stretches are {first last code base}, and a later
-# stretch overrides an earlier one
-proc level_counts {stretches {length 81}} {
+# codes by stretch, {first last code base} each; a later stretch overrides an earlier one
+proc level_counts {stretches length} {
     set counts {}
     for {set cycle 0} {$cycle < $length} {incr cycle} {
         set chop [expr {$cycle % 2}]
@@ -121,25 +120,83 @@ proc level_counts {stretches {length 81}} {
     return $counts
 }
 
-# end runs are codes whose a or b count is 9 (code 1 on base 8, -2 on base 7, 2 on base 7), so
-# they do not move the window means; the settling cycles before each window hold other codes. The
-# level runs start at cycle 30 from en, so their window is cycles 9 to 44 of their own.
-proc reference_runs {{zero_run 8} {negative_run 10} {startup_run 0}} {
-    dict create \
-        positive [level_counts {0 8 -7 2 9 44 3 2} 45] \
-        zero [level_counts [list 0 8 5 2 9 44 1 2 20 [expr {19 + $zero_run}] 1 8] 45] \
-        negative [level_counts [list 0 8 4 2 9 44 -2 2 30 [expr {29 + $negative_run}] -2 7] 45] \
-        startup [level_counts [list 0 47 -7 2 48 80 2 2 55 [expr {54 + $startup_run}] 2 7]]
+# CCO phase difference at each cycle's clock edge when the loop's level is known: every cycle
+# gains a1 times the level less the code, so a phase level reads the level exactly
+proc known_phases {counts level {a1 0.09}} {
+    set phases {0.0}
+    foreach code [measure::codes $counts] {
+        lappend phases [expr {[lindex $phases end] + $a1 * ($level - $code)}]
+    }
+    return $phases
 }
 
-proc step_codes {values} {
-    set codes {}
-    foreach {first last code} $values {
-        for {set cycle $first} {$cycle <= $last} {incr cycle} {
-            lappend codes $code
+proc known_run {stretches length level} {
+    set counts [level_counts $stretches $length]
+    dict create counts $counts phases [known_phases $counts $level]
+}
+
+# A nominal point with known levels: +0.8 FS reads 3 in the start-up run (cycles 81 to 96), zero 1
+# and -0.8 FS -2 in their level runs (cycles 8 to 23 of their own), and the start-up window
+# (48 to 80) 2. End runs are counts of 8 or more (code 2 on base 6, 1 on base 8, -2 on base 7),
+# which keep the window codes; the settling cycles hold other codes.
+proc reference_runs {{zero_run 4} {negative_run 6} {startup_run 0}} {
+    dict create \
+        startup [known_run [list 0 47 -5 2 48 80 2 2 81 96 3 2 55 [expr {54 + $startup_run}] 2 6] 97 3] \
+        zero [known_run [list 0 7 5 2 8 23 1 2 18 [expr {17 + $zero_run}] 1 8] 24 1] \
+        negative [known_run [list 0 7 4 2 8 23 -2 2 18 [expr {17 + $negative_run}] -2 7] 24 -2]
+}
+
+proc seeded_runs {} {
+    dict create \
+        positive [known_run {0 7 -5 2 8 23 3 2} 24 3] \
+        zero [known_run {0 7 5 2 8 23 1 2} 24 1] \
+        negative [known_run {0 7 4 2 8 23 -2 2} 24 -2]
+}
+
+# crossings of a ring pair whose phase difference is known at each clock edge: both rings run
+# near 20 MHz with the difference split between them, and stage places may be uneven
+proc ring_crossings {phases period {spread 0.0}} {
+    set edges {}
+    set index 0
+    foreach phase $phases {
+        if {$phase ne ""} {
+            lappend edges [expr {($index + 0.5) * $period}] $phase
+        }
+        incr index
+    }
+    set first_time [expr {[lindex $edges 0] - 0.4 * $period}]
+    set last_time [expr {[lindex $edges end-1] + 0.4 * $period}]
+    set breaks [concat [list $first_time [lindex $edges 1]] $edges [list $last_time [lindex $edges end]]]
+    set crossings {}
+    foreach ring {p n} sign {0.5 -0.5} {
+        set places {}
+        for {set class 0} {$class < 18} {incr class} {
+            lappend places [expr {($class + $spread * sin(1.7 * $class + $sign)) / 18.0}]
+        }
+        set stages [lrepeat 9 {}]
+        for {set row 0} {$row < [llength $breaks] / 2 - 1} {incr row} {
+            lassign [lrange $breaks [expr {2 * $row}] [expr {2 * $row + 3}]] left_time left_difference right_time right_difference
+            set left [expr {20e6 * $left_time + $sign * $left_difference + 3.0}]
+            set right [expr {20e6 * $right_time + $sign * $right_difference + 3.0}]
+            for {set cycle [expr {int(floor($left)) - 1}]} {$cycle <= int(floor($right)) + 1} {incr cycle} {
+                for {set class 0} {$class < 18} {incr class} {
+                    set target [expr {$cycle + [lindex $places $class]}]
+                    if {$target > $left && $target <= $right} {
+                        set at [expr {$left_time + ($target - $left) / ($right - $left) * ($right_time - $left_time)}]
+                        lset stages [expr {$class % 9}] end+1 [list $at [expr {$class < 9}]]
+                    }
+                }
+            }
+        }
+        set stage 0
+        foreach list $stages {
+            foreach event [lsort -real -index 0 $list] {
+                lappend crossings [format "%s %d %.12e %d" $ring $stage {*}$event]
+            }
+            incr stage
         }
     }
-    return $codes
+    join $crossings \n
 }
 
 # tables
@@ -306,36 +363,57 @@ proc run_counts {length runs} {
 }
 
 test measure-end-run-longer-first {the longer run first} -body {
-    measure::end_run_cycles [run_counts 208 {60 64 {9 2 0} 100 102 {3 9 1}}]
+    measure::end_run_cycles [run_counts 208 {60 64 {9 2 0} 100 102 {3 9 1}}] 48 9
 } -result 5
 
 test measure-end-run-longer-last {the longer run last} -body {
-    measure::end_run_cycles [run_counts 208 {60 62 {9 2 0} 100 104 {3 9 1}}]
+    measure::end_run_cycles [run_counts 208 {60 62 {9 2 0} 100 104 {3 9 1}}] 48 9
 } -result 5
 
-test measure-end-run-both-halves {both halves at 9 count once per cycle} -body {
-    measure::end_run_cycles [run_counts 208 {70 73 {9 9 0} 150 152 {9 0 1}}]
+test measure-end-run-both-halves {both halves at the end count count once per cycle} -body {
+    measure::end_run_cycles [run_counts 208 {70 73 {9 9 0} 150 152 {9 0 1}}] 48 9
 } -result 4
 
-test measure-end-run-either-half {a run continues while the halves take turns at 9} -body {
-    measure::end_run_cycles [run_counts 208 {90 91 {9 0 0} 92 93 {0 9 1} 94 94 {9 9 0}}]
+test measure-end-run-either-half {a run continues while the halves take turns at the end count} -body {
+    measure::end_run_cycles [run_counts 208 {90 91 {7 0 0} 92 93 {0 7 1} 94 94 {7 7 0}}] 48 7
 } -result 5
 
 test measure-end-run-from-48 {cycles before 48 are not counted} -body {
-    measure::end_run_cycles [run_counts 208 {0 52 {9 0 0} 120 123 {0 9 0}}]
+    measure::end_run_cycles [run_counts 208 {0 52 {9 0 0} 120 123 {0 9 0}}] 48 9
 } -result 5
 
 test measure-end-run-at-end {a run that reaches the last cycle counts} -body {
-    measure::end_run_cycles [run_counts 208 {60 61 {9 0 0} 201 207 {0 9 0}}]
+    measure::end_run_cycles [run_counts 208 {60 61 {9 0 0} 201 207 {0 9 0}}] 48 9
 } -result 7
 
-test measure-end-run-end-count {the end-of-range count is a parameter} -body {
+test measure-end-run-end-count {the end count is a parameter} -body {
     measure::end_run_cycles [run_counts 208 {60 62 {8 0 0} 100 101 {9 0 0}}] 48 8
 } -result 3
 
+test measure-end-run-held-at-fh {an SRO held at fH counts 7 or 8 by turns, and the whole run counts} -body {
+    set held {}
+    for {set cycle 48} {$cycle < 129} {incr cycle} {
+        lappend held $cycle $cycle [list [expr {$cycle % 3 == 0 ? 8 : 7}] 1 [expr {$cycle / 16 % 2}]]
+    }
+    measure::end_run_cycles [run_counts 129 $held] 48 7
+} -result 81
+
+test measure-end-run-below {a count below the end count breaks the run} -body {
+    set held {}
+    for {set cycle 48} {$cycle < 129} {incr cycle} {
+        lappend held $cycle $cycle [list [expr {$cycle == 90 ? 6 : 7}] 1 0]
+    }
+    measure::end_run_cycles [run_counts 129 $held] 48 7
+} -result 42
+
+test measure-end-run-no-count {an end count outside 1 to 9 fails} -body {
+    measure::end_run_cycles [run_counts 60 {}] 48 0
+} -returnCodes error -match glob -result {*outside 1 to 9*}
+
 test measure-end-run-short-table {too few cycles for the start fails} -body {
-    measure::end_run_cycles [run_counts 40 {}]
+    measure::end_run_cycles [run_counts 40 {}] 48 9
 } -returnCodes error -match glob -result {*outside*}
+
 
 # cycle spans
 
@@ -451,6 +529,221 @@ test measure-power-outside {a span outside the waveform fails} -body {
     measure::power_uw {0 1e-9 3e-9} {-1e-6 -1e-6 -1e-6} 1.2 0 4e-9
 } -returnCodes error -match glob -result {*outside*}
 
+# ring phase
+
+test measure-crossings {crossings of a differential sine, with their directions} -body {
+    set times {}
+    set plus {}
+    set minus {}
+    for {set step 0} {$step <= 400} {incr step} {
+        set time [expr {$step * 0.25e-9}]
+        lappend times $time
+        lappend plus [expr {0.3 + 0.2 * sin(2 * acos(-1) * 20e6 * $time + 0.4)}]
+        lappend minus [expr {0.3 - 0.2 * sin(2 * acos(-1) * 20e6 * $time + 0.4)}]
+    }
+    set events [measure::crossings $times $plus $minus]
+    set ring_period 50e-9
+    list [llength $events] [expr {abs([lindex $events 0] - ($ring_period / 2 - 0.4 / (2 * acos(-1)) * $ring_period)) < 2e-12}] \
+        [lindex $events 1] [lindex $events 3]
+} -result {8 1 0 1}
+
+test measure-crossings-length {columns of unequal length fail} -body {
+    measure::crossings {0 1 2} {0 1} {1 0 1}
+} -returnCodes error -match glob -result {*differ in length*}
+
+proc even_ring {frequency start stop {spread 0.0}} {
+    set stages [lrepeat 9 {}]
+    for {set cycle 0} {$cycle < int($frequency * $stop) + 1} {incr cycle} {
+        for {set class 0} {$class < 18} {incr class} {
+            set time [expr {($cycle + ($class + $spread * cos(2.1 * $class)) / 18.0) / $frequency + $start}]
+            if {$time < $stop} {
+                set stage [expr {$class % 9}]
+                lset stages $stage [concat [lindex $stages $stage] [list $time [expr {$class < 9}]]]
+            }
+        }
+    }
+    return $stages
+}
+
+test measure-ring-phase {phase of an even ring at a steady frequency} -body {
+    measure::ring_phase [even_ring 20e6 1e-9 400e-9] {50e-9 100.3e-9 377e-9}
+} -match close -result [list [expr {20e6 * 49e-9}] [expr {20e6 * 99.3e-9}] [expr {20e6 * 376e-9}]]
+
+test measure-ring-phase-uneven {uneven stages read the same phase steps} -body {
+    set phases [measure::ring_phase [even_ring 20e6 1e-9 400e-9 0.2] {50e-9 100e-9 350e-9}]
+    list [expr {[lindex $phases 1] - [lindex $phases 0]}] [expr {[lindex $phases 2] - [lindex $phases 0]}]
+} -match close -result {1.0 6.0}
+
+test measure-ring-phase-one-stage {a ring record with one stage fails} -body {
+    measure::ring_phase [lrange [even_ring 20e6 1e-9 400e-9] 0 0] {50e-9}
+} -returnCodes error -match glob -result {*at least two stages*}
+
+test measure-ring-phase-missing {a stage without crossings fails} -body {
+    measure::ring_phase [lreplace [even_ring 20e6 1e-9 400e-9] 4 4 {}] {50e-9}
+} -returnCodes error -match glob -result {*stage 4 has 0 crossings*}
+
+test measure-ring-phase-order {crossing times that go back fail} -body {
+    set stages [even_ring 20e6 1e-9 400e-9]
+    set stage [lindex $stages 2]
+    lset stage 4 [expr {[lindex $stage 2] - 1e-10}]
+    measure::ring_phase [lreplace $stages 2 2 $stage] {50e-9}
+} -returnCodes error -match glob -result {*stage 2 crossing times do not increase*}
+
+test measure-ring-phase-alternate {two rising crossings in a row fail} -body {
+    set stages [even_ring 20e6 1e-9 400e-9]
+    set stage [lindex $stages 3]
+    lset stage 3 1
+    measure::ring_phase [lreplace $stages 3 3 $stage] {50e-9}
+} -returnCodes error -match glob -result {*do not alternate*}
+
+test measure-ring-phase-garbled {a crossing time that is not a number fails} -body {
+    set stages [even_ring 20e6 1e-9 400e-9]
+    set stage [lindex $stages 1]
+    lset stage 6 1.2e-8x
+    measure::ring_phase [lreplace $stages 1 1 $stage] {50e-9}
+} -returnCodes error -match glob -result {*not a number*}
+
+test measure-ring-phase-outside {a query after the last crossing fails} -body {
+    measure::ring_phase [even_ring 20e6 1e-9 400e-9] {50e-9 420e-9}
+} -returnCodes error -match glob -result {*outside the crossings*}
+
+# phase level, on records of the phase-domain model with a known level; the bound is 0.33% of a
+# 2.75-code full scale
+
+source [file join $here phase_model.tcl]
+
+proc model_reading {record first length fit_from} {
+    set edges {}
+    foreach {time difference} [dict get $record edges] {
+        lappend edges $time
+    }
+    set phase_p [measure::ring_phase [phase_model::stages $record p] $edges]
+    set phase_n [measure::ring_phase [phase_model::stages $record n] $edges]
+    set phases [lmap p $phase_p n $phase_n {expr {$p - $n}}]
+    measure::phase_level [dict get $record codes] $phases $first $length $fit_from
+}
+
+# level runs after a 30-cycle prefix, read as the bench reads them: cycles 8 to 23 of a
+# 24-cycle run, fitted from cycle 2
+proc model_errors {a1 spread delay cases} {
+    set errors {}
+    set plain {}
+    foreach {before after start_p start_n} $cases {
+        set record [phase_model::run 54 [list 0 $before 30 $after] a1 $a1 spread $spread delay $delay \
+            start_p $start_p start_n $start_n]
+        set codes [lrange [dict get $record codes] 30 end]
+        set edges [lrange [dict get $record edges] 60 end]
+        dict set record codes $codes
+        dict set record edges $edges
+        set reading [model_reading $record 8 16 2]
+        lappend errors [expr {100.0 * ([dict get $reading level] - $after) / 2.75}]
+        lappend plain [expr {100.0 * ([dict get $reading plain] - $after) / 2.75}]
+    }
+    list $errors $plain
+}
+
+set model_cases {
+    0 2.2 0.31 0.07   2.2 0 0.8 0.1   0 -2.2 0.5 0.45   -2.2 0 0.31 0.07
+    1.3 -1.7 0.8 0.1   -1.7 2.05 0.5 0.45   0.4 0.41 0.31 0.07   -0.3 -0.29 0.8 0.1
+}
+
+proc worst {values} {
+    tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]
+}
+
+test measure-phase-level-known {levels read within 0.33% FS, with a correction that matters} -body {
+    lassign [model_errors 0.09 0.1 0.04 $model_cases] errors plain
+    list [expr {[worst $errors] <= 0.33}] [expr {[worst $plain] > 1.0}]
+} -result {1 1}
+
+test measure-phase-level-a1-high {a1 10% above its nominal 0.09} -body {
+    lassign [model_errors 0.099 0.1 0.04 $model_cases] errors plain
+    expr {[worst $errors] <= 0.33}
+} -result 1
+
+test measure-phase-level-a1-low {a1 10% below its nominal 0.09, with a longer DAC delay} -body {
+    lassign [model_errors 0.081 0.1 0.12 $model_cases] errors plain
+    expr {[worst $errors] <= 0.33}
+} -result 1
+
+test measure-phase-level-uneven {stages placed 30% of a tap interval off even} -body {
+    lassign [model_errors 0.09 0.3 0.04 $model_cases] errors plain
+    expr {[worst $errors] <= 0.33}
+} -result 1
+
+test measure-phase-level-exact {with the phase at each edge, the level is exact} -body {
+    set record [phase_model::run 54 {0 -1.1 30 1.7} a1 0.1]
+    set phases {}
+    foreach {time difference} [lrange [dict get $record edges] 60 end] {
+        lappend phases $difference
+    }
+    set reading [measure::phase_level [lrange [dict get $record codes] 30 end] $phases 8 16 2]
+    list [dict get $reading level] [dict get $reading a1] [dict get $reading delay]
+} -match close -result {1.7 0.1 0.04}
+
+test measure-phase-level-flat {a code that never moves and a window without phase gain read plain} -body {
+    dict get [measure::phase_level [lrepeat 24 0] [lrepeat 25 0.2] 8 16 2] level
+} -match close -result 0.0
+
+test measure-phase-level-flat-gain {a code that never moves with phase gained fails} -body {
+    set phases {}
+    for {set cycle 0} {$cycle <= 24} {incr cycle} {
+        lappend phases [expr {0.01 * $cycle}]
+    }
+    measure::phase_level [lrepeat 24 0] $phases 8 16 2
+} -returnCodes error -match glob -result {*a1 cannot be fitted*}
+
+test measure-phase-level-sign {phase that falls as the code rises fails} -body {
+    set counts [level_counts {0 7 4 2 8 23 1 2 12 12 3 2} 24]
+    set phases [known_phases $counts 1]
+    measure::phase_level [measure::codes $counts] [lmap phase $phases {expr {-$phase}}] 8 16 2
+} -returnCodes error -match glob -result {*fitted a1*outside*}
+
+test measure-phase-level-missing-phase {a window without a phase at its end fails} -body {
+    set counts [level_counts {0 7 4 2 8 23 1 2} 24]
+    measure::phase_level [measure::codes $counts] [lrange [known_phases $counts 1] 0 end-1] 8 16 2
+} -returnCodes error -match glob -result {*phases for a window*}
+
+test measure-phase-level-garbled-phase {a phase that is not a number fails} -body {
+    set counts [level_counts {0 7 4 2 8 23 1 2} 24]
+    measure::phase_level [measure::codes $counts] [lreplace [known_phases $counts 1] 12 12 nan] 8 16 2
+} -returnCodes error -match glob -result {*phase at cycle 12 is not a number*}
+
+test measure-phase-level-fit-start {a fit that starts after the window fails} -body {
+    set counts [level_counts {0 7 4 2 8 23 1 2} 24]
+    measure::phase_level [measure::codes $counts] [known_phases $counts 1] 8 16 9
+} -returnCodes error -match glob -result {*fit starts at cycle 9*}
+
+test measure-read-crossings {a crossing table gives each ring's stages} -setup {
+    set path [write_file crossings_small.txt "p 0 1e-9 1\nn 2 2e-9 0\np 0 3e-9 0\n"]
+} -body {
+    set rings [measure::read_crossings $path 3]
+    list [lindex [dict get $rings p] 0] [lindex [dict get $rings n] 2] [lindex [dict get $rings n] 0]
+} -match glob -result {{1e-*9 1 3e-*9 0} {2e-*9 0} {}}
+
+test measure-read-crossings-garbled {a garbled crossing line fails} -setup {
+    set path [write_file crossings_garbled.txt "p 0 1e-9 1\np 0 3e-9x 0\n"]
+} -body {
+    measure::read_crossings $path 9
+} -returnCodes error -match glob -result {*line 2*not a number*}
+
+test measure-read-crossings-ring {a crossing of an unknown ring fails} -setup {
+    set path [write_file crossings_ring.txt "q 0 1e-9 1\n"]
+} -body {
+    measure::read_crossings $path 9
+} -returnCodes error -match glob -result {*ring "q"*}
+
+test measure-read-crossings-stage {a stage outside the ring fails} -setup {
+    set path [write_file crossings_stage.txt "p 9 1e-9 1\n"]
+} -body {
+    measure::read_crossings $path 9
+} -returnCodes error -match glob -result {*stage "9" outside 0 to 8*}
+
+test measure-read-crossings-missing {a missing crossing table fails} -body {
+    measure::read_crossings [file join $cases no_such_crossings.txt] 9
+} -returnCodes error -match glob -result {*cannot read crossing table*}
+
+
 # level figures
 
 set reference_figures [list \
@@ -465,62 +758,68 @@ proc figure_list {figures} {
 }
 
 test measure-run-figures {the figures of known window codes} -body {
-    figure_list [measure::run_figures [reference_runs] [measure::run_windows]]
+    figure_list [measure::run_figures [reference_runs] [measure::run_windows] -end_count 8]
 } -match close -result $reference_figures
 
-test measure-run-figures-plain {plain means beside the sinc3 means} -body {
+test measure-run-figures-plain {plain means beside the phase levels} -body {
     set runs [reference_runs]
-    dict set runs positive [lreplace [dict get $runs positive] 10 10 {40 1 0}]
-    set figures [measure::run_figures $runs [measure::run_windows]]
-    list [dict get $figures code_positive] [dict get $figures plain_positive]
-} -match close -result [list [expr {3 + 36 / 1728.}] 4.0]
+    set counts [dict get $runs zero counts]
+    lset counts 12 [code_counts 5 0]
+    dict set runs zero [dict create counts $counts phases [known_phases $counts 1]]
+    set figures [measure::run_figures $runs [measure::run_windows] -end_count 8]
+    list [dict get $figures code_zero] [dict get $figures plain_zero]
+} -match close -result {1.0 1.25}
 
 test measure-run-figures-nominal {the nominal full-scale code is a parameter} -body {
-    set figures [measure::run_figures [reference_runs] [measure::run_windows] -nominal 2.5]
+    set figures [measure::run_figures [reference_runs] [measure::run_windows] -nominal 2.5 -end_count 8]
     list [dict get $figures gain_error_pct] [dict get $figures span_fs]
 } -match close -result {25.0 2.0}
 
-test measure-run-figures-windows {the windows are arguments} -body {
-    set windows {prefix 20 level {30 36} startup {20 20} end_run_from 48}
-    set runs [dict create \
-        positive [level_counts {0 9 4 2 10 45 6 2} 46] \
-        zero [level_counts {0 45 0 2} 46] \
-        negative [level_counts {0 45 -4 2} 46] \
-        startup [level_counts {0 80 4 2}]]
-    figure_list [measure::run_figures $runs $windows]
-} -match close -result [list 6.25 0.0 16.0 [expr {100 * (6.25 / 2.75 - 1)}] [expr {10 / 2.75}] -32.0 6.0 0.0 -4.0 4.0]
-
 test measure-run-figures-end-run-later {the longest end run is picked, in the later run} -body {
-    dict get [measure::run_figures [reference_runs 8 10] [measure::run_windows]] end_run_cycles
-} -result 10
+    dict get [measure::run_figures [reference_runs 4 6] [measure::run_windows] -end_count 8] end_run_cycles
+} -result 6
 
 test measure-run-figures-end-run-earlier {the longest end run is picked, in the earlier run} -body {
-    dict get [measure::run_figures [reference_runs 11 6] [measure::run_windows]] end_run_cycles
-} -result 11
+    dict get [measure::run_figures [reference_runs 5 3] [measure::run_windows] -end_count 8] end_run_cycles
+} -result 5
 
 test measure-run-figures-end-run-startup {the longest end run is picked in the start-up run too} -body {
-    dict get [measure::run_figures [reference_runs 8 10 12] [measure::run_windows]] end_run_cycles
+    dict get [measure::run_figures [reference_runs 4 6 12] [measure::run_windows] -end_count 8] end_run_cycles
 } -result 12
 
+test measure-run-figures-end-count {the end count comes from fH: at 9 a count of 8 is not counted} -body {
+    dict get [measure::run_figures [reference_runs 4 6 12] [measure::run_windows] -end_count 9] end_run_cycles
+} -result 6
+
+test measure-run-figures-no-end-count {a point without an end count fails} -body {
+    measure::run_figures [reference_runs] [measure::run_windows]
+} -returnCodes error -match glob -result {*end count is not an integer*}
+
 test measure-run-figures-zero-span {equal codes at +0.8 and -0.8 fail} -body {
-    set runs [reference_runs]
+    set runs [seeded_runs]
     dict set runs negative [dict get $runs positive]
-    measure::run_figures $runs [measure::run_windows]
+    measure::run_figures $runs [measure::run_windows] -end_count 8 -startup 0
 } -returnCodes error -match glob -result {*full-scale code is zero*}
 
 test measure-run-figures-short {a run too short for the level window fails} -body {
     set runs [reference_runs]
-    dict set runs zero [lrange [dict get $runs zero] 0 39]
-    measure::run_figures $runs [measure::run_windows]
-} -returnCodes error -match glob -result {*zero window*outside the 40 cycles*}
+    dict set runs zero counts [lrange [dict get $runs zero counts] 0 19]
+    measure::run_figures $runs [measure::run_windows] -end_count 8
+} -returnCodes error -match glob -result {*outside the 20 cycles*}
 
 test measure-run-figures-missing-startup {a missing start-up run fails} -body {
-    measure::run_figures [dict remove [reference_runs] startup] [measure::run_windows]
+    measure::run_figures [dict remove [reference_runs] startup] [measure::run_windows] -end_count 8
 } -returnCodes error -match glob -result {*no startup run*}
 
 test measure-run-figures-missing-run {a missing level run fails} -body {
-    measure::run_figures [dict remove [reference_runs] negative] [measure::run_windows]
+    measure::run_figures [dict remove [reference_runs] negative] [measure::run_windows] -end_count 8
 } -returnCodes error -match glob -result {*no negative run*}
+
+test measure-run-figures-missing-phases {a run without phases fails} -body {
+    set runs [reference_runs]
+    dict unset runs zero phases
+    measure::run_figures $runs [measure::run_windows] -end_count 8
+} -returnCodes error -match glob -result {*zero run has no phases*}
 
 test measure-run-figures-option {an unknown option fails} -body {
     measure::run_figures [reference_runs] [measure::run_windows] -nominl 2.5
@@ -528,126 +827,154 @@ test measure-run-figures-option {an unknown option fails} -body {
 
 test measure-run-figures-end-run-prefix {a level run counts end runs from cycle 48 after en, its own cycle 18} -body {
     set runs [reference_runs 0 0]
-    set zero [dict get $runs zero]
-    foreach cycle {14 15 16 17} {
-        lset zero $cycle {9 8 0}
+    set counts [dict get $runs zero counts]
+    foreach cycle {14 15 16 17 18 19} {
+        lset counts $cycle {9 8 0}
     }
-    lset zero 18 {9 8 0}
-    lset zero 19 {9 8 0}
-    dict set runs zero $zero
-    dict get [measure::run_figures $runs [measure::run_windows]] end_run_cycles
+    dict set runs zero counts $counts
+    dict get [measure::run_figures $runs [measure::run_windows] -end_count 8] end_run_cycles
 } -result 2
 
-test measure-run-cycles {the start-up run covers 81 cycles and each level run 45} -body {
+test measure-run-cycles {the start-up run covers 97 cycles and each level run 24} -body {
     list [measure::run_cycles [measure::run_windows] startup] [measure::run_cycles [measure::run_windows] zero]
-} -result {81 45}
+} -result {97 24}
 
 test measure-run-figures-level-before-prefix {a level window that starts inside the prefix fails} -body {
-    measure::run_figures [reference_runs] {prefix 40 level {39 36} startup {48 33} end_run_from 48}
+    set windows [measure::run_windows]
+    dict set windows prefix 40
+    measure::run_figures [reference_runs] $windows -end_count 8
 } -returnCodes error -match glob -result {*before the prefix*}
 
-test measure-run-figures-seeded {a point without a start-up run gives the level figures alone} -body {
-    set figures [measure::run_figures [dict remove [reference_runs] startup] [measure::run_windows] -startup 0]
-    list [dict get $figures offset_pct] [dict get $figures bow_pct] [dict get $figures end_run_cycles] \
+test measure-run-figures-seeded {a seeded point reads +0.8 FS in a level run and has no start-up error} -body {
+    set figures [measure::run_figures [seeded_runs] [measure::run_windows] -startup 0 -end_count 8]
+    list [dict get $figures code_positive] [dict get $figures offset_pct] [dict get $figures bow_pct] \
         [dict exists $figures startup_error_pct] [dict exists $figures code_startup]
-} -match glob -result {32.0 -16.0 10 0 0}
+} -match close -result {3.0 32.0 -16.0 0 0}
 
 test measure-run-figures-seeded-extra {a start-up run given to a point without one fails} -body {
-    measure::run_figures [reference_runs] [measure::run_windows] -startup 0
+    measure::run_figures [dict merge [seeded_runs] [reference_runs]] [measure::run_windows] -startup 0 -end_count 8
 } -returnCodes error -match glob -result {*start-up run was given*}
 
+test measure-run-figures-nominal-extra {a +0.8 FS level run given to a nominal point fails} -body {
+    measure::run_figures [dict merge [reference_runs] [seeded_runs]] [measure::run_windows] -end_count 8
+} -returnCodes error -match glob -result {*+0.8 FS level run was given*}
+
 test measure-run-figures-startup-flag {a start-up flag that is not a boolean fails} -body {
-    measure::run_figures [reference_runs] [measure::run_windows] -startup maybe
+    measure::run_figures [reference_runs] [measure::run_windows] -startup maybe -end_count 8
 } -returnCodes error -match glob -result {*must be a boolean*}
 
 # bench files
 
-set bench_stop [expr {$enable_time + 83 * $period}]
+set bench_stop [expr {97.6 * $period}]
 set bench_wave [write_wave_table bench_wave.txt $bench_stop]
 
-proc reference_records {{prefix ""} {wave ""}} {
+proc reference_records {{prefix ""} {wave ""} {runs ""} {spread 0.0}} {
     if {$wave eq ""} {
         set wave $::bench_wave
     }
+    if {$runs eq ""} {
+        set runs [reference_runs]
+    }
     set records {}
-    dict for {level counts} [reference_runs] {
-        set path [write_cycle_table bench_cycles_$level$prefix.txt $counts $prefix]
-        dict set records $level [list $path $wave]
+    dict for {level run} $runs {
+        set path [write_cycle_table bench_cycles_$level$prefix.txt [dict get $run counts] $prefix]
+        set crossings [write_file bench_crossings_$level$prefix.txt \
+            "[ring_crossings [dict get $run phases] $::period $spread]\n"]
+        dict set records $level [list $path $wave $crossings]
     }
     return $records
 }
 
-test measure-bench-figures {every figure from the three pairs of bench tables} -setup {
-    set records [reference_records v]
+test measure-bench-figures {every figure from the bench tables of a nominal point, within 0.1% FS with uneven stages} -setup {
+    set records [reference_records v "" "" 0.2]
     set a_columns [lmap bit {0 1 2 3 4 5 6 7 8} {string cat v(a $bit )}]
     set b_columns [lmap bit {0 1 2 3 4 5 6 7 8} {string cat v(b $bit )}]
 } -body {
-    set figures [measure::run_bench_figures $records -a $a_columns -b $b_columns]
-    concat [figure_list $figures] [dict get $figures end_run_cycles] [dict get $figures rings_running] \
-        [dict get $figures power_uw]
-} -match close -result [concat $reference_figures 10 3 \
-    [expr {-1.2e6 * [supply_current [expr {$enable_time + 27 * $period}]]}]]
+    set figures [measure::run_bench_figures $records -a $a_columns -b $b_columns -end_count 8]
+    set reading [figure_list $figures]
+    set bounds {0.003 0.1 0.1 0.1 0.002 0.1 0.003 0.003 0.003 1e-9}
+    set errors [lmap want $reference_figures got $reading bound $bounds {expr {abs($got - $want) < $bound}}]
+    concat $errors [dict get $figures end_run_cycles] [dict get $figures rings_running] \
+        [expr {abs([dict get $figures power_uw] + 1.2e6 * [supply_current [expr {16.5 * $period}]]) < 1e-6}]
+} -result {1 1 1 1 1 1 1 1 1 1 6 3 1}
 
 test measure-bench-rings-four {a running cco_n makes four rings} -setup {
     set records [reference_records "" [write_wave_table bench_wave_four.txt $bench_stop 9e6]]
 } -body {
-    dict get [measure::run_bench_figures $records] rings_running
+    dict get [measure::run_bench_figures $records -end_count 8] rings_running
 } -result 4
 
 test measure-bench-rings-startup-run {the rings are read from the start-up run} -setup {
     set records [reference_records]
     set four [write_wave_table bench_wave_four.txt $bench_stop 9e6]
-    foreach run {positive zero negative} {
-        dict set records $run [list [lindex [dict get $records $run] 0] $four]
+    foreach run {zero negative} {
+        lset records [expr {[lsearch -exact $records $run] + 1}] 1 $four
     }
 } -body {
-    dict get [measure::run_bench_figures $records] rings_running
+    dict get [measure::run_bench_figures $records -end_count 8] rings_running
 } -result 3
 
 test measure-bench-short-table {a cycle table too short for the windows fails} -setup {
     set records [reference_records]
-    set short [write_cycle_table bench_cycles_short.txt [lrange [dict get [reference_runs] zero] 0 39]]
-    dict set records zero [list $short $bench_wave]
+    set short [write_cycle_table bench_cycles_short.txt [lrange [dict get [reference_runs] zero counts] 0 19]]
+    dict set records zero [lreplace [dict get $records zero] 0 0 $short]
 } -body {
-    measure::run_bench_figures $records
-} -returnCodes error -match glob -result {*outside the 40 cycles*}
+    measure::run_bench_figures $records -end_count 8
+} -returnCodes error -match glob -result {*outside the 20 cycles*}
 
 test measure-bench-missing-wave-column {a waveform table without cco_n fails} -setup {
     set records [reference_records]
     set wave_path [write_wave_table bench_wave_columns.txt 20e-9 0.0 {time i_vdd cco_p cco_x}]
-    dict set records startup [list [lindex [dict get $records startup] 0] $wave_path]
+    dict set records startup [lreplace [dict get $records startup] 1 1 $wave_path]
 } -body {
-    measure::run_bench_figures $records
+    measure::run_bench_figures $records -end_count 8
 } -returnCodes error -match glob -result {*no column "cco_n"*}
 
 test measure-bench-missing-file {a missing waveform file fails} -setup {
     set records [reference_records]
-    dict set records zero [list [lindex [dict get $records zero] 0] [file join $cases no_such_wave.txt]]
+    dict set records zero [lreplace [dict get $records zero] 1 1 [file join $cases no_such_wave.txt]]
 } -body {
-    measure::run_bench_figures $records
+    measure::run_bench_figures $records -end_count 8
 } -returnCodes error -match glob -result {*cannot read*}
 
+test measure-bench-missing-crossings {a missing crossing table fails} -setup {
+    set records [reference_records]
+    dict set records negative [lreplace [dict get $records negative] 2 2 [file join $cases no_such_crossings.txt]]
+} -body {
+    measure::run_bench_figures $records -end_count 8
+} -returnCodes error -match glob -result {*cannot read crossing table*}
+
+test measure-bench-ring-missing {a crossing table without the n ring fails} -setup {
+    set records [reference_records]
+    set text [read [open [lindex [dict get $records zero] 2]]]
+    set path [write_file bench_crossings_p_only.txt [join [lsearch -all -inline -glob [split $text \n] {p *}] \n]]
+    dict set records zero [lreplace [dict get $records zero] 2 2 $path]
+} -body {
+    measure::run_bench_figures $records -end_count 8
+} -returnCodes error -match glob -result {*stage 0 has 0 crossings*}
+
 test measure-bench-missing-startup {a missing start-up record fails} -body {
-    measure::run_bench_figures [dict remove [reference_records] startup]
+    measure::run_bench_figures [dict remove [reference_records] startup] -end_count 8
 } -returnCodes error -match glob -result {*no startup record*}
 
 test measure-bench-missing-record {a missing level record fails} -body {
-    measure::run_bench_figures [dict remove [reference_records] zero]
+    measure::run_bench_figures [dict remove [reference_records] zero] -end_count 8
 } -returnCodes error -match glob -result {*no zero record*}
 
 test measure-bench-wave-short {a waveform that ends before the power window fails} -setup {
     set records [reference_records]
-    set early [write_wave_table bench_wave_early.txt 2e-6]
-    dict set records zero [list [lindex [dict get $records zero] 0] $early]
+    set early [write_wave_table bench_wave_early.txt 1e-6]
+    dict set records zero [lreplace [dict get $records zero] 1 1 $early]
 } -body {
-    measure::run_bench_figures $records
+    measure::run_bench_figures $records -end_count 8
 } -returnCodes error -match glob -result {*power span*outside*}
 
-test measure-bench-seeded {a point without a start-up record gives no ring count} -body {
-    set figures [measure::run_bench_figures [dict remove [reference_records] startup] -startup 0]
-    list [dict exists $figures rings_running] [dict get $figures offset_pct] \
-        [expr {abs([dict get $figures power_uw] + 1.2e6 * [supply_current [expr {$enable_time + 27 * $period}]]) < 1e-6}]
-} -result {0 32.0 1}
+test measure-bench-seeded {a seeded point gives no ring count} -body {
+    set figures [measure::run_bench_figures [reference_records "" "" [seeded_runs]] -startup 0 -end_count 8]
+    list [dict exists $figures rings_running] [expr {abs([dict get $figures offset_pct] - 32.0) < 0.1}] \
+        [expr {abs([dict get $figures power_uw] + 1.2e6 * [supply_current [expr {16.5 * $period}]]) < 1e-6}]
+} -result {0 1 1}
+
 
 test measure-sample-cycles {each sample takes the last point at or before its time} -body {
     set table [dict create time {0 1 2 2 3 5} level {10 11 12 13 14 15}]
