@@ -37,7 +37,7 @@ xload load load 0 0 sg13_lv_nmos w=17u l=1u ng=1 m=1
 * load step on vbp after settling, for the loop's damping
 ikick vbp 0 pwl(0 0 2.6u 0 2.61u 0.3u)
 
-.tran 0.1n 4.2u 0 0.25n
+.tran 0.1n 5u 0 0.25n
 .save i(vsense) i(vbias) v(top) v(xdut.rep) v(xdut.vr) v(vbp)
 
 .control
@@ -49,36 +49,49 @@ meas tran vtop avg v(top) from=2.1u to=2.6u
 let error = abs(i(vsense) / idac - 1)
 meas tran tsettle when error=0.01 cross=last from=0 to=2.6u
 
-* kick response: the first dip, then any overshoot past the final level
-meas tran vfinal avg v(vbp) from=3.8u to=4.2u
+* kick response: the first dip below the final level, then the overshoot above it
 meas tran ripplemax max v(vbp) from=2.1u to=2.6u
 meas tran ripplemin min v(vbp) from=2.1u to=2.6u
-meas tran vdip min v(vbp) from=2.6u to=2.9u
-meas tran vpeak max v(vbp) from=2.9u to=3.6u
+meas tran vfinal avg v(vbp) from=4.6u to=5u
 let ripple = ripplemax - ripplemin
+
+* a decaying ring has its deepest dip first, so the dip is the lowest point after the kick
+let kicked = v(vbp) + 10 * (time lt 2.6u)
+let vdip = vecmin(kicked)
 let dip = vfinal - vdip
+let dipmark = time * (kicked le vdip)
+let tdip = vecmax(dipmark)
+let after = v(vbp) - 10 * (time lt tdip)
+let vpeak = vecmax(after)
 let overshoot = vpeak - vfinal
+
+* a dip that is not clear of the ripple, or not over before the final window, has no margin to read,
+* so the margin is printed as 0 to fail the row
+let found = (dip gt 3 * ripple) * (tdip lt 4.6u)
 let ratio = 0
-if dip > 3 * ripple
+let pm_deg = 0
+if found > 0
+  let ratio = 3 * ripple / dip
   if overshoot > 3 * ripple
     let ratio = overshoot / dip
   end
-end
-let dip_mv = 1000 * dip
-* a second-order loop rings with successive peaks in the ratio exp(-pi zeta / sqrt(1 - zeta^2));
-* no ring above the ripple is taken as zeta = 1
-let zeta = 1
-if ratio > 0
+
+  * a second-order loop rings with successive peaks in the ratio exp(-pi zeta / sqrt(1 - zeta^2));
+  * an overshoot hidden in the ripple is taken at three times the ripple, so the margin is a lower bound
   let logratio = -ln(ratio)
   let zeta = logratio / sqrt(pi^2 + logratio^2)
+  let pm_deg = 180 / pi * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2))
 end
-let pm_deg = 180 / pi * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2))
+let dip_mv = 1000 * dip
+let dip_us = (tdip - 2.6e-6) * 1e6
 let idac_ua = idac * 1e6
 let settle_us = (tsettle - 100e-9) * 1e6
 let supply_ua = -isupply * 1e6
 echo "idac_ua = $&idac_ua"
 echo "settle_us = $&settle_us"
 echo "kick_dip_mv = $&dip_mv"
+echo "kick_dip_found = $&found"
+echo "kick_dip_us = $&dip_us"
 echo "kick_overshoot_ratio = $&ratio"
 echo "pm_deg = $&pm_deg"
 echo "supply_ua = $&supply_ua"
