@@ -4,19 +4,22 @@ dac unit current spread
 .param vcco_tt=0.532 vcco_slow=0.603 vcco_fast=0.446
 .param vcco={vdd < 1.14 ? vcco_slow : (vdd > 1.26 ? vcco_fast : vcco_tt)}
 
-* supplies, enable and reference
-vdd vdd 0 {vdd}
-ven en 0 pwl(0 0 100n 0 101n {vdd})
-iref vdd ref 5u
+* reference current of each corner, the bias bench's idac_ua on the schematic, picked by the corner's supply
+.param iunit_tt=7.73u iunit_slow=8.34u iunit_fast=7.14u
+.param iunit={vdd < 1.14 ? iunit_slow : (vdd > 1.26 ? iunit_fast : iunit_tt)}
 
-* bias block, loaded by the array's own gates while it settles
-xbias ref en vbp vbn vbc vdd 0 bias
-vgate gate vbp 0
+* supply and reference
+vdd vdd 0 {vdd}
+iref vbp 0 {iunit}
+
+* vbp from a diode-connected unit, because the bias block is not drawn; its own mismatch moves every
+* unit alike and leaves the spread
+xref vbp vbp vdd vdd sg13_lv_pmos w=6u l=3u ng=1 m=1
 
 * the array, both outputs at the cco top voltage
 voutp outp 0 {vcco}
 voutn outn 0 {vcco}
-xdut outp outn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 sel_b9 sel_b10 sel_b11 sel_b12 sel_b13 sel_b14 sel_b15 sel_b16 sel_b17 swap swap_b gate vdd dac
+xdut outp outn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 sel_b9 sel_b10 sel_b11 sel_b12 sel_b13 sel_b14 sel_b15 sel_b16 sel_b17 swap swap_b vbp vdd dac
 
 * step k steers unit k alone to outn: half a through a_one, half b through b_zero, swap low
 vstep k 0 0
@@ -60,19 +63,9 @@ bsel17 sel17 0 v = {vdd} * (1 - u(0.5 - abs(v(k) - 17)))
 bsel_b17 sel_b17 0 v = {vdd} * u(0.5 - abs(v(k) - 17))
 
 .options reltol=1e-4
-.tran 0.1n 2.6u 0 0.25n
-.save v(vbp)
+.save i(voutn) v(vbp)
 
 .control
-run
-meas tran vbp_mean avg v(vbp) from=2.1u to=2.6u
-set vbp_held = "$&vbp_mean"
-
-* the bias is off at dc, so the gates are lifted from its idle vbp to the settled mean
-op
-let lift = $vbp_held - v(vbp)
-alter vgate dc = $&lift
-save i(voutn) v(gate)
 dc vstep 0 17 1
 let units = i(voutn)
 let count = length(units)
@@ -83,8 +76,8 @@ let unit_sigma_pct = 100 * unit_sigma / unit_mean
 let unit_ua = unit_mean * 1e6
 let spread_pct = 100 * (vecmax(units) - vecmin(units)) / unit_mean
 echo "units = $&count"
-let gate_v = mean(v(gate))
-echo "vbp_v = $&gate_v"
+let vbp_v = mean(v(vbp))
+echo "vbp_v = $&vbp_v"
 echo "unit_ua = $&unit_ua"
 echo "unit_spread_pct = $&spread_pct"
 echo "unit_sigma_pct = $&unit_sigma_pct"
