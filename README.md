@@ -82,8 +82,10 @@ longer) gave:
 ### Blocks at every corner
 
 Block benches (cco, sro, bias), run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run
-of commit 3b85139. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, resistors and capacitors
-at worst case) and fast (ff, 1.32 V, 85 C, best case).
+of commit 3b85139, except the bias loop's phase margin, which is from `signoff sim
+signoff/marvix.toml bias` at each corner on branch bias, commit 31e578b (the same runs gave the
+table's Idac and start-up figures again). Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C,
+resistors and capacitors at worst case) and fast (ff, 1.32 V, 85 C, best case).
 
 | figure | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
@@ -98,7 +100,7 @@ at worst case) and fast (ff, 1.32 V, 85 C, best case).
 | SRO tap spacing, worst deviation (%) | at most 10 | 15.3 (unmet) | 5.2 | 32.0 (unmet) |
 | Idac (µA) | 5 to 10 | 7.73 | 8.34 | 7.14 |
 | bias start-up from en to 1% (µs) | at most 1.875 | 0.63 | 1.54 | 0.48 |
-| bias loop phase margin, estimate (deg) | at least 45 | 76 | 76 | 76 |
+| bias loop phase margin (deg) | at least 45 | 0 (unmet, no dip) | 0 (unmet, no recovery) | 0 (unmet, no dip) |
 
 A retune of the SRO's low-current legs (fL 1.233, 1.132 and 1.284 MHz, idle counts 1.39, 1.27 and
 1.44, fH 6.915, 6.652 and 6.350 MHz at tt, slow and fast, in `signoff sim` runs on a branch) met the
@@ -116,11 +118,28 @@ steeply with the supply:
 | tt, 1.08 V, 27 C | 1.484 | 8.674 (unmet) | 1.67 |
 
 The bias loop's plant is an oscillating replica ring, which has no DC operating point to break the
-loop at, so its phase margin is estimated from a 0.3 µA load step on vbp: the ratio of the
-overshoot to the first dip gives the damping of a second-order loop. No overshoot above three
-times the replica's ripple was seen at any corner, which the bench reports as a damping of 1 (76
-degrees). An overshoot hidden in the ripple would mean less margin, so the figure is an estimate,
-not a bound.
+loop at, so its phase margin is read from a 0.3 µA load step on vbp at 2.6 µs. The dip is the lowest
+vbp between the step and the end of the run (5 µs), taken against the final level (the mean over the
+last 0.4 µs), and the overshoot is the highest vbp after the dip. The ratio of the overshoot to the
+dip gives the damping of a second-order loop, and an overshoot below three times the ripple before
+the step is taken at that level, so the margin is then a lower bound. A dip that is not clear of
+three times the ripple, or that falls in the final window, gives no margin, and the bench prints 0
+degrees so that the row fails.
+
+| figure | tt | slow | fast |
+| --- | --- | --- | --- |
+| vbp before the step (V) | 0.5498 | 0.3711 | 0.7435 |
+| ripple of vbp before the step (mV) | 0.006 | 0.49 | 0.005 |
+| vbp over the last 0.4 µs (V) | 0.5416 | 0.1709 | 0.7341 |
+| dip below the final level (mV) | 0.003 | 19.7, in the final window | 0.002 |
+| phase margin (deg) | 0 | 0 | 0 |
+
+At tt and fast, vbp falls by 8.2 and 9.4 mV and settles in about 0.6 µs without passing its final
+level, so the step shows no ring to read a damping from. At slow the loop does not recover: vbp
+falls at about 0.1 V/µs until the end of the run while rep rises from 0.62 to 0.80 V, and in a 12 µs
+run of the slow deck (ngspice on the deck that `signoff sim` wrote, lengthened, not a signoff run)
+it reached −0.09 V, where only the bench's load step holds it. The ripple at slow is the drift of
+vbp that is still settling before the step.
 
 ### Noise at every corner
 
@@ -247,27 +266,30 @@ tap ring.
 
 ![DAC array layout](doc/dac_layout.png)
 
-`signoff run signoff/dac.toml` (a configuration of kind analog, in CI) checks the array alone
-(clean-clone .ci/run of commit 3b85139):
+`signoff run signoff/dac.toml` (a configuration of kind analog, in CI) checks the array alone. The
+figures below are from `signoff run signoff/dac.toml` on branch bias, commit 31e578b, which ended
+SIGNOFF PASS:
 
 | check or row | result | limit |
 | --- | --- | --- |
 | DRC, the kit's KLayout deck | no violation | none |
 | LVS, Magic and netgen | 66 devices and 42 ports match | match |
 | extracted wiring capacitance (fF) | 498.8 | |
-| unit current spread, standard deviation of the 18 units over their mean (%), five mismatch samples at tt | 0.24 to 0.35 | at most 1 (dac_matching) |
-| the same at slow | 0.25 to 0.37 | at most 1 |
-| the same at fast | 0.23 to 0.34 | at most 1 |
+| unit current spread, standard deviation of the 18 units over their mean (%), five mismatch samples at tt | 0.24 to 0.43 | at most 1 (dac_matching) |
+| the same at slow | 0.25 to 0.45 | at most 1 |
+| the same at fast | 0.23 to 0.41 | at most 1 |
 | planted fault, one steering switch drain left open | caught by LVS | caught |
 
 The modulator's configuration still simulates the array's schematic, with estimated wire loads on
 its select lines and outputs: with the extracted array in the loop the start-up run stopped twice
-(Design failures). The matching bench settles the bias block with the array's own gates on vbp, holds the gates at
-the settled vbp, and steers each unit alone to outn, with both outputs at the corner's CCO top
-voltage (0.532, 0.603 and 0.446 V at tt, slow and fast, the cco bench's vcco_v). Because the bias
-block is a schematic, signoff counts the row as met on the schematic, not on the extracted array,
-and it stays on the pending list with a 'tool:' reason. The extracted select lines carry 61 to
-92 fF each, against the 10 fF that the schematic had estimated.
+(Design failures). The matching bench holds only the extracted array and kit devices. vbp comes from
+a diode-connected sg13_lv_pmos of the unit's size (w 6 µm, l 3 µm) that carries the bias bench's
+Idac at the corner (7.73, 8.34 and 7.14 µA at tt, slow and fast), which gives vbp of 0.550, 0.373
+and 0.742 V against the bias block's 0.550, 0.371 and 0.744 V in the bias bench. Each unit is
+steered alone to outn, with both outputs at the corner's CCO top voltage (0.532, 0.603 and 0.446 V
+at tt, slow and fast, the cco bench's vcco_v), in a DC sweep. The mean unit current is 7.70 to 7.76,
+8.21 to 8.27 and 7.17 to 7.22 µA over the five samples at tt, slow and fast. The extracted select
+lines carry 61 to 92 fF each, against the 10 fF that the schematic had estimated.
 
 ## Simulation
 
