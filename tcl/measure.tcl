@@ -828,11 +828,27 @@ proc measure::read_crossings {path stages} {
     return $rings
 }
 
-# CCO phase difference, p less n, at the clock edge that starts each cycle, from fit_from on
+# CCO phase difference, p less n, at the clock edge that starts each cycle, from fit_from on;
+# crossings more than a cycle before the first edge are left out, because the rings start from
+# power-up with glitches
 proc measure::edge_phases {crossings cycles period fit_from} {
     set queries {}
     for {set cycle $fit_from} {$cycle <= $cycles} {incr cycle} {
         lappend queries [expr {($cycle + 0.5) * $period}]
+    }
+    set from [expr {($fit_from - 0.5) * $period}]
+    foreach ring {p n} {
+        set stages {}
+        foreach stage [dict get $crossings $ring] {
+            set kept {}
+            foreach {time direction} $stage {
+                if {$time >= $from} {
+                    lappend kept $time $direction
+                }
+            }
+            lappend stages $kept
+        }
+        dict set crossings $ring $stages
     }
     set phase_p [ring_phase [dict get $crossings p] $queries]
     set phase_n [ring_phase [dict get $crossings n] $queries]
@@ -879,7 +895,7 @@ proc measure::run_bench_figures {records args} {
             : [dict get $windows fit_level] - [run_offset $windows $run]}]
         set crossings [read_crossings $crossing_path [dict get $options -stages]]
         dict set runs $run counts $counts
-        dict set runs $run phases [edge_phases $crossings $cycles $period [expr {$fit - 1}]]
+        dict set runs $run phases [edge_phases $crossings $cycles $period $fit]
         dict set cycle_times $run $times
     }
     set figures [run_figures $runs $windows -nominal [dict get $options -nominal] \
