@@ -34,12 +34,21 @@ test: netlist unit signoff
 unit:
 	tclsh tests/run.tcl
 
-# every configuration, whole; the pending list is printed with the verdict
+# every configuration, whole and side by side, each printed when it ends; the pending list is
+# printed with the verdicts
 signoff: netlist layout
 	@echo "pending rows (signoff/pending):"; cat signoff/pending
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  ( signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; \
+	    echo $$? > build/$$(basename $$config .toml).signoff.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/$$name.signoff.log; \
+	  [ "$$(cat build/$$name.signoff.status)" = 0 ] || status=1; \
+	done; exit $$status
 
-# the whole modulator at typical, as CI runs it: the start-up run, the prefix and its three level runs
+# the typical nominal point as CI runs it: the start-up run, and the prefix with its zero and -0.8 FS level runs
 loop-typ: netlist layout
 	signoff sim signoff/marvix.toml loop --corner tt --samples 0
 
@@ -51,7 +60,7 @@ build/long.toml:
 
 # the three 160-cycle level runs, averaged over their last 128 cycles
 levels-typ: netlist layout build/long.toml
-	MARVIX_LOOP=levels signoff sim build/long.toml loop --corner tt
+	MARVIX_LOOP=levels signoff sim build/long.toml loop --corner tt --samples 0
 
 # one corner's nominal point and its mismatch samples, as CI runs them, for example
 # make loop-corner CORNER=slow SAMPLES=2
@@ -63,7 +72,7 @@ loop-corner: netlist layout
 # the segmented setting against one unsegmented run at reltol 1e-4
 STEP_CYCLES ?= 48
 step-study: netlist layout build/long.toml
-	MARVIX_LOOP=step MARVIX_STEP_CYCLES=$(STEP_CYCLES) signoff sim build/long.toml loop --corner tt
+	MARVIX_LOOP=step MARVIX_STEP_CYCLES=$(STEP_CYCLES) signoff sim build/long.toml loop --corner tt --samples 0
 
 clean:
 	rm -rf build

@@ -241,3 +241,75 @@ was run in a phase-domain model with the block figures that the build measured a
      - low
      - The README describes the design as it is (Design notes).
      - README
+
+Faults of the corner work
+-------------------------
+
+The landed build was read again as netlists, benches and measurement code, independently of its
+design, and the slow and fast nominal points were run with the bench's earlier setting (reltol 1e-4,
+0.25 ns ceiling, a stopped run remade once at trtol 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - At the fast corner the loop could not be simulated: the start-up run stopped with
+       'Timestep too small' at 0.167 us and again at 0.254 us when remade at trtol 5, and the
+       prefix and the +0.8 FS level run stopped as well.
+     - high
+     - Every transient runs in 8-cycle segments, each continuing from the node state that the
+       one before it saved. A segment that stops is remade from the same state with the next
+       setting of reltol=1e-4 with trtol 20, 18, default and 1 (KLU), and the next segment goes
+       back to the first. The first 16 cycles after power-up use a 0.15 ns ceiling.
+     - loop bench at every point in CI, which prints each run's remade segments and CPU-s a
+       cycle
+   * - 2
+     - end_run counted a sampler count of 9, which an fH of at most 7.11 MHz never gives, and the
+       count at floor(18 fH / fs) alone missed an SRO held at fH that counts one more every few
+       cycles (5, 1 and 1 cycles at tt, slow and fast for a loop held in overload for 81 cycles).
+     - medium
+     - The end of range is a count at or above floor(18 fH / fs), with fH simulated by the loop
+       bench at the same corner, and the end_run row takes that figure.
+     - end_run row; measurement tests with an SRO held at fH (counts of 7 and 8 by turns)
+   * - 3
+     - The noise bench referred the CCO's frequency noise through Rin and the source resistance
+       alone, while an input voltage also drops across the ring's own slope r_ring = dVcco/dI
+       (1.84 kohm at tt), so the CCO term read 18% low.
+     - medium
+     - Hz/V at the input is K_ring / (Rin + Rsource + r_ring), and the bench prints r_ring.
+     - noise row at every corner (unmet, listed)
+   * - 4
+     - The chop's word swap restarts each DAC half's unit rotation at the other SRO's tap, an
+       unshaped error every 16 clocks of 13 to 23 uVrms in band at a unit sigma of 0.3%.
+     - medium
+     - The model must carry each unit's current and the word swap; the DAC unit error is
+       budgeted at 10 uVrms.
+     - pending (chop_word_swap) until the model exists
+   * - 5
+     - The bias loop's phase margin fell back to 76 degrees when the dip after the load step lay
+       outside its fixed window (kick_dip_mv -0.48 at tt), so the row could not fail.
+     - medium
+     - The dip is the lowest point anywhere after the step, and a dip that is missing, not clear
+       of the ripple or not over before the final window prints a margin of 0.
+     - bias_pm row at every corner (unmet, listed: no dip at tt and fast, no recovery at slow)
+   * - 6
+     - The SRO taps alternate by 32% at fast, which costs about 5 dB of SQNR in a phase-domain
+       model (64.6 against 70.1 dB with even taps).
+     - medium
+     - The model takes the 18 tap-crossing phases from the sro bench at each corner.
+     - sro_spacing row (unmet, listed); pending (sro_tap_phases) until the model exists
+   * - 7
+     - The bias noise came from .noise on the oscillating replica at the instant its pre-run
+       ended: 38.9 and 4.7 uVrms at tt from two builds with the same sources, 445 uVrms at slow
+       with the extracted array.
+     - high
+     - The noise bench estimates the bias (vbp) noise from .noise at eight operating points spread
+       over one replica period, averages their powers, scales the average from code 2 to the rms
+       code of the -3 dBFS tone, and labels the figure as an estimate (noise.reference_uvrms)
+     - noise_reference row at every corner (unmet, listed)
