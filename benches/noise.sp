@@ -74,10 +74,17 @@ vdrain drain 0 0.1
 xvt drain gate 0 0 sg13_lv_nmos w=1u l=0.8u ng=1 m=1
 
 .options reltol=1e-3
-.save v(outp) v(outn) v(ringp) v(ringn) v(xccop.a5) v(vdd) v(gate) i(vsensep) i(vsensen) i(vinp) i(vinn) i(vdrain)
+.save v(outp) v(outn) v(ringp) v(ringn) v(vinp) v(vinn) v(xccop.a5) v(xbias.a5) v(vdd) v(gate) i(vsensep) i(vsensen) i(vinp) i(vinn) i(vdrain)
+
+* end of the first pre-run, and the replica phases at which the bias noise is taken
+.param prerun = 3u
+.param phase_shift = 0
+.csparam prerun = {prerun}
+.csparam phase_shift = {phase_shift}
 
 .control
-* the rings have no dc solution, so every operating point is the end of a 3 us transient
+* the rings have no dc solution, so every operating point is the end of a transient, and the
+* transient below starts from the same state because uic keeps the pre-run's node voltages
 optran 0 0 0 0.5n 3u 0
 
 * one-unit step: half a gets 5 ones, so ccon has 10 units and ccop 8
@@ -94,9 +101,15 @@ meas tran itopp avg i(vsensep) from=0.6u to=1.6u
 meas tran itopn avg i(vsensen) from=0.6u to=1.6u
 meas tran iinp avg i(vinp) from=0.6u to=1.6u
 meas tran iinn avg i(vinn) from=0.6u to=1.6u
+meas tran vinp_v avg v(vinp) from=0.6u to=1.6u
 meas tran tapmax max v(xccop.a5) from=0.6u to=1.6u
 meas tran tapmin min v(xccop.a5) from=0.6u to=1.6u
 meas tran vt_v find v(gate) when i(vdrain)=-125e-9
+meas tran repmax max v(xbias.a5) from=0.6u to=1.6u
+meas tran repmin min v(xbias.a5) from=0.6u to=1.6u
+let repmid = (repmax + repmin) / 2
+set repmid_v = "$&repmid"
+meas tran replica_ten trig v(xbias.a5) val=$repmid_v td=0.9u rise=1 targ v(xbias.a5) val=$repmid_v td=0.9u rise=11
 let f8 = 17 / (tp2 - tp1)
 let f10 = 17 / (tn2 - tn1)
 let f0_mhz = (f8 + f10) / 2e6
@@ -106,7 +119,11 @@ let kcco_hz_per_a = (f10 - f8) / (itopn - itopp)
 let vcco_v = (vtopp + vtopn) / 2
 let power_uw = 1e6 * (vtopp * itopp + vtopn * itopn) / 2
 let swing_v = tapmax - tapmin
-let rin_ohm = (0.6 - vtopp) / iinp
+let rin_ohm = (vinp_v - vtopp) / iinp
+let r_ring_ohm = (vtopn - vtopp) / (itopn - itopp)
+let replica_mhz = 10 / replica_ten / 1e6
+let replica_period = replica_ten / 10
+set replica_period_s = "$&replica_period"
 echo "f0_mhz = $&f0_mhz"
 echo "kcco_idac_mhz = $&kcco_idac_mhz"
 echo "kcco_hz_per_a = $&kcco_hz_per_a"
@@ -115,6 +132,8 @@ echo "vcco_v = $&vcco_v"
 echo "power_uw = $&power_uw"
 echo "swing_v = $&swing_v"
 echo "rin_ohm = $&rin_ohm"
+echo "r_ring_ohm = $&r_ring_ohm"
+echo "replica_mhz = $&replica_mhz"
 echo "vt_v = $&vt_v"
 
 * balanced code, dp = dm = 4
@@ -124,12 +143,18 @@ alter vsab4 dc = $supply_v
 noise v(sensep, sensen) vdiff dec 10 1 250k 1
 print all > noise_balanced.txt
 
-* unbalanced code, dp = 5 and dm = 3
+* unbalanced code, dp = 5 and dm = 3, at eight operating points spread over one replica period
+* because .noise on the oscillating replica depends on the instant its pre-run ends
 alter vsa4 dc = $supply_v
 alter vsab4 dc = 0
 alter vsb3 dc = 0
 alter vsbb3 dc = $supply_v
-noise v(sensep, sensen) vdiff dec 10 1 250k 1
-print all > noise_unbalanced.txt
+foreach phase 0 1 2 3 4 5 6 7
+  let prerun_end = prerun + ($phase + phase_shift) * $replica_period_s / 8
+  set prerun_end_s = "$&prerun_end"
+  optran 0 0 0 0.5n $prerun_end_s 0
+  noise v(sensep, sensen) vdiff dec 10 1 250k 1
+  print all > noise_unbalanced_{$phase}.txt
+end
 .endc
 .end

@@ -6,6 +6,9 @@ set eta 1.0
 set gamma [expr {2.0 / 3.0}]
 set slope 1.3
 set source_ohm 100.0
+set full_scale_v 0.4
+set unbalanced_code 2.0
+set phases 8
 set boltzmann 1.380649e-23
 set charge 1.602176634e-19
 
@@ -25,8 +28,8 @@ proc read_lines {path} {
 }
 
 proc number {text what} {
-    if {![string is double -strict $text]} {
-        fail "$what is not a number: '$text'"
+    if {![string is double -strict $text] || [regexp -nocase {nan|inf} $text]} {
+        fail "$what is not a finite number: '$text'"
     }
     return $text
 }
@@ -86,7 +89,7 @@ set kelvin [expr {$temperature + 273.15}]
 set thermal_voltage [expr {$boltzmann * $kelvin / $charge}]
 
 set deck [deck_figures [file join $directory run.log] \
-    {f0_mhz kcco_hz_per_a vcco_v power_uw swing_v rin_ohm vt_v}]
+    {f0_mhz kcco_hz_per_a idac_ua vcco_v power_uw swing_v rin_ohm r_ring_ohm replica_mhz vt_v}]
 dict with deck {}
 
 # ring formula of "Phase Noise and Jitter in CMOS Ring Oscillators" (Abidi),
@@ -99,27 +102,72 @@ set f0 [expr {$f0_mhz * 1e6}]
 if {$power <= 0 || $f0 <= 0 || $kcco_hz_per_a <= 0} {
     fail "ring power, f0 and Kcco must be positive"
 }
+if {$rin_ohm <= 0 || $r_ring_ohm <= 0 || $idac_ua <= 0} {
+    fail "Rin, the ring's slope and Idac must be positive"
+}
 set frequency_noise [expr {2.0 * $excess * $boltzmann * $kelvin / $power * $f0 * $f0}]
-set hz_per_volt [expr {$kcco_hz_per_a / ($rin_ohm + $source_ohm)}]
+
+# an input voltage reaches the ring through Rin, the source and the ring's own slope
+set hz_per_volt [expr {$kcco_hz_per_a / ($rin_ohm + $source_ohm + $r_ring_ohm)}]
 set cco_squared [expr {2.0 * $frequency_noise * $band / ($hz_per_volt * $hz_per_volt)}]
 
 puts [format "cco_excess_factor = %.4g" $excess]
 puts [format "cco_vchar_v = %.4g" $vchar]
+puts [format "r_ring_ohm = %.4g" $r_ring_ohm]
+puts [format "cco_mhz_per_v = %.4g" [expr {$hz_per_volt / 1e6}]]
 puts [format "cco_uvrms = %.4g" [expr {1e6 * sqrt($cco_squared)}]]
 
-# thermal total at each code, and the worse of the two
-set worst 0.0
-foreach code {balanced unbalanced} {
-    set groups [noise_groups [file join $directory noise_$code.txt]]
-    set total $cco_squared
-    foreach block {rin dac bias} {
-        set total [expr {$total + [dict get $groups $block]}]
-        puts [format "%s_%s_uvrms = %.4g" $code $block [expr {1e6 * sqrt([dict get $groups $block])}]]
-        puts [format "%s_%s_flicker_uvrms = %.4g" $code $block \
-            [expr {1e6 * sqrt([dict get $groups ${block}_flicker])}]]
-    }
-    set total [expr {1e6 * sqrt($total)}]
-    puts [format "%s_uvrms = %.4g" $code $total]
-    set worst [expr {max($worst, $total)}]
+# the loop balances the input current against the dac, so full scale is 0.4 V over 2 Idac (Rin + Rsource)
+set fs_code [expr {$full_scale_v / (2.0 * $idac_ua * 1e-6 * ($rin_ohm + $source_ohm))}]
+puts [format "fs_code = %.4g" $fs_code]
+
+# balanced code, where the bias noise cancels
+set groups [noise_groups [file join $directory noise_balanced.txt]]
+set balanced $cco_squared
+foreach block {rin dac bias} {
+    set balanced [expr {$balanced + [dict get $groups $block]}]
+    puts [format "balanced_%s_uvrms = %.4g" $block [expr {1e6 * sqrt([dict get $groups $block])}]]
+    puts [format "balanced_%s_flicker_uvrms = %.4g" $block \
+        [expr {1e6 * sqrt([dict get $groups ${block}_flicker])}]]
 }
-puts [format "vn_uvrms = %.4g" $worst]
+set balanced [expr {1e6 * sqrt($balanced)}]
+puts [format "balanced_uvrms = %.4g" $balanced]
+
+# unbalanced code, each group's power averaged over the replica phases
+set averages [dict create rin 0.0 dac 0.0 bias 0.0 rin_flicker 0.0 dac_flicker 0.0 bias_flicker 0.0]
+set bias_lowest inf
+set bias_highest 0.0
+for {set phase 0} {$phase < $phases} {incr phase} {
+    set groups [noise_groups [file join $directory noise_unbalanced_$phase.txt]]
+    dict for {block value} $groups {
+        dict set averages $block [expr {[dict get $averages $block] + $value / $phases}]
+    }
+    set bias [expr {1e6 * sqrt([dict get $groups bias])}]
+    puts [format "unbalanced_bias_phase%d_uvrms = %.4g" $phase $bias]
+    set bias_lowest [expr {min($bias_lowest, $bias)}]
+    set bias_highest [expr {max($bias_highest, $bias)}]
+}
+set unbalanced $cco_squared
+foreach block {rin dac bias} {
+    set unbalanced [expr {$unbalanced + [dict get $averages $block]}]
+    puts [format "unbalanced_%s_uvrms = %.4g" $block [expr {1e6 * sqrt([dict get $averages $block])}]]
+    puts [format "unbalanced_%s_flicker_uvrms = %.4g" $block \
+        [expr {1e6 * sqrt([dict get $averages ${block}_flicker])}]]
+}
+puts [format "unbalanced_uvrms = %.4g" [expr {1e6 * sqrt($unbalanced)}]]
+puts [format "unbalanced_bias_spread = %.4g" [expr {$bias_highest / $bias_lowest}]]
+
+# the bias noise is a gain noise, so it scales with the code to the -3 dBFS tone's rms code
+set tone_code [expr {$fs_code / 2.0}]
+set reference [expr {1e6 * sqrt([dict get $averages bias]) * $tone_code / $unbalanced_code}]
+if {!($reference > 0)} {
+    fail "the bias noise at the unbalanced code is not positive"
+}
+puts [format "tone_rms_code = %.4g" $tone_code]
+puts [format "reference_uvrms = %.4g" $reference]
+puts [format "reference_flicker_uvrms = %.4g" \
+    [expr {1e6 * sqrt([dict get $averages bias_flicker]) * $tone_code / $unbalanced_code}]]
+puts "note: reference_uvrms is an estimate, .noise averaged over $phases operating points spread over one replica period"
+
+# zero input, where the code averages to balanced
+puts [format "vn_uvrms = %.4g" $balanced]
