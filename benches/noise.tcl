@@ -137,12 +137,15 @@ puts [format "balanced_uvrms = %.4g" $balanced]
 set averages [dict create rin 0.0 dac 0.0 bias 0.0 rin_flicker 0.0 dac_flicker 0.0 bias_flicker 0.0]
 set bias_lowest inf
 set bias_highest 0.0
+set half_power {0.0 0.0}
 for {set phase 0} {$phase < $phases} {incr phase} {
     set groups [noise_groups [file join $directory noise_unbalanced_$phase.txt]]
     dict for {block value} $groups {
         dict set averages $block [expr {[dict get $averages $block] + $value / $phases}]
     }
     set bias [expr {1e6 * sqrt([dict get $groups bias])}]
+    lset half_power [expr {$phase % 2}] \
+        [expr {[lindex $half_power [expr {$phase % 2}]] + 2.0 * [dict get $groups bias] / $phases}]
     puts [format "unbalanced_bias_phase%d_uvrms = %.4g" $phase $bias]
     set bias_lowest [expr {min($bias_lowest, $bias)}]
     set bias_highest [expr {max($bias_highest, $bias)}]
@@ -156,6 +159,15 @@ foreach block {rin dac bias} {
 }
 puts [format "unbalanced_uvrms = %.4g" [expr {1e6 * sqrt($unbalanced)}]]
 puts [format "unbalanced_bias_spread = %.4g" [expr {$bias_highest / $bias_lowest}]]
+
+# the same estimate from the even and from the odd phases alone, two independent sets of instants
+# at which a pre-run ends: their ratio shows how well the average repeats
+set even [expr {sqrt([lindex $half_power 0])}]
+set odd [expr {sqrt([lindex $half_power 1])}]
+if {!($even > 0 && $odd > 0)} {
+    fail "the bias noise of the even or the odd phases is not positive"
+}
+puts [format "reference_repeat_ratio = %.4g" [expr {max($even, $odd) / min($even, $odd)}]]
 
 # the bias noise is a gain noise, so it scales with the code to the -3 dBFS tone's rms code
 set tone_code [expr {$fs_code / 2.0}]
