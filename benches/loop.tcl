@@ -560,12 +560,16 @@ set mode [env_or MARVIX_LOOP points]
 switch -- $mode {
     points {
         # nominal points carry the start-up run; seeded points read the +0.8 FS level in a run
-        # of its own. The start-up run is the longest chain, so the others yield to it.
+        # of its own. The start-up run is the longest chain, so the others yield to it, and a
+        # seeded point yields to the nominal points: signoff starts the ninth point only when
+        # another has ended, and the nominal points are the ones that can end early.
         set startup [expr {$seed eq ""}]
+        set prefix_nice [expr {$startup ? 0 : 10}]
+        set level_nice [expr {$startup ? 5 : 10}]
         set fh_folder [file join $directory sro_fh]
         write_fh_deck $fh_folder
         exec sh -c "cd [list $fh_folder] && nice -n 10 ngspice -b run.sp > run.log 2>&1; echo \$? > done" &
-        set runs [list [dict create name prefix cycles $prefix_cycles levels {0 0} origin power nice 10 tail 0.25]]
+        set runs [list [dict create name prefix cycles $prefix_cycles levels {0 0} origin power nice $prefix_nice tail 0.25]]
         if {$startup} {
             lappend runs [dict create name startup cycles [measure::run_cycles $windows startup] \
                 levels {0 0.8} origin power nice 0 tail 0.6]
@@ -575,7 +579,7 @@ switch -- $mode {
                 continue
             }
             lappend runs [dict create name $name cycles [measure::run_cycles $windows $name] \
-                levels [list 0 0 0 $level] origin prefix nice 10 tail 0.6]
+                levels [list 0 0 0 $level] origin prefix nice $level_nice tail 0.6]
         }
         set results [run_all $directory $runs]
         set names [measure::run_names $startup]

@@ -574,6 +574,24 @@ test measure-ring-phase-uneven {uneven stages read the same phase steps} -body {
     list [expr {[lindex $phases 1] - [lindex $phases 0]}] [expr {[lindex $phases 2] - [lindex $phases 0]}]
 } -match close -result {1.0 6.0}
 
+test measure-edge-phases {phase difference steps at the clock edges from the fit's first cycle} -body {
+    set crossings [dict create p [even_ring 20e6 1e-9 400e-9] n [even_ring 19e6 1e-9 400e-9]]
+    set phases [measure::edge_phases $crossings 5 62.5e-9 2]
+    list [expr {[lindex $phases 0] eq "" && [lindex $phases 1] eq ""}] [llength $phases] \
+        [expr {[lindex $phases 3] - [lindex $phases 2]}] [expr {[lindex $phases 5] - [lindex $phases 2]}]
+} -match close -result {1 6 0.0625 0.1875}
+
+test measure-edge-phases-glitch {a power-up glitch more than a cycle before the first edge is left out} -body {
+    set clean [dict create p [even_ring 20e6 1e-9 400e-9] n [even_ring 19e6 1e-9 400e-9]]
+    set stages [dict get $clean p]
+    set stage [lindex $stages 0]
+    # a crossing in the same direction as the stage's first, so the record no longer alternates
+    set stage [linsert $stage 0 0.5e-9 [lindex $stage 1]]
+    set glitched [dict replace $clean p [lreplace $stages 0 0 $stage]]
+    list [catch {measure::ring_phase [dict get $glitched p] {156.25e-9}}] \
+        [expr {[measure::edge_phases $glitched 5 62.5e-9 2] eq [measure::edge_phases $clean 5 62.5e-9 2]}]
+} -result {1 1}
+
 test measure-ring-phase-one-stage {a ring record with one stage fails} -body {
     measure::ring_phase [lrange [even_ring 20e6 1e-9 400e-9] 0 0] {50e-9}
 } -returnCodes error -match glob -result {*at least two stages*}
