@@ -560,12 +560,13 @@ set mode [env_or MARVIX_LOOP points]
 switch -- $mode {
     points {
         # nominal points carry the start-up run; seeded points read the +0.8 FS level in a run
-        # of its own. The start-up run is the longest chain, so the others yield to it, and a
-        # seeded point yields to the nominal points: signoff starts the ninth point only when
-        # another has ended, and the nominal points are the ones that can end early.
+        # of its own. The start-up run is the longest chain, so the other runs yield to it.
+        # signoff starts the ninth point only when another has ended, so one seeded point (tt,
+        # seed 1) runs at the start-up run's priority and ends early; every other run yields.
         set startup [expr {$seed eq ""}]
-        set prefix_nice [expr {$startup ? 0 : 10}]
-        set level_nice [expr {$startup ? 5 : 10}]
+        set early [expr {$corner eq "tt" && $seed eq "1"}]
+        set prefix_nice [expr {$early ? 0 : 5}]
+        set level_nice [expr {$early ? 0 : 5}]
         set fh_folder [file join $directory sro_fh]
         write_fh_deck $fh_folder
         exec sh -c "cd [list $fh_folder] && nice -n 10 ngspice -b run.sp > run.log 2>&1; echo \$? > done" &

@@ -669,23 +669,33 @@ proc worst {values} {
     tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]
 }
 
+# prints the largest errors of a case set, so that the run shows the figures and not only the bound
+proc report_errors {name errors plain} {
+    puts [format "phase level, %s: largest error %.4f%% FS, plain 16-cycle mean %.3f%% FS" \
+        $name [worst $errors] [worst $plain]]
+}
+
 test measure-phase-level-known {levels read within 0.33% FS, with a correction that matters} -body {
     lassign [model_errors 0.09 0.1 0.04 $model_cases] errors plain
+    report_errors known $errors $plain
     list [expr {[worst $errors] <= 0.33}] [expr {[worst $plain] > 1.0}]
 } -result {1 1}
 
 test measure-phase-level-a1-high {a1 10% above its nominal 0.09} -body {
     lassign [model_errors 0.099 0.1 0.04 $model_cases] errors plain
+    report_errors a1-high $errors $plain
     expr {[worst $errors] <= 0.33}
 } -result 1
 
 test measure-phase-level-a1-low {a1 10% below its nominal 0.09, with a longer DAC delay} -body {
     lassign [model_errors 0.081 0.1 0.12 $model_cases] errors plain
+    report_errors a1-low $errors $plain
     expr {[worst $errors] <= 0.33}
 } -result 1
 
 test measure-phase-level-uneven {stages placed 30% of a tap interval off even} -body {
     lassign [model_errors 0.09 0.3 0.04 $model_cases] errors plain
+    report_errors uneven $errors $plain
     expr {[worst $errors] <= 0.33}
 } -result 1
 
