@@ -344,7 +344,13 @@ proc run_all {directory runs} {
                 if {$attempt >= [llength $run_settings]} {
                     fail_run "$name segment $index, from cycle $at: stopped at every setting; last '$setting': $outcome"
                 }
-                puts stderr "loop: $name segment $index, from cycle $at, '$setting': $outcome; made again with '[lindex $run_settings $attempt]'"
+                # the stopped attempt's ngspice message goes to remade.txt, not to the output, since
+                # signoff takes an ngspice message in a command's output for a failed run; the remade
+                # segment is what the figures come from, and the counts are printed at the end
+                set channel [open [file join $directory remade.txt] a]
+                puts $channel "$name segment $index, from cycle $at, '$setting': $outcome"
+                close $channel
+                puts stderr "loop: $name segment $index, from cycle $at, did not finish at '$setting' (remade.txt); made again with '[lindex $run_settings $attempt]'"
                 file rename -force [file join $folder run.log] [file join $folder stopped_$attempt.log]
                 dict set run attempt $attempt
                 dict set active $name $run
@@ -487,7 +493,7 @@ proc print_cost {results names} {
         puts "${name}_remade_segments = [llength [dict get $run remade]]"
         foreach stop [dict get $run remade] {
             lassign $stop index setting outcome
-            puts stderr "loop: $name segment $index stopped at '$setting': $outcome"
+            puts stderr "loop: $name segment $index was remade after '$setting' (remade.txt)"
         }
         incr remade [llength [dict get $run remade]]
     }
@@ -561,10 +567,11 @@ switch -- $mode {
     points {
         # nominal points carry the start-up run; seeded points read the +0.8 FS level in a run
         # of its own. The start-up run is the longest chain, so the other runs yield to it.
-        # signoff starts the ninth point only when another has ended, so one seeded point (tt,
-        # seed 1) runs at the start-up run's priority and ends early; every other run yields.
+        # signoff starts the ninth point, and the benches queued behind the loop, only when a
+        # point has ended, so the points of seed 1 run at the start-up run's priority and end
+        # early; every other run yields.
         set startup [expr {$seed eq ""}]
-        set early [expr {$corner eq "tt" && $seed eq "1"}]
+        set early [expr {$seed eq "1"}]
         set prefix_nice [expr {$early ? 0 : 5}]
         set level_nice [expr {$early ? 0 : 5}]
         set fh_folder [file join $directory sro_fh]

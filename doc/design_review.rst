@@ -169,13 +169,14 @@ was run in a phase-domain model with the block figures that the build measured a
        and mismatch points cannot run in CI and the locked rows at those points go unjudged.
        Looser settings stop on a Newton failure at a kit flip-flop event.
      - high
-     - The level runs continue from a 30-cycle prefix's saved state, so a nominal point simulates
-       246 cycles and a seeded point 165 (324 and 243 before). trtol 20 was not taken: it stopped
-       a level run of the new point at its cycle 19, the fourth distinct stop in about 570 cycles.
-       reltol 1e-4 also stopped, in the start-up run of the circuit with the extracted array and
-       the SRO retune (twice in CI), so a run that stops is remade once with trtol 5. The nine
-       points still do not fit CI. Open.
-     - loop rows at tt in CI; corner and mismatch points by make loop-corner (pending)
+     - The level runs continue from a 30-cycle prefix's saved state, every transient runs in
+       8-cycle segments continued from the saved node state, a stopped segment is remade with the
+       next setting of a list that starts at reltol 1e-4 with trtol 20 and KLU, and each level is
+       read over 16 cycles with the CCO phase correction, so a nominal point simulates 175 cycles
+       and a seeded point 102.All nine points run in CI. In the clean-clone .ci/run of commit af0a4c9 every point
+       ran through, with 7 segments remade at the fast nominal point, and CI took 7,733 s, above
+       the 100 minutes. Open.
+     - loop rows at every point in CI; the runs' remade segments and CPU-s a cycle (README)
    * - 2
      - Kcco Idac is 0.897 MHz a unit at tt, 25% above the 0.72 MHz of a1 = 0.09. With +30% on
        both gains and half a clock of excess delay the PFD phase runs away in the phase-domain
@@ -193,11 +194,13 @@ was run in a phase-domain model with the block figures that the build measured a
        tones fall in band (4 to 6 dB of SNDR lost near counts of 1 and 2).
      - high
      - Stronger low-current legs gave fL 1.23, 1.13 and 1.28 MHz and counts 1.39, 1.27 and 1.44
-       at tt, slow and fast (fH 6.92 MHz at tt), but at the fast and hot crossing with a 1.08 V
-       supply the count was 1.96 and fH 9.44 MHz, because the ring's frequency falls steeply with
-       the supply. The retune was taken back, because with it and the extracted array the loop's
-       start-up run stopped twice in CI. Open.
-     - sro_idle_count row at every corner (unmet, listed); the crossings (pending)
+       at tt, slow and fast (fH 6.92 MHz at tt). They were taken back once, because with them and
+       the extracted array the loop's start-up run stopped twice in CI, and are back now that the
+       loop runs in segments that remake a stopped one. At the fast and hot crossing with a 1.08 V
+       supply the count is 1.96 and fH 9.44 MHz, because the ring's frequency falls steeply with
+       the supply. In the clean-clone .ci/run of commit af0a4c9 the counts are 1.388, 1.273 and
+       1.444 at tt, slow and fast, met.
+     - sro_idle_count row at every corner; the crossings (pending)
    * - 4
      - The full-scale code is 2.66, and every input-referred noise term falls as 1 / (a1 u_fs).
        A full-scale code of 3.2 gains about 1 dB of SQNR.
@@ -311,5 +314,9 @@ design, and the slow and fast nominal points were run with the bench's earlier s
      - high
      - The noise bench estimates the bias (vbp) noise from .noise at eight operating points spread
        over one replica period, averages their powers, scales the average from code 2 to the rms
-       code of the -3 dBFS tone, and labels the figure as an estimate (noise.reference_uvrms)
+       code of the -3 dBFS tone, and labels the figure as an estimate (noise.reference_uvrms). The
+       same estimate from the even and from the odd phases alone, two independent sets of instants
+       at which a pre-run ends, is printed as a ratio (noise.reference_repeat_ratio):
+       1.04 at tt, 3.63 at slow and 3.33 at fast in the clean-clone .ci/run of commit af0a4c9, so
+       the estimate repeats within 10% at tt only and stays open at slow and fast
      - noise_reference row at every corner (unmet, listed)

@@ -2,8 +2,8 @@ Simulation cost
 ===============
 
 The whole modulator has 2,316 transistors, 1,802 of them in the kit cells of the samplers, chop and
-PFD. The loop bench runs it in one ngspice transient per point, one thread a run, with PSP103 from
-the kit's OSDI models. Device evaluation dominates: on every run below the matrix load took 85 to
+PFD. The loop bench runs it as several transients a point, each in 8-cycle segments, one thread
+an ngspice run, with PSP103 from the kit's OSDI models. Device evaluation dominates: on every run below the matrix load took 85 to
 90% of the analysis time.
 
 Step settings
@@ -57,18 +57,77 @@ power-up unless the table says otherwise. All runs used a 0.25 ns step ceiling.
      - the +0.8 FS run stopped at 1.07558 us (cycle 17) with 'Timestep too small' at vinp, after
        9,847 time points; the other two runs were stopped by hand
 
-Trapezoidal integration with reltol 1e-4 and a 0.25 ns ceiling was the loop bench's setting until
-a start-up run of the circuit with the extracted array and the retuned SRO stopped at it in CI
-(Design failures). It is still the setting, and the bench now remakes a run that stops, once, with
-trtol 5. Loosening the truncation tolerance alone (trtol 20) nearly
-halves the time points, but long runs then stop on a Newton failure (three of the five runs made at this setting stopped, after 38.5 to
-127.3 cycles), and a stop is
-deterministic, so a deck that stops does so every time on the same machine.
+Trapezoidal integration with reltol 1e-4 and a 0.25 ns ceiling, one transient a run, was the loop
+bench's setting until a start-up run of the circuit with the extracted array and the retuned SRO
+stopped at it in CI, and the fast corner stopped every 1 to 4 cycles after power-up (Design
+failures). A stop is deterministic: a deck that stops does so every time on the same machine, and
+no setting of the same transient recovers from it, because ngspice retries each smaller step from
+the NaN that the failed Newton step left. The bench now runs in segments (below).
+
+Segmented transient
+-------------------
+
+Every transient of the loop bench runs in segments of 8 cycles (the last one of a run up to 12),
+with boundaries at a quarter of a cycle past a clock edge, where the clock is low. Each segment
+after the first starts from an operating point in which every node is held at the voltage that the
+segment before it saved at its last time point (.ic, without uic), so the devices' internal nodes
+agree with that state. A segment that stops is made again from the same state with the next
+setting of this list, and the segment after it goes back to the first:
+
+1. reltol=1e-4 trtol=20, KLU
+2. reltol=1e-4 trtol=18, KLU
+3. reltol=1e-4, KLU
+4. reltol=1e-4 trtol=1, KLU
+
+A segment that stops at all four fails its run, with its time and settings. The first 16 cycles
+after power-up run at a 0.15 ns step ceiling and the rest at 0.25 ns. Each segment's print step is
+an eighth of the segment, so that ``linearize`` keeps the segment's last time point. Each run
+prints its remade segments, and its CPU-s, time points and Newton iterations a cycle, with the
+stopped attempts' CPU time included. CPU time is user and system time of the ngspice process, from
+the shell's ``time``.
 
 Reference comparison
 --------------------
 
-``make step-study`` runs 40 cycles at +0.8 FS from power-up with a 0.1 ns ceiling at reltol 1e-4
+``make step-study STEP_CYCLES=24`` (commit af0a4c9, run beside the clean-clone .ci/run of the
+same commit, with the machine's eight cores full) runs 24 cycles at +0.8 FS from power-up twice:
+segmented with the loop bench's setting (three segments, the first two at 0.15 ns), and as one
+unsegmented transient at reltol 1e-4 with a 0.25 ns ceiling as the reference. No segment stopped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - plain mean, cycles 16 to 23
+     - CPU-s a cycle
+     - time points a cycle
+     - Newton iterations a cycle
+   * - reference, one transient, reltol 1e-4, 0.25 ns
+     - 2.125
+     - 46.6
+     - 688
+     - 2,875
+   * - segmented, reltol 1e-4 trtol 20 KLU, 0.15 ns to cycle 16, then 0.25 ns
+     - 2.000
+     - 31.8
+     - 488
+     - 2,156
+
+The code sequences are identical for cycles 0 to 13, across the segment boundary at cycle 8.25.
+In cycles 14 to 16 they differ by single-code moves between neighbouring cycles (3, 4, 1 segmented against
+4, 2, 2), and from cycle 17 to 23 they are identical again. The running sum of codes never differs
+by more than one code (the bench's running_sum_difference_codes is 1), so over the 8-cycle window
+that 24 cycles leave the plain means differ by one code in eight. This is the behaviour of the
+chaotic loop under any change of setting (the two runs differ in trtol, solver and the first
+16 cycles' ceiling as well as in the segments), and the level estimate's own error bound is shown
+on records with a known answer in the measurement tests. The segmented setting costs 0.68 of the
+reference a cycle. ``make step-study`` exits non-zero after printing these figures, because the
+configuration's loop rows find none of their figures in this mode.
+
+Earlier comparison
+------------------
+
+The earlier ``make step-study`` ran 40 cycles at +0.8 FS from power-up with a 0.1 ns ceiling at reltol 1e-4
 as the reference, and the candidate settings beside it. Means are taken over cycles 16 to 39.
 
 .. list-table::
@@ -182,19 +241,26 @@ At a mismatch sample the prefix and its level runs draw the same mismatch, becau
 same header and netlist in the same order (checked on the threshold shift of two devices
 at tt, sample 1).
 
-A nominal point now simulates 81 + 30 + 3 × 45 = 246 cycles and a seeded point 165, against 324 and
-243 before. The wall time of a nominal point is still set by the 81-cycle start-up run, and the
-prefix and one level run take 75 cycles in sequence.
+The same continuation, from the last time point of one segment into the next, is how the bench now
+runs every transient (Segmented transient). With the 16-cycle level reading a nominal point
+simulates 175 cycles and a seeded point 102 (246 and 165 with the earlier 36-cycle sinc3 reading,
+324 and 243 before the prefix).
 
 Nine points
 -----------
 
 The loop rows name nine points: tt, slow and fast nominal, and two mismatch samples at each
-corner. They take 3 × 246 + 6 × 165 = 1,728 simulated cycles, which at 40 to 51 CPU-s a cycle is
-about 78,000 CPU-s, more than two and a half hours on eight cores, against CI's 100 minutes. The levers tried do not close that
-gap: trtol 20 halves a cycle but stops on Newton failures (Design failures), trtol 10 stopped at
-cycle 17, device evaluation is about 90% of the time and ngspice evaluates every compiled-model
-instance at every Newton iteration, and the kit cells of the samplers (1,340 transistors) are fixed by the architecture. A level
-estimate shorter than the 36-cycle sinc3 weight, corrected by the CCO phase difference at the
-window's ends, would save about 12 cycles a level and is not built. CI therefore runs the typical
-nominal point, and ``make loop-corner`` runs the others outside CI.
+corner. A nominal point runs the start-up run (97 cycles: +0.8 FS from power-up, the start-up
+window over cycles 48 to 80 and the +0.8 FS level over cycles 81 to 96), the 30-cycle prefix at
+zero, and the zero and -0.8 FS level runs (24 cycles each: 8 to settle after the step at cycle 30,
+16 read), 175 cycles. A seeded point runs the prefix and three level runs, 102 cycles. The nine
+points take 3 x 175 + 6 x 102 = 1,137 simulated cycles, all of them in CI.
+
+In the clean-clone .ci/run of commit af0a4c9 the runs cost 29.7 to 57.1 CPU-s a cycle (README, Loop
+at every point), stopped attempts included, and eight of the nine points took about 40,000 CPU-s
+(each run's CPU-s a cycle times its cycles; the ninth, fast seed 2, adds about 4,000). With the
+block benches that is more than the 48,000 CPU-s that 8 cores give in 100 minutes, and signoff's
+one tool a core left cores idle at the end, while the ninth point and the benches queued behind the
+loop ran: CI took 7,733 s. The nine points do not fit CI's 100 minutes at this cost. A cycle
+costs 39 to 45 CPU-s in a 0.25 ns segment with the cores full (the segments of the stopped run of
+commit b54ce2f, Design failures), so the cost of a cycle is what must fall.
