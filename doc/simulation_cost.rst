@@ -256,9 +256,9 @@ zero, and the zero and -0.8 FS level runs (24 cycles each: 8 to settle after the
 16 read), 175 cycles. A seeded point runs the prefix and three level runs, 102 cycles. The nine
 points take 3 x 175 + 6 x 102 = 1,137 simulated cycles, all of them in CI.
 
-In the clean-clone .ci/run of commit af0a4c9 the runs cost 29.7 to 57.1 CPU-s a cycle (README, Loop
-at every point), stopped attempts included, and eight of the nine points took about 40,000 CPU-s
-(each run's CPU-s a cycle times its cycles; the ninth, fast seed 2, adds about 4,000). With the
+In the clean-clone .ci/run of commit af0a4c9 the runs cost 29.7 to 76.3 CPU-s a cycle (README, Loop
+at every point), stopped attempts included, 18 segments were remade, and the nine points took
+about 45,000 CPU-s (each run's CPU-s a cycle times its cycles). With the
 block benches that is more than the 48,000 CPU-s that 8 cores give in 100 minutes, and signoff's
 one tool a core left cores idle at the end, while the ninth point and the benches queued behind the
 loop ran: CI took 7,733 s. The nine points do not fit CI's 100 minutes at this cost. A cycle
