@@ -491,10 +491,6 @@ proc print_cost {results names} {
         puts [format "%s_timepoints_per_cycle = %.4g" $name [expr {[dict get $cost timepoints] / $cycles}]]
         puts [format "%s_iterations_per_cycle = %.4g" $name [expr {[dict get $cost iterations] / $cycles}]]
         puts "${name}_remade_segments = [llength [dict get $run remade]]"
-        foreach stop [dict get $run remade] {
-            lassign $stop index setting outcome
-            puts stderr "loop: $name segment $index was remade after '$setting' (remade.txt)"
-        }
         incr remade [llength [dict get $run remade]]
     }
     puts "remade_segments = $remade"
@@ -571,13 +567,11 @@ switch -- $mode {
         # point has ended, so the points of seed 1 run at the start-up run's priority and end
         # early; every other run yields.
         set startup [expr {$seed eq ""}]
-        set early [expr {$seed eq "1"}]
-        set prefix_nice [expr {$early ? 0 : 5}]
-        set level_nice [expr {$early ? 0 : 5}]
+        set nice [expr {$seed eq "1" ? 0 : 5}]
         set fh_folder [file join $directory sro_fh]
         write_fh_deck $fh_folder
         exec sh -c "cd [list $fh_folder] && nice -n 10 ngspice -b run.sp > run.log 2>&1; echo \$? > done" &
-        set runs [list [dict create name prefix cycles $prefix_cycles levels {0 0} origin power nice $prefix_nice tail 0.25]]
+        set runs [list [dict create name prefix cycles $prefix_cycles levels {0 0} origin power nice $nice tail 0.25]]
         if {$startup} {
             lappend runs [dict create name startup cycles [measure::run_cycles $windows startup] \
                 levels {0 0.8} origin power nice 0 tail 0.6]
@@ -587,7 +581,7 @@ switch -- $mode {
                 continue
             }
             lappend runs [dict create name $name cycles [measure::run_cycles $windows $name] \
-                levels [list 0 0 0 $level] origin prefix nice $level_nice tail 0.6]
+                levels [list 0 0 0 $level] origin prefix nice $nice tail 0.6]
         }
         set results [run_all $directory $runs]
         set names [measure::run_names $startup]
