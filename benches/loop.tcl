@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
+source [file join $root tcl slots.tcl]
 
 set tcycle 62.5e-9
 set nominal_fs 2.75
@@ -220,11 +221,38 @@ proc write_state {folder} {
     return $path
 }
 
-proc start_segment {folder nice} {
+proc start_segment {folder} {
     foreach file {done digital.txt wave.txt taps.txt state.txt cpu.txt} {
         file delete [file join $folder $file]
     }
-    exec bash -c "cd [list $folder] && { time -p nice -n $nice ngspice -b run.sp > run.log 2>&1 ; } 2> cpu.txt; echo \$? > done" &
+    exec bash -c "cd [list $folder] && { time -p ngspice -b run.sp > run.log 2>&1 ; } 2> cpu.txt; echo \$? > done" &
+}
+
+# the machine's slots for ngspice runs (tcl/slots.tcl), one a core
+set slot_folder [file join $root build loop_slots]
+set slot_count [env_or MARVIX_SLOTS [exec nproc]]
+if {![string is entier -strict $slot_count] || $slot_count < 1} {
+    fail_run "MARVIX_SLOTS must be a whole number of at least 1, not '$slot_count'"
+}
+
+# cycles still to run in a run and in the longest run that continues from it, plus the point's
+# lead, so that the slots go to the longest remaining chain and a leading point ends early
+proc run_priority {runs name lead} {
+    global tcycle
+    set run [dict get $runs $name]
+    set remaining 0.0
+    foreach span [lrange [dict get $run spans] [dict get $run segment] end] {
+        lassign $span start stop
+        set remaining [expr {$remaining + ($stop - $start) / $tcycle}]
+    }
+    set after 0.0
+    dict for {other next} $runs {
+        if {[dict get $next origin] eq $name} {
+            set length [expr {([lindex [dict get $next spans] end 1] - [lindex [dict get $next spans] 0 0]) / $tcycle}]
+            set after [expr {max($after, $length)}]
+        }
+    }
+    format %.2f [expr {$remaining + $after + $lead}]
 }
 
 # what a finished segment left, or why it is not usable
@@ -276,15 +304,34 @@ proc cpu_only {folder} {
     return 0.0
 }
 
-# Runs go side by side, each a chain of segments. A run is a dict: name, cycles, levels, origin
-# (power, or the name of the run whose last state it continues), nice.
-proc run_all {directory runs} {
-    global settings tcycle
+# the slot priority of a run: a single deck's own, or the chain's
+proc priority_of {runs name lead} {
+    if {[dict exists $runs $name priority]} {
+        return [dict get $runs $name priority]
+    }
+    run_priority $runs $name $lead
+}
+
+# Runs go side by side, each a chain of segments, each segment in a slot. A run is a dict: name,
+# cycles, levels, origin (power, or the name of the run whose last state it continues), tail; or a
+# single deck already written: name, deck (its folder) and priority. lead raises the priority of
+# every chain of the point.
+proc run_all {directory runs {lead 0}} {
+    global settings tcycle slot_folder slot_count
     set active {}
     set finished {}
     set results {}
     foreach run $runs {
         set name [dict get $run name]
+        if {[dict exists $run deck]} {
+            dict set run origin power
+            dict set run spans {{0.0 0.0}}
+            dict set run segment 0
+            dict set run running 0
+            dict set run slot ""
+            dict set active $name $run
+            continue
+        }
         dict set run folder [file join $directory run_$name]
         dict set run start [expr {[dict get $run origin] eq "power" ? 0.0 : 0.25 * $tcycle}]
         if {![dict exists $run settings]} {
@@ -298,16 +345,44 @@ proc run_all {directory runs} {
         dict set run cost {cpu_s 0.0 timepoints 0 iterations 0}
         dict set run remade {}
         dict set run running 0
+        dict set run slot ""
         file mkdir [dict get $run folder]
         dict set active $name $run
     }
 
+    # every run that can start says first that it waits, and points that start together see one
+    # another's waits, before any run takes a slot
+    dict for {name run} $active {
+        if {[dict get $run origin] eq "power"} {
+            slots::claim $slot_folder 0 "[file tail $directory]_$name" [priority_of $active $name $lead]
+        }
+    }
+    after 2000
+
+    set freed {}
     while {[dict size $active]} {
         set waiting 1
         dict for {name run} $active {
             set origin [dict get $run origin]
             if {![dict get $run running]} {
                 if {$origin ne "power" && $origin ni $finished} {
+                    continue
+                }
+                if {[dict get $run slot] eq ""} {
+                    set priority [priority_of [dict merge $results $active] $name $lead]
+                    set slot [slots::claim $slot_folder $slot_count "[file tail $directory]_$name" $priority]
+                    if {$slot eq ""} {
+                        continue
+                    }
+                    dict set run slot $slot
+                }
+                if {[dict exists $run deck]} {
+                    set folder [dict get $run deck]
+                    file delete [file join $folder done]
+                    exec sh -c "cd [list $folder] && ngspice -b run.sp > run.log 2>&1; echo \$? > done" &
+                    dict set run running 1
+                    dict set active $name $run
+                    set waiting 0
                     continue
                 }
                 if {$origin ne "power" && [dict get $run segment] == 0} {
@@ -319,19 +394,32 @@ proc run_all {directory runs} {
                 set span [lindex [dict get $run spans] $index]
                 set setting [lindex [dict get $run settings] [dict get $run attempt]]
                 write_segment $folder $run $index $span $setting [dict get $run state]
-                start_segment $folder [dict get $run nice]
+                start_segment $folder
                 dict set run running 1
                 dict set active $name $run
                 set waiting 0
                 continue
             }
             set index [dict get $run segment]
-            set folder [file join [dict get $run folder] segment_$index]
+            if {[dict exists $run deck]} {
+                set folder [dict get $run deck]
+            } else {
+                set folder [file join [dict get $run folder] segment_$index]
+            }
             if {![file exists [file join $folder done]]} {
                 continue
             }
             set waiting 0
             dict set run running 0
+            lappend freed [dict get $run slot]
+            dict set run slot ""
+            if {[dict exists $run deck]} {
+                dict incr run segment
+                dict set results $name $run
+                lappend finished $name
+                dict unset active $name
+                continue
+            }
             lassign [lindex [dict get $run spans] $index] start stop
             set outcome [segment_outcome $folder [expr {$stop - $start}]]
             if {$outcome ne ""} {
@@ -376,7 +464,24 @@ proc run_all {directory runs} {
                 dict set active $name $run
             }
         }
-        if {$waiting} {
+        # the slots that segments have left go back only after every run of this point that is
+        # ready has said that it waits, so that a run of lower priority elsewhere cannot take
+        # them first
+        if {[llength $freed]} {
+            dict for {name run} $active {
+                set origin [dict get $run origin]
+                if {[dict get $run running] || [dict get $run slot] ne "" \
+                        || ($origin ne "power" && $origin ni $finished)} {
+                    continue
+                }
+                set priority [priority_of [dict merge $results $active] $name $lead]
+                dict set active $name slot [slots::claim $slot_folder $slot_count "[file tail $directory]_$name" $priority]
+            }
+            foreach slot $freed {
+                slots::release $slot
+            }
+            set freed {}
+        } elseif {$waiting} {
             after 2000
         }
     }
@@ -542,9 +647,6 @@ proc read_fh {folder} {
 proc end_count {directory} {
     global tcycle
     set folder [file join $directory sro_fh]
-    while {![file exists [file join $folder done]]} {
-        after 1000
-    }
     set fh [read_fh $folder]
     set count [expr {int(floor(18.0 * $fh * 1e6 * $tcycle))}]
     puts [format "sro_fh_mhz = %.6g" $fh]
@@ -562,28 +664,29 @@ set mode [env_or MARVIX_LOOP points]
 switch -- $mode {
     points {
         # nominal points carry the start-up run; seeded points read the +0.8 FS level in a run
-        # of its own. The start-up run is the longest chain, so the other runs yield to it.
+        # of its own. The slots go to the longest remaining chain, which is the start-up run.
         # signoff starts the ninth point, and the benches queued behind the loop, only when a
-        # point has ended, so the points of seed 1 run at the start-up run's priority and end
-        # early; every other run yields.
+        # point has ended, so the points of seed 1 lead and end early.
         set startup [expr {$seed eq ""}]
-        set nice [expr {$seed eq "1" ? 0 : 5}]
+        set lead [expr {$seed eq "1" ? 1000 : 0}]
         set fh_folder [file join $directory sro_fh]
         write_fh_deck $fh_folder
-        exec sh -c "cd [list $fh_folder] && nice -n 10 ngspice -b run.sp > run.log 2>&1; echo \$? > done" &
-        set runs [list [dict create name prefix cycles $prefix_cycles levels {0 0} origin power nice $nice tail 0.25]]
+        # the fH run (about 150 CPU-s, needed only for the figures) yields to the start-up runs
+        # and to the leading points' chains, and goes before every other chain
+        set runs [list [dict create name sro_fh deck $fh_folder priority 60] \
+            [dict create name prefix cycles $prefix_cycles levels {0 0} origin power tail 0.25]]
         if {$startup} {
             lappend runs [dict create name startup cycles [measure::run_cycles $windows startup] \
-                levels {0 0.8} origin power nice 0 tail 0.6]
+                levels {0 0.8} origin power tail 0.6]
         }
         foreach {name level} {positive 0.8 zero 0 negative -0.8} {
             if {$startup && $name eq "positive"} {
                 continue
             }
             lappend runs [dict create name $name cycles [measure::run_cycles $windows $name] \
-                levels [list 0 0 0 $level] origin prefix nice $nice tail 0.6]
+                levels [list 0 0 0 $level] origin prefix tail 0.6]
         }
-        set results [run_all $directory $runs]
+        set results [run_all $directory $runs $lead]
         set names [measure::run_names $startup]
         lassign [column_names] a b
         set count [end_count $directory]
@@ -601,7 +704,7 @@ switch -- $mode {
         # the three 160-cycle level runs from power-up, read over their last 128 cycles
         set runs {}
         foreach {name level} {positive 0.8 zero 0 negative -0.8} {
-            lappend runs [dict create name $name cycles 160 levels [list 0 $level] origin power nice 0 tail 0.6]
+            lappend runs [dict create name $name cycles 160 levels [list 0 $level] origin power tail 0.6]
         }
         set results [run_all $directory $runs]
         foreach name {positive zero negative} {
@@ -616,8 +719,8 @@ switch -- $mode {
     step {
         # the segmented setting against one unsegmented run at reltol 1e-4 from the same power-up
         set cycles [env_or MARVIX_STEP_CYCLES 48]
-        set runs [list [dict create name segmented cycles $cycles levels {0 0.8} origin power nice 0 tail 0.6] \
-            [dict create name reference cycles $cycles levels {0 0.8} origin power nice 0 tail 0.6 \
+        set runs [list [dict create name segmented cycles $cycles levels {0 0.8} origin power tail 0.6] \
+            [dict create name reference cycles $cycles levels {0 0.8} origin power tail 0.6 \
                 ceiling 0.25n segment_cycles 100000 settings {reltol=1e-4}]]
         set results [run_all $directory $runs]
         lassign [column_names] a b

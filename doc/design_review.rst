@@ -173,7 +173,7 @@ was run in a phase-domain model with the block figures that the build measured a
        8-cycle segments continued from the saved node state, a stopped segment is remade with the
        next setting of a list that starts at reltol 1e-4 with trtol 20 and KLU, and each level is
        read over 16 cycles with the CCO phase correction, so a nominal point simulates 175 cycles
-       and a seeded point 102.All nine points run in CI. In the clean-clone .ci/run of commit af0a4c9 every point
+       and a seeded point 102. All nine points run in CI. In the clean-clone .ci/run of commit af0a4c9 every point
        ran through, with 7 segments remade at the fast nominal point, and CI took 7,733 s, above
        the 100 minutes. Open.
      - loop rows at every point in CI; the runs' remade segments and CPU-s a cycle (README)

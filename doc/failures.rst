@@ -300,8 +300,13 @@ it (commit af0a4c9) ran the start-up runs and every run of one seeded point (tt,
 and every other run at nice 5. That point ended after 32 minutes and the ninth point started then,
 but the other benches (cco, sro, bias, noise and the planted fault) wait for a free slot too, and
 the next point ended only after about 93 minutes, so they ran at the end, and CI took 7,733 s in
-all (README). Now the points of seed 1 at every corner run at nice 0, so that three slots free
-early; this setting has not yet been run through CI.
+all (README). The run after it (commit 108c8b2) ran the points of seed 1 at every corner at nice 0,
+so that three slots freed early; the project's CI passed it in 6,883 s, still above the 100
+minutes. Priorities through nice left up to 24 runs on the 8 cores, and the runs at nice 5 cost
+about a third more CPU time an iteration than the same runs at nice 0 (Simulation cost, Runs that
+share the cores). The bench now holds every transient to one of as many slots as there are cores,
+shared by all points, and gives a free slot to the waiting run with the most cycles still before
+it, the points of seed 1 leading (README).
 
 Loop points voided by the remade segments' messages
 ---------------------------------------------------

@@ -264,3 +264,37 @@ one tool a core left cores idle at the end, while the ninth point and the benche
 loop ran: CI took 7,733 s. The nine points do not fit CI's 100 minutes at this cost. A cycle
 costs 39 to 45 CPU-s in a 0.25 ns segment with the cores full (the segments of the stopped run of
 commit b54ce2f, Design failures), so the cost of a cycle is what must fall.
+
+Runs that share the cores
+-------------------------
+
+In that run the points put up to 24 ngspice runs on the 8 cores, at nice 0 (the start-up runs and
+the points of tt seed 1) and nice 5 (the rest). The same kind of segment cost about a third more
+at nice 5: the zero and -0.8 FS level segments of tt seed 2 took 303 to 357 CPU-s (18.5 to 20.9 ms
+a Newton iteration) against 236 to 252 CPU-s (14.3 to 14.9 ms) for tt seed 1 at nice 0 over the
+same hours, with the same 16,400 to 19,000 iterations a segment, and the start-up run of the
+typical point went from 13 to 15 ms an iteration in its first half hour, with about 11 runs on the
+machine, to 17 to 19 ms once about 24 were. Segment 0 of that run's zero level at tt seed 1, run
+again here from its own deck on an idle machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - runs at once
+     - CPU-s each (8 cycles, 16,377 iterations)
+   * - 8, nice 0
+     - 209.2 to 215.7
+   * - 16, nice 0
+     - 220.6 to 223.8
+   * - 8 at nice 0 and 8 at nice 5
+     - 206.1 to 208.5 and 201.6 to 206.0
+
+So on an idle machine neither twice as many runs as cores nor nice raised the cost of an iteration
+by more than about 5% (12.3 to 13.7 ms); the rise in CI came with many more runs than cores, each
+of the lower-priority ones getting short slices of a core. A two-cycle run of the same deck held
+263 MB (214 MB when it saved only the nodes that the bench reads), so 24 runs held several GB. The
+loop bench now runs at most one transient a core over all points (README, slots), which keeps every
+run on a core of its own, and gives the cores to the runs with the most cycles still before them.
+A sketch of that schedule (1,137 cycles, 16 of each power-up run at 1.35 times the cost, eight
+slots, the ninth point started when the first ends, the block benches at the end) ends the nine
+points after about 4,370 s at 27 CPU-s a cycle, 4,820 s at 30 and 5,740 s at 36.

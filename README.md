@@ -375,10 +375,15 @@ it saved, and a segment that stops on a Newton failure ('Timestep too small') is
 same state with the next setting of a fixed list, all at reltol 1e-4 with KLU: trtol 20, then 18,
 then the default, then 1. A segment that stops at all four fails the point. The first 16 cycles
 after power-up run at a 0.15 ns step ceiling, the rest at 0.25 ns. Within a point the runs go side
-by side. signoff runs one tool a core and starts the ninth point, and the other benches, only when
-a point has ended, so the start-up runs and the runs of the seed-1 points run at a higher priority
-than the rest, and those points end early. The Simulation cost document gives the settings, the
-reference comparison and the cost of a cycle.
+by side, but every ngspice run of the bench first takes one of as many slots as the machine has
+cores (`nproc`, or MARVIX_SLOTS), shared by all points through files in build/loop_slots
+(tcl/slots.tcl, tested in tests/slots.test), so that the loop's transients together never
+outnumber the cores. A waiting run takes a free slot only while fewer runs of a higher
+priority wait than slots are free; its priority is the cycles left in it and in the longest run
+that continues from it, so the start-up runs go first. signoff starts the ninth point, and the
+other benches, only when a point has ended, so the points of seed 1 lead every other point and end
+early. The Simulation cost document gives the settings, the reference comparison and the cost of
+a cycle.
 
 ## Documents
 
