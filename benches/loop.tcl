@@ -228,9 +228,10 @@ proc start_segment {folder} {
     exec bash -c "cd [list $folder] && { time -p ngspice -b run.sp > run.log 2>&1 ; } 2> cpu.txt; echo \$? > done" &
 }
 
-# the machine's slots for ngspice runs (tcl/slots.tcl), one a core
+# the machine's slots for ngspice runs (tcl/slots.tcl), one a core; signoff sets OMP_NUM_THREADS=1
+# for its tools, which nproc would take for the count of cores
 set slot_folder [file join $root build loop_slots]
-set slot_count [env_or MARVIX_SLOTS [exec nproc]]
+set slot_count [env_or MARVIX_SLOTS [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]]
 if {![string is entier -strict $slot_count] || $slot_count < 1} {
     fail_run "MARVIX_SLOTS must be a whole number of at least 1, not '$slot_count'"
 }
@@ -599,6 +600,7 @@ proc print_cost {results names} {
         incr remade [llength [dict get $run remade]]
     }
     puts "remade_segments = $remade"
+    puts "slots = $::slot_count"
 }
 
 # fH of an SRO on the real bias at this corner, for the end-of-range count
