@@ -175,7 +175,9 @@ was run in a phase-domain model with the block figures that the build measured a
        read over 16 cycles with the CCO phase correction, so a nominal point simulates 175 cycles
        and a seeded point 102. All nine points run in CI. In the clean-clone .ci/run of commit af0a4c9 every point
        ran through, with 7 segments remade at the fast nominal point, and CI took 7,733 s, above
-       the 100 minutes. Open.
+       the 100 minutes. With the loop's transients held to one a core over all points (slots that
+       go to the longest remaining chain) the clean-clone .ci/run of commit ca94174 took 5,353 s
+       (SIGNOFF PASS dac, SIGNOFF OPEN marvix), 18 segments remade.
      - loop rows at every point in CI; the runs' remade segments and CPU-s a cycle (README)
    * - 2
      - Kcco Idac is 0.897 MHz a unit at tt, 25% above the 0.72 MHz of a1 = 0.09. With +30% on

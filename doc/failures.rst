@@ -317,4 +317,5 @@ segment had been remade, because the bench printed each stopped attempt's ngspic
 too small') to its output, and signoff takes an ngspice message in a command's output for a failed
 run. The bench now writes those lines to remade.txt in the point's folder and prints only that the
 segment was made again, with the remade counts as figures; a point whose segment stops at every
-setting still fails with the message. This change has not yet been run through CI.
+setting still fails with the message. In the clean-clone .ci/run of commit ca94174 signoff judged
+the loop rows at every point (SIGNOFF PASS dac, SIGNOFF OPEN marvix).

@@ -297,4 +297,7 @@ loop bench now runs at most one transient a core over all points (README, slots)
 run on a core of its own, and gives the cores to the runs with the most cycles still before them.
 A sketch of that schedule (1,137 cycles, 16 of each power-up run at 1.35 times the cost, eight
 slots, the ninth point started when the first ends, the block benches at the end) ends the nine
-points after about 4,370 s at 27 CPU-s a cycle, 4,820 s at 30 and 5,740 s at 36.
+points after about 4,370 s at 27 CPU-s a cycle, 4,820 s at 30 and 5,740 s at 36. In the clean-clone
+.ci/run of commit ca94174, the first with the slots, the runs cost 24.4 to 61.4 CPU-s a cycle,
+stopped attempts included, 18 segments were remade, the nine points took about 35,000 CPU-s,
+and CI took 5,353 s (SIGNOFF PASS dac, SIGNOFF OPEN marvix).

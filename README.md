@@ -34,7 +34,7 @@ junction areas from the kit's device wrappers. The run that made each figure is 
 ### Loop at every point
 
 The loop bench at the nine points that the loop rows name, run by `signoff run
-signoff/marvix.toml` in the clean-clone .ci/run of commit af0a4c9 (7,733 s of wall time, ended SIGNOFF FAIL: see below). Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, −20 C,
+signoff/marvix.toml` in the clean-clone .ci/run of commit ca94174 (5,353 s of wall time, SIGNOFF PASS dac, SIGNOFF OPEN marvix). Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, −20 C,
 resistors and capacitors at worst case) and fast (ff, 1.32 V, 85 C, best case); a seed is a
 mismatch sample. Each level is read over 16 cycles (38 to 53 after en, or 81 to 96 for +0.8 FS at a
 nominal point) with the CCO phase correction (Simulation), and FS is the measured full-scale code,
@@ -69,13 +69,9 @@ segments that stopped and were made again with the next setting.
 | end_run | at most 8 cycles | every point |
 | power | at most 250 µW | tt nominal |
 
-Every figure above is within its row's limit at every point. That run still ended SIGNOFF FAIL,
-because signoff voided every point at which a segment had been remade (tt nominal, slow and fast
-nominal, tt seed 2 and the fast seeds): the bench's output repeated ngspice's 'Timestep too small'
-line of each stopped attempt, and signoff takes an ngspice message in a command's output for a
-failed run. The figures in the tables are the bench's own printed output at each point. The bench
-now writes those lines to remade.txt in the point's folder and prints only that a segment was made
-again, with the counts; that change has not yet been run through CI.
+Every figure above is within its row's limit at every point, and signoff judged every loop row at
+every point that it names. The figures in the tables are the bench's own printed output at each
+point.
 
 The fitted a1 (code per unit of CCO phase difference, from the same windows), the plain 16-cycle
 means, the supply power over the zero level's window (iref included) and the SRO's fH with its end
@@ -98,15 +94,15 @@ runs, stopped attempts included):
 
 | point | start-up | prefix | +0.8 FS | zero | −0.8 FS |
 | --- | --- | --- | --- | --- | --- |
-| tt nominal | 36.7 (2) | 33.1 (0) | – | 38.3 (0) | 40.0 (0) |
-| tt seed 1 | – | 30.7 (0) | 30.3 (0) | 29.9 (0) | 30.0 (0) |
-| tt seed 2 | – | 33.8 (0) | 40.2 (0) | 40.2 (0) | 49.4 (1) |
-| slow nominal | 33.6 (2) | 29.7 (0) | – | 37.0 (0) | 38.3 (0) |
-| slow seed 1 | – | 31.4 (0) | 38.6 (0) | 38.9 (0) | 38.9 (0) |
-| slow seed 2 | – | 31.0 (0) | 39.5 (0) | 38.5 (0) | 39.2 (0) |
-| fast nominal | 54.4 (7) | 33.2 (0) | – | 39.2 (0) | 41.7 (0) |
-| fast seed 1 | – | 35.6 (0) | 53.5 (2) | 40.7 (0) | 42.5 (0) |
-| fast seed 2 | – | 42.0 (0) | 38.2 (0) | 36.9 (0) | 76.3 (4) |
+| tt nominal | 31.1 (2) | 28.5 (0) | – | 27.5 (0) | 29.6 (0) |
+| tt seed 1 | – | 26.5 (0) | 27.5 (0) | 26.9 (0) | 27.1 (0) |
+| tt seed 2 | – | 29.0 (0) | 29.1 (0) | 29.0 (0) | 35.2 (1) |
+| slow nominal | 28.8 (2) | 25.4 (0) | – | 26.6 (0) | 29.1 (0) |
+| slow seed 1 | – | 24.4 (0) | 26.3 (0) | 26.0 (0) | 26.6 (0) |
+| slow seed 2 | – | 26.2 (0) | 27.7 (0) | 27.1 (0) | 27.6 (0) |
+| fast nominal | 42.7 (7) | 28.4 (0) | – | 28.1 (0) | 29.6 (0) |
+| fast seed 1 | – | 27.6 (0) | 36.5 (2) | 27.9 (0) | 28.7 (0) |
+| fast seed 2 | – | 31.6 (0) | 30.9 (0) | 29.7 (0) | 61.4 (4) |
 
 The 160-cycle level runs of `make levels-typ` (one transient a DC level from power-up, averaged
 over the last 128 cycles; a run of the earlier circuit, with the schematic DAC array and the
@@ -124,7 +120,7 @@ earlier SRO, and the earlier bench) gave:
 
 ### Blocks at every corner
 
-Block benches (cco, sro, bias), run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run of commit af0a4c9 (7,733 s of wall time, ended SIGNOFF FAIL: see below). The
+Block benches (cco, sro, bias), run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run of commit ca94174 (5,353 s of wall time, SIGNOFF PASS dac, SIGNOFF OPEN marvix). The
 blocks that hold the DAC array take its extracted netlist. Corners as in the loop table.
 
 | figure | limit | tt | slow | fast |
@@ -184,7 +180,7 @@ vbp that is still settling before the step.
 
 ### Noise at every corner
 
-Bench noise, run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run of commit af0a4c9 (7,733 s of wall time, ended SIGNOFF FAIL: see below). These figures are estimates:
+Bench noise, run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run of commit ca94174 (5,353 s of wall time, SIGNOFF PASS dac, SIGNOFF OPEN marvix). These figures are estimates:
 .noise at operating points taken from the end of a transient (the rings have no DC solution),
 integrated from 1 Hz to 250 kHz and referred to the differential input, plus the CCO phase
 diffusion from the ring formula of "Phase Noise and Jitter in CMOS Ring Oscillators" (Abidi) with
@@ -227,7 +223,7 @@ Two commands do the set-up and the work on a fresh machine, from the project's r
 | command | what it does |
 | --- | --- |
 | `make loop-typ` | the main job: builds the netlists and the DAC layout and runs the loop bench at the typical nominal point as CI does (the 97-cycle start-up run beside the prefix and its zero and −0.8 FS level runs, on up to three cores, a little over an hour), printing the loop figures |
-| `make test` | builds the netlists and the DAC layout, runs the measurement tests and runs `signoff run` whole on each configuration in `signoff/`, side by side; this is what CI runs (`.ci/run`), with the loop bench at all nine points (7,733 s, 129 minutes, of wall time on the 8 cores in the clean-clone .ci/run of commit af0a4c9) |
+| `make test` | builds the netlists and the DAC layout, runs the measurement tests and runs `signoff run` whole on each configuration in `signoff/`, side by side; this is what CI runs (`.ci/run`), with the loop bench at all nine points (5,353 s, 89 minutes, of wall time on the 8 cores in the clean-clone .ci/run of commit ca94174) |
 
 `make loop-corner CORNER=slow SAMPLES=2` runs one corner's nominal point and its two mismatch
 samples as CI runs them, `make levels-typ` runs the three 160-cycle level runs at typical (one
