@@ -221,7 +221,7 @@ proc write_state {folder} {
     return $path
 }
 
-proc start_segment {folder} {
+proc start_ngspice {folder} {
     foreach file {done digital.txt wave.txt taps.txt state.txt cpu.txt} {
         file delete [file join $folder $file]
     }
@@ -378,9 +378,7 @@ proc run_all {directory runs {lead 0}} {
                     dict set run slot $slot
                 }
                 if {[dict exists $run deck]} {
-                    set folder [dict get $run deck]
-                    file delete [file join $folder done]
-                    exec sh -c "cd [list $folder] && ngspice -b run.sp > run.log 2>&1; echo \$? > done" &
+                    start_ngspice [dict get $run deck]
                     dict set run running 1
                     dict set active $name $run
                     set waiting 0
@@ -395,7 +393,7 @@ proc run_all {directory runs {lead 0}} {
                 set span [lindex [dict get $run spans] $index]
                 set setting [lindex [dict get $run settings] [dict get $run attempt]]
                 write_segment $folder $run $index $span $setting [dict get $run state]
-                start_segment $folder
+                start_ngspice $folder
                 dict set run running 1
                 dict set active $name $run
                 set waiting 0

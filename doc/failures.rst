@@ -319,3 +319,20 @@ run. The bench now writes those lines to remade.txt in the point's folder and pr
 segment was made again, with the remade counts as figures; a point whose segment stops at every
 setting still fails with the message. In the clean-clone .ci/run of commit ca94174 signoff judged
 the loop rows at every point (SIGNOFF PASS dac, SIGNOFF OPEN marvix).
+
+Slots counted from one core
+---------------------------
+
+The first clean-clone .ci/run with the slots (commit e953da6) was stopped by hand after 5 minutes,
+because one ngspice run at a time served all nine points. signoff sets OMP_NUM_THREADS=1 for its
+tools, and nproc takes that variable for the count of cores, so the bench made one slot. The count
+now comes from nproc with OMP_NUM_THREADS and OMP_THREAD_LIMIT removed (or from MARVIX_SLOTS), and
+the bench prints it as ``slots``.
+
+A freed slot taken before the next runs waited
+----------------------------------------------
+
+In a scratch run with tiny windows and three slots, a point that ended a run gave its slot back
+before the runs that continue from it had said that they wait, so a run of lower priority from
+another point took the slot first and the longest chain waited. A point now registers every run
+that has become ready before it releases the slots that its ended runs held.

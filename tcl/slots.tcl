@@ -14,7 +14,7 @@
 # loop bench is stale and is removed.
 
 namespace eval slots {
-    namespace export claim release withdraw
+    namespace export claim release
 }
 
 proc slots::read_text {path} {
@@ -131,9 +131,4 @@ proc slots::release {slot} {
     if {$slot ne ""} {
         file delete $slot
     }
-}
-
-# takes back a wait that will not be claimed
-proc slots::withdraw {folder name} {
-    file delete [file join $folder wait_[pid]_$name]
 }

@@ -101,13 +101,5 @@ test slots-unwritten {a slot whose holder has not written its id yet stays held 
     slots::claim $folder 1 a 10 $program
 } -result {}
 
-test slots-withdraw {a withdrawn wait no longer counts} -body {
-    set folder [fresh withdraw]
-    slots::claim $folder 1 a 10 $program
-    slots::claim $folder 1 b 10 $program
-    slots::withdraw $folder b
-    glob -nocomplain -directory $folder wait_*
-} -result {}
-
 file delete -force $scratch
 cleanupTests
