@@ -230,7 +230,7 @@ proc start_ngspice {folder} {
 
 # the machine's slots for ngspice runs (tcl/slots.tcl), one a core; signoff sets OMP_NUM_THREADS=1
 # for its tools, which nproc would take for the count of cores
-set slot_folder [file join $root build loop_slots]
+set slot_folder [file join $root build slots]
 set slot_count [env_or MARVIX_SLOTS [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]]
 if {![string is entier -strict $slot_count] || $slot_count < 1} {
     fail_run "MARVIX_SLOTS must be a whole number of at least 1, not '$slot_count'"

@@ -1,4 +1,4 @@
-# Run slots shared by every loop point on the machine.
+# Run slots shared by every loop point and model run on the machine.
 #
 # signoff counts a command bench as one core, but a loop point runs two to four transients side by
 # side, so nine points would put about twenty ngspice runs on eight cores, and each run's CPU time
@@ -11,7 +11,7 @@
 #
 # A waiting run takes a free slot only while fewer runs of a higher priority wait than slots are
 # free, so the slots go to the longest remaining chains first. A file whose process is no longer a
-# loop bench is stale and is removed.
+# loop or model bench is stale and is removed.
 
 namespace eval slots {
     namespace export claim release
@@ -28,17 +28,22 @@ proc slots::read_text {path} {
     return $text
 }
 
-# a process id that still runs the same program as the one that wrote the file
-proc slots::alive {pid program} {
+# a process id that still runs one of the programs that share the slots
+proc slots::alive {pid programs} {
     if {![string is entier -strict $pid]} {
         return 0
     }
-    set cmdline [read_text /proc/$pid/cmdline]
-    expr {$cmdline ne "" && [string first $program [string map [list \0 " "] $cmdline]] >= 0}
+    set cmdline [string map [list \0 " "] [read_text /proc/$pid/cmdline]]
+    foreach program $programs {
+        if {$cmdline ne "" && [string first $program $cmdline] >= 0} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # the live waiting runs other than this one, each as priority, time and file name
-proc slots::waiting {folder self program} {
+proc slots::waiting {folder self programs} {
     set others {}
     foreach path [glob -nocomplain -directory $folder wait_*] {
         set name [file tail $path]
@@ -46,7 +51,7 @@ proc slots::waiting {folder self program} {
             continue
         }
         set fields [regexp -all -inline {\S+} [read_text $path]]
-        if {![regexp {^wait_([0-9]+)_} $name -> pid] || ![alive $pid $program]} {
+        if {![regexp {^wait_([0-9]+)_} $name -> pid] || ![alive $pid $programs]} {
             file delete $path
             continue
         }
@@ -76,7 +81,7 @@ proc slots::before {first second} {
 
 # Tries to take a slot for the run called name at the given priority. Returns the slot's path, or
 # "" while the run must wait; the first call registers the wait.
-proc slots::claim {folder count name priority {program loop.tcl}} {
+proc slots::claim {folder count name priority {programs {loop.tcl model.tcl}}} {
     file mkdir $folder
     set pid [pid]
     set self wait_${pid}_$name
@@ -94,7 +99,7 @@ proc slots::claim {folder count name priority {program loop.tcl}} {
         set slot [file join $folder slot_$index]
         if {[file exists $slot]} {
             set holder [lindex [regexp -all -inline {\S+} [read_text $slot]] 0]
-            if {[alive $holder $program]} {
+            if {[alive $holder $programs]} {
                 continue
             }
             # a slot whose holder has not written its id yet is left alone for a minute
@@ -106,7 +111,7 @@ proc slots::claim {folder count name priority {program loop.tcl}} {
         lappend free $slot
     }
     set ahead 0
-    foreach other [waiting $folder $self $program] {
+    foreach other [waiting $folder $self $programs] {
         if {[before $other $mine]} {
             incr ahead
         }

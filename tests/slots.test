@@ -95,6 +95,12 @@ test slots-other-program {a slot held by a live process that is not a loop bench
     file tail $claimed
 } -result slot_0
 
+test slots-shared-programs {a slot held by any of the programs that share the slots stays held} -body {
+    set folder [fresh shared_programs]
+    put $folder slot_0 "[pid] other"
+    slots::claim $folder 1 a 10 [list no_such_bench.tcl $program]
+} -result {}
+
 test slots-unwritten {a slot whose holder has not written its id yet stays held for a minute} -body {
     set folder [fresh unwritten]
     close [open [file join $folder slot_0] w]

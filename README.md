@@ -372,7 +372,7 @@ same state with the next setting of a fixed list, all at reltol 1e-4 with KLU: t
 then the default, then 1. A segment that stops at all four fails the point. The first 16 cycles
 after power-up run at a 0.15 ns step ceiling, the rest at 0.25 ns. Within a point the runs go side
 by side, but every ngspice run of the bench first takes one of as many slots as the machine has
-cores (`nproc`, or MARVIX_SLOTS), shared by all points through files in build/loop_slots
+cores (`nproc`, or MARVIX_SLOTS), shared by all points through files in build/slots
 (tcl/slots.tcl, tested in tests/slots.test), so that the loop's transients together never
 outnumber the cores. A waiting run takes a free slot only while fewer runs of a higher
 priority wait than slots are free; its priority is the cycles left in it and in the longest run
