@@ -6,11 +6,14 @@ namespace eval spectrum {
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
-    # 4-term Blackman-Harris, periodic form, so that a tone on a bin centre falls on exactly seven bins
-    variable coefficients {0.35875 0.48829 0.14128 0.01168}
+    # 7-term Blackman-Harris, periodic form, so that a tone on a bin centre falls on exactly 13 bins
+    variable coefficients {
+        0.27105140069342 0.43329793923448 0.21812299954311 0.06592544638803
+        0.01081174209837 0.00077658482522 0.00001388721735
+    }
 
     # half-width of the window's main lobe in bins, for a tone anywhere between two bins
-    variable lobe 4
+    variable lobe 7
 
     variable minimum_length 1024
     variable maximum_length 1048576
@@ -67,12 +70,18 @@ proc spectrum::read_codes {path count} {
 
 proc spectrum::window {length} {
     variable coefficients
-    lassign $coefficients a0 a1 a2 a3
     set step [expr {2.0 * acos(-1.0) / $length}]
     set weights {}
     for {set index 0} {$index < $length} {incr index} {
         set angle [expr {$step * $index}]
-        lappend weights [expr {$a0 - $a1 * cos($angle) + $a2 * cos(2.0 * $angle) - $a3 * cos(3.0 * $angle)}]
+        set weight 0.0
+        set order 0
+        foreach coefficient $coefficients {
+            set term [expr {$coefficient * cos($order * $angle)}]
+            set weight [expr {$order % 2 ? $weight - $term : $weight + $term}]
+            incr order
+        }
+        lappend weights $weight
     }
     return $weights
 }

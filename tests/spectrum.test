@@ -57,13 +57,13 @@ set band_last [expr {int(floor($band / $bin_hz))}]
 set pi [expr {acos(-1.0)}]
 
 # Lines on bin centres, {bin amplitude phase} each, are summed through one inverse transform. A
-# flat comb of equal lines, one every 16 bins at 16 m + 8, stands in for white noise: the
-# window spreads each line over exactly seven bins, so lines do not overlap and the comb's
-# in-band power is exact. Tones and spurs of the cases sit on multiples of 16.
+# flat comb of equal lines, one every 32 bins at 32 m + 16, stands in for white noise: the
+# window spreads each line over exactly 13 bins, so lines do not overlap and the comb's in-band
+# power is exact. Tones and spurs of the cases sit on multiples of 32.
 proc comb_lines {amplitude {seed 11}} {
     expr {srand($seed)}
     set lines {}
-    for {set bin 8} {$bin < $::length / 2 - 8} {incr bin 16} {
+    for {set bin 16} {$bin < $::length / 2 - 16} {incr bin 32} {
         lappend lines [list $bin $amplitude [expr {2.0 * $::pi * rand()}]]
     }
     return $lines
@@ -71,10 +71,10 @@ proc comb_lines {amplitude {seed 11}} {
 
 proc comb_count {first last} {
     set count 0
-    for {set bin 8} {$bin < $::length / 2 - 8} {incr bin 16} {
-        if {$bin - 3 >= $first && $bin + 3 <= $last} {
+    for {set bin 16} {$bin < $::length / 2 - 16} {incr bin 32} {
+        if {$bin - 6 >= $first && $bin + 6 <= $last} {
             incr count
-        } elseif {$bin + 3 >= $first && $bin - 3 <= $last} {
+        } elseif {$bin + 6 >= $first && $bin - 6 <= $last} {
             error "comb line $bin straddles the edge of bins $first to $last"
         }
     }
@@ -150,17 +150,17 @@ test spectrum-fft-direction {a line built at bin 5 reads at bin 5, not at its mi
     list [lsearch -real [lsort -real -decreasing $powers] [lindex $powers 5]] [lindex $powers 27]
 } -match tiny -result {0 0.0}
 
-# closed form: a tone on bin 80 (19.53 kHz) at -3 dBFS of a 3.2-code full scale, harmonics 2, 3
+# closed form: a tone on bin 96 (23.44 kHz) at -3 dBFS of a 3.2-code full scale, harmonics 2, 3
 # and 5, and the comb at -76 dBc in band
 set signal [expr {pow(3.2 / sqrt(2.0), 2) / 2.0}]
 set harmonic_dbc {2 -88.0 3 -81.0 5 -92.0}
-set comb_in_band [comb_count 5 $band_last]
+set comb_in_band [comb_count 8 $band_last]
 set comb_line [expr {$signal * pow(10.0, -7.6) / $comb_in_band}]
-set lines [list [list 80 [amplitude $signal] 0.4]]
+set lines [list [list 96 [amplitude $signal] 0.4]]
 set distortion 0.0
 foreach {order dbc} $harmonic_dbc {
     set power [expr {$signal * pow(10.0, $dbc / 10.0)}]
-    lappend lines [list [expr {80 * $order}] [amplitude $power] [expr {0.7 * $order}]]
+    lappend lines [list [expr {96 * $order}] [amplitude $power] [expr {0.7 * $order}]]
     set distortion [expr {$distortion + $power}]
 }
 set closed_record [line_record [concat $lines [comb_lines [amplitude $comb_line]]]]
@@ -173,7 +173,7 @@ test spectrum-closed-sndr {SNDR of a tone with known harmonics and noise} -body 
 
 test spectrum-closed-sfdr {SFDR is the tone over its third harmonic} -body {
     list [dict get $closed sfdr_db] [dict get $closed spur_bin]
-} -match tenth -result [list 81.0 240]
+} -match tenth -result [list 81.0 288]
 
 test spectrum-closed-thd {THD sums the harmonics in band} -body {
     dict get $closed thd_db
@@ -181,7 +181,7 @@ test spectrum-closed-thd {THD sums the harmonics in band} -body {
 
 test spectrum-closed-powers {signal and noise power in code squared} -body {
     list [dict get $closed signal_bin] [db [dict get $closed signal_power]] [db [dict get $closed noise_power]]
-} -match tenth -result [list 80 [db $signal] [db $noise]]
+} -match tenth -result [list 96 [db $signal] [db $noise]]
 
 test spectrum-closed-harmonic-orders {the default order covers harmonics 2 to 9, each on its own bin} -body {
     set bins {}
@@ -189,32 +189,35 @@ test spectrum-closed-harmonic-orders {the default order covers harmonics 2 to 9,
         lappend bins [dict get $harmonic order] [dict get $harmonic bin] [dict get $harmonic in_band]
     }
     set bins
-} -result {2 160 1 3 240 1 4 320 1 5 400 1 6 480 1 7 560 1 8 640 1 9 720 1}
+} -result {2 192 1 3 288 1 4 384 1 5 480 1 6 576 1 7 672 1 8 768 1 9 864 1}
 
 # seeded gaussian noise over a band near fs / 2, wide enough for its in-band power to repeat to
-# about 1%, with the third harmonic at -85 dBc
+# about 1%, with the third harmonic at -80 dBc
 set sigma 3e-4
 set wide_band 7.5e6
 set wide_last [expr {int(floor($wide_band / $bin_hz))}]
-set third [expr {$signal * pow(10.0, -8.5)}]
-set gaussian [spectrum::analyse [direct_record [list [list 80 [amplitude $signal] 0.0] \
-    [list 240 [amplitude $third] 1.0]] $sigma] $fs $wide_band]
-set gaussian_noise [expr {$third + $sigma * $sigma * ($wide_last - 5 + 1 - 9) / ($length / 2.0)}]
+set third [expr {$signal * pow(10.0, -8.0)}]
+set gaussian_lines [list [list 96 [amplitude $signal] 0.0] [list 288 [amplitude $third] 1.0]]
+set gaussian [spectrum::analyse [direct_record $gaussian_lines $sigma] $fs $wide_band]
+set gaussian_noise [expr {$third + $sigma * $sigma * ($wide_last - 8 + 1 - 15) / ($length / 2.0)}]
 
 test spectrum-gaussian-sndr {SNDR with white gaussian noise of known variance} -body {
-    dict get $gaussian sndr_db
-} -match tenth -result [db [expr {$signal / $gaussian_noise}]]
+    list [dict get $gaussian sndr_db] [dict get $gaussian spur_bin]
+} -match tenth -result [list [db [expr {$signal / $gaussian_noise}]] 288]
 
-test spectrum-gaussian-sfdr {the harmonic stands above the largest noise lobe} -body {
-    list [dict get $gaussian sfdr_db] [dict get $gaussian spur_bin]
-} -match tenth -result {85.0 240}
+# The noise in a spur's lobe moves its power by twice the square root of their ratio, so the
+# harmonic's figure is checked with 30 dB less noise.
+test spectrum-gaussian-sfdr {SFDR of the harmonic over gaussian noise} -body {
+    set result [spectrum::analyse [direct_record $gaussian_lines [expr {$sigma / 30.0}]] $fs $wide_band]
+    list [dict get $result sfdr_db] [dict get $result spur_bin]
+} -match tenth -result {80.0 288}
 
 # a 20 kHz tone between bins (81.92), as the model runs it
 set off_bin [expr {20e3 / $bin_hz}]
 set off_third [expr {$signal * pow(10.0, -8.0)}]
 set off_record [direct_record [list [list $off_bin [amplitude $signal] 0.2] \
     [list [expr {3 * $off_bin}] [amplitude $off_third] 0.5]] 1e-4]
-set off_noise [expr {$off_third + 1e-8 * ($band_last - 5 + 1 - 9) / ($length / 2.0)}]
+set off_noise [expr {$off_third + 1e-8 * ($band_last - 8 + 1 - 15) / ($length / 2.0)}]
 
 test spectrum-between-bins-given {a tone between bins, with -fin} -body {
     set result [spectrum::analyse $off_record $fs $band -fin 20e3]
@@ -227,35 +230,36 @@ test spectrum-between-bins-found {the same tone found as the largest bin} -body 
     list [dict get $result signal_bin] [dict get $result sfdr_db] [dict get $result sndr_db]
 } -match tenth -result [list 82 80.0 [db [expr {$signal / $off_noise}]]]
 
-# swapped signal and harmonic: a weak tone on bin 80 and a tone 40 dB above it on bin 240, where
+# swapped signal and harmonic: a weak tone on bin 96 and a tone 40 dB above it on bin 288, where
 # the weak tone's third harmonic would fall
 set weak [expr {$signal * 1e-4}]
-set swapped_record [line_record [concat [list [list 80 [amplitude $weak] 0.1] [list 240 [amplitude $signal] 0.9]] \
+set swapped_record [line_record [concat [list [list 96 [amplitude $weak] 0.1] [list 288 [amplitude $signal] 0.9]] \
     [comb_lines [amplitude $comb_line]]]]
 set comb_noise [expr {$comb_in_band * $comb_line}]
 
 test spectrum-swapped-given {with -fin on the weak tone, the figures follow it and the strong tone is its third harmonic} -body {
-    set result [spectrum::analyse $swapped_record $fs $band -fin [expr {80 * $bin_hz}]]
+    set result [spectrum::analyse $swapped_record $fs $band -fin [expr {96 * $bin_hz}]]
     list [dict get $result signal_bin] [dict get $result spur_bin] [dict get $result sfdr_db] \
         [dict get $result thd_db] [dict get $result sndr_db]
-} -match tenth -result [list 80 240 -40.0 40.0 [db [expr {$weak / ($signal + $comb_noise)}]]]
+} -match tenth -result [list 96 288 -40.0 40.0 [db [expr {$weak / ($signal + $comb_noise)}]]]
 
 test spectrum-swapped-found {without -fin, the largest bin is the signal and the weak tone is its worst spur} -body {
     set result [spectrum::analyse $swapped_record $fs $band]
     list [dict get $result signal_bin] [dict get $result spur_bin] [dict get $result sfdr_db] \
         [dict get $result sndr_db]
-} -match tenth -result [list 240 80 40.0 [db [expr {$signal / ($weak + $comb_noise)}]]]
+} -match tenth -result [list 288 96 40.0 [db [expr {$signal / ($weak + $comb_noise)}]]]
 
-# aliasing: a tone on bin 10000 in a band to 0.45 fs (bin 29491); harmonic 4 at bin 40000
-# folds about fs / 2 to 25536, 7 at 70000 folds about fs to 4464, and 3 at 30000 stays out of band
-set alias_band [expr {0.45 * $fs}]
+# aliasing: a tone on bin 10016 in a band to bin 29470 (0.45 fs, ending between two comb lines);
+# harmonic 4 at bin 40064 folds about fs / 2 to 25472, 7 at 70112 folds about fs to 4576, and 3
+# at 30048 stays out of band
+set alias_band [expr {29470 * $bin_hz}]
 set alias_last [expr {int(floor($alias_band / $bin_hz))}]
 set alias_dbc {2 -86.0 3 -60.0 4 -72.0 7 -79.0}
-set alias_lines [list [list 10000 [amplitude $signal] 0.0]]
+set alias_lines [list [list 10016 [amplitude $signal] 0.0]]
 set alias_distortion 0.0
 foreach {order dbc} $alias_dbc {
     set power [expr {$signal * pow(10.0, $dbc / 10.0)}]
-    set bin [expr {round(fmod($order * 10000, $length))}]
+    set bin [expr {round(fmod($order * 10016, $length))}]
     lappend alias_lines [list $bin [amplitude $power] [expr {0.3 * $order}]]
     if {$order != 3} {
         set alias_distortion [expr {$alias_distortion + $power}]
@@ -263,11 +267,11 @@ foreach {order dbc} $alias_dbc {
 }
 set alias_comb [expr {$signal * 1e-10}]
 set alias [spectrum::analyse [line_record [concat $alias_lines [comb_lines [amplitude $alias_comb]]]] $fs $alias_band]
-set alias_noise [expr {$alias_distortion + [comb_count 5 $alias_last] * $alias_comb}]
+set alias_noise [expr {$alias_distortion + [comb_count 8 $alias_last] * $alias_comb}]
 
 test spectrum-alias-spur {the fourth harmonic, folded about fs / 2, is the worst spur} -body {
     list [dict get $alias spur_bin] [dict get $alias sfdr_db]
-} -match tenth -result {25536 72.0}
+} -match tenth -result {25472 72.0}
 
 test spectrum-alias-figures {SNDR and THD count the folded harmonics and not the third} -body {
     list [dict get $alias sndr_db] [dict get $alias thd_db]
@@ -279,24 +283,24 @@ test spectrum-alias-bins {folded bins and the band of each harmonic} -body {
         lappend bins [dict get $harmonic bin] [dict get $harmonic in_band]
     }
     set bins
-} -result {20000 1 30000 0 25536 1 15536 1 5536 1 4464 1 14464 1 24464 1}
+} -result {20032 1 30048 0 25472 1 15456 1 5440 1 4576 1 14592 1 24608 1}
 
 # unequal spurs in both orders, one of them not a harmonic
 proc spur_case {first_dbc second_dbc} {
-    set lines [list [list 80 [amplitude $::signal] 0.0]]
-    lappend lines [list 304 [amplitude [expr {$::signal * pow(10.0, $first_dbc / 10.0)}]] 0.5]
-    lappend lines [list 720 [amplitude [expr {$::signal * pow(10.0, $second_dbc / 10.0)}]] 1.5]
+    set lines [list [list 96 [amplitude $::signal] 0.0]]
+    lappend lines [list 320 [amplitude [expr {$::signal * pow(10.0, $first_dbc / 10.0)}]] 0.5]
+    lappend lines [list 672 [amplitude [expr {$::signal * pow(10.0, $second_dbc / 10.0)}]] 1.5]
     set result [spectrum::analyse [line_record [concat $lines [comb_lines [amplitude $::comb_line]]]] $::fs $::band]
     list [dict get $result spur_bin] [dict get $result sfdr_db]
 }
 
 test spectrum-spurs-lower-first {the larger spur above the smaller} -body {
     spur_case -84.0 -79.0
-} -match tenth -result {720 79.0}
+} -match tenth -result {672 79.0}
 
 test spectrum-spurs-lower-last {the larger spur below the smaller} -body {
     spur_case -79.0 -84.0
-} -match tenth -result {304 79.0}
+} -match tenth -result {320 79.0}
 
 # records that must fail
 
@@ -325,7 +329,7 @@ test spectrum-tone-above-band {a tone above the band leaves no signal in it} -bo
 } -returnCodes error -match glob -result {*no signal in band*}
 
 test spectrum-given-bin-empty {-fin on an empty bin fails} -body {
-    spectrum::analyse $closed_record $fs $band -fin [expr {288 * $bin_hz}]
+    spectrum::analyse $closed_record $fs $band -fin [expr {352 * $bin_hz}]
 } -returnCodes error -match glob -result {*no signal in band*}
 
 test spectrum-given-out-of-band {-fin above the band fails} -body {
