@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide marvix_spectrum 1.0
 
 namespace eval spectrum {
-    namespace export read_codes analyse window fft_real
+    namespace export read_codes analyse powers window fft_real
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
@@ -179,6 +179,38 @@ proc spectrum::fft_real {values} {
     return $powers
 }
 
+# one-sided power of bins 0 to length/2, scaled so that a tone of amplitude A sums to A^2/2 over
+# its lobe
+proc spectrum::powers {samples} {
+    variable number
+    variable minimum_length
+    variable maximum_length
+
+    set length [llength $samples]
+    if {$length < $minimum_length || $length > $maximum_length || ($length & ($length - 1))} {
+        fail "record of $length samples is not a power of two from $minimum_length to $maximum_length"
+    }
+    set weights [window $length]
+    set windowed {}
+    set index 0
+    set energy 0.0
+    foreach value $samples weight $weights {
+        if {![regexp $number [string trim $value]]} {
+            fail "sample $index is not a number: \"$value\""
+        }
+        lappend windowed [expr {$value * $weight}]
+        set energy [expr {$energy + $weight * $weight}]
+        incr index
+    }
+
+    set scale [expr {2.0 / ($length * $energy)}]
+    set powers {}
+    foreach power [fft_real $windowed] {
+        lappend powers [expr {$power * $scale}]
+    }
+    return $powers
+}
+
 # analysis
 
 proc spectrum::lobe_power {powers center first last excluded} {
@@ -214,8 +246,6 @@ proc spectrum::median {values} {
 proc spectrum::analyse {samples fs band args} {
     variable number
     variable lobe
-    variable minimum_length
-    variable maximum_length
     variable signal_floor
 
     # options
@@ -252,30 +282,8 @@ proc spectrum::analyse {samples fs band args} {
         fail "band $band Hz is above half the sampling rate $fs Hz"
     }
 
-    # record
+    set powers [powers $samples]
     set length [llength $samples]
-    if {$length < $minimum_length || $length > $maximum_length || ($length & ($length - 1))} {
-        fail "record of $length samples is not a power of two from $minimum_length to $maximum_length"
-    }
-    set weights [window $length]
-    set windowed {}
-    set index 0
-    set energy 0.0
-    foreach value $samples weight $weights {
-        if {![regexp $number [string trim $value]]} {
-            fail "sample $index is not a number: \"$value\""
-        }
-        lappend windowed [expr {$value * $weight}]
-        set energy [expr {$energy + $weight * $weight}]
-        incr index
-    }
-
-    # one-sided power, scaled so that a tone of amplitude A sums to A^2/2 over its lobe
-    set scale [expr {2.0 / ($length * $energy)}]
-    set powers {}
-    foreach power [fft_real $windowed] {
-        lappend powers [expr {$power * $scale}]
-    }
 
     # band
     set bin_hz [expr {double($fs) / $length}]
