@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout layout-png test unit signoff loop-typ loop-corner levels-typ step-study clean
+.PHONY: all netlist layout layout-png test unit signoff loop-typ loop-corner levels-typ step-study datasheet plots clean
 
 all: netlist
 
@@ -73,6 +73,19 @@ loop-corner: netlist layout
 STEP_CYCLES ?= 48
 step-study: netlist layout build/long.toml
 	MARVIX_LOOP=step MARVIX_STEP_CYCLES=$(STEP_CYCLES) signoff sim build/long.toml loop --corner tt --samples 0
+
+# the datasheet's results from the sign-off folders of one run, named by the run, for example
+# make datasheet RUN=build/signoff RUN_NAME=ca94174
+RUN ?= build/signoff
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo "give RUN_NAME, the name of the run in $(RUN), for example its commit"; exit 1; }
+	tclsh tcl/datasheet.tcl doc/datasheet.rst $(foreach config,$(filter %/marvix.toml,$(CONFIGS)) $(filter-out %/marvix.toml,$(CONFIGS)),$(config) $(RUN)/$(basename $(notdir $(config))) $(RUN_NAME))
+
+# the datasheet's plots from the model bench's data files, not in CI; needs gnuplot (Debian
+# package gnuplot-nox)
+PLOT_DATA ?= build/plots
+plots:
+	tclsh tcl/plots.tcl $(PLOT_DATA) doc/plots
 
 clean:
 	rm -rf build

@@ -1,0 +1,1340 @@
+Marvix datasheet
+================
+
+Marvix is a second-order continuous-time delta-sigma modulator built from oscillators alone, on
+IHP SG13G2 with sg13_lv devices at 1.2 V. It converts a ±0.4 V differential input about a 0.6 V
+common mode at 16 MHz for a 250 kHz band (an oversampling ratio of 32), and delivers a code from −9
+to +9 each clock. Two current-controlled oscillators (CCOs) form the first integrator, a tri-state
+phase-frequency detector (PFD) compares their phases, and two switched ring oscillators (SROs) form
+the second integrator and the quantizer. The PMOS NRZ feedback DAC is also the bias of the CCOs:
+its 18 units, each carrying Idac, are steered between the two CCO top nodes, so the current that
+carries the feedback sets the CCO centre frequency as well, and no separate CCO bias source exists.
+A constant-frequency bias sets Idac from a replica of the CCO ring, so the centre frequency follows
+the product of resistance and capacitance rather than the device corners.
+
+The modulator is simulated at transistor level, with every block from its schematic except the
+DAC array, which is drawn and simulated from its extracted netlist. The real-number model and the
+sinc3 decimator are not built, so the rows that they serve are printed as not run in the results.
+
+Operation
+---------
+
+::
+
+    vinp --Rin--+--[CCO_P]--level shifter--+            +--UP--> SRO_A --ph[8:0]--> sampler --dp--+
+                |                          +--> PFD ----+                                         |
+    vinn --Rin--+--[CCO_N]--level shifter--+            +--DN--> SRO_B --ph[8:0]--> sampler --dm--+
+                ^                                                                                 |
+                |      DAC: 18 PMOS units of Idac, half A and half B         chop: word select    |
+                +----- (lines swapped with the chop phase) <---- a, a_b, b, b_b <-- and phase  <--+
+                       vbp from the replica bias (constant frequency)
+
+The input current (vin − Vcco) / Rin adds to the DAC current at each CCO top node, and each CCO's
+frequency follows its top-node current. The PFD compares one tap of each CCO, so the widths of its
+UP and DN pulses carry the phase difference of the two rings, which integrates the input once.
+UP switches SRO_A and DN switches SRO_B between a low frequency fL and a high frequency fH, so the
+phase of each SRO integrates a second time. Each sampler holds its ring's nine taps at the rising
+clock edge and forms the exclusive OR with the previous sample, so the count of ones in its word is
+the ring's phase advance in the clock period.
+
+Bit i of a sampler word steers unit i of one DAC half. A unit whose bit is high feeds the CCO
+opposite to its half's role, so CCO_P receives Idac (9 − DP + DM) and CCO_N receives
+Idac (9 + DP − DM), where DP and DM are the counts of the two words. Because the XOR pattern
+rotates around each ring, every unit of a half is used in turn and the mismatch within a half is
+shaped to first order.
+
+Every 16 clocks the chop phase toggles. SRO_A keeps UP and SRO_B keeps DN, while at the same clock
+edge the chop cell exchanges the words that steer the two halves and the halves' output lines are
+exchanged between the CCOs. Each half therefore alternates between the DP and DM roles, and the
+mismatch between the halves is moved to fs/32 and its harmonics, out of the band. The code of a
+cycle is y = count(a) − count(b) with chop low and count(b) − count(a) with chop high, positive
+for positive vinp − vinn.
+
+When en is low every ring stops, the bias is off and the samplers, the chop counter and the PFD
+are held in reset.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - vinp, vinn
+     - analog in
+     - differential input, 0.6 V common mode, ±0.4 V differential full scale
+   * - clk
+     - in
+     - 16 MHz sampling clock, 50% duty
+   * - en
+     - in
+     - enable; low stops every ring, turns the bias off and resets the samplers, the chop and
+       the PFD
+   * - iref
+     - analog in
+     - 5 µA reference current, sunk by the bias block
+   * - a[8:0], b[8:0]
+     - out
+     - the words that steer DAC halves A and B in the cycle
+   * - chop
+     - out
+     - the chop phase of the cycle; when it is high, half A carries the DM word
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - value
+   * - supply
+     - 1.08 to 1.32 V, 1.2 V typical
+   * - temperature
+     - −20 to 85 °C, 27 °C typical
+   * - input
+     - ±0.4 V differential about 0.6 V, through a source resistance
+   * - clock
+     - 16 MHz, 50% duty
+   * - reference current
+     - 5 µA
+   * - signal band
+     - 250 kHz
+   * - trim
+     - none
+
+The results are given at three corners of process, supply and temperature. A mismatch sample is a
+fixed seed at its corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - supply
+     - temperature
+     - resistors, capacitors
+   * - tt
+     - typical
+     - 1.2 V
+     - 27 °C
+     - typical
+   * - slow
+     - ss
+     - 1.08 V
+     - −20 °C
+     - worst case
+   * - fast
+     - ff
+     - 1.32 V
+     - 85 °C
+     - best case
+
+Blocks
+------
+
+Leaf cells are xschem schematics, and the top level is hand-written SPICE. Blocks are connected
+through estimated wire loads (5 to 40 fF a net) in the top level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - contents
+     - transistors
+   * - rin
+     - two rppd input resistors of 9.7 kΩ (w 2 µm, l 74.5 µm)
+     - 0
+   * - cco
+     - nine pseudo-differential current-starved stages with quarter-strength cross-coupling, each
+       fed from the top node through its own rppd resistor, and a latched level shifter on one
+       tap
+     - 82
+   * - pfd
+     - two sg13g2_dfrbpq_1 and the reset gate
+     - 74
+   * - sro
+     - nine single-ended stages, each starved on both edges by its own legs, with I_L always on
+       and I_H switched by ctl
+     - 95
+   * - sampler
+     - nine sample and nine delay sg13g2_dfrbpq_1 and nine sg13g2_xor2_1
+     - 670
+   * - chop
+     - divide-by-32 ripple counter retimed to the clock, and the word select that gives each DAC
+       half its word and complement
+     - 388
+   * - dac
+     - 18 PMOS units (w 6 µm, l 3 µm) with steering pairs, the line-swap switches and dummies,
+       drawn common-centroid
+     - 66
+   * - bias
+     - replica of the CCO ring at 1/20, rppd set resistor, amplifier driving vbp with a
+       20 µm × 20 µm MIM filter, start-up leak, iref diode and the SRO cascode bias
+     - 94
+
+The modulator holds 2,316 transistors, two of each of cco, sro and sampler.
+
+SNDR and SFDR measurement
+-------------------------
+
+SNDR and SFDR are measured by ``spectrum::analyse`` (tcl/spectrum.tcl) on a record of codes whose
+length is a power of two, 65,536 codes for the rows of the specification. The record is weighted
+by a periodic 7-term Blackman-Harris window and transformed. The window's sidelobes lie more than
+160 dB below the tone even when the tone falls midway between two bins, as a 20 kHz tone does
+(bin 81.92 at 65,536 points and 16 MHz), so no input frequency needs to be placed on a bin centre.
+A 4-term Blackman-Harris window was rejected because its sidelobes, summed over the band, limit a
+tone midway between bins to 86 dB of SNDR and 89 dB of SFDR, too close to the 78 dB to be shown.
+The main lobe spans seven bins to either side of the tone (1.7 kHz).
+
+The powers are scaled so that a tone of amplitude A sums to A²/2 over its main lobe. The signal is
+the largest bin in the band, or the bin of the given input frequency, and its power is the sum over
+the signal bin and seven bins to either side. DC and the seven bins above it are left out. The
+noise and distortion is the sum of every other bin from there to the band edge. Harmonics 2 to 9
+are placed at their frequencies folded into the first Nyquist zone, about fs/2 and fs, and the THD
+is the sum of the lobes of those that fall in the band. The worst spur is the largest 15-bin lobe
+about any local peak of the band outside the signal and DC lobes, harmonic or not, and the SFDR is
+the signal over it. A record that is not a power of two from 1,024 to 1,048,576 codes, a code that
+is not a number, and a signal lobe less than 20 dB above the median 15-bin lobe of the band all
+fail the measurement. One analysis of 65,536 codes takes about 0.6 CPU-s in tclsh 8.6.
+
+Results
+-------
+
+.. results generated by tcl/datasheet.tcl, begin
+
+The tables of this section are generated by tcl/datasheet.tcl (``make datasheet``) from the sign-off
+run ca94174 of signoff/marvix.toml and signoff/dac.toml, and are not edited by hand. The verdicts
+are the sign-off command's own. A margin is the distance to the nearest limit in the row's unit,
+negative when the figure is outside it. A row without a figure is printed as not run.
+
+.. list-table:: Specification rows at every point
+   :header-rows: 1
+
+   * - row
+     - point
+     - limit
+     - figure
+     - margin
+     - from
+     - run
+   * - ``function_typ``
+     - tt
+     - at least 1.2, at most 2.0 FS
+     - 1.549
+     - 0.349
+     - schematic with the extracted dac
+     - ca94174
+   * - ``function``
+     - tt
+     - at least 0.8, at most 3.2 FS
+     - 1.549
+     - 0.749
+     - schematic with the extracted dac
+     - ca94174
+   * - ``function``
+     - slow
+     - at least 0.8, at most 3.2 FS
+     - 1.316
+     - 0.5157
+     - schematic with the extracted dac
+     - ca94174
+   * - ``function``
+     - fast
+     - at least 0.8, at most 3.2 FS
+     - 1.838
+     - 1.038
+     - schematic with the extracted dac
+     - ca94174
+   * - ``offset_typ``
+     - tt
+     - at least -1, at most 1 % FS
+     - -0.04287
+     - 0.9571
+     - schematic with the extracted dac
+     - ca94174
+   * - ``bow_typ``
+     - tt
+     - at least -1, at most 1 % FS
+     - 0.0674
+     - 0.9326
+     - schematic with the extracted dac
+     - ca94174
+   * - ``offset``
+     - tt sample 1
+     - at least -2, at most 2 % FS
+     - 0.9979
+     - 1.002
+     - schematic with the extracted dac
+     - ca94174
+   * - ``offset``
+     - tt sample 2
+     - at least -2, at most 2 % FS
+     - 0.6983
+     - 1.302
+     - schematic with the extracted dac
+     - ca94174
+   * - ``offset``
+     - slow sample 1
+     - at least -2, at most 2 % FS
+     - 0.8958
+     - 1.104
+     - schematic with the extracted dac
+     - ca94174
+   * - ``offset``
+     - slow sample 2
+     - at least -2, at most 2 % FS
+     - 0.7019
+     - 1.298
+     - schematic with the extracted dac
+     - ca94174
+   * - ``offset``
+     - fast sample 1
+     - at least -2, at most 2 % FS
+     - 1.114
+     - 0.886
+     - schematic with the extracted dac
+     - ca94174
+   * - ``offset``
+     - fast sample 2
+     - at least -2, at most 2 % FS
+     - 0.9282
+     - 1.072
+     - schematic with the extracted dac
+     - ca94174
+   * - ``bow``
+     - tt sample 1
+     - at least -1.5, at most 1.5 % FS
+     - -0.05469
+     - 1.445
+     - schematic with the extracted dac
+     - ca94174
+   * - ``bow``
+     - tt sample 2
+     - at least -1.5, at most 1.5 % FS
+     - 0.1281
+     - 1.372
+     - schematic with the extracted dac
+     - ca94174
+   * - ``bow``
+     - slow sample 1
+     - at least -1.5, at most 1.5 % FS
+     - -0.08476
+     - 1.415
+     - schematic with the extracted dac
+     - ca94174
+   * - ``bow``
+     - slow sample 2
+     - at least -1.5, at most 1.5 % FS
+     - 0.009665
+     - 1.49
+     - schematic with the extracted dac
+     - ca94174
+   * - ``bow``
+     - fast sample 1
+     - at least -1.5, at most 1.5 % FS
+     - -0.01415
+     - 1.486
+     - schematic with the extracted dac
+     - ca94174
+   * - ``bow``
+     - fast sample 2
+     - at least -1.5, at most 1.5 % FS
+     - 0.05848
+     - 1.442
+     - schematic with the extracted dac
+     - ca94174
+   * - ``end_run``
+     - tt sample 1
+     - at most 8 cycles
+     - 0
+     - 8
+     - schematic with the extracted dac
+     - ca94174
+   * - ``end_run``
+     - tt sample 2
+     - at most 8 cycles
+     - 0
+     - 8
+     - schematic with the extracted dac
+     - ca94174
+   * - ``end_run``
+     - slow sample 1
+     - at most 8 cycles
+     - 0
+     - 8
+     - schematic with the extracted dac
+     - ca94174
+   * - ``end_run``
+     - slow sample 2
+     - at most 8 cycles
+     - 0
+     - 8
+     - schematic with the extracted dac
+     - ca94174
+   * - ``end_run``
+     - fast sample 1
+     - at most 8 cycles
+     - 0
+     - 8
+     - schematic with the extracted dac
+     - ca94174
+   * - ``end_run``
+     - fast sample 2
+     - at most 8 cycles
+     - 0
+     - 8
+     - schematic with the extracted dac
+     - ca94174
+   * - ``gain_error``
+     - tt sample 1
+     - reported
+     - -3.411
+     - –
+     - schematic with the extracted dac
+     - ca94174
+   * - ``gain_error``
+     - tt sample 2
+     - reported
+     - -3.277
+     - –
+     - schematic with the extracted dac
+     - ca94174
+   * - ``gain_error``
+     - slow sample 1
+     - reported
+     - -17.13
+     - –
+     - schematic with the extracted dac
+     - ca94174
+   * - ``gain_error``
+     - slow sample 2
+     - reported
+     - -17.97
+     - –
+     - schematic with the extracted dac
+     - ca94174
+   * - ``gain_error``
+     - fast sample 1
+     - reported
+     - 14.37
+     - –
+     - schematic with the extracted dac
+     - ca94174
+   * - ``gain_error``
+     - fast sample 2
+     - reported
+     - 14.96
+     - –
+     - schematic with the extracted dac
+     - ca94174
+   * - ``startup_rings``
+     - tt
+     - at least 4 rings
+     - 4
+     - 0
+     - schematic with the extracted dac
+     - ca94174
+   * - ``startup_rings``
+     - slow
+     - at least 4 rings
+     - 4
+     - 0
+     - schematic with the extracted dac
+     - ca94174
+   * - ``startup_rings``
+     - fast
+     - at least 4 rings
+     - 4
+     - 0
+     - schematic with the extracted dac
+     - ca94174
+   * - ``startup_settle``
+     - tt
+     - at least -2, at most 2 % FS
+     - 0.008089
+     - 1.992
+     - schematic with the extracted dac
+     - ca94174
+   * - ``startup_settle``
+     - slow
+     - at least -2, at most 2 % FS
+     - 0.1046
+     - 1.895
+     - schematic with the extracted dac
+     - ca94174
+   * - ``startup_settle``
+     - fast
+     - at least -2, at most 2 % FS
+     - 0.07899
+     - 1.921
+     - schematic with the extracted dac
+     - ca94174
+   * - ``model_agreement``
+     - tt
+     - at most 1 % FS
+     - not run
+     - –
+     - –
+     - –
+   * - ``model_agreement``
+     - slow
+     - at most 1 % FS
+     - not run
+     - –
+     - –
+     - –
+   * - ``model_agreement``
+     - fast
+     - at most 1 % FS
+     - not run
+     - –
+     - –
+     - –
+   * - ``power``
+     - tt
+     - at most 250 uW
+     - 233.1
+     - 16.93
+     - schematic with the extracted dac
+     - ca94174
+   * - ``noise``
+     - tt
+     - at most 60 uVrms
+     - 77.19
+     - -17.19
+     - schematic with the extracted dac, estimate
+     - ca94174
+   * - ``noise``
+     - slow
+     - at most 60 uVrms
+     - 79.71
+     - -19.71
+     - schematic with the extracted dac, estimate
+     - ca94174
+   * - ``noise``
+     - fast
+     - at most 60 uVrms
+     - 60.31
+     - -0.31
+     - schematic with the extracted dac, estimate
+     - ca94174
+   * - ``sndr``
+     - tt, samples 1 to 3
+     - at least 68 dB
+     - not run
+     - –
+     - model
+     - –
+   * - ``sndr``
+     - slow, samples 1 to 3
+     - at least 68 dB
+     - not run
+     - –
+     - model
+     - –
+   * - ``sndr``
+     - fast, samples 1 to 3
+     - at least 68 dB
+     - not run
+     - –
+     - model
+     - –
+   * - ``sfdr``
+     - tt, samples 1 to 3
+     - at least 78 dB
+     - not run
+     - –
+     - model
+     - –
+   * - ``sfdr``
+     - slow, samples 1 to 3
+     - at least 78 dB
+     - not run
+     - –
+     - model
+     - –
+   * - ``sfdr``
+     - fast, samples 1 to 3
+     - at least 78 dB
+     - not run
+     - –
+     - model
+     - –
+   * - ``stability``
+     - tt
+     - at most 0.9 cycles
+     - not run
+     - –
+     - model
+     - –
+   * - ``stability``
+     - slow
+     - at most 0.9 cycles
+     - not run
+     - –
+     - model
+     - –
+   * - ``stability``
+     - fast
+     - at most 0.9 cycles
+     - not run
+     - –
+     - model
+     - –
+   * - ``sndr_stretch``
+     - tt, samples 1 to 3
+     - at least 72 dB (stretch)
+     - not run
+     - –
+     - model
+     - –
+   * - ``sndr_stretch``
+     - slow, samples 1 to 3
+     - at least 72 dB (stretch)
+     - not run
+     - –
+     - model
+     - –
+   * - ``sndr_stretch``
+     - fast, samples 1 to 3
+     - at least 72 dB (stretch)
+     - not run
+     - –
+     - model
+     - –
+   * - ``dr_stretch``
+     - tt, samples 1 to 3
+     - at least 74 dB (stretch)
+     - not run
+     - –
+     - model
+     - –
+   * - ``dr_stretch``
+     - slow, samples 1 to 3
+     - at least 74 dB (stretch)
+     - not run
+     - –
+     - model
+     - –
+   * - ``dr_stretch``
+     - fast, samples 1 to 3
+     - at least 74 dB (stretch)
+     - not run
+     - –
+     - model
+     - –
+   * - ``logic_bench``
+     - tt
+     - at most 0
+     - not run
+     - –
+     - –
+     - –
+   * - ``logic_reset``
+     - tt
+     - at most 0
+     - not run
+     - –
+     - –
+     - –
+   * - ``flow_setup``
+     - tt
+     - at least 0 ns
+     - not run
+     - –
+     - –
+     - –
+   * - ``flow_hold``
+     - tt
+     - at least 0 ns
+     - not run
+     - –
+     - –
+     - –
+   * - ``flow_routing``
+     - tt
+     - at most 0
+     - not run
+     - –
+     - –
+     - –
+   * - ``dac_matching``
+     - tt sample 1
+     - at most 1.0 % of mean
+     - 0.3967
+     - 0.6033
+     - extracted layout
+     - ca94174
+   * - ``dac_matching``
+     - tt sample 2
+     - at most 1.0 % of mean
+     - 0.2363
+     - 0.7637
+     - extracted layout
+     - ca94174
+   * - ``dac_matching``
+     - tt sample 3
+     - at most 1.0 % of mean
+     - 0.3271
+     - 0.6729
+     - extracted layout
+     - ca94174
+   * - ``dac_matching``
+     - tt sample 4
+     - at most 1.0 % of mean
+     - 0.2832
+     - 0.7168
+     - extracted layout
+     - ca94174
+   * - ``dac_matching``
+     - tt sample 5
+     - at most 1.0 % of mean
+     - 0.4329
+     - 0.5671
+     - extracted layout
+     - ca94174
+   * - ``dac_matching``
+     - slow sample 1
+     - at most 1.0 % of mean
+     - 0.4222
+     - 0.5778
+     - extracted layout
+     - ca94174
+   * - ``dac_matching``
+     - slow sample 2
+     - at most 1.0 % of mean
+     - 0.2525
+     - 0.7475
+     - extracted layout
+     - ca94174
+   * - ``dac_matching``
+     - slow sample 3
+     - at most 1.0 % of mean
+     - 0.3435
+     - 0.6565
+     - extracted layout
+     - ca94174
+   * - ``dac_matching``
+     - slow sample 4
+     - at most 1.0 % of mean
+     - 0.2938
+     - 0.7062
+     - extracted layout
+     - ca94174
+   * - ``dac_matching``
+     - slow sample 5
+     - at most 1.0 % of mean
+     - 0.4545
+     - 0.5455
+     - extracted layout
+     - ca94174
+   * - ``dac_matching``
+     - fast sample 1
+     - at most 1.0 % of mean
+     - 0.3743
+     - 0.6257
+     - extracted layout
+     - ca94174
+   * - ``dac_matching``
+     - fast sample 2
+     - at most 1.0 % of mean
+     - 0.226
+     - 0.774
+     - extracted layout
+     - ca94174
+   * - ``dac_matching``
+     - fast sample 3
+     - at most 1.0 % of mean
+     - 0.3117
+     - 0.6883
+     - extracted layout
+     - ca94174
+   * - ``dac_matching``
+     - fast sample 4
+     - at most 1.0 % of mean
+     - 0.2717
+     - 0.7283
+     - extracted layout
+     - ca94174
+   * - ``dac_matching``
+     - fast sample 5
+     - at most 1.0 % of mean
+     - 0.4127
+     - 0.5873
+     - extracted layout
+     - ca94174
+
+.. list-table:: Block rows of the project
+   :header-rows: 1
+
+   * - row
+     - point
+     - limit
+     - figure
+     - margin
+     - from
+     - run
+   * - ``cco_f0``
+     - tt
+     - at least 16.5, at most 23.75 MHz
+     - 19.19
+     - 2.691
+     - schematic
+     - ca94174
+   * - ``cco_f0``
+     - slow
+     - at least 16.5, at most 23.75 MHz
+     - 16.71
+     - 0.2076
+     - schematic
+     - ca94174
+   * - ``cco_f0``
+     - fast
+     - at least 16.5, at most 23.75 MHz
+     - 23.22
+     - 0.5313
+     - schematic
+     - ca94174
+   * - ``cco_gain``
+     - tt
+     - at least 0.61, at most 0.83 MHz
+     - 0.8965
+     - -0.06652
+     - schematic
+     - ca94174
+   * - ``cco_gain``
+     - slow
+     - at least 0.61, at most 0.83 MHz
+     - 0.9311
+     - -0.1011
+     - schematic
+     - ca94174
+   * - ``cco_gain``
+     - fast
+     - at least 0.61, at most 0.83 MHz
+     - 0.8502
+     - -0.02016
+     - schematic
+     - ca94174
+   * - ``sro_fl``
+     - tt
+     - at least 0.5, at most 1.5 MHz
+     - 1.233
+     - 0.2666
+     - schematic
+     - ca94174
+   * - ``sro_fl``
+     - slow
+     - at least 0.5, at most 1.5 MHz
+     - 1.132
+     - 0.3681
+     - schematic
+     - ca94174
+   * - ``sro_fl``
+     - fast
+     - at least 0.5, at most 1.5 MHz
+     - 1.284
+     - 0.2161
+     - schematic
+     - ca94174
+   * - ``sro_fh``
+     - tt
+     - at most 7.11 MHz
+     - 6.915
+     - 0.195
+     - schematic
+     - ca94174
+   * - ``sro_fh``
+     - slow
+     - at most 7.11 MHz
+     - 6.652
+     - 0.4576
+     - schematic
+     - ca94174
+   * - ``sro_fh``
+     - fast
+     - at most 7.11 MHz
+     - 6.35
+     - 0.76
+     - schematic
+     - ca94174
+   * - ``sro_gain``
+     - tt
+     - at least 4.62, at most 8.58
+     - 6.392
+     - 1.772
+     - schematic
+     - ca94174
+   * - ``sro_gain``
+     - slow
+     - at least 4.62, at most 8.58
+     - 6.211
+     - 1.591
+     - schematic
+     - ca94174
+   * - ``sro_gain``
+     - fast
+     - at least 4.62, at most 8.58
+     - 5.699
+     - 1.079
+     - schematic
+     - ca94174
+   * - ``sro_idle_count``
+     - tt
+     - at least 1.15, at most 1.85
+     - 1.388
+     - 0.2376
+     - schematic
+     - ca94174
+   * - ``sro_idle_count``
+     - slow
+     - at least 1.15, at most 1.85
+     - 1.273
+     - 0.1234
+     - schematic
+     - ca94174
+   * - ``sro_idle_count``
+     - fast
+     - at least 1.15, at most 1.85
+     - 1.444
+     - 0.2944
+     - schematic
+     - ca94174
+   * - ``sro_low``
+     - tt
+     - at least 0.1 V
+     - 0.5942
+     - 0.4942
+     - schematic
+     - ca94174
+   * - ``sro_low``
+     - slow
+     - at least 0.1 V
+     - 0.5421
+     - 0.4421
+     - schematic
+     - ca94174
+   * - ``sro_low``
+     - fast
+     - at least 0.1 V
+     - 0.6461
+     - 0.5461
+     - schematic
+     - ca94174
+   * - ``sro_spacing``
+     - tt
+     - at most 10 %
+     - 18.97
+     - -8.972
+     - schematic
+     - ca94174
+   * - ``sro_spacing``
+     - slow
+     - at most 10 %
+     - 7.541
+     - 2.459
+     - schematic
+     - ca94174
+   * - ``sro_spacing``
+     - fast
+     - at most 10 %
+     - 31.7
+     - -21.7
+     - schematic
+     - ca94174
+   * - ``bias_idac``
+     - tt
+     - at least 5, at most 10 uA
+     - 7.729
+     - 2.271
+     - schematic
+     - ca94174
+   * - ``bias_idac``
+     - slow
+     - at least 5, at most 10 uA
+     - 8.339
+     - 1.661
+     - schematic
+     - ca94174
+   * - ``bias_idac``
+     - fast
+     - at least 5, at most 10 uA
+     - 7.138
+     - 2.138
+     - schematic
+     - ca94174
+   * - ``bias_pm``
+     - tt
+     - at least 45 deg
+     - 0
+     - -45
+     - schematic
+     - ca94174
+   * - ``bias_pm``
+     - slow
+     - at least 45 deg
+     - 0
+     - -45
+     - schematic
+     - ca94174
+   * - ``bias_pm``
+     - fast
+     - at least 45 deg
+     - 0
+     - -45
+     - schematic
+     - ca94174
+   * - ``bias_startup``
+     - tt
+     - at most 1.875 us
+     - 0.6311
+     - 1.244
+     - schematic
+     - ca94174
+   * - ``bias_startup``
+     - slow
+     - at most 1.875 us
+     - 1.535
+     - 0.34
+     - schematic
+     - ca94174
+   * - ``bias_startup``
+     - fast
+     - at most 1.875 us
+     - 0.4837
+     - 1.391
+     - schematic
+     - ca94174
+   * - ``noise_reference``
+     - tt
+     - at most 15 uVrms
+     - 26.04
+     - -11.04
+     - schematic with the extracted dac, estimate
+     - ca94174
+   * - ``noise_reference``
+     - slow
+     - at most 15 uVrms
+     - 108.2
+     - -93.2
+     - schematic with the extracted dac, estimate
+     - ca94174
+   * - ``noise_reference``
+     - fast
+     - at most 15 uVrms
+     - 110.8
+     - -95.8
+     - schematic with the extracted dac, estimate
+     - ca94174
+
+.. list-table:: Row definitions and verdicts
+   :header-rows: 1
+
+   * - row
+     - definition
+     - verdict
+     - run
+   * - ``function_typ``
+     - code(+0.8) - code(-0.8) over the nominal full-scale code; 1.6 is ideal
+     - met on the schematic
+     - ca94174
+   * - ``function``
+     - the modulator converts with the right sign and within a factor of two of its gain, at every corner
+     - met on the schematic
+     - ca94174
+   * - ``offset_typ``
+     - code(0) over FS
+     - met on the schematic
+     - ca94174
+   * - ``bow_typ``
+     - (code(+0.8) + code(-0.8) - 2 code(0)) / 2 over FS
+     - met on the schematic
+     - ca94174
+   * - ``offset``
+     - offset with mismatch, every corner
+     - met on the schematic
+     - ca94174
+   * - ``bow``
+     - bow with mismatch, every corner
+     - met on the schematic
+     - ca94174
+   * - ``end_run``
+     - longest run of consecutive cycles, from cycle 48 after en rises, in which either sampler count is at or above floor(18 fH / fs), the count of an SRO held at its fH simulated at the same corner
+     - met on the schematic
+     - ca94174
+   * - ``gain_error``
+     - FS over the nominal full-scale code, minus one; reported, not bounded
+     - measured on the schematic (stretch)
+     - ca94174
+   * - ``startup_rings``
+     - CCO and SRO rings that oscillate between cycles 16 and 48 after en rises
+     - met on the schematic
+     - ca94174
+   * - ``startup_settle``
+     - sinc3-weighted mean code over cycles 48 to 80 after en rises, less the settled value at the same input
+     - met on the schematic
+     - ca94174
+   * - ``model_agreement``
+     - largest difference between the model's long-run mean code and the transistors' mean code at -0.8, 0 and +0.8 FS
+     - not measured
+     - ca94174
+   * - ``power``
+     - mean supply power over a level window, excluding the decimator
+     - met on the schematic
+     - ca94174
+   * - ``noise``
+     - input-referred thermal noise in 250 kHz, estimated from .noise and the ring formula (schematic)
+     - missed on the schematic
+     - ca94174
+   * - ``sndr``
+     - -3 dBFS 20 kHz tone in 250 kHz, DAC units from the array's mismatch run (model)
+     - not measured
+     - ca94174
+   * - ``sfdr``
+     - same condition as sndr (model)
+     - not measured
+     - ca94174
+   * - ``stability``
+     - largest CCO phase difference at the PFD over CCO and SRO gains each at -30% and +30% with 0.5 T excess delay, at -0.8 and +0.8 FS (model)
+     - not measured
+     - ca94174
+   * - ``sndr_stretch``
+     - sndr_stretch
+     - not measured (stretch)
+     - ca94174
+   * - ``dr_stretch``
+     - dr_stretch
+     - not measured (stretch)
+     - ca94174
+   * - ``logic_bench``
+     - self-checking bench of the sinc3 decimator around the model
+     - not measured
+     - ca94174
+   * - ``logic_reset``
+     - outputs unknown after reset
+     - not measured
+     - ca94174
+   * - ``flow_setup``
+     - worst setup slack at the slow and fast corners with a 5% derate
+     - not measured
+     - ca94174
+   * - ``flow_hold``
+     - worst hold slack at the slow and fast corners with a 5% derate
+     - not measured
+     - ca94174
+   * - ``flow_routing``
+     - detailed-routing violations after the stock flow
+     - not measured
+     - ca94174
+   * - ``cco_f0``
+     - CCO centre frequency at zero input and balanced code, away from fs and 1.5 fs
+     - met on the schematic
+     - ca94174
+   * - ``cco_gain``
+     - CCO frequency step for one DAC unit, within 15% of the 0.72 MHz that sets a1 = 0.09
+     - missed on the schematic
+     - ca94174
+   * - ``sro_fl``
+     - SRO frequency with ctl low
+     - met on the schematic
+     - ca94174
+   * - ``sro_fh``
+     - SRO frequency with ctl high, at most 8 transitions in a clock
+     - met on the schematic
+     - ca94174
+   * - ``sro_gain``
+     - 18 (fH - fL) / fs, within 30% of 6.6
+     - met on the schematic
+     - ca94174
+   * - ``sro_idle_count``
+     - idle SRO count 18 fL / fs, kept away from 1 and 2, where the loop's idle tones fall in band
+     - met on the schematic
+     - ca94174
+   * - ``sro_low``
+     - the sampler flip-flop's D threshold less the highest low level of a tap
+     - met on the schematic
+     - ca94174
+   * - ``sro_spacing``
+     - largest deviation of the 18 tap-crossing intervals from an even 1/18 of the period, at fH and fL
+     - missed on the schematic
+     - ca94174
+   * - ``bias_idac``
+     - DAC unit current set by the replica loop
+     - met on the schematic
+     - ca94174
+   * - ``bias_pm``
+     - phase margin of the replica loop amplifier
+     - missed on the schematic
+     - ca94174
+   * - ``bias_startup``
+     - time from en rising until Idac is within 1% of its final value (cycle 30)
+     - met on the schematic
+     - ca94174
+   * - ``noise_reference``
+     - bias (vbp) noise referred to the input at the rms code of the -3 dBFS tone, a gain noise; estimate
+     - missed on the schematic
+     - ca94174
+   * - ``dac_matching``
+     - standard deviation of the 18 unit currents of one mismatch sample, over their mean; the unit mismatch that the SFDR row is budgeted on
+     - met
+     - ca94174
+
+.. list-table:: Loop bench at every point
+   :header-rows: 1
+
+   * - point
+     - code +0.8 FS
+     - code 0
+     - code -0.8 FS
+     - span (FS)
+     - offset (% FS)
+     - bow (% FS)
+     - gain error (%)
+     - start-up error (% FS)
+     - rings
+     - end-of-range run (cycles)
+     - power (uW)
+     - remade segments
+     - run
+   * - tt nominal
+     - 2.131
+     - -0.001141
+     - -2.129
+     - 1.549
+     - -0.04287
+     - 0.0674
+     - -3.188
+     - 0.008089
+     - 4
+     - 0
+     - 233.1
+     - 2
+     - ca94174
+   * - tt sample 1
+     - 2.15
+     - 0.02651
+     - -2.1
+     - 1.545
+     - 0.9979
+     - -0.05469
+     - -3.411
+     - –
+     - –
+     - 0
+     - 233.6
+     - 0
+     - ca94174
+   * - tt sample 2
+     - 2.15
+     - 0.01857
+     - -2.106
+     - 1.548
+     - 0.6983
+     - 0.1281
+     - -3.277
+     - –
+     - –
+     - 0
+     - 232.6
+     - 1
+     - ca94174
+   * - slow nominal
+     - 1.809
+     - -0.001582
+     - -1.809
+     - 1.316
+     - -0.06995
+     - 0.06879
+     - -17.77
+     - 0.1046
+     - 4
+     - 0
+     - 208.8
+     - 2
+     - ca94174
+   * - slow sample 1
+     - 1.842
+     - 0.02042
+     - -1.805
+     - 1.326
+     - 0.8958
+     - -0.08476
+     - -17.13
+     - –
+     - –
+     - 0
+     - 207.9
+     - 0
+     - ca94174
+   * - slow sample 2
+     - 1.821
+     - 0.01583
+     - -1.789
+     - 1.312
+     - 0.7019
+     - 0.009665
+     - -17.97
+     - –
+     - –
+     - 0
+     - 209.4
+     - 0
+     - ca94174
+   * - fast nominal
+     - 2.526
+     - 0.0008102
+     - -2.529
+     - 1.838
+     - 0.02564
+     - -0.06031
+     - 14.89
+     - 0.07899
+     - 4
+     - 0
+     - 276.3
+     - 7
+     - ca94174
+   * - fast sample 1
+     - 2.551
+     - 0.03504
+     - -2.481
+     - 1.83
+     - 1.114
+     - -0.01415
+     - 14.37
+     - –
+     - –
+     - 0
+     - 277.4
+     - 2
+     - ca94174
+   * - fast sample 2
+     - 2.56
+     - 0.02934
+     - -2.498
+     - 1.839
+     - 0.9282
+     - 0.05848
+     - 14.96
+     - –
+     - –
+     - 0
+     - 276.2
+     - 4
+     - ca94174
+
+.. results generated by tcl/datasheet.tcl, end
+
+Plots
+-----
+
+``make plots`` draws the output spectrum of the model at tt, the SNDR against the input level and
+the DC transfer of the transistors beside the model's into doc/plots/, from the data files that
+the model bench writes (the formats are given in tcl/plots.tcl). The model bench is not built yet,
+so no plot is made.
