@@ -200,8 +200,11 @@ are placed at their frequencies folded into the first Nyquist zone, about fs/2 a
 is the sum of the lobes of those that fall in the band. The worst spur is the largest 15-bin lobe
 about any local peak of the band outside the signal and DC lobes, harmonic or not, and the SFDR is
 the signal over it. A record that is not a power of two from 1,024 to 1,048,576 codes, a code that
-is not a number, and a signal lobe less than 20 dB above the median 15-bin lobe of the band all
-fail the measurement. One analysis of 65,536 codes takes about 0.6 CPU-s in tclsh 8.6.
+is not a number, and a signal lobe less than 20 dB above the median of the 15-bin lobes beside it
+(up to 16 on each side) all fail the measurement. The floor is taken beside the signal, not over
+the whole band, because the shaped noise rises by several decades from the tone to the band edge.
+Without a given input frequency, a tone that lies under the largest noise bins near the band edge
+is therefore not found, and the measurement fails. One analysis of 65,536 codes takes about 0.6 CPU-s in tclsh 8.6.
 
 Results
 -------

@@ -18,8 +18,9 @@ namespace eval spectrum {
     variable minimum_length 1024
     variable maximum_length 1048576
 
-    # a signal lobe must stand this far above the median lobe of the band, in power
+    # a signal lobe must stand this far above the median lobe about it, in power
     variable signal_floor 100.0
+    variable neighbours 16
 }
 
 proc spectrum::fail {message} {
@@ -247,6 +248,7 @@ proc spectrum::analyse {samples fs band args} {
     variable number
     variable lobe
     variable signal_floor
+    variable neighbours
 
     # options
     set fin ""
@@ -325,14 +327,25 @@ proc spectrum::analyse {samples fs band args} {
         set signal_centre [expr {$fin / $bin_hz}]
     }
 
-    # the signal must stand clear of the band's own floor
+    # The signal must stand clear of the floor about it, taken as the median of up to 16 lobes on
+    # each side, because shaped noise rises by orders of magnitude across the band.
+    set width [expr {2 * $lobe + 1}]
     set lobes {}
-    for {set bin $first} {$bin <= $last} {incr bin [expr {2 * $lobe + 1}]} {
-        lappend lobes [lobe_power $powers [expr {$bin + $lobe}] $first $last {}]
+    foreach direction {-1 1} {
+        for {set step 1} {$step <= $neighbours} {incr step} {
+            set centre [expr {$signal_bin + $direction * $step * $width}]
+            if {$centre - $lobe < $first || $centre + $lobe > $last} {
+                break
+            }
+            lappend lobes [lobe_power $powers $centre $first $last {}]
+        }
+    }
+    if {![llength $lobes]} {
+        fail "band $band Hz holds no lobe beside the signal to measure its floor"
     }
     set floor [median $lobes]
     if {$signal_power <= 0.0 || $signal_power < $signal_floor * $floor} {
-        fail [format "no signal in band: %.3g at bin %d against a median lobe of %.3g" \
+        fail [format "no signal in band: %.3g at bin %d against a median lobe of %.3g about it" \
             $signal_power $signal_bin $floor]
     }
 

@@ -230,6 +230,33 @@ test spectrum-between-bins-found {the same tone found as the largest bin} -body 
     list [dict get $result signal_bin] [dict get $result sfdr_db] [dict get $result sndr_db]
 } -match tenth -result [list 82 80.0 [db [expr {$signal / $off_noise}]]]
 
+# A small tone in noise shaped by (1 - z^-1)^2 lies about 30 dB above the floor about it but
+# below the band's median lobe, and under the largest bins near the band edge.
+proc shaped_record {amplitude {seed 9}} {
+    expr {srand($seed)}
+    set record {}
+    set previous 0.0
+    set before 0.0
+    set step [expr {2.0 * $::pi / $::length}]
+    for {set index 0} {$index < $::length} {incr index} {
+        set white [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * $::pi * rand())}]
+        lappend record [expr {$amplitude * cos($step * 96 * $index) + $white - 2.0 * $previous + $before}]
+        set before $previous
+        set previous $white
+    }
+    return $record
+}
+set shaped [shaped_record 1e-4]
+
+test spectrum-shaped-given {with -fin, a small tone in shaped noise is measured against the floor about it} -body {
+    set result [spectrum::analyse $shaped $fs $band -fin [expr {96 * $bin_hz}]]
+    list [dict get $result signal_bin] [db [dict get $result signal_power]]
+} -match tenth -result [list 96 [db 5e-9]]
+
+test spectrum-shaped-found {without -fin, the largest bin is shaped noise, which is no signal} -body {
+    spectrum::analyse $shaped $fs $band
+} -returnCodes error -match glob -result {*no signal in band*}
+
 # swapped signal and harmonic: a weak tone on bin 96 and a tone 40 dB above it on bin 288, where
 # the weak tone's third harmonic would fall
 set weak [expr {$signal * 1e-4}]
