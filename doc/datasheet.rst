@@ -37,9 +37,10 @@ phase of each SRO integrates a second time. Each sampler holds its ring's nine t
 clock edge and forms the exclusive OR with the previous sample, so the count of ones in its word is
 the ring's phase advance in the clock period.
 
-Bit i of a sampler word steers unit i of one DAC half. A unit whose bit is high feeds the CCO
-opposite to its half's role, so CCO_P receives Idac (9 − DP + DM) and CCO_N receives
-Idac (9 + DP − DM), where DP and DM are the counts of the two words. Because the XOR pattern
+Bit i of a sampler word steers unit i of one DAC half. A unit of the DP half whose bit is high
+feeds CCO_N, and a unit of the DM half whose bit is high feeds CCO_P, so CCO_P receives
+Idac (9 − DP + DM) and CCO_N receives Idac (9 + DP − DM), where DP and DM are the counts of the two
+words. Because the XOR pattern
 rotates around each ring, every unit of a half is used in turn and the mismatch within a half is
 shaped to first order.
 
@@ -48,7 +49,9 @@ edge the chop cell exchanges the words that steer the two halves and the halves'
 exchanged between the CCOs. Each half therefore alternates between the DP and DM roles, and the
 mismatch between the halves is moved to fs/32 and its harmonics, out of the band. The code of a
 cycle is y = count(a) − count(b) with chop low and count(b) − count(a) with chop high, positive
-for positive vinp − vinn.
+for positive vinp − vinn. Note that at each toggle a half takes the other ring's word, so its unit
+rotation restarts at that ring's tap and leaves an unshaped error every 16 clocks, which the model
+must carry unit by unit.
 
 When en is low every ring stops, the bias is off and the samplers, the chop counter and the PFD
 are held in reset.
@@ -178,7 +181,14 @@ through estimated wire loads (5 to 40 fF a net) in the top level.
        20 µm × 20 µm MIM filter, start-up leak, iref diode and the SRO cascode bias
      - 94
 
-The modulator holds 2,316 transistors, two of each of cco, sro and sampler.
+The modulator holds 2,316 transistors, with two instances each of cco, sro and sampler.
+
+The DAC array is a 9 × 5 grid of 5.6 µm × 16.8 µm tiles (57.6 µm × 95.0 µm). The 18 units fill
+the inner 7 × 3 tiles with three dummies among them, inside a ring of dummy tiles, and the tile
+positions of each half sum to zero about the centre, so both halves share one centroid.
+
+.. image:: dac_layout.png
+   :width: 320
 
 SNDR and SFDR measurement
 -------------------------
