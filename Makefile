@@ -82,10 +82,12 @@ datasheet:
 	tclsh tcl/datasheet.tcl doc/datasheet.rst $(foreach config,$(filter %/marvix.toml,$(CONFIGS)) $(filter-out %/marvix.toml,$(CONFIGS)),$(config) $(RUN)/$(basename $(notdir $(config))) $(RUN_NAME))
 
 # the datasheet's plots from the model bench's data files, not in CI; needs gnuplot (Debian
-# package gnuplot-nox)
+# package gnuplot-nox). PLOT_LOOP may name a loop point's folder of a sign-off run, for example
+# build/signoff/marvix/spec/loop/tt, to take the transistors' DC codes from it.
 PLOT_DATA ?= build/plots
+PLOT_LOOP ?=
 plots:
-	tclsh tcl/plots.tcl $(PLOT_DATA) doc/plots
+	tclsh tcl/plots.tcl $(PLOT_DATA) doc/plots $(PLOT_LOOP)
 
 clean:
 	rm -rf build

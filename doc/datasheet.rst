@@ -1349,5 +1349,6 @@ Plots
 
 ``make plots`` draws the output spectrum of the model at tt, the SNDR against the input level and
 the DC transfer of the transistors beside the model's into doc/plots/, from the data files that
-the model bench writes (the formats are given in tcl/plots.tcl). The model bench is not built yet,
-so no plot is made.
+the model bench writes (the formats are given in tcl/plots.tcl). The transistors' DC codes can
+instead be taken from a loop point of a sign-off run (``PLOT_LOOP=build/signoff/marvix/spec/loop/tt``).
+The model bench is not built yet, so no plot is made.

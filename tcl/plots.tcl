@@ -18,12 +18,14 @@ namespace eval plots {
     #                      at least three lines
     #   dc_transistors.txt DC input (fraction of full scale) and the transistors' mean code, from
     #                      the loop bench at tt, at least two lines
+    # In place of dc_transistors.txt, the loop bench's folder of one point in a sign-off run can be
+    # given, and its printed codes at -0.8, 0 and +0.8 of full scale are taken.
     variable inputs {
         codes_tt.txt
         sndr_level.txt
         dc_model.txt
-        dc_transistors.txt
     }
+    variable loop_codes {-0.8 code_negative 0 code_zero 0.8 code_positive}
 }
 
 proc plots::fail {message} {
@@ -142,9 +144,34 @@ plot '$data' using 1:2 with linespoints pt 7 ps 0.6 notitle
     }
 }
 
-proc plots::transfer_plot {folder output} {
+proc plots::loop_rows {point} {
+    variable number
+    variable loop_codes
+    set path [file join $point command.log]
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    foreach {input name} $loop_codes {
+        if {![regexp -line "^$name = (\\S+)\$" $text -> value] || ![regexp $number $value]} {
+            fail "$path prints no $name"
+        }
+        lappend rows [list $input $value]
+    }
+    return $rows
+}
+
+proc plots::transfer_plot {folder output point} {
     set model [write_rows [lsort -real -index 0 [read_columns [file join $folder dc_model.txt] 2 3]]]
-    set transistors [write_rows [lsort -real -index 0 [read_columns [file join $folder dc_transistors.txt] 2 2]]]
+    if {$point eq ""} {
+        set rows [read_columns [file join $folder dc_transistors.txt] 2 2]
+    } else {
+        set rows [loop_rows $point]
+    }
+    set transistors [write_rows [lsort -real -index 0 $rows]]
     try {
         gnuplot "[header $output {DC transfer at tt}]
 set xlabel 'DC input (fraction of full scale)'
@@ -160,10 +187,13 @@ plot '$model' using 1:2 with lines lw 2 title 'model', \\
 
 proc plots::main {argv} {
     variable inputs
-    if {[llength $argv] != 2} {
-        fail "usage: tclsh tcl/plots.tcl DATA_FOLDER OUTPUT_FOLDER"
+    if {[llength $argv] < 2 || [llength $argv] > 3} {
+        fail "usage: tclsh tcl/plots.tcl DATA_FOLDER OUTPUT_FOLDER ?LOOP_POINT_FOLDER?"
     }
-    lassign $argv folder output
+    lassign $argv folder output point
+    if {$point eq ""} {
+        lappend inputs dc_transistors.txt
+    }
     foreach name $inputs {
         if {![file isfile [file join $folder $name]]} {
             fail "[file join $folder $name] is missing"
@@ -172,7 +202,7 @@ proc plots::main {argv} {
     file mkdir $output
     spectrum_plot $folder [file join $output spectrum_tt.png]
     level_plot $folder [file join $output sndr_level.png]
-    transfer_plot $folder [file join $output dc_transfer.png]
+    transfer_plot $folder [file join $output dc_transfer.png] $point
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
