@@ -1,0 +1,53 @@
+cco pair frequency mismatch at the balanced code
+
+* supply, reference and enable with real edges
+vdd vdd 0 {vdd}
+ireference vdd iref 5u
+venable enable_source 0 pwl(0 0 10n 0 11n {vdd})
+renable enable_source en 1k
+xbias iref en vbp vbn vbc vdd 0 bias
+
+* equal inputs at the common mode through the source resistance
+vcm cm 0 0.6
+rsource_p cm vinp 100
+rsource_n cm vinn 100
+xrin vinp vinn topp topn 0 rin
+
+* balanced code: every bit high, so half A feeds topn and half B topp, nine units each
+xdac topp topn vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 vdd vbp vdd dac
+
+* the pair, each loaded by one pfd flip-flop clock input; the pfd's reset pulse is left out,
+* because a time step on it stops the run ('timestep too small') and it does not load the ring
+xccop topp ccop en vdd 0 cco
+xccon topn ccon en vdd 0 cco
+xloadp qp ccop vdd vdd vdd 0 sg13g2_dfrbpq_1
+xloadn qn ccon vdd vdd vdd 0 sg13g2_dfrbpq_1
+
+* estimated wire loads as in the top level
+xwtopp topp 0 cparasitic c=30f
+xwtopn topn 0 cparasitic c=30f
+xwccop ccop 0 cparasitic c=5f
+xwccon ccon 0 cparasitic c=5f
+xwvbp vbp 0 cparasitic c=40f
+
+.options reltol=1e-3
+.tran 0.1n 1.9u 0 0.25n
+.save v(ccop) v(ccon)
+
+.control
+set num_threads=1
+run
+meas tran tp_first when v(ccop)=0.6 rise=1 td=1.2u
+meas tran tp_last when v(ccop)=0.6 rise=11 td=1.2u
+meas tran tn_first when v(ccon)=0.6 rise=1 td=1.2u
+meas tran tn_last when v(ccon)=0.6 rise=11 td=1.2u
+let fp = 10 / (tp_last - tp_first)
+let fn = 10 / (tn_last - tn_first)
+let fp_mhz = fp / 1e6
+let mismatch = 200 * (fp - fn) / (fp + fn)
+echo "fp_mhz = $&fp_mhz"
+echo "mismatch_pct = $&mismatch"
+.endc
+.end
