@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout layout-png test unit signoff loop-typ loop-corner levels-typ step-study clean
+.PHONY: all netlist layout layout-png test unit signoff logic logic-bench reset-test flow loop-typ loop-corner levels-typ step-study clean
 
 all: netlist
 
@@ -47,6 +47,20 @@ signoff: netlist layout
 	  name=$$(basename $$config .toml); cat build/$$name.signoff.log; \
 	  [ "$$(cat build/$$name.signoff.status)" = 0 ] || status=1; \
 	done; exit $$status
+
+# the decimator's bench around the model and its reset test, in Icarus
+logic:
+	tclsh benches/logic.tcl
+
+logic-bench:
+	tclsh benches/logic.tcl bench
+
+reset-test:
+	tclsh benches/logic.tcl reset
+
+# the decimator through the stock OpenROAD flow, in build/flow
+flow:
+	tclsh benches/flow.tcl
 
 # the typical nominal point as CI runs it: the start-up run, and the prefix with its zero and -0.8 FS level runs
 loop-typ: netlist layout

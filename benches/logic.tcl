@@ -9,6 +9,7 @@ if {[info exists env(MARVIX_MODEL_SOURCES)]} {
     set model_sources $env(MARVIX_MODEL_SOURCES)
     set model_params $env(MARVIX_MODEL_PARAMS)
 }
+set parts [expr {$argc > 0 ? $argv : {bench reset}}]
 set work [expr {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne "" ? $env(SIGNOFF_DIR) : [file join $root build logic]}]
 
 proc fail_run {message} {
@@ -40,26 +41,29 @@ foreach path [list {*}$rtl {*}$model_sources $model_params] {
 }
 
 # the decimator around the model, every word against the bench's own sinc3
-set output [simulate logic_tb [list [file join $root benches logic_tb.sv] {*}$rtl {*}$model_sources] \
-    [list +params=$model_params]]
-if {[catch {reports::counts $output {words failures full_scale_words} logic_tb} bench]} {
-    fail_run $bench
-}
-if {[dict get $bench words] == 0 || [dict get $bench full_scale_words] == 0} {
-    fail_run "the logic bench checked [dict get $bench words] words, [dict get $bench full_scale_words] at full scale"
+if {"bench" in $parts} {
+    set output [simulate logic_tb [list [file join $root benches logic_tb.sv] {*}$rtl {*}$model_sources] \
+        [list +params=$model_params]]
+    if {[catch {reports::counts $output {words failures full_scale_words} logic_tb} bench]} {
+        fail_run $bench
+    }
+    if {[dict get $bench words] == 0 || [dict get $bench full_scale_words] == 0} {
+        fail_run "the logic bench checked [dict get $bench words] words, [dict get $bench full_scale_words] at full scale"
+    }
+    puts "failures = [dict get $bench failures]"
+    puts "words = [dict get $bench words]"
+    puts "full_scale_words = [dict get $bench full_scale_words]"
 }
 
 # the reset test
-set output [simulate reset_tb [list [file join $root benches reset_tb.sv] {*}$rtl] {}]
-if {[catch {reports::counts $output {checks unknown_outputs} reset_tb} reset]} {
-    fail_run $reset
+if {"reset" in $parts} {
+    set output [simulate reset_tb [list [file join $root benches reset_tb.sv] {*}$rtl] {}]
+    if {[catch {reports::counts $output {checks unknown_outputs} reset_tb} reset]} {
+        fail_run $reset
+    }
+    if {[dict get $reset checks] == 0} {
+        fail_run "the reset test checked no cycle"
+    }
+    puts "unknown_outputs = [dict get $reset unknown_outputs]"
+    puts "reset_checks = [dict get $reset checks]"
 }
-if {[dict get $reset checks] == 0} {
-    fail_run "the reset test checked no cycle"
-}
-
-puts "failures = [dict get $bench failures]"
-puts "unknown_outputs = [dict get $reset unknown_outputs]"
-puts "words = [dict get $bench words]"
-puts "full_scale_words = [dict get $bench full_scale_words]"
-puts "reset_checks = [dict get $reset checks]"

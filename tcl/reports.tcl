@@ -1,5 +1,10 @@
 namespace eval reports {
 
+    # Tcl's own test for a double takes nan and inf, which no report may hold
+    proc is_number {value} {
+        return [regexp {^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$} $value]
+    }
+
     proc read_text {path} {
         if {![file isfile $path]} {
             error "no report $path"
@@ -38,7 +43,7 @@ namespace eval reports {
             set line [string trim $line]
             if {$line eq ""} continue
             if {![regexp {^(\S+) (setup|hold) (\S+)$} $line -> corner check value]
-                || ![string is double -strict $value]} {
+                || ![is_number $value]} {
                 error "unread line in $path: $line"
             }
             if {$corner ni $corners} continue
@@ -67,7 +72,7 @@ namespace eval reports {
         set found {}
         foreach line [split [read_text $path] \n] {
             if {[regexp {^(\S+) (\S+)$} [string trim $line] -> name value] && $name in $names} {
-                if {![string is double -strict $value]} {
+                if {![is_number $value]} {
                     error "unread value in $path: $line"
                 }
                 dict set found $name $value
