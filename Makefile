@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout layout-png test unit signoff loop-typ loop-corner levels-typ step-study clean
+.PHONY: all netlist layout layout-png model model-typ test unit signoff loop-typ loop-corner levels-typ step-study clean
 
 all: netlist
 
@@ -29,14 +29,34 @@ build/layout/dac.gds: layout/dac.py
 layout-png: build/layout/dac.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/render.py $< doc/dac_layout.png
 
-test: netlist unit signoff
+# the real-number model and its driver, built by Verilator, which runs a 65,536-clock record in
+# well under a second where Icarus takes minutes
+MODEL_SOURCES := $(wildcard model/*.sv)
 
-unit:
+model: build/model/model_bench
+
+build/model/model_bench: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	verilator --binary -O3 -Wno-fatal -Wno-lint -Wno-style --timing --top-module bench \
+	  -Mdir build/model/obj -o ../model_bench $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+	  || { cat build/model/verilator.log; exit 1; }
+
+# the same model in Icarus, for a check against the Verilator build
+build/model/model_bench.vvp: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+
+model-typ: netlist layout model
+	signoff sim signoff/marvix.toml model --corner tt
+
+test: netlist model unit signoff
+
+unit: model
 	tclsh tests/run.tcl
 
 # every configuration, whole and side by side, each printed when it ends; the pending list is
 # printed with the verdicts
-signoff: netlist layout
+signoff: netlist layout model
 	@echo "pending rows (signoff/pending):"; cat signoff/pending
 	@mkdir -p build
 	@for config in $(CONFIGS); do \

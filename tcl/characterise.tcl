@@ -1,0 +1,665 @@
+namespace eval characterise {
+    variable boltzmann 1.380649e-23
+    variable charge 1.602176634e-19
+    variable band 250e3
+    variable source_ohm 100.0
+    # the ring's excess factor as in the noise bench
+    variable eta 1.0
+    variable gamma [expr {2.0 / 3.0}]
+    variable slope 1.3
+    # input side voltages of the CCO sweep; the middle one is the common mode
+    variable sides {0.2 0.4 0.6 0.8 1.0}
+    # each level settles for 50 ns and is read over two periods; the first also starts the rings
+    variable settle_s 0.55e-6
+    variable level_s 0.3e-6
+    variable window_s 0.25e-6
+    # long enough for the bias loop to settle at the slow corner
+    variable bias_settle_s 2.2e-6
+}
+
+proc characterise::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc characterise::write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Kit cells that the netlist does not hold already are copied from the kit's own netlist, since a
+# bench's netlist holds only the kit cells that its listed cells use.
+proc characterise::kit_cells {folder netlist cells} {
+    set text [read_text $netlist]
+    set missing {}
+    foreach cell $cells {
+        if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $text]} {
+            lappend missing $cell
+        }
+    }
+    if {[llength $missing] == 0} {
+        return ""
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set, and the netlist lacks $missing"
+    }
+    set kit [read_text [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]]
+    set copied ""
+    foreach cell $missing {
+        set inside 0
+        set found 0
+        foreach line [split $kit \n] {
+            if {!$inside && [regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+                set inside 1
+                set found 1
+            }
+            if {$inside} {
+                append copied $line\n
+                if {[regexp -nocase {^\.ends} $line]} {
+                    break
+                }
+            }
+        }
+        if {!$found} {
+            error "the kit has no $cell"
+        }
+    }
+    set path [file join $folder kit_cells.spice]
+    write_text $path $copied
+    return ".include $path\n"
+}
+
+# one deck a folder, run on one thread; the CPU time is the shell's
+proc characterise::run_deck {folder title header netlist body {cells {}}} {
+    file mkdir $folder
+    write_text [file join $folder run.sp] \
+        "$title\n.include $header\n.include $netlist\n[kit_cells $folder $netlist $cells]$body\n.end\n"
+    foreach file {run.log cpu.txt} {
+        file delete [file join $folder $file]
+    }
+    set status [catch {
+        exec bash -c "cd [list $folder] && { time -p ngspice -b run.sp > run.log 2>&1 ; } 2> cpu.txt"
+    } message]
+    set log [read_text [file join $folder run.log]]
+    if {$status} {
+        error "$folder: ngspice exited with an error: [string range $message 0 200]"
+    }
+    foreach pattern {{Timestep too small} {^\s*[Ee]rror} {simulation interrupted} {[Aa]borted} {no such command}} {
+        if {[regexp -line -- "^.*$pattern.*$" $log line]} {
+            error "$folder: [string trim $line]"
+        }
+    }
+    set times [read_text [file join $folder cpu.txt]]
+    if {![regexp {user\s+([0-9.]+)} $times -> user] || ![regexp {sys\s+([0-9.]+)} $times -> system]} {
+        error "$folder: no CPU time in cpu.txt"
+    }
+    return [list $log [expr {$user + $system}]]
+}
+
+# every named figure must be printed once as a finite number, because a failed measure keeps an old value
+proc characterise::figures {log names} {
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*(\S+)\s+failed!?} $line -> name] || [regexp {^Error: measure\s+(\S+)} $line -> name]} {
+            error "measure $name failed"
+        }
+    }
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp {^([a-z][a-z0-9_]*) = (\S+)$} $line -> name value]} {
+            if {[dict exists $found $name]} {
+                error "$name is printed twice"
+            }
+            dict set found $name $value
+        }
+    }
+    set result {}
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "the deck printed no $name"
+        }
+        set value [dict get $found $name]
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "$name is not a finite number: '$value'"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# least-squares quadratic y = c0 + c1 d + c2 d^2 with d = x - x0
+proc characterise::quadratic {xs ys x0} {
+    if {[llength $xs] < 3 || [llength $xs] != [llength $ys]} {
+        error "a quadratic fit needs three or more points"
+    }
+    set s {0.0 0.0 0.0 0.0 0.0}
+    set t {0.0 0.0 0.0}
+    set scale [expr {max(abs([lindex $xs end] - $x0), abs([lindex $xs 0] - $x0))}]
+    foreach x $xs y $ys {
+        set d [expr {($x - $x0) / $scale}]
+        for {set k 0} {$k < 5} {incr k} {
+            lset s $k [expr {[lindex $s $k] + pow($d, $k)}]
+        }
+        for {set k 0} {$k < 3} {incr k} {
+            lset t $k [expr {[lindex $t $k] + $y * pow($d, $k)}]
+        }
+    }
+    # normal equations, Cramer's rule
+    lassign $s s0 s1 s2 s3 s4
+    lassign $t t0 t1 t2
+    set det [expr {$s0 * ($s2 * $s4 - $s3 * $s3) - $s1 * ($s1 * $s4 - $s3 * $s2) + $s2 * ($s1 * $s3 - $s2 * $s2)}]
+    if {$det == 0} {
+        error "the quadratic fit is singular"
+    }
+    set c0 [expr {($t0 * ($s2 * $s4 - $s3 * $s3) - $s1 * ($t1 * $s4 - $s3 * $t2) + $s2 * ($t1 * $s3 - $s2 * $t2)) / $det}]
+    set c1 [expr {($s0 * ($t1 * $s4 - $t2 * $s3) - $t0 * ($s1 * $s4 - $s3 * $s2) + $s2 * ($s1 * $t2 - $t1 * $s2)) / $det}]
+    set c2 [expr {($s0 * ($s2 * $t2 - $s3 * $t1) - $s1 * ($s1 * $t2 - $t1 * $s2) + $t0 * ($s1 * $s3 - $s2 * $s2)) / $det}]
+    set worst 0.0
+    foreach x $xs y $ys {
+        set d [expr {($x - $x0) / $scale}]
+        set worst [expr {max($worst, abs($c0 + $c1 * $d + $c2 * $d * $d - $y))}]
+    }
+    list $c0 [expr {$c1 / $scale}] [expr {$c2 / $scale / $scale}] $worst
+}
+
+# Two rings, each fed at its top by nine DAC units through their switches and by Rin from a side
+# voltage that steps through the sweep, so the top current covers the loop's range. An ideal
+# current source at the top stops the ring's transient, so the real units feed it.
+proc characterise::cco {folder header netlist vbp} {
+    variable sides
+    variable settle_s
+    variable level_s
+    variable window_s
+    set middle [expr {[llength $sides] / 2}]
+    set order [concat [lindex $sides $middle] [lreplace $sides $middle $middle]]
+    set points {}
+    set time 0.0
+    foreach side $order {
+        lappend points $time $side [expr {$time + ($time == 0.0 ? $settle_s : $level_s)}] $side
+        set time [expr {$time + ($time == 0.0 ? $settle_s : $level_s) + 5e-9}]
+    }
+    set stop [expr {$time - 5e-9}]
+
+    set body "vdd vdd 0 {vdd}\n"
+    append body "ven en 0 pwl(0 0 10n 0 11n {vdd})\n"
+    append body "vbias vbp 0 $vbp\n"
+    append body "vside side 0 pwl([join $points])\n"
+    append body "xrin side side rinp rinn 0 rin\n"
+    append body "vrinp rinp topp 0\n"
+    append body "vrinn rinn topn 0\n"
+    foreach ring {p n} {
+        for {set unit 0} {$unit < 9} {incr unit} {
+            append body "xu${ring}$unit s${ring}$unit vbp vdd vdd sg13_lv_pmos w=6u l=3u ng=1 m=1\n"
+            append body "xs${ring}$unit w${ring}$unit 0 s${ring}$unit vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1\n"
+            append body "xw${ring}$unit top${ring} 0 w${ring}$unit vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1\n"
+        }
+        append body "vsense$ring top$ring ring$ring 0\n"
+        append body "xcco$ring ring$ring out$ring en vdd 0 cco\n"
+        append body "xff$ring q$ring out$ring vdd vdd vdd 0 sg13g2_dfrbpq_1\n"
+    }
+    # threshold of the ring's nmos for the excess factor, as the noise bench takes it
+    append body "vgate gate 0 pwl(0 0 $stop 0.85)\n"
+    append body "vdrain drain 0 0.1\n"
+    append body "xvt drain gate 0 0 sg13_lv_nmos w=1u l=0.8u ng=1 m=1\n"
+    append body ".options reltol=1e-3\n"
+    append body ".save v(outp) v(outn) v(ringp) v(ringn) v(side) v(xccop.a5) v(xccon.a5) v(gate) i(vsensep) i(vsensen) i(vrinp) i(vrinn) i(vdrain)\n"
+    append body ".tran 0.1n $stop 0 0.25n\n"
+    append body ".control\nrun\n"
+    append body "meas tran vt find v(gate) when i(vdrain)=-125e-9\n"
+    append body "echo \"vt_v = \$&vt\"\n"
+    set names {vt_v}
+    set ends {}
+    set start 0.0
+    set index 0
+    foreach side $order {
+        set length [expr {$start == 0.0 ? $settle_s : $level_s}]
+        set from [expr {$start + $length - $window_s}]
+        foreach ring {p n} {
+            append body "meas tran t1${ring}$index when v(out$ring)=0.6 rise=1 td=$from\n"
+            append body "meas tran t2${ring}$index when v(out$ring)=0.6 rise=3 td=$from\n"
+            append body "let f_${ring}$index = 2 / (t2${ring}$index - t1${ring}$index)\n"
+            append body "meas tran v_${ring}$index avg v(ring$ring) from=t1${ring}$index to=t2${ring}$index\n"
+            append body "meas tran i_${ring}$index avg i(vsense$ring) from=t1${ring}$index to=t2${ring}$index\n"
+            append body "meas tran r_${ring}$index avg i(vrin$ring) from=t1${ring}$index to=t2${ring}$index\n"
+            append body "meas tran s_${ring}$index avg v(side) from=t1${ring}$index to=t2${ring}$index\n"
+            append body "echo \"irin_${ring}$index = \$&r_${ring}$index\"\n"
+            append body "echo \"side_${ring}$index = \$&s_${ring}$index\"\n"
+            append body "echo \"f_${ring}$index = \$&f_${ring}$index\"\n"
+            append body "echo \"tend_${ring}$index = \$&t2${ring}$index\"\n"
+            append body "echo \"vtop_${ring}$index = \$&v_${ring}$index\"\n"
+            append body "echo \"itop_${ring}$index = \$&i_${ring}$index\"\n"
+            lappend names f_${ring}$index vtop_${ring}$index itop_${ring}$index irin_${ring}$index side_${ring}$index \
+                tend_${ring}$index
+            lappend ends tend_${ring}$index [expr {$start + $length}]
+            if {$index == 0} {
+                append body "meas tran tapmax_$ring max v(xcco$ring.a5) from=t1${ring}0 to=t2${ring}0\n"
+                append body "meas tran tapmin_$ring min v(xcco$ring.a5) from=t1${ring}0 to=t2${ring}0\n"
+                append body "let swing_$ring = tapmax_$ring - tapmin_$ring\n"
+                append body "echo \"swing_$ring = \$&swing_$ring\"\n"
+                lappend names swing_$ring
+            }
+        }
+        set start [expr {$start + $length + 5e-9}]
+        incr index
+    }
+    append body "quit\n.endc"
+    lassign [run_deck $folder "cco characterisation, two rings over [llength $sides] top currents" \
+        $header $netlist $body sg13g2_dfrbpq_1] log cpu
+    set values [figures $log $names]
+    foreach {name end} $ends {
+        if {[dict get $values $name] > $end} {
+            error "a CCO reading ran past its level: $name [dict get $values $name] s against $end s"
+        }
+    }
+
+    # sorted by current, for the fits
+    set result [dict create cpu_s $cpu vt_v [dict get $values vt_v]]
+    foreach ring {p n} {
+        set rows {}
+        for {set index 0} {$index < [llength $order]} {incr index} {
+            lappend rows [list [dict get $values itop_${ring}$index] [dict get $values f_${ring}$index] \
+                [dict get $values vtop_${ring}$index] [dict get $values irin_${ring}$index] \
+                [dict get $values side_${ring}$index]]
+        }
+        set rows [lsort -real -index 0 $rows]
+        # Rin from the lowest and highest side voltages
+        lassign [lindex $rows 0] - - vlow ilow slow
+        lassign [lindex $rows end] - - vhigh ihigh shigh
+        if {!($ihigh - $ilow > 0)} {
+            error "the current through Rin does not rise with the side voltage"
+        }
+        dict set result $ring rin [expr {(($shigh - $vhigh) - ($slow - $vlow)) / ($ihigh - $ilow)}]
+        dict set result $ring current [lmap row $rows {lindex $row 0}]
+        dict set result $ring frequency [lmap row $rows {lindex $row 1}]
+        dict set result $ring vtop [lmap row $rows {lindex $row 2}]
+        dict set result $ring centre_current [dict get $values itop_${ring}0]
+        dict set result $ring centre_frequency [dict get $values f_${ring}0]
+        dict set result $ring centre_vtop [dict get $values vtop_${ring}0]
+        dict set result $ring swing [dict get $values swing_$ring]
+        set previous ""
+        foreach row $rows {
+            if {$previous ne "" && ([lindex $row 1] <= [lindex $previous 1] || [lindex $row 2] <= [lindex $previous 2])} {
+                error "the ring's frequency or top voltage does not rise with its current: $rows"
+            }
+            set previous $row
+        }
+    }
+    return $result
+}
+
+# One SRO with sampler loads on every tap and its leg biases held at the bias block's values, at
+# fH and then at fL; the 18 crossings of a period in ring order at the flip-flop's D threshold, as
+# the sro bench measures them. Both of the model's SROs take its figures.
+proc characterise::sro {folder header netlist vbn vbc {fh_start 0.25e-6} {fl_start 0.75e-6} {stop 3.3e-6}} {
+    set body "vdd vdd 0 {vdd}\n"
+    append body "vbiasn vbn 0 $vbn\n"
+    append body "vbiasc vbc 0 $vbc\n"
+    append body "venable enable_source 0 pwl(0 0 15n 0 16n {vdd})\n"
+    append body "renable enable_source en 1k\n"
+    set low_at [expr {$fl_start - 0.1e-6}]
+    append body "vcontrol control_source 0 pwl(0 0 5n {vdd} $low_at {vdd} [expr {$low_at + 0.1e-9}] 0)\n"
+    append body "xdrive ctl control_source vdd 0 sg13g2_buf_4\n"
+    set taps {}
+    for {set tap 0} {$tap < 9} {incr tap} {
+        lappend taps ph$tap
+        append body "xload$tap q$tap 0 ph$tap vdd vdd 0 sg13g2_dfrbpq_1\n"
+    }
+    append body "xsro ctl [join $taps] vbn vbc en vdd 0 sro\n"
+    # D threshold of the flip-flop, master transparent with the clock held low
+    append body "vdthr dthr 0 pwl(0 0 $stop {vdd})\n"
+    append body "xthr qthr 0 dthr vdd vdd 0 sg13g2_dfrbpq_1\n"
+    append body ".options reltol=1e-3\n"
+    append body ".save v(dthr) v(xthr.db) v(vdd) [join [lmap tap $taps {string cat v( $tap )}]]\n"
+    append body ".tran 0.1n $stop 0 0.25n\n"
+    append body ".control\nrun\n"
+    append body "meas tran vsupply find v(vdd) at=10n\n"
+    append body "let vmid = vsupply / 2\n"
+    append body "meas tran vth find v(dthr) when v(xthr.db)=\$&vmid fall=1\n"
+    append body "echo \"vth_d_v = \$&vth\"\n"
+    set names {vth_d_v}
+    set ends {}
+    foreach {band from until} [list h $fh_start $low_at l $fl_start $stop] {
+        append body "meas tran t0$band when v(ph0)=\$&vth rise=1 td=$from\n"
+        append body "let tprev = t0$band\n"
+        set index 0
+        foreach tap {1 2 3 4 5 6 7 8 0 1 2 3 4 5 6 7 8 0} {
+            append body "meas tran tk${band}$index when v(ph$tap)=\$&vth cross=1 td=\$&tprev\n"
+            append body "let c$index = tk${band}$index - t0$band\n"
+            append body "let tprev = tk${band}$index\n"
+            incr index
+        }
+        append body "let period = tprev - t0$band\n"
+        append body "let f$band = 1 / period\n"
+        append body "echo \"f$band = \$&f$band\"\n"
+        append body "echo \"tend$band = \$&tprev\"\n"
+        lappend names f$band tend$band
+        lappend ends tend$band $until
+        for {set index 0} {$index < 18} {incr index} {
+            append body "let phase = c$index / period\n"
+            append body "echo \"c${band}$index = \$&phase\"\n"
+            lappend names c${band}$index
+        }
+    }
+    append body "quit\n.endc"
+    lassign [run_deck $folder "sro characterisation at fH and fL" $header $netlist $body \
+        {sg13g2_dfrbpq_1 sg13g2_buf_4}] log cpu
+    set values [figures $log $names]
+    foreach {name end} $ends {
+        if {[dict get $values $name] > $end} {
+            error "an SRO period ran past its window: $name [dict get $values $name] s against $end s"
+        }
+    }
+    set result [dict create cpu_s $cpu vth_v [dict get $values vth_d_v] fl [dict get $values fl] \
+        fh [dict get $values fh]]
+    # the model takes one set of crossings, the mean of the two bands
+    set crossings {}
+    for {set index 0} {$index < 18} {incr index} {
+        set low [dict get $values cl$index]
+        set high [dict get $values ch$index]
+        if {$index > 0 && ($low <= [dict get $values cl[expr {$index - 1}]] \
+                || $high <= [dict get $values ch[expr {$index - 1}]])} {
+            error "the SRO crossings are out of ring order at $index"
+        }
+        lappend crossings [expr {($low + $high) / 2.0}]
+    }
+    if {abs([lindex $crossings end] - 1.0) > 1e-9} {
+        error "the last SRO crossing is not the period's end"
+    }
+    dict set result crossings $crossings
+    return $result
+}
+
+# The bias block with the DAC array as its load, run until its loop has settled; the node
+# voltages at that instant and the vbp noise from .noise there. The replica oscillates, so the
+# noise depends on the instant, and the noise bench averages eight; one instant is taken here.
+proc characterise::bias {folder header netlist vtop} {
+    variable band
+    variable bias_settle_s
+    set body "vdd vdd 0 {vdd}\n"
+    append body "iref vdd ref 5u\n"
+    append body "ven en 0 {vdd}\n"
+    # the noise analysis's input, which carries no current
+    append body "vref reference 0 dc 0 ac 1\n"
+    append body "rref reference 0 1meg\n"
+    append body "xbias ref en vbp vbn vbc vdd 0 bias\n"
+    set sel {}
+    set sel_b {}
+    foreach half {a b} {
+        for {set bit 0} {$bit < 9} {incr bit} {
+            lappend sel ${half}$bit
+            lappend sel_b ${half}_b$bit
+            set one [expr {$bit < 4}]
+            append body "vs${half}$bit ${half}$bit 0 [expr {$one ? "{vdd}" : 0}]\n"
+            append body "vs${half}_b$bit ${half}_b$bit 0 [expr {$one ? 0 : "{vdd}"}]\n"
+        }
+    }
+    append body "vswap swap 0 0\n"
+    append body "vswap_b swap_b 0 {vdd}\n"
+    append body "voutp outp 0 $vtop\n"
+    append body "voutn outn 0 $vtop\n"
+    append body "xdac outp outn [join $sel] [join $sel_b] swap swap_b vbp vdd dac\n"
+    append body ".control\n"
+    append body "tran 0.5n $bias_settle_s 0 0.5n uic\n"
+    foreach node {vbp vbn vbc} {
+        append body "meas tran ${node}_mean avg v($node) from=[expr {$bias_settle_s - 0.3e-6}] to=$bias_settle_s\n"
+        append body "echo \"${node}_v = \$&${node}_mean\"\n"
+    }
+    # no node voltage survives the noise analysis, and every later operating point repeats the
+    # pre-run, so the voltages come from a transient of their own
+    append body "optran 0 0 0 0.5n $bias_settle_s 0\n"
+    append body "noise v(vbp) vref dec 10 1 [expr {$band}] 1\n"
+    append body "setplot noise2\n"
+    append body "print all\n"
+    append body "quit\n.endc"
+    lassign [run_deck $folder "bias block node voltages and vbp noise" $header $netlist $body] log cpu
+    set values [figures $log {vbp_v vbn_v vbc_v}]
+    set groups [noise_groups $log onoise_total {n.xbias.* bias}]
+    if {!([dict get $groups bias] > 0)} {
+        error "$folder: no vbp noise from the bias block"
+    }
+    dict create cpu_s $cpu vbp [dict get $values vbp_v] vbn [dict get $values vbn_v] \
+        vbc [dict get $values vbc_v] vbp_noise_vrms [expr {sqrt([dict get $groups bias])}] \
+        vbp_flicker_vrms [expr {sqrt([dict get $groups bias_flicker])}]
+}
+
+# The 18 unit currents into a node held at the rings' top voltage, with vbp at its value in the
+# CCO run, and each unit's gm/Id from a small step of vbp. Unit k alone is steered to outn.
+proc characterise::dac {folder header netlist vbp vtop} {
+    set body "vdd vdd 0 {vdd}\n"
+    append body "vbias vbp 0 $vbp\n"
+    append body "voutp outp 0 $vtop\n"
+    append body "voutn outn 0 $vtop\n"
+    set sel {}
+    set sel_b {}
+    for {set unit 0} {$unit < 18} {incr unit} {
+        lappend sel sel$unit
+        lappend sel_b sel_b$unit
+    }
+    append body "xdut outp outn [join $sel] [join $sel_b] swap swap_b vbp vdd dac\n"
+    append body "vstep k 0 0\n"
+    append body "vswap swap 0 0\n"
+    append body "vswap_b swap_b 0 {vdd}\n"
+    # half A reaches outn through a_one and half B through b_zero while swap is low
+    for {set unit 0} {$unit < 18} {incr unit} {
+        set on "u(0.5 - abs(v(k) - $unit))"
+        if {$unit < 9} {
+            append body "bsel$unit sel$unit 0 v = {vdd} * $on\n"
+            append body "bsel_b$unit sel_b$unit 0 v = {vdd} * (1 - $on)\n"
+        } else {
+            append body "bsel$unit sel$unit 0 v = {vdd} * (1 - $on)\n"
+            append body "bsel_b$unit sel_b$unit 0 v = {vdd} * $on\n"
+        }
+    }
+    append body ".options reltol=1e-4\n"
+    append body ".control\n"
+    append body "dc vstep 0 17 1\n"
+    append body "let units = i(voutn)\n"
+    append body "let total = i(voutn) + i(voutp)\n"
+    for {set unit 0} {$unit < 18} {incr unit} {
+        append body "let u$unit = units\[$unit\]\n"
+        append body "echo \"unit$unit = \$&u$unit\"\n"
+    }
+    append body "let total_mid = total\[0\]\n"
+    append body "echo \"total_mid = \$&total_mid\"\n"
+    foreach {name step} {total_low -0.005 total_high 0.005} {
+        append body "alter vbias dc = [expr {$vbp + $step}]\n"
+        append body "op\n"
+        append body "let $name = i(voutn) + i(voutp)\n"
+        append body "echo \"$name = \$&$name\"\n"
+    }
+    append body "quit\n.endc"
+    set names {total_mid total_low total_high}
+    for {set unit 0} {$unit < 18} {incr unit} {
+        lappend names unit$unit
+    }
+    lassign [run_deck $folder "dac unit currents at the rings' top voltage" $header $netlist $body] log cpu
+    set values [figures $log $names]
+    set units {}
+    for {set unit 0} {$unit < 18} {incr unit} {
+        set current [dict get $values unit$unit]
+        if {!($current > 0)} {
+            error "DAC unit $unit gives no current: $current"
+        }
+        lappend units $current
+    }
+    set gm_id [expr {([dict get $values total_low] - [dict get $values total_high]) / 0.01 \
+        / [dict get $values total_mid]}]
+    if {!($gm_id > 0)} {
+        error "the DAC current does not fall as vbp rises: gm/Id $gm_id"
+    }
+    dict create cpu_s $cpu units $units gm_id $gm_id
+}
+
+# .noise of Rin and the DAC at the balanced code, with both tops held at the rings' voltage and
+# vbp from a quiet source; a noise current at a top reaches the ring as an input voltage would,
+# through Rin and the source, so the input-referred figure needs no ring
+proc characterise::thermal {folder header netlist vbp vtop} {
+    variable band
+    variable source_ohm
+    set body "vdd vdd 0 {vdd}\n"
+    append body "vcm cm 0 0.6\n"
+    append body "vbias vbp 0 $vbp\n"
+    append body "vdiff diff 0 dc 0 ac 1\n"
+    append body "einp inp_s cm diff 0 0.5\n"
+    append body "einn inn_s cm diff 0 -0.5\n"
+    append body "rsrcp inp_s vinp $source_ohm\n"
+    append body "rsrcn inn_s vinn $source_ohm\n"
+    append body "xrin vinp vinn topp topn 0 rin\n"
+    set sel {}
+    set sel_b {}
+    foreach half {a b} {
+        for {set bit 0} {$bit < 9} {incr bit} {
+            lappend sel ${half}$bit
+            lappend sel_b ${half}_b$bit
+            set one [expr {$bit < 4}]
+            append body "vs${half}$bit ${half}$bit 0 [expr {$one ? "{vdd}" : 0}]\n"
+            append body "vs${half}_b$bit ${half}_b$bit 0 [expr {$one ? 0 : "{vdd}"}]\n"
+        }
+    }
+    append body "vswap swap 0 0\n"
+    append body "vswap_b swap_b 0 {vdd}\n"
+    append body "xdac topp topn [join $sel] [join $sel_b] swap swap_b vbp vdd dac\n"
+    append body "vsensep topp ringp 0\n"
+    append body "vsensen topn ringn 0\n"
+    append body "vringp ringp 0 $vtop\n"
+    append body "vringn ringn 0 $vtop\n"
+    append body "hsensep sensep 0 vsensep 1\n"
+    append body "hsensen sensen 0 vsensen 1\n"
+    append body ".control\n"
+    append body "noise v(sensep, sensen) vdiff dec 10 1 [expr {$band}] 1\n"
+    append body "print all\n"
+    append body "quit\n.endc"
+    lassign [run_deck $folder "rin and dac noise at the balanced code" $header $netlist $body] log cpu
+    set groups [noise_groups $log inoise_total {n.xrin.* rin n.xdac.* dac}]
+    foreach group {rin dac} {
+        if {!([dict get $groups $group] > 0)} {
+            error "$folder: no noise from $group"
+        }
+    }
+    dict create cpu_s $cpu rin_vrms [expr {sqrt([dict get $groups rin])}] \
+        dac_vrms [expr {sqrt([dict get $groups dac])}] \
+        rin_flicker_vrms [expr {sqrt([dict get $groups rin_flicker])}] \
+        dac_flicker_vrms [expr {sqrt([dict get $groups dac_flicker])}]
+}
+
+# integrated noise of each source, grouped by instance pattern, in V^2; a device's own total is
+# the prefix of its sources, and flicker is kept apart as in the noise bench
+proc characterise::noise_groups {log kind patterns} {
+    set groups {}
+    foreach {pattern group} $patterns {
+        dict set groups $group 0.0
+        dict set groups ${group}_flicker 0.0
+    }
+    set contributions {}
+    foreach line [split $log \n] {
+        if {[regexp "^${kind}_(\\S+?)\\s+=\\s+(\\S+)\$" $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "noise contribution $name is not a number: '$value'"
+            }
+            dict lappend contributions $name $value
+        }
+    }
+    if {[dict size $contributions] == 0} {
+        error ".noise printed no contributions"
+    }
+    set names [dict keys $contributions]
+    dict for {name values} $contributions {
+        if {[lsearch -glob $names "${name}_*"] >= 0} {
+            continue
+        }
+        set group ""
+        foreach {pattern candidate} $patterns {
+            if {[string match $pattern $name]} {
+                set group $candidate
+                break
+            }
+        }
+        if {$group eq ""} {
+            continue
+        }
+        if {[string match *flicker* $name] || [string match *1/f* $name]} {
+            append group _flicker
+        }
+        foreach value $values {
+            dict set groups $group [expr {[dict get $groups $group] + $value * $value}]
+        }
+    }
+    return $groups
+}
+
+# white FM of a ring, one-sided Hz^2/Hz, from the ring formula with the noise bench's Vchar
+proc characterise::diffusion {frequency current vtop swing vt kelvin} {
+    variable boltzmann
+    variable charge
+    variable eta
+    variable gamma
+    variable slope
+    set thermal [expr {$boltzmann * $kelvin / $charge}]
+    set vchar [expr {max(($swing / 2.0 - $vt) / $gamma, 2.0 * $slope * $thermal)}]
+    set excess [expr {8.0 / (3.0 * $eta) * $swing / $vchar}]
+    set power [expr {$vtop * $current}]
+    expr {2.0 * $excess * $boltzmann * $kelvin / $power * $frequency * $frequency}
+}
+
+# every block at one corner and sample; header and netlist are signoff's, folder is any work folder
+proc characterise::all {folder header netlist temperature {vtop_guess 0.53}} {
+    variable source_ohm
+    variable band
+    set kelvin [expr {$temperature + 273.15}]
+    set bias [bias [file join $folder bias] $header $netlist $vtop_guess]
+    set cco [cco [file join $folder cco] $header $netlist [dict get $bias vbp]]
+    set vtop [expr {([dict get $cco p centre_vtop] + [dict get $cco n centre_vtop]) / 2.0}]
+    set sro [sro [file join $folder sro] $header $netlist [dict get $bias vbn] [dict get $bias vbc]]
+    set dac [dac [file join $folder dac] $header $netlist [dict get $bias vbp] $vtop]
+    set thermal [thermal [file join $folder thermal] $header $netlist [dict get $bias vbp] $vtop]
+    set result [dict create bias $bias cco $cco sro $sro dac $dac thermal $thermal]
+
+    set parameters [dict create period_s 62.5e-9 common_v 0.6 band_hz $band rsource_ohm $source_ohm \
+        cco_gain 1 sro_gain 1]
+    foreach ring {p n} {
+        set block [dict get $cco $ring]
+        set i0 [dict get $block centre_current]
+        lassign [quadratic [dict get $block current] [dict get $block frequency] $i0] f0 f1 f2 ferror
+        lassign [quadratic [dict get $block current] [dict get $block vtop] $i0] v0 v1 v2 verror
+        dict set parameters cco_${ring}_i0_a $i0
+        dict set parameters cco_${ring}_f0_hz $f0
+        dict set parameters cco_${ring}_f1_hz_per_a $f1
+        dict set parameters cco_${ring}_f2_hz_per_a2 $f2
+        dict set parameters cco_${ring}_v0_v $v0
+        dict set parameters cco_${ring}_v1_v_per_a $v1
+        dict set parameters cco_${ring}_v2_v_per_a2 $v2
+        dict set parameters cco_${ring}_fm_noise_hz2_per_hz [diffusion [dict get $block centre_frequency] \
+            $i0 [dict get $block centre_vtop] [dict get $block swing] [dict get $cco vt_v] $kelvin]
+        dict set parameters rin_${ring}_ohm [dict get $block rin]
+        dict set result fit $ring [dict create frequency_error_hz $ferror vtop_error_v $verror]
+    }
+    foreach ring {a b} {
+        dict set parameters sro_${ring}_fl_hz [dict get $sro fl]
+        dict set parameters sro_${ring}_fh_hz [dict get $sro fh]
+        set index 0
+        foreach crossing [dict get $sro crossings] {
+            dict set parameters sro_${ring}_crossing$index $crossing
+            incr index
+        }
+    }
+    set index 0
+    foreach unit [dict get $dac units] {
+        dict set parameters dac_unit${index}_a $unit
+        incr index
+    }
+    dict set parameters input_noise_vrms [expr {hypot([dict get $thermal rin_vrms], [dict get $thermal dac_vrms])}]
+    # vbp noise moves every unit by gm/Id of it, a relative error of the whole DAC
+    dict set parameters gain_noise_rms [expr {[dict get $dac gm_id] * [dict get $bias vbp_noise_vrms]}]
+    dict set result parameters $parameters
+    return $result
+}
+
+proc characterise::write_parameters {path parameters} {
+    set lines {}
+    dict for {name value} $parameters {
+        lappend lines "$name $value"
+    }
+    write_text $path [join $lines \n]\n
+}

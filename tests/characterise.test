@@ -1,0 +1,116 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl characterise.tcl]
+
+proc near {expected actual tolerance} {
+    expr {abs($actual - $expected) <= $tolerance * max(abs($expected), 1e-30)}
+}
+
+# quadratic fit
+
+test quadratic-known {a quadratic is fitted exactly, about its own centre} -body {
+    set xs {40e-6 60e-6 76e-6 90e-6 110e-6}
+    set ys [lmap x $xs {expr {19e6 + 0.11e12 * ($x - 76e-6) - 4e14 * ($x - 76e-6) ** 2}}]
+    lassign [characterise::quadratic $xs $ys 76e-6] c0 c1 c2 worst
+    list [near 19e6 $c0 1e-9] [near 0.11e12 $c1 1e-7] [near -4e14 $c2 1e-6] [expr {$worst < 1e-3}]
+} -result {1 1 1 1}
+
+test quadratic-slope-sign {a falling line gives a negative slope and no curvature} -body {
+    set xs {1.0 2.0 3.0 4.0 5.0}
+    set ys {10.0 8.0 6.0 4.0 2.0}
+    lassign [characterise::quadratic $xs $ys 3.0] c0 c1 c2
+    list [near 6.0 $c0 1e-12] [near -2.0 $c1 1e-12] [expr {abs($c2) < 1e-12}]
+} -result {1 1 1}
+
+test quadratic-too-few {two points cannot fix a quadratic} -body {
+    characterise::quadratic {1.0 2.0} {1.0 2.0} 1.5
+} -returnCodes error -match glob -result {*three or more points*}
+
+# figures of a log
+
+test figures-read {echoed figures are read by name} -body {
+    characterise::figures "f_p0 = 1.9193E+07\nvt_v = 0.227\nother line\n" {vt_v f_p0}
+} -result {vt_v 0.227 f_p0 1.9193E+07}
+
+test figures-missing {a figure that was not printed fails} -body {
+    characterise::figures "f_p0 = 1.9e7\n" {f_p0 f_n0}
+} -returnCodes error -match glob -result {*printed no f_n0*}
+
+test figures-garbled {a figure that is not a number fails} -body {
+    characterise::figures "f_p0 = 1.9e7x\n" {f_p0}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test figures-empty {an empty echo fails, as a measure that never ran leaves it} -body {
+    characterise::figures "vbp_v = \n" {vbp_v}
+} -returnCodes error -match glob -result {*printed no vbp_v*}
+
+test figures-failed-measure {a failed measure fails even when an old value is printed} -body {
+    characterise::figures "meas tran t1p0 when v(outp)=0.6 rise=1 td=1u\nt1p0 failed!\nf_p0 = 1.9e7\n" {f_p0}
+} -returnCodes error -match glob -result {*t1p0 failed*}
+
+test figures-nan {a figure of nan fails} -body {
+    characterise::figures "f_p0 = nan\n" {f_p0}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# noise groups
+
+set noise_log {
+inoise_total = 3.0e-05
+inoise_total_n.xrin.xr1 = 3.0e-06
+inoise_total_n.xrin.xr1_thermal = 3.0e-06
+inoise_total_n.xrin.xr2 = 4.0e-06
+inoise_total_n.xrin.xr2_thermal = 4.0e-06
+inoise_total_n.xdac.x0.nsg13_lv_pmos = 2.0e-05
+inoise_total_n.xdac.x0.nsg13_lv_pmos_flicker = 0.0
+inoise_total_n.xdac.x0.nsg13_lv_pmos_flicker = 1.5e-05
+inoise_total_n.xdac.x0.nsg13_lv_pmos_idid = 1.2e-05
+inoise_total_n.xdac.x0.nsg13_lv_pmos_igs = 5.0e-06
+inoise_total_rsrcp = 9.0e-06
+}
+
+test noise-groups {device totals are skipped, flicker is kept apart and other devices are left out} -body {
+    set groups [characterise::noise_groups $noise_log inoise_total {n.xrin.* rin n.xdac.* dac}]
+    list [near 5.0e-6 [expr {sqrt([dict get $groups rin])}] 1e-9] \
+        [near 13.0e-6 [expr {sqrt([dict get $groups dac])}] 1e-9] \
+        [near 15.0e-6 [expr {sqrt([dict get $groups dac_flicker])}] 1e-9] \
+        [dict get $groups rin_flicker]
+} -result {1 1 1 0.0}
+
+test noise-groups-empty {a log without contributions fails} -body {
+    characterise::noise_groups "nothing here\n" inoise_total {n.xrin.* rin}
+} -returnCodes error -match glob -result {*no contributions*}
+
+test noise-groups-garbled {a contribution that is not a number fails} -body {
+    characterise::noise_groups "inoise_total_n.xrin.xr1 = 3.0e-0x6\n" inoise_total {n.xrin.* rin}
+} -returnCodes error -match glob -result {*not a number*}
+
+# ring formula
+
+test diffusion-known {white FM from the ring formula with the noise bench's Vchar} -body {
+    # swing 0.56 V and Vt 0.26 V give (0.28 - 0.26) * 1.5, under the weak-inversion floor
+    # 2 * 1.3 * kT/q, so Vchar is 67.2 mV at 300 K and the excess factor 8/3 * 0.56 / Vchar
+    set kelvin 300.0
+    set thermal [expr {1.380649e-23 * $kelvin / 1.602176634e-19}]
+    set vchar [expr {2.0 * 1.3 * $thermal}]
+    set excess [expr {8.0 / 3.0 * 0.56 / $vchar}]
+    set expected [expr {2.0 * $excess * 1.380649e-23 * $kelvin / (0.53 * 76e-6) * 19e6 * 19e6}]
+    near $expected [characterise::diffusion 19e6 76e-6 0.53 0.56 0.26 $kelvin] 1e-12
+} -result 1
+
+test diffusion-moderate {above the floor Vchar is the overdrive over gamma} -body {
+    set vchar [expr {(0.28 - 0.1) * 1.5}]
+    set excess [expr {8.0 / 3.0 * 0.56 / $vchar}]
+    set expected [expr {2.0 * $excess * 1.380649e-23 * 300.0 / (0.53 * 76e-6) * 19e6 * 19e6}]
+    near $expected [characterise::diffusion 19e6 76e-6 0.53 0.56 0.1 300.0] 1e-12
+} -result 1
+
+test diffusion-power {twice the ring power halves the frequency noise} -body {
+    set low [characterise::diffusion 19e6 76e-6 0.53 0.56 0.1 300.0]
+    set high [characterise::diffusion 19e6 152e-6 0.53 0.56 0.1 300.0]
+    near 2.0 [expr {$low / $high}] 1e-12
+} -result 1
+
+cleanupTests

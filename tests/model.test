@@ -1,0 +1,150 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases]
+file mkdir $cases
+set binary [file join $root build model model_bench]
+
+# linear rings and even taps, with every noise off unless a test sets it
+proc parameters {args} {
+    set values [dict create period_s 62.5e-9 common_v 0.6 band_hz 250e3 delay_periods 0.008 \
+        rsource_ohm 100 rin_p_ohm 9700 rin_n_ohm 9700 cco_gain 1 sro_gain 1 \
+        input_noise_vrms 0 gain_noise_rms 0]
+    foreach ring {p n} {
+        dict set values cco_${ring}_i0_a 76e-6
+        dict set values cco_${ring}_f0_hz 19.2e6
+        dict set values cco_${ring}_f1_hz_per_a 0.116e12
+        dict set values cco_${ring}_f2_hz_per_a2 0
+        dict set values cco_${ring}_v0_v 0.53
+        dict set values cco_${ring}_v1_v_per_a 1840
+        dict set values cco_${ring}_v2_v_per_a2 0
+        dict set values cco_${ring}_fm_noise_hz2_per_hz 0
+    }
+    foreach ring {a b} {
+        dict set values sro_${ring}_fl_hz 1.23e6
+        dict set values sro_${ring}_fh_hz 6.9e6
+        for {set index 0} {$index < 18} {incr index} {
+            dict set values sro_${ring}_crossing$index [expr {($index + 1) / 18.0}]
+        }
+    }
+    for {set unit 0} {$unit < 18} {incr unit} {
+        dict set values dac_unit${unit}_a 7.74e-6
+    }
+    set values [dict merge $values $args]
+    set lines {}
+    dict for {name value} $values {
+        lappend lines "$name $value"
+    }
+    set path [file join $::cases model_parameters.txt]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+proc run_model {command parameters cycles args} {
+    set codes [file join $::cases model_codes.txt]
+    file delete $codes $codes.peak
+    exec {*}$command +params=$parameters +codes=$codes +cycles=$cycles +settle=256 {*}$args
+    set channel [open $codes r]
+    set values [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $values] != $cycles} {
+        error "the model wrote [llength $values] codes, not $cycles"
+    }
+    set channel [open $codes.peak r]
+    set peak [string trim [read $channel]]
+    close $channel
+    list $values $peak
+}
+
+proc mean {values} {
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+testConstraint built [file executable $binary]
+testConstraint icarus [expr {[auto_execok iverilog] ne "" && [auto_execok vvp] ne ""}]
+
+test model-built {the model is built before the tests run} -body {
+    file executable $binary
+} -result 1
+
+# The loop balances the two ring currents, so the mean code is the input current step over the
+# DAC's: y = vin / (2 Idac (Rin + Rsource)).
+test model-dc-positive {+0.8 FS gives the code of the balanced currents} -constraints built -body {
+    lassign [run_model $binary [parameters] 16384 +dc=0.8] codes
+    set expected [expr {0.32 / (2.0 * 7.74e-6 * 9800.0)}]
+    expr {abs([mean $codes] - $expected) < 0.005 * $expected}
+} -result 1
+
+test model-dc-negative {-0.8 FS gives the negative code} -constraints built -body {
+    lassign [run_model $binary [parameters] 16384 +dc=-0.8] codes
+    set expected [expr {-0.32 / (2.0 * 7.74e-6 * 9800.0)}]
+    expr {abs([mean $codes] - $expected) < 0.005 * abs($expected)}
+} -result 1
+
+test model-dc-gain {twice the unit current halves the code} -constraints built -body {
+    set units {}
+    for {set unit 0} {$unit < 18} {incr unit} {
+        lappend units dac_unit${unit}_a 15.48e-6
+    }
+    lassign [run_model $binary [parameters {*}$units] 16384 +dc=0.8] codes
+    set expected [expr {0.32 / (2.0 * 15.48e-6 * 9800.0)}]
+    expr {abs([mean $codes] - $expected) < 0.01 * $expected}
+} -result 1
+
+# A half whose units are all 2% strong would add 0.02 (DP - 9 / 2) to the code's current in one
+# chop phase and 0.02 (9 / 2 - DM) in the other, so over the chop cycle only the mean unit, 1%
+# strong, scales the code. Without the line swap the code would move by about 0.02 DP.
+test model-chop-half-error {a mismatch between the halves only scales the mean code} -constraints built -body {
+    set units {}
+    for {set unit 0} {$unit < 9} {incr unit} {
+        lappend units dac_unit${unit}_a 7.8948e-6
+    }
+    lassign [run_model $binary [parameters {*}$units] 32768 +dc=0.8] codes
+    set expected [expr {0.32 / (2.0 * 7.74e-6 * 1.01 * 9800.0)}]
+    expr {abs([mean $codes] - $expected) < 0.002 * $expected}
+} -result 1
+
+test model-stability-peak {the PFD peak grows with the CCO gain and stays under a cycle at nominal} -constraints built -body {
+    lassign [run_model $binary [parameters] 4096 +dc=0.8] codes nominal
+    lassign [run_model $binary [parameters] 4096 +dc=0.8 +cco_gain=1.3 +sro_gain=0.7 +delay_periods=0.5] codes stressed
+    list [expr {$nominal > 0.1 && $nominal < 1.0}] [expr {$stressed > $nominal}]
+} -result {1 1}
+
+test model-noise-seeded {a seed repeats its record and another seed changes it} -constraints built -body {
+    set path [parameters cco_p_fm_noise_hz2_per_hz 2e3 cco_n_fm_noise_hz2_per_hz 2e3 input_noise_vrms 40e-6]
+    lassign [run_model $binary $path 2048 +dc=0.3 +seed=5] first
+    lassign [run_model $binary $path 2048 +dc=0.3 +seed=5] again
+    lassign [run_model $binary $path 2048 +dc=0.3 +seed=6] other
+    list [expr {$first eq $again}] [expr {$first ne $other}]
+} -result {1 1}
+
+test model-no-parameters {a missing parameter file fails the run} -constraints built -body {
+    run_model $binary [file join $::cases no_such_parameters.txt] 1024 +dc=0
+} -returnCodes error -match glob -result {*cannot open*}
+
+test model-missing-parameter {a parameter file without a figure fails the run} -constraints built -body {
+    set path [parameters]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [regsub -line {^sro_b_fh_hz .*$} $text ""]
+    close $channel
+    run_model $binary $path 1024 +dc=0
+} -returnCodes error -match glob -result {*no sro_b_fh_hz*}
+
+test model-icarus {Icarus runs the same model to the same codes} -constraints {built icarus} -body {
+    set compiled [file join $::cases model_bench.vvp]
+    exec iverilog -g2012 -o $compiled {*}[lsort [glob [file join $root model *.sv]]]
+    set path [parameters cco_p_fm_noise_hz2_per_hz 2e3 cco_n_fm_noise_hz2_per_hz 2e3]
+    lassign [run_model $binary $path 1024 +dc=0.5 +seed=3] verilator
+    lassign [run_model [list vvp -n $compiled] $path 1024 +dc=0.5 +seed=3] icarus
+    expr {$verilator eq $icarus}
+} -result 1
+
+cleanupTests
