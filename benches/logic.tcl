@@ -3,12 +3,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl reports.tcl]
 
 set rtl [list [file join $root rtl ones_count.sv] [file join $root rtl marvix_decimator.sv]]
-set model_sources [list [file join $root model marvix_model.sv]]
-set model_params [file join $root model typical.params]
-if {[info exists env(MARVIX_MODEL_SOURCES)]} {
-    set model_sources $env(MARVIX_MODEL_SOURCES)
-    set model_params $env(MARVIX_MODEL_PARAMS)
-}
+set model_sources [lsearch -all -inline -not [lsort [glob -nocomplain -directory [file join $root model] *.sv]] */bench.sv]
 set parts [expr {$argc > 0 ? $argv : {bench reset}}]
 set work [expr {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne "" ? $env(SIGNOFF_DIR) : [file join $root build logic]}]
 
@@ -33,12 +28,50 @@ proc simulate {name sources plusargs} {
     return $output
 }
 
+# The model runs with linear rings, even taps and equal units at the design values, because the
+# bench judges the decimator's words against its own sinc3 and needs only a modulator's codes.
+proc write_model_parameters {path} {
+    set values [dict create period_s 62.5e-9 common_v 0.6 band_hz 250e3 delay_periods 0.008 \
+        rsource_ohm 100 rin_p_ohm 9700 rin_n_ohm 9700 cco_gain 1 sro_gain 1 \
+        input_noise_vrms 40e-6 gain_noise_rms 0]
+    foreach ring {p n} {
+        dict set values cco_${ring}_i0_a 76e-6
+        dict set values cco_${ring}_f0_hz 19.2e6
+        dict set values cco_${ring}_f1_hz_per_a 0.116e12
+        dict set values cco_${ring}_f2_hz_per_a2 0
+        dict set values cco_${ring}_v0_v 0.53
+        dict set values cco_${ring}_v1_v_per_a 1840
+        dict set values cco_${ring}_v2_v_per_a2 0
+        dict set values cco_${ring}_fm_noise_hz2_per_hz 0
+    }
+    foreach ring {a b} {
+        dict set values sro_${ring}_fl_hz 1.23e6
+        dict set values sro_${ring}_fh_hz 6.9e6
+        for {set index 0} {$index < 18} {incr index} {
+            dict set values sro_${ring}_crossing$index [expr {($index + 1) / 18.0}]
+        }
+    }
+    for {set unit 0} {$unit < 18} {incr unit} {
+        dict set values dac_unit${unit}_a 7.74e-6
+    }
+    set channel [open $path w]
+    dict for {name value} $values {
+        puts $channel "$name $value"
+    }
+    close $channel
+}
+
 file mkdir $work
-foreach path [list {*}$rtl {*}$model_sources $model_params] {
+if {[llength $model_sources] == 0} {
+    fail_run "no model sources in [file join $root model]"
+}
+foreach path $rtl {
     if {![file isfile $path]} {
         fail_run "no $path"
     }
 }
+set model_params [file join $work model_parameters.txt]
+write_model_parameters $model_params
 
 # the decimator around the model, every word against the bench's own sinc3
 if {"bench" in $parts} {
