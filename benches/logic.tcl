@@ -73,30 +73,77 @@ foreach path $rtl {
 set model_params [file join $work model_parameters.txt]
 write_model_parameters $model_params
 
+# the gate-level view, from Yosys and the kit's cell models
+proc synthesise {} {
+    global root work rtl
+    set kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] \
+        ihp-sg13g2 libs.ref sg13g2_stdcell]
+    set liberty [file join $kit lib sg13g2_stdcell_typ_1p20V_25C.lib]
+    set netlist [file join $work gates.v]
+    set script [file join $work synth.ys]
+    set channel [open $script w]
+    puts $channel "read_slang [join $rtl] --top marvix_decimator"
+    puts $channel "synth -top marvix_decimator -flatten"
+    puts $channel "dfflibmap -liberty $liberty"
+    puts $channel "abc -liberty $liberty"
+    puts $channel "hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO"
+    puts $channel "opt_clean"
+    puts $channel "write_verilog -noattr $netlist"
+    close $channel
+    if {[catch {exec yosys -q -l [file join $work synth.log] -s $script 2>@1} message]} {
+        fail_run "synthesis failed: $message"
+    }
+
+    # Icarus cannot read the models' specify blocks, and without them the delayed_ copies of the
+    # pins that the timing checks drive stay undriven, so both are taken out of a copy.
+    set channel [open [file join $kit verilog sg13g2_stdcell.v] r]
+    set cells [read $channel]
+    close $channel
+    set cells [regsub -all {\mspecify\M.*?\mendspecify\M} $cells ""]
+    set cells [regsub -all {\mdelayed_(\w+)} $cells {\1}]
+    set models [file join $work sg13g2_stdcell.v]
+    set channel [open $models w]
+    puts -nonewline $channel $cells
+    close $channel
+    return [list $netlist $models [file join $kit verilog sg13g2_udp.v]]
+}
+
+set views [dict create rtl $rtl gates [synthesise]]
+
 # the decimator around the model, every word against the bench's own sinc3
 if {"bench" in $parts} {
-    set output [simulate logic_tb [list [file join $root benches logic_tb.sv] {*}$rtl {*}$model_sources] \
-        [list +params=$model_params]]
-    if {[catch {reports::counts $output {words failures full_scale_words} logic_tb} bench]} {
-        fail_run $bench
+    set failures 0
+    dict for {view sources} $views {
+        set output [simulate logic_tb_$view [list [file join $root benches logic_tb.sv] {*}$sources {*}$model_sources] \
+            [list +params=$model_params]]
+        if {[catch {reports::counts $output {words failures full_scale_words} logic_tb_$view} bench]} {
+            fail_run $bench
+        }
+        if {[dict get $bench words] == 0 || [dict get $bench full_scale_words] == 0} {
+            fail_run "the logic bench checked [dict get $bench words] words, [dict get $bench full_scale_words] at full scale ($view)"
+        }
+        incr failures [dict get $bench failures]
+        puts "failures_$view = [dict get $bench failures]"
+        puts "words_$view = [dict get $bench words]"
+        puts "full_scale_words_$view = [dict get $bench full_scale_words]"
     }
-    if {[dict get $bench words] == 0 || [dict get $bench full_scale_words] == 0} {
-        fail_run "the logic bench checked [dict get $bench words] words, [dict get $bench full_scale_words] at full scale"
-    }
-    puts "failures = [dict get $bench failures]"
-    puts "words = [dict get $bench words]"
-    puts "full_scale_words = [dict get $bench full_scale_words]"
+    puts "failures = $failures"
 }
 
 # the reset test
 if {"reset" in $parts} {
-    set output [simulate reset_tb [list [file join $root benches reset_tb.sv] {*}$rtl] {}]
-    if {[catch {reports::counts $output {checks unknown_outputs} reset_tb} reset]} {
-        fail_run $reset
+    set unknown 0
+    dict for {view sources} $views {
+        set output [simulate reset_tb_$view [list [file join $root benches reset_tb.sv] {*}$sources] {}]
+        if {[catch {reports::counts $output {checks unknown_outputs} reset_tb_$view} reset]} {
+            fail_run $reset
+        }
+        if {[dict get $reset checks] == 0} {
+            fail_run "the reset test checked no cycle ($view)"
+        }
+        incr unknown [dict get $reset unknown_outputs]
+        puts "unknown_outputs_$view = [dict get $reset unknown_outputs]"
+        puts "reset_checks_$view = [dict get $reset checks]"
     }
-    if {[dict get $reset checks] == 0} {
-        fail_run "the reset test checked no cycle"
-    }
-    puts "unknown_outputs = [dict get $reset unknown_outputs]"
-    puts "reset_checks = [dict get $reset checks]"
+    puts "unknown_outputs = $unknown"
 }
