@@ -1,7 +1,8 @@
 current_design marvix_decimator
 
 create_clock -name clk -period 62.5 [get_ports clk]
-set_clock_uncertainty 0.25 [get_clocks clk]
+set_clock_uncertainty -setup 0.25 [get_clocks clk]
+set_clock_uncertainty -hold 0.1 [get_clocks clk]
 
 # a, b and chop come from the samplers' flip-flops on the same clock
 set inputs [get_ports {a[*] b[*] chop rst_n}]
