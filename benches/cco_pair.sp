@@ -1,11 +1,18 @@
 cco pair frequency mismatch at the balanced code
 
-* supply, reference and enable with real edges
+* unit current of each corner, the bias bench's idac_ua, picked by the corner's supply
+.param iunit_tt=7.73u iunit_slow=8.34u iunit_fast=7.14u
+.param iunit={vdd < 1.14 ? iunit_slow : (vdd > 1.26 ? iunit_fast : iunit_tt)}
+
+* supply and enable with real edges
 vdd vdd 0 {vdd}
-ireference vdd iref 5u
 venable enable_source 0 pwl(0 0 10n 0 11n {vdd})
 renable enable_source en 1k
-xbias iref en vbp vbn vbc vdd 0 bias
+
+* vbp from a diode-connected unit rather than the bias block, whose oscillating replica needs
+* 1.5 us to settle at slow; vbp is common to both rings, so its source leaves the pair's difference
+iref vbp 0 {iunit}
+xref vbp vbp vdd vdd sg13_lv_pmos w=6u l=3u ng=1 m=1
 
 * equal inputs at the common mode through the source resistance
 vcm cm 0 0.6
@@ -33,16 +40,16 @@ xwccon ccon 0 cparasitic c=5f
 xwvbp vbp 0 cparasitic c=40f
 
 .options reltol=1e-3
-.tran 0.1n 1.9u 0 0.25n
+.tran 0.1n 1.25u 0 0.25n
 .save v(ccop) v(ccon)
 
 .control
 set num_threads=1
 run
-meas tran tp_first when v(ccop)=0.6 rise=1 td=1.2u
-meas tran tp_last when v(ccop)=0.6 rise=11 td=1.2u
-meas tran tn_first when v(ccon)=0.6 rise=1 td=1.2u
-meas tran tn_last when v(ccon)=0.6 rise=11 td=1.2u
+meas tran tp_first when v(ccop)=0.6 rise=1 td=0.5u
+meas tran tp_last when v(ccop)=0.6 rise=11 td=0.5u
+meas tran tn_first when v(ccon)=0.6 rise=1 td=0.5u
+meas tran tn_last when v(ccon)=0.6 rise=11 td=0.5u
 let fp = 10 / (tp_last - tp_first)
 let fn = 10 / (tn_last - tn_first)
 let fp_mhz = fp / 1e6
