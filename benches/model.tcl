@@ -117,6 +117,14 @@ puts [format "dac_unit_ua = %.6g" [expr {[mean $units] * 1e6}]]
 puts [format "input_noise_uvrms = %.4g" [expr {[dict get $parameters input_noise_vrms] * 1e6}]]
 puts [format "gain_noise_ppm = %.4g" [expr {[dict get $parameters gain_noise_rms] * 1e6}]]
 puts [format "vbp_noise_uvrms = %.4g" [expr {[dict get $blocks bias vbp_noise_vrms] * 1e6}]]
+puts [format "vbp_flicker_uvrms = %.4g" [expr {[dict get $blocks bias vbp_flicker_vrms] * 1e6}]]
+puts [format "dac_gm_id = %.4g" [dict get $blocks dac gm_id]]
+puts [format "rin_noise_uvrms = %.4g" [expr {[dict get $blocks thermal rin_vrms] * 1e6}]]
+puts [format "dac_noise_uvrms = %.4g" [expr {[dict get $blocks thermal dac_vrms] * 1e6}]]
+puts [format "dac_flicker_uvrms = %.4g" [expr {[dict get $blocks thermal dac_flicker_vrms] * 1e6}]]
+foreach ring {p n} {
+    puts [format "cco_%s_fm_noise_hz2_per_hz = %.4g" $ring [dict get $parameters cco_${ring}_fm_noise_hz2_per_hz]]
+}
 puts [format "characterisation_cpu_s = %.4g" $characterisation_cpu]
 
 set model_cpu 0.0
@@ -155,9 +163,11 @@ set worst 0.0
 foreach cco_gain {0.7 1.0 1.3} {
     foreach sro_gain {0.7 1.0 1.3} {
         foreach level {-0.8 0.8} {
-            set name [format "stability_c%s_s%s_%s" $cco_gain $sro_gain $level]
+            set name [format "stability_cco%d_sro%d_%s" [expr {round(100 * $cco_gain)}] \
+                [expr {round(100 * $sro_gain)}] [expr {$level < 0 ? "negative" : "positive"}]]
             lassign [run_model $runs $name $stability_cycles \
                 [list +dc=$level +cco_gain=$cco_gain +sro_gain=$sro_gain +delay_periods=0.5]] codes peak
+            puts [format "%s_cycles = %.4g" $name $peak]
             set worst [expr {max($worst, $peak)}]
         }
     }

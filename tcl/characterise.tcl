@@ -378,11 +378,10 @@ proc characterise::bias {folder header netlist vtop} {
     variable band
     variable bias_settle_s
     set body "vdd vdd 0 {vdd}\n"
-    append body "iref vdd ref 5u\n"
+    # the reference current is the noise analysis's input, since one without gain to vbp leaves
+    # the resistors' contributions unscaled
+    append body "iref vdd ref dc 5u ac 1\n"
     append body "ven en 0 {vdd}\n"
-    # the noise analysis's input, which carries no current
-    append body "vref reference 0 dc 0 ac 1\n"
-    append body "rref reference 0 1meg\n"
     append body "xbias ref en vbp vbn vbc vdd 0 bias\n"
     set sel {}
     set sel_b {}
@@ -409,7 +408,7 @@ proc characterise::bias {folder header netlist vtop} {
     # no node voltage survives the noise analysis, and every later operating point repeats the
     # pre-run, so the voltages come from a transient of their own
     append body "optran 0 0 0 0.5n $bias_settle_s 0\n"
-    append body "noise v(vbp) vref dec 10 1 [expr {$band}] 1\n"
+    append body "noise v(vbp) iref dec 10 1 [expr {$band}] 1\n"
     append body "setplot noise2\n"
     append body "print all\n"
     append body "quit\n.endc"
@@ -554,7 +553,7 @@ proc characterise::noise_groups {log kind patterns} {
     }
     set contributions {}
     foreach line [split $log \n] {
-        if {[regexp "^${kind}_(\\S+?)\\s+=\\s+(\\S+)\$" $line -> name value]} {
+        if {[regexp "^${kind}_(.+?)\\s+=\\s+(\\S+)\$" $line -> name value]} {
             if {![string is double -strict $value]} {
                 error "noise contribution $name is not a number: '$value'"
             }
@@ -650,7 +649,8 @@ proc characterise::all {folder header netlist temperature {vtop_guess 0.53}} {
         incr index
     }
     dict set parameters input_noise_vrms [expr {hypot([dict get $thermal rin_vrms], [dict get $thermal dac_vrms])}]
-    # vbp noise moves every unit by gm/Id of it, a relative error of the whole DAC
+    # vbp noise moves every unit by its gm/Id, a relative error of the whole DAC; the thermal part,
+    # as the noise bench's reference figure takes it
     dict set parameters gain_noise_rms [expr {[dict get $dac gm_id] * [dict get $bias vbp_noise_vrms]}]
     dict set result parameters $parameters
     return $result
