@@ -381,6 +381,89 @@ other benches, only when a point has ended, so the points of seed 1 lead every o
 early. The Simulation cost document gives the settings, the reference comparison and the cost of
 a cycle.
 
+## Real-number model
+
+The model (`model/`) is SystemVerilog with one block a file, under the top module `marvix_model`.
+It runs the loop event by event within each clock period: from one rising clock edge to the next it
+advances every phase to the next tap of either CCO, the DAC update or a node solve (every eighth of
+a period while vin moves), so the PFD and SRO switching times are exact. At the rising edge it
+samples the SROs, forms the XOR words, steps the chop and loads the DAC for its update after the
+delay.
+
+| block | file | behaviour |
+| --- | --- | --- |
+| CCO | `cco.sv` | phase in CCO cycles, integrating f(I) of the top current I; I = Idac + (v_side − Vtop(I)) / (Rin + Rsource), solved by Newton at each node solve, with f(I) and Vtop(I) quadratics fitted to the characterised ring, so the ring's own slope r_ring is carried; a tap is an integer crossing of the phase |
+| PFD | `pfd.sv` | tri-state: a tap of CCO_P sets UP or clears DN, a tap of CCO_N sets DN or clears UP |
+| SRO | `sro.sv` | phase in SRO cycles at fL, or fH while its PFD output is high; stage k toggles at crossings k − 1 and k + 8 of the 18 characterised crossing phases of a period |
+| sampler | `sampler.sv` | nine stage levels sampled at the rising edge, XOR with the previous sample |
+| chop | `chop.sv` | divide-by-32, so the line swap toggles every 16 clocks; half A takes the SRO_A word while swap is low and the SRO_B word while it is high |
+| DAC | `dac.sv` | 18 unit currents; with swap low a unit of half A whose bit is 1 feeds CCO_N and a unit of half B whose bit is 1 feeds CCO_P, and the lines are exchanged while swap is high; the words and the swap apply together, 0.5 ns (an estimate of the sampler, XOR and word-select delay) or half a clock after the edge |
+| noise | `noise_source.sv` | xorshift64* with Box-Muller, seeded by `+seed=N` |
+
+The ports are `clk`, `en`, `vin` (the differential input in volts, read at each rising edge and
+interpolated linearly between edges), `a[8:0]`, `b[8:0]` and `chop`, which change just after the
+rising edge as the circuit's do. Every figure comes from a parameter file named by
+`+params=PATH`, one name and value a line, and `+cco_gain`, `+sro_gain` and `+delay_periods`
+override the file for the stability cases. The noise terms are:
+
+| term | model | source |
+| --- | --- | --- |
+| CCO phase diffusion | white frequency noise of each ring, held for a clock, a random walk of the phase | ring formula of "Phase Noise and Jitter in CMOS Ring Oscillators" (Abidi) with each ring's simulated current, top voltage, tap swing and frequency, and the noise bench's Vchar |
+| Rin and DAC thermal noise | input voltage noise, white up to fs / 2 | .noise of rin and the DAC array at the balanced code, both tops held at the rings' voltage, so the noise reaches the ring through Rin and the source as the input does |
+| bias (vbp) noise | relative error of every unit, held for a clock | .noise of vbp on the bias block loaded by the array, thermal part, times the unit's gm/Id |
+
+`benches/model.tcl` (the model bench) characterises the blocks at its corner and mismatch sample
+with the procs of `tcl/characterise.tcl`, writes the parameter file and runs the model, built by
+`make model` into `build/model/`. Its decks hold signoff's header and netlist, so the DAC array is
+the extracted one.
+
+| deck | circuit | figures | CPU-s at tt |
+| --- | --- | --- | --- |
+| bias | bias block with the array as its load, 2.2 µs transient, then .noise after a 2.2 µs pre-run | vbp, vbn, vbc, vbp noise | 44 |
+| cco | both rings, each fed by nine DAC units with their switches and by Rin from a side voltage stepped over 0.2, 0.4, 0.6, 0.8 and 1.0 V, vbp held | f, Vtop and current at five levels a ring, Rin, tap swing, the ring NMOS threshold | 36 to 41 |
+| sro | one SRO with a flip-flop on every tap, vbn and vbc held, at fH and then at fL | fL, fH, the 18 crossings of a period at the flip-flop's D threshold | 72 to 86 |
+| dac | the array, both outputs at the rings' top voltage, vbp held | the 18 unit currents, gm/Id | 0.6 |
+| thermal | rin and the array at the balanced code | Rin and DAC noise in 250 kHz | 0.6 |
+
+Both SROs of the model take the one characterised ring, because a difference between the two SROs
+is suppressed by the first integrator and a second ring costs about 80 CPU-s. The noise bench
+averages the vbp noise over eight pre-run ends, at about 1,000 CPU-s a corner; the model bench
+takes one, so its gain noise moves with the instant at which the pre-run ends.
+
+The model then runs a -3 dBFS tone at 20.26 kHz (bin 83 of 65,536 samples, coherent) for SNDR and
+SFDR (`spectrum::analyse`), a -60 dBFS tone at the same bin for DR, the three DC levels for the
+long-run mean codes, and 18 stability cases of 8,192 clocks, CCO and SRO gains each at 0.7, 1.0 and
+1.3 with half a clock of DAC delay, at -0.8 and +0.8 FS. Each record follows 512 settling clocks.
+DR is the power of a full-scale sine over the in-band noise and distortion at -60 dBFS, so it is
+that tone's SNDR plus 60 dB. The stability figure is the largest CCO phase difference, in CCO
+cycles, over the cases; the seeded points run them too. A failed deck, a missing or failed
+measure, a missing model binary or a short or garbled model record fails the bench.
+
+Figures of the model bench (`signoff sim signoff/marvix.toml model`, tt with its three mismatch
+samples, slow and fast nominal only), from the schematic blocks and the extracted DAC array:
+
+| point | SNDR (dB) | SFDR (dB) | DR (dB) | largest PFD phase (cycles) | code −0.8 / 0 / +0.8 FS | CPU-s |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt nominal | 66.17 | 78.92 | 69.48 | 730 (runs away at CCO and SRO gains +30%) | −2.11752 / 0.00002 / 2.11752 | 164.5 |
+| tt seeds 1 to 3 | 65.11 to 65.73 | 79.39 to 80.05 | 67.88 to 68.57 | – | – | – |
+| slow nominal | 65.90 | 80.04 | 69.51 | 692 (runs away at +30% and +30%) | −1.79807 / −0.00002 / 1.79808 | 155.8 |
+| fast nominal | 65.95 | 77.04 | 70.06 | 4.88 (at +30% and +30%) | −2.51738 / 0.00000 / 2.51738 | 157.6 |
+
+Four points ran side by side, so each deck's CPU time is that of a loaded machine. Against the
+loop table the model's codes at ±0.8 FS are 0.5% FS low at tt and slow and 0.4% FS low at fast.
+At tt the noiseless model gives 70.6 dB, the CCO phase diffusion alone (68.6 µVrms input-referred
+from the ring formula) 66.7 dB, the Rin and DAC thermal noise alone (21.7 µVrms) 69.8 dB and the
+bias gain noise alone (124 ppm) 69.0 dB, with one seed each. In the stability cases the PFD phase
+stays within 0.72 cycle at nominal CCO gain and reaches 0.97 to 1.00 cycle at CCO gain +30% with
+nominal SRO gain, because Kcco Idac is above its target (Blocks at every corner).
+
+The bench uses the Verilator build. A 65,536-clock record (with 512 settling clocks) took 0.25
+CPU-s in Verilator 5.046 and 69 CPU-s in Icarus Verilog 13.0, so the model's share of a point is
+about 1 CPU-s against about 150 CPU-s of characterisation. Both run the same sources to identical
+codes over the first 38,000 clocks of that record, after which rounding in the chaotic loop
+separates them (SNDR 64.97 and 65.03 dB); `tests/model.test` checks the two builds against each
+other and the model against the balanced-current code y = vin / (2 Idac (Rin + Rsource)).
+
 ## Documents
 
 The doc folder holds three documents.
