@@ -319,3 +319,37 @@ run. The bench now writes those lines to remade.txt in the point's folder and pr
 segment was made again, with the remade counts as figures; a point whose segment stops at every
 setting still fails with the message. In the clean-clone .ci/run of commit ca94174 signoff judged
 the loop rows at every point (SIGNOFF PASS dac, SIGNOFF OPEN marvix).
+
+Bias noise with an input that does not reach vbp
+------------------------------------------------
+
+The model bench's first .noise of the bias block took a voltage source with no path to vbp as its
+input. onoise_total was right (44 uV), but the rppd resistors' own contributions came out at 1e4
+to 1e5 V, since ngspice scales them by the gain to that input, and the grouped bias noise read
+7.7e10 uV. The deck now takes the reference current source, which reaches vbp, as the input.
+
+Node voltages after a noise analysis of an oscillating block
+------------------------------------------------------------
+
+.noise keeps no node voltage, and with ``optran`` set every later operating point (an ``op`` to
+read vbp, or the noise analysis after it) repeats the whole pre-run, which doubled the bias deck's
+CPU time. The deck now reads vbp, vbn and vbc as averages over the last 0.3 us of a transient of
+its own, then runs the pre-run and .noise once.
+
+Stability with the built CCO gain
+---------------------------------
+
+In the model's stability cases (each gain at 0.7, 1.0 and 1.3, half a clock of DAC delay, ±0.8 FS)
+the PFD phase ran away with both gains at +30% at tt (730 cycles) and slow (692 cycles) and reached
+4.9 cycles at fast, and it reached 0.97 to 1.00 cycle at tt with the CCO gain alone at +30%. The
+cause is the CCO gain of the build, Kcco Idac about 0.9 MHz a unit at tt against the 0.72 MHz that
+the loop budget sets. No fix is taken yet; the cco_gain row is open for the same reason.
+
+SRO characterisation at a 0.5 ns step ceiling
+---------------------------------------------
+
+To characterise both SROs within the model bench's time, the SRO deck was run with both rings at a
+0.5 ns step ceiling. On the nominal tt build fH moved by 0.015% and no crossing by more than 1e-4
+of a period against 0.25 ns, but in two of three tt mismatch samples the transient stopped with
+'Timestep too small' at an inner node of a load flip-flop. The deck is back at 0.25 ns with one
+ring, whose figures both SROs of the model take.

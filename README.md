@@ -425,8 +425,10 @@ the extracted one.
 | dac | the array, both outputs at the rings' top voltage, vbp held | the 18 unit currents, gm/Id | 0.6 |
 | thermal | rin and the array at the balanced code | Rin and DAC noise in 250 kHz | 0.6 |
 
-Both SROs of the model take the one characterised ring, because a difference between the two SROs
-is suppressed by the first integrator and a second ring costs about 80 CPU-s. The noise bench
+Both SROs of the model take the one characterised ring. A difference between the two SROs is
+suppressed by the first integrator, and a second ring costs about 80 CPU-s (at a 0.5 ns step
+ceiling both rings cost 85 CPU-s, but the deck stopped at a load flip-flop in two of three mismatch
+samples). The noise bench
 averages the vbp noise over eight pre-run ends, at about 1,000 CPU-s a corner; the model bench
 takes one, so its gain noise moves with the instant at which the pre-run ends.
 
@@ -451,10 +453,10 @@ samples, slow and fast nominal only), from the schematic blocks and the extracte
 
 Four points ran side by side, so each deck's CPU time is that of a loaded machine. Against the
 loop table the model's codes at ±0.8 FS are 0.5% FS low at tt and slow and 0.4% FS low at fast.
-At tt the noiseless model gives 70.6 dB, the CCO phase diffusion alone (68.6 µVrms input-referred
+At tt the noiseless model gives 70.6 dB, the CCO phase diffusion alone (68.8 µVrms input-referred
 from the ring formula) 66.7 dB, the Rin and DAC thermal noise alone (21.7 µVrms) 69.8 dB and the
 bias gain noise alone (124 ppm) 69.0 dB, with one seed each. In the stability cases the PFD phase
-stays within 0.72 cycle at nominal CCO gain and reaches 0.97 to 1.00 cycle at CCO gain +30% with
+stays within 0.75 cycle at nominal CCO gain and reaches 0.97 to 1.00 cycle at CCO gain +30% with
 nominal SRO gain, because Kcco Idac is above its target (Blocks at every corner).
 
 The bench uses the Verilator build. A 65,536-clock record (with 512 settling clocks) took 0.25
