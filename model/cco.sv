@@ -1,6 +1,6 @@
 module cco;
-  // f(I) and Vtop(I) as quadratics about the characterised centre current i0
-  real i0, f0, f1, f2, v0, v1, v2;
+  // f(I) and Vtop(I) as cubics about the characterised centre current i0
+  real i0, f0, f1, f2, f3, v0, v1, v2, v3;
   real resistance;
   real gain = 1.0;
   real diffusion;
@@ -10,13 +10,13 @@ module cco;
   function automatic real tuning(input real i);
     real d;
     d = i - i0;
-    return f0 + gain * (f1 * d + f2 * d * d);
+    return f0 + gain * (f1 * d + f2 * d * d + f3 * d * d * d);
   endfunction
 
   function automatic real top_voltage(input real i);
     real d;
     d = i - i0;
-    return v0 + v1 * d + v2 * d * d;
+    return v0 + v1 * d + v2 * d * d + v3 * d * d * d;
   endfunction
 
   // top node: I = Idac + (v_side - Vtop(I)) / (Rin + Rsource), by Newton from the last solution
@@ -24,7 +24,7 @@ module cco;
     real residual, slope;
     for (int k = 0; k < 4; k++) begin
       residual = current - dac_current - (side_voltage - top_voltage(current)) / resistance;
-      slope = 1.0 + (v1 + 2.0 * v2 * (current - i0)) / resistance;
+      slope = 1.0 + (v1 + 2.0 * v2 * (current - i0) + 3.0 * v3 * (current - i0) ** 2) / resistance;
       current = current - residual / slope;
     end
     frequency = tuning(current) + drift;

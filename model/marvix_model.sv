@@ -108,9 +108,11 @@ module marvix_model (
     cco_p.f0 = parameter_value("cco_p_f0_hz");
     cco_p.f1 = parameter_value("cco_p_f1_hz_per_a");
     cco_p.f2 = parameter_value("cco_p_f2_hz_per_a2");
+    cco_p.f3 = parameter_value("cco_p_f3_hz_per_a3");
     cco_p.v0 = parameter_value("cco_p_v0_v");
     cco_p.v1 = parameter_value("cco_p_v1_v_per_a");
     cco_p.v2 = parameter_value("cco_p_v2_v_per_a2");
+    cco_p.v3 = parameter_value("cco_p_v3_v_per_a3");
     cco_p.diffusion = parameter_value("cco_p_fm_noise_hz2_per_hz");
     cco_p.resistance = parameter_value("rin_p_ohm") + parameter_value("rsource_ohm");
     cco_p.gain = setting("cco_gain");
@@ -121,9 +123,11 @@ module marvix_model (
     cco_n.f0 = parameter_value("cco_n_f0_hz");
     cco_n.f1 = parameter_value("cco_n_f1_hz_per_a");
     cco_n.f2 = parameter_value("cco_n_f2_hz_per_a2");
+    cco_n.f3 = parameter_value("cco_n_f3_hz_per_a3");
     cco_n.v0 = parameter_value("cco_n_v0_v");
     cco_n.v1 = parameter_value("cco_n_v1_v_per_a");
     cco_n.v2 = parameter_value("cco_n_v2_v_per_a2");
+    cco_n.v3 = parameter_value("cco_n_v3_v_per_a3");
     cco_n.diffusion = parameter_value("cco_n_fm_noise_hz2_per_hz");
     cco_n.resistance = parameter_value("rin_n_ohm") + parameter_value("rsource_ohm");
     cco_n.gain = setting("cco_gain");

@@ -129,39 +129,73 @@ proc characterise::figures {log names} {
     return $result
 }
 
-# least-squares quadratic y = c0 + c1 d + c2 d^2 with d = x - x0
-proc characterise::quadratic {xs ys x0} {
-    if {[llength $xs] < 3 || [llength $xs] != [llength $ys]} {
-        error "a quadratic fit needs three or more points"
+# least-squares polynomial y = c0 + c1 d + ... + cn d^n with d = x - x0, by the normal equations
+# on a scaled d; returns the coefficients and the largest residual
+proc characterise::polynomial {xs ys x0 degree} {
+    set terms [expr {$degree + 1}]
+    if {[llength $xs] < $terms || [llength $xs] != [llength $ys]} {
+        error "a degree-$degree fit needs [expr {$degree + 1}] or more points"
     }
-    set s {0.0 0.0 0.0 0.0 0.0}
-    set t {0.0 0.0 0.0}
-    set scale [expr {max(abs([lindex $xs end] - $x0), abs([lindex $xs 0] - $x0))}]
-    foreach x $xs y $ys {
-        set d [expr {($x - $x0) / $scale}]
-        for {set k 0} {$k < 5} {incr k} {
-            lset s $k [expr {[lindex $s $k] + pow($d, $k)}]
+    set scale 0.0
+    foreach x $xs {
+        set scale [expr {max($scale, abs($x - $x0))}]
+    }
+    if {$scale == 0} {
+        error "the fit's points all lie at x0"
+    }
+    set matrix {}
+    for {set row 0} {$row < $terms} {incr row} {
+        set line {}
+        for {set column 0} {$column <= $terms} {incr column} {
+            set sum 0.0
+            foreach x $xs y $ys {
+                set d [expr {($x - $x0) / $scale}]
+                set sum [expr {$sum + pow($d, $row) * ($column < $terms ? pow($d, $column) : $y)}]
+            }
+            lappend line $sum
         }
-        for {set k 0} {$k < 3} {incr k} {
-            lset t $k [expr {[lindex $t $k] + $y * pow($d, $k)}]
+        lappend matrix $line
+    }
+
+    # Gaussian elimination with partial pivoting
+    for {set pivot 0} {$pivot < $terms} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < $terms} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} {
+                set best $row
+            }
+        }
+        if {[lindex $matrix $best $pivot] == 0} {
+            error "the fit is singular"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $best]
+        lset matrix $best $swap
+        for {set row 0} {$row < $terms} {incr row} {
+            if {$row == $pivot} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $row $pivot] / [lindex $matrix $pivot $pivot]}]
+            for {set column $pivot} {$column <= $terms} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $pivot $column]}]
+            }
         }
     }
-    # normal equations, Cramer's rule
-    lassign $s s0 s1 s2 s3 s4
-    lassign $t t0 t1 t2
-    set det [expr {$s0 * ($s2 * $s4 - $s3 * $s3) - $s1 * ($s1 * $s4 - $s3 * $s2) + $s2 * ($s1 * $s3 - $s2 * $s2)}]
-    if {$det == 0} {
-        error "the quadratic fit is singular"
+    set coefficients {}
+    for {set row 0} {$row < $terms} {incr row} {
+        lappend coefficients [expr {[lindex $matrix $row $terms] / [lindex $matrix $row $row] / pow($scale, $row)}]
     }
-    set c0 [expr {($t0 * ($s2 * $s4 - $s3 * $s3) - $s1 * ($t1 * $s4 - $s3 * $t2) + $s2 * ($t1 * $s3 - $s2 * $t2)) / $det}]
-    set c1 [expr {($s0 * ($t1 * $s4 - $t2 * $s3) - $t0 * ($s1 * $s4 - $s3 * $s2) + $s2 * ($s1 * $t2 - $t1 * $s2)) / $det}]
-    set c2 [expr {($s0 * ($s2 * $t2 - $s3 * $t1) - $s1 * ($s1 * $t2 - $t1 * $s2) + $t0 * ($s1 * $s3 - $s2 * $s2)) / $det}]
     set worst 0.0
     foreach x $xs y $ys {
-        set d [expr {($x - $x0) / $scale}]
-        set worst [expr {max($worst, abs($c0 + $c1 * $d + $c2 * $d * $d - $y))}]
+        set fitted 0.0
+        set k 0
+        foreach c $coefficients {
+            set fitted [expr {$fitted + $c * pow($x - $x0, $k)}]
+            incr k
+        }
+        set worst [expr {max($worst, abs($fitted - $y))}]
     }
-    list $c0 [expr {$c1 / $scale}] [expr {$c2 / $scale / $scale}] $worst
+    list $coefficients $worst
 }
 
 # Two rings, each fed at its top by nine DAC units through their switches and by Rin from a side
@@ -620,15 +654,19 @@ proc characterise::all {folder header netlist temperature {vtop_guess 0.53}} {
     foreach ring {p n} {
         set block [dict get $cco $ring]
         set i0 [dict get $block centre_current]
-        lassign [quadratic [dict get $block current] [dict get $block frequency] $i0] f0 f1 f2 ferror
-        lassign [quadratic [dict get $block current] [dict get $block vtop] $i0] v0 v1 v2 verror
+        lassign [polynomial [dict get $block current] [dict get $block frequency] $i0 3] fit ferror
+        lassign $fit f0 f1 f2 f3
+        lassign [polynomial [dict get $block current] [dict get $block vtop] $i0 3] fit verror
+        lassign $fit v0 v1 v2 v3
         dict set parameters cco_${ring}_i0_a $i0
         dict set parameters cco_${ring}_f0_hz $f0
         dict set parameters cco_${ring}_f1_hz_per_a $f1
         dict set parameters cco_${ring}_f2_hz_per_a2 $f2
+        dict set parameters cco_${ring}_f3_hz_per_a3 $f3
         dict set parameters cco_${ring}_v0_v $v0
         dict set parameters cco_${ring}_v1_v_per_a $v1
         dict set parameters cco_${ring}_v2_v_per_a2 $v2
+        dict set parameters cco_${ring}_v3_v_per_a3 $v3
         dict set parameters cco_${ring}_fm_noise_hz2_per_hz [diffusion [dict get $block centre_frequency] \
             $i0 [dict get $block centre_vtop] [dict get $block swing] [dict get $cco vt_v] $kelvin]
         dict set parameters rin_${ring}_ohm [dict get $block rin]

@@ -9,25 +9,30 @@ proc near {expected actual tolerance} {
     expr {abs($actual - $expected) <= $tolerance * max(abs($expected), 1e-30)}
 }
 
-# quadratic fit
+# polynomial fit
 
-test quadratic-known {a quadratic is fitted exactly, about its own centre} -body {
+test polynomial-known {a cubic is fitted exactly, about its own centre} -body {
     set xs {40e-6 60e-6 76e-6 90e-6 110e-6}
-    set ys [lmap x $xs {expr {19e6 + 0.11e12 * ($x - 76e-6) - 4e14 * ($x - 76e-6) ** 2}}]
-    lassign [characterise::quadratic $xs $ys 76e-6] c0 c1 c2 worst
-    list [near 19e6 $c0 1e-9] [near 0.11e12 $c1 1e-7] [near -4e14 $c2 1e-6] [expr {$worst < 1e-3}]
+    set ys [lmap x $xs {expr {19e6 + 0.11e12 * ($x - 76e-6) - 4e14 * ($x - 76e-6) ** 2 + 2e18 * ($x - 76e-6) ** 3}}]
+    lassign [characterise::polynomial $xs $ys 76e-6 3] fit worst
+    lassign $fit c0 c1 c2 c3
+    list [near 19e6 $c0 1e-9] [near 0.11e12 $c1 1e-6] [near -4e14 $c2 1e-5] [near 2e18 $c3 1e-4] [expr {$worst < 1e-3}]
+} -result {1 1 1 1 1}
+
+test polynomial-slope-sign {a falling line gives a negative slope and no higher terms} -body {
+    lassign [characterise::polynomial {1.0 2.0 3.0 4.0 5.0} {10.0 8.0 6.0 4.0 2.0} 3.0 3] fit
+    lassign $fit c0 c1 c2 c3
+    list [near 6.0 $c0 1e-12] [near -2.0 $c1 1e-12] [expr {abs($c2) < 1e-12}] [expr {abs($c3) < 1e-12}]
 } -result {1 1 1 1}
 
-test quadratic-slope-sign {a falling line gives a negative slope and no curvature} -body {
-    set xs {1.0 2.0 3.0 4.0 5.0}
-    set ys {10.0 8.0 6.0 4.0 2.0}
-    lassign [characterise::quadratic $xs $ys 3.0] c0 c1 c2
-    list [near 6.0 $c0 1e-12] [near -2.0 $c1 1e-12] [expr {abs($c2) < 1e-12}]
-} -result {1 1 1}
+test polynomial-residual {a point off the curve shows as the largest residual} -body {
+    lassign [characterise::polynomial {1.0 2.0 3.0 4.0 5.0} {1.0 4.0 9.0 16.0 25.5} 3.0 2] fit worst
+    expr {$worst > 0.1 && $worst < 0.5}
+} -result 1
 
-test quadratic-too-few {two points cannot fix a quadratic} -body {
-    characterise::quadratic {1.0 2.0} {1.0 2.0} 1.5
-} -returnCodes error -match glob -result {*three or more points*}
+test polynomial-too-few {three points cannot fix a cubic} -body {
+    characterise::polynomial {1.0 2.0 3.0} {1.0 2.0 3.0} 2.0 3
+} -returnCodes error -match glob -result {*needs 4 or more points*}
 
 # figures of a log
 

@@ -7,6 +7,9 @@ set root [file dirname $here]
 set cases [file join $here cases]
 file mkdir $cases
 set binary [file join $root build model model_bench]
+# the model's records are outputs, so they go to the build folder
+set records [file join $root build tests]
+file mkdir $records
 
 # linear rings and even taps, with every noise off unless a test sets it
 proc parameters {args} {
@@ -18,9 +21,11 @@ proc parameters {args} {
         dict set values cco_${ring}_f0_hz 19.2e6
         dict set values cco_${ring}_f1_hz_per_a 0.116e12
         dict set values cco_${ring}_f2_hz_per_a2 0
+        dict set values cco_${ring}_f3_hz_per_a3 0
         dict set values cco_${ring}_v0_v 0.53
         dict set values cco_${ring}_v1_v_per_a 1840
         dict set values cco_${ring}_v2_v_per_a2 0
+        dict set values cco_${ring}_v3_v_per_a3 0
         dict set values cco_${ring}_fm_noise_hz2_per_hz 0
     }
     foreach ring {a b} {
@@ -46,7 +51,7 @@ proc parameters {args} {
 }
 
 proc run_model {command parameters cycles args} {
-    set codes [file join $::cases model_codes.txt]
+    set codes [file join $::records model_codes.txt]
     file delete $codes $codes.peak
     exec {*}$command +params=$parameters +codes=$codes +cycles=$cycles +settle=256 {*}$args
     set channel [open $codes r]
@@ -139,7 +144,7 @@ test model-missing-parameter {a parameter file without a figure fails the run} -
 } -returnCodes error -match glob -result {*no sro_b_fh_hz*}
 
 test model-icarus {Icarus runs the same model to the same codes} -constraints {built icarus} -body {
-    set compiled [file join $::cases model_bench.vvp]
+    set compiled [file join $::records model_bench.vvp]
     exec iverilog -g2012 -o $compiled {*}[lsort [glob [file join $root model *.sv]]]
     set path [parameters cco_p_fm_noise_hz2_per_hz 2e3 cco_n_fm_noise_hz2_per_hz 2e3]
     lassign [run_model $binary $path 1024 +dc=0.5 +seed=3] verilator
