@@ -433,7 +433,7 @@ averages the vbp noise over eight pre-run ends, at about 1,000 CPU-s a corner; t
 takes one, so its gain noise moves with the instant at which the pre-run ends.
 
 The model then runs a -3 dBFS tone at 20.26 kHz (bin 83 of 65,536 samples, coherent) for SNDR and
-SFDR (`spectrum::analyse`), a -60 dBFS tone at the same bin for DR, the three DC levels for the
+SFDR (`spectrum::analyse`), a −60 dBFS tone at the same bin for DR, the three DC levels for the
 long-run mean codes, and 18 stability cases of 8,192 clocks, CCO and SRO gains each at 0.7, 1.0 and
 1.3 with half a clock of DAC delay, at -0.8 and +0.8 FS. Each record follows 512 settling clocks.
 DR is the power of a full-scale sine over the in-band noise and distortion at -60 dBFS, so it is
@@ -446,18 +446,23 @@ samples, slow and fast nominal only), from the schematic blocks and the extracte
 
 | point | SNDR (dB) | SFDR (dB) | DR (dB) | largest PFD phase (cycles) | code −0.8 / 0 / +0.8 FS | CPU-s |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt nominal | 66.17 | 78.92 | 69.48 | 730 (runs away at CCO and SRO gains +30%) | −2.11752 / 0.00002 / 2.11752 | 164.5 |
-| tt seeds 1 to 3 | 65.11 to 65.73 | 79.39 to 80.05 | 67.88 to 68.57 | – | – | – |
-| slow nominal | 65.90 | 80.04 | 69.51 | 692 (runs away at +30% and +30%) | −1.79807 / −0.00002 / 1.79808 | 155.8 |
-| fast nominal | 65.95 | 77.04 | 70.06 | 4.88 (at +30% and +30%) | −2.51738 / 0.00000 / 2.51738 | 157.6 |
+| tt nominal | 65.50 | 81.25 | 68.58 | 730 | −2.11752 / −0.00002 / 2.11752 | 152.0 |
+| tt seed 1 | 63.74 | 78.27 | 67.96 | 930 | −2.07323 / 0.01500 / 2.10324 | 154.1 |
+| tt seed 2 | 65.20 | 80.14 | 68.01 | 661 | −2.09789 / 0.01883 / 2.13545 | 154.6 |
+| tt seed 3 | 65.39 | 81.14 | 67.78 | 723 | −2.11391 / 0.01756 / 2.14909 | 152.2 |
+| slow nominal | 64.96 | 79.54 | 69.00 | 668 | −1.79836 / 0.00000 / 1.79834 | 147.2 |
+| fast nominal | 65.63 | 77.57 | 69.58 | 1.92 | −2.51735 / −0.00002 / 2.51736 | 148.0 |
 
-Four points ran side by side, so each deck's CPU time is that of a loaded machine. Against the
-loop table the model's codes at ±0.8 FS are 0.5% FS low at tt and slow and 0.4% FS low at fast.
-At tt the noiseless model gives 70.6 dB, the CCO phase diffusion alone (68.8 µVrms input-referred
-from the ring formula) 66.7 dB, the Rin and DAC thermal noise alone (21.7 µVrms) 69.8 dB and the
-bias gain noise alone (124 ppm) 69.0 dB, with one seed each. In the stability cases the PFD phase
-stays within 0.75 cycle at nominal CCO gain and reaches 0.97 to 1.00 cycle at CCO gain +30% with
-nominal SRO gain, because Kcco Idac is above its target (Blocks at every corner).
+Up to four points ran side by side, so each CPU time is that of a shared machine. Against the loop
+table the model's nominal codes at ±0.8 FS are 0.44 to 0.49% FS low at tt and 0.48% FS low at
+slow, and 0.29 to 0.36% FS low at fast. At tt nominal, with seeds 0 to 2, the noiseless model gives
+68.9 dB (69.0 dB with even taps and equal units), the CCO phase diffusion alone (68.8 µVrms
+input-referred from the ring formula) 65.7 to 65.9 dB, the Rin and DAC thermal noise alone
+(21.7 µVrms) 67.7 to 68.5 dB, the bias gain noise alone (124 ppm) 67.7 to 68.4 dB, and all of them
+65.5 to 65.6 dB. At the nominal points the PFD phase runs away only with both gains at +30% (at tt
+and slow; 1.9 cycles at fast) and stays within 0.93 cycle in the other cases, and at the tt seeds
+the CCO gain at +30% alone takes it to 0.99 to 4.9 cycles. Kcco Idac is above its target (Blocks at
+every corner).
 
 The bench uses the Verilator build. A 65,536-clock record (with 512 settling clocks) took 0.25
 CPU-s in Verilator 5.046 and 69 CPU-s in Icarus Verilog 13.0, so the model's share of a point is
