@@ -340,10 +340,11 @@ Stability with the built CCO gain
 ---------------------------------
 
 In the model's stability cases (each gain at 0.7, 1.0 and 1.3, half a clock of DAC delay, ±0.8 FS)
-the PFD phase ran away with both gains at +30% at tt (730 cycles) and slow (692 cycles) and reached
-4.9 cycles at fast, and it reached 0.97 to 1.00 cycle at tt with the CCO gain alone at +30%. The
-cause is the CCO gain of the build, Kcco Idac about 0.9 MHz a unit at tt against the 0.72 MHz that
-the loop budget sets. No fix is taken yet; the cco_gain row is open for the same reason.
+the PFD phase ran away with both gains at +30% at the tt and slow nominal points (730 and 668
+cycles) and reached 1.9 cycles at fast, and at the tt seeds the CCO gain at +30% alone took it to
+0.99 to 4.9 cycles. The cause is the CCO gain of the build, Kcco Idac about 0.9 MHz a unit at tt
+against the 0.72 MHz that the loop budget sets. No fix is taken yet; the cco_gain row is open for
+the same reason.
 
 SRO characterisation at a 0.5 ns step ceiling
 ---------------------------------------------

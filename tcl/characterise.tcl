@@ -102,7 +102,8 @@ proc characterise::run_deck {folder title header netlist body {cells {}}} {
 # every named figure must be printed once as a finite number, because a failed measure keeps an old value
 proc characterise::figures {log names} {
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(\S+)\s+failed!?} $line -> name] || [regexp {^Error: measure\s+(\S+)} $line -> name]} {
+        if {[regexp -nocase {^\s*\.?meas\S*\s+\S+\s+(\S+)\s.*failed!} $line -> name]
+                || [regexp {^Error: measure\s+(\S+)} $line -> name]} {
             error "measure $name failed"
         }
     }

@@ -53,8 +53,12 @@ test figures-empty {an empty echo fails, as a measure that never ran leaves it} 
 } -returnCodes error -match glob -result {*printed no vbp_v*}
 
 test figures-failed-measure {a failed measure fails even when an old value is printed} -body {
-    characterise::figures "meas tran t1p0 when v(outp)=0.6 rise=1 td=1u\nt1p0 failed!\nf_p0 = 1.9e7\n" {f_p0}
-} -returnCodes error -match glob -result {*t1p0 failed*}
+    characterise::figures " meas tran t1p0 when v(outp)=0.6 rise=1 td=1u failed!\nf_p0 = 1.9e7\n" {f_p0}
+} -returnCodes error -match glob -result {*measure t1p0 failed*}
+
+test figures-measure-error {an out-of-interval measure fails} -body {
+    characterise::figures "Error: measure  tx  when(WHEN) : out of interval\ntx_v = 1.0\n" {tx_v}
+} -returnCodes error -match glob -result {*measure tx failed*}
 
 test figures-nan {a figure of nan fails} -body {
     characterise::figures "f_p0 = nan\n" {f_p0}
