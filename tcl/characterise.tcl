@@ -324,29 +324,35 @@ proc characterise::cco {folder header netlist vbp} {
     return $result
 }
 
-# One SRO with sampler loads on every tap and its leg biases held at the bias block's values, at
-# fH and then at fL; the 18 crossings of a period in ring order at the flip-flop's D threshold, as
-# the sro bench measures them. Both of the model's SROs take its figures.
-proc characterise::sro {folder header netlist vbn vbc {fh_start 0.25e-6} {fl_start 0.75e-6} {stop 3.3e-6}} {
+# Both SROs with sampler loads on every tap and their leg biases held at the bias block's values,
+# at fH and then at fL. In each window every tap's first rising and falling crossing of the
+# flip-flop's D threshold is taken, which spans one period wherever the ring stands when the
+# window opens, and the earliest crossing's next one of the same edge gives the period, so a
+# window lasts a little over one period.
+proc characterise::sro {folder header netlist vbn vbc {fh_start 0.25e-6} {fl_start 0.6e-6} {stop 2.0e-6}} {
     set body "vdd vdd 0 {vdd}\n"
     append body "vbiasn vbn 0 $vbn\n"
     append body "vbiasc vbc 0 $vbc\n"
     append body "venable enable_source 0 pwl(0 0 15n 0 16n {vdd})\n"
     append body "renable enable_source en 1k\n"
-    set low_at [expr {$fl_start - 0.1e-6}]
+    set low_at [expr {$fl_start - 0.15e-6}]
     append body "vcontrol control_source 0 pwl(0 0 5n {vdd} $low_at {vdd} [expr {$low_at + 0.1e-9}] 0)\n"
-    append body "xdrive ctl control_source vdd 0 sg13g2_buf_4\n"
-    set taps {}
-    for {set tap 0} {$tap < 9} {incr tap} {
-        lappend taps ph$tap
-        append body "xload$tap q$tap 0 ph$tap vdd vdd 0 sg13g2_dfrbpq_1\n"
+    set saves {}
+    foreach ring {a b} {
+        append body "xdrive$ring ctl$ring control_source vdd 0 sg13g2_buf_4\n"
+        set taps {}
+        for {set tap 0} {$tap < 9} {incr tap} {
+            lappend taps ${ring}ph$tap
+            append body "xload${ring}$tap q${ring}$tap 0 ${ring}ph$tap vdd vdd 0 sg13g2_dfrbpq_1\n"
+            lappend saves v(${ring}ph$tap)
+        }
+        append body "xsro$ring ctl$ring [join $taps] vbn vbc en vdd 0 sro\n"
     }
-    append body "xsro ctl [join $taps] vbn vbc en vdd 0 sro\n"
     # D threshold of the flip-flop, master transparent with the clock held low
     append body "vdthr dthr 0 pwl(0 0 $stop {vdd})\n"
     append body "xthr qthr 0 dthr vdd vdd 0 sg13g2_dfrbpq_1\n"
     append body ".options reltol=1e-3\n"
-    append body ".save v(dthr) v(xthr.db) v(vdd) [join [lmap tap $taps {string cat v( $tap )}]]\n"
+    append body ".save v(dthr) v(xthr.db) v(vdd) [join $saves]\n"
     append body ".tran 0.1n $stop 0 0.25n\n"
     append body ".control\nrun\n"
     append body "meas tran vsupply find v(vdd) at=10n\n"
@@ -355,30 +361,39 @@ proc characterise::sro {folder header netlist vbn vbc {fh_start 0.25e-6} {fl_sta
     append body "echo \"vth_d_v = \$&vth\"\n"
     set names {vth_d_v}
     set ends {}
-    foreach {band from until} [list h $fh_start $low_at l $fl_start $stop] {
-        append body "meas tran t0$band when v(ph0)=\$&vth rise=1 td=$from\n"
-        append body "let tprev = t0$band\n"
-        set index 0
-        foreach tap {1 2 3 4 5 6 7 8 0 1 2 3 4 5 6 7 8 0} {
-            append body "meas tran tk${band}$index when v(ph$tap)=\$&vth cross=1 td=\$&tprev\n"
-            append body "let c$index = tk${band}$index - t0$band\n"
-            append body "let tprev = tk${band}$index\n"
-            incr index
-        }
-        append body "let period = tprev - t0$band\n"
-        append body "let f$band = 1 / period\n"
-        append body "echo \"f$band = \$&f$band\"\n"
-        append body "echo \"tend$band = \$&tprev\"\n"
-        lappend names f$band tend$band
-        lappend ends tend$band $until
-        for {set index 0} {$index < 18} {incr index} {
-            append body "let phase = c$index / period\n"
-            append body "echo \"c${band}$index = \$&phase\"\n"
-            lappend names c${band}$index
+    foreach ring {a b} {
+        foreach {band from until} [list h $fh_start $low_at l $fl_start $stop] {
+            set key ${ring}$band
+            append body "let times = vector(18)\n"
+            set index 0
+            foreach edge {rise fall} {
+                for {set tap 0} {$tap < 9} {incr tap} {
+                    append body "meas tran t${key}_${edge}$tap when v(${ring}ph$tap)=\$&vth $edge=1 td=$from\n"
+                    append body "let times\[$index\] = t${key}_${edge}$tap\n"
+                    append body "echo \"t${key}_${edge}$tap = \$&t${key}_${edge}$tap\"\n"
+                    lappend names t${key}_${edge}$tap
+                    incr index
+                }
+            }
+            append body "let first = vecmin(times)\n"
+            set index 0
+            foreach edge {rise fall} {
+                for {set tap 0} {$tap < 9} {incr tap} {
+                    append body "if times\[$index\] = first\n"
+                    append body "  meas tran tnext$key when v(${ring}ph$tap)=\$&vth $edge=2 td=$from\n"
+                    append body "end\n"
+                    incr index
+                }
+            }
+            append body "let period$key = tnext$key - first\n"
+            append body "echo \"period$key = \$&period$key\"\n"
+            append body "echo \"tend$key = \$&tnext$key\"\n"
+            lappend names period$key tend$key
+            lappend ends tend$key $until
         }
     }
     append body "quit\n.endc"
-    lassign [run_deck $folder "sro characterisation at fH and fL" $header $netlist $body \
+    lassign [run_deck $folder "sro characterisation, both rings at fH and fL" $header $netlist $body \
         {sg13g2_dfrbpq_1 sg13g2_buf_4}] log cpu
     set values [figures $log $names]
     foreach {name end} $ends {
@@ -386,24 +401,53 @@ proc characterise::sro {folder header netlist vbn vbc {fh_start 0.25e-6} {fl_sta
             error "an SRO period ran past its window: $name [dict get $values $name] s against $end s"
         }
     }
-    set result [dict create cpu_s $cpu vth_v [dict get $values vth_d_v] fl [dict get $values fl] \
-        fh [dict get $values fh]]
-    # the model takes one set of crossings, the mean of the two bands
-    set crossings {}
-    for {set index 0} {$index < 18} {incr index} {
-        set low [dict get $values cl$index]
-        set high [dict get $values ch$index]
-        if {$index > 0 && ($low <= [dict get $values cl[expr {$index - 1}]] \
-                || $high <= [dict get $values ch[expr {$index - 1}]])} {
-            error "the SRO crossings are out of ring order at $index"
+    set result [dict create cpu_s $cpu vth_v [dict get $values vth_d_v]]
+    foreach ring {a b} {
+        set bands {}
+        foreach band {h l} {
+            set key ${ring}$band
+            set period [dict get $values period$key]
+            if {!($period > 0)} {
+                error "SRO $ring: no period at f$band"
+            }
+            set crossings [crossing_phases [dict get $values] $key $period]
+            dict set bands $band [dict create frequency [expr {1.0 / $period}] crossings $crossings]
         }
-        lappend crossings [expr {($low + $high) / 2.0}]
+        dict set result $ring fh [dict get $bands h frequency]
+        dict set result $ring fl [dict get $bands l frequency]
+        # the model takes one set of crossings, the mean of the two bands
+        dict set result $ring crossings [lmap low [dict get $bands l crossings] high [dict get $bands h crossings] {
+            expr {($low + $high) / 2.0}
+        }]
     }
-    if {abs([lindex $crossings end] - 1.0) > 1e-9} {
-        error "the last SRO crossing is not the period's end"
-    }
-    dict set result crossings $crossings
     return $result
+}
+
+# The 18 crossings of one window as fractions of a period after the rising crossing of ph0, in
+# ring order (ph1 to ph8, ph0, ph1 to ph8, ph0), the last at exactly 1. Each stage follows the one
+# before it, so sorted by phase the taps must run 1, 2, ..., 8, 0 twice.
+proc characterise::crossing_phases {values key period} {
+    set reference [dict get $values t${key}_rise0]
+    set rows {}
+    foreach edge {rise fall} {
+        for {set tap 0} {$tap < 9} {incr tap} {
+            set offset [expr {([dict get $values t${key}_${edge}$tap] - $reference) / $period}]
+            set phase [expr {$offset - floor($offset)}]
+            if {$edge eq "rise" && $tap == 0} {
+                set phase 1.0
+            }
+            lappend rows [list $phase $tap]
+        }
+    }
+    set rows [lsort -real -index 0 $rows]
+    set index 0
+    foreach row $rows {
+        if {[lindex $row 1] != ($index + 1) % 9} {
+            error "the crossings at $key are out of ring order: [lmap row $rows {lindex $row 1}]"
+        }
+        incr index
+    }
+    lmap row $rows {lindex $row 0}
 }
 
 # The bias block with the DAC array as its load, run until its loop has settled; the node
@@ -674,10 +718,10 @@ proc characterise::all {folder header netlist temperature {vtop_guess 0.53}} {
         dict set result fit $ring [dict create frequency_error_hz $ferror vtop_error_v $verror]
     }
     foreach ring {a b} {
-        dict set parameters sro_${ring}_fl_hz [dict get $sro fl]
-        dict set parameters sro_${ring}_fh_hz [dict get $sro fh]
+        dict set parameters sro_${ring}_fl_hz [dict get $sro $ring fl]
+        dict set parameters sro_${ring}_fh_hz [dict get $sro $ring fh]
         set index 0
-        foreach crossing [dict get $sro crossings] {
+        foreach crossing [dict get $sro $ring crossings] {
             dict set parameters sro_${ring}_crossing$index $crossing
             incr index
         }

@@ -96,6 +96,53 @@ test noise-groups-garbled {a contribution that is not a number fails} -body {
     characterise::noise_groups "inoise_total_n.xrin.xr1 = 3.0e-0x6\n" inoise_total {n.xrin.* rin}
 } -returnCodes error -match glob -result {*not a number*}
 
+# SRO crossings
+
+# crossing times of one window that opens between two crossings, from phases in ring order
+proc window_times {phases period opened} {
+    set values {}
+    set taps {1 2 3 4 5 6 7 8 0 1 2 3 4 5 6 7 8 0}
+    # ph0 rises at 0 and the first half of the list's crossings fall on the other edge
+    set edges [concat [lrepeat 8 rise] fall [lrepeat 8 fall] rise]
+    foreach phase $phases tap $taps edge $edges {
+        set time [expr {$phase * $period}]
+        if {$time <= $opened} {
+            set time [expr {$time + $period}]
+        }
+        dict set values tx_${edge}$tap $time
+    }
+    return $values
+}
+
+set uneven {0.05 0.11 0.16 0.23 0.28 0.34 0.39 0.45 0.5 0.56 0.61 0.67 0.72 0.78 0.83 0.89 0.94 1.0}
+
+test crossings-any-start {a window opening anywhere gives the phases from the ph0 rise, in ring order} -body {
+    set result {}
+    foreach opened {-1e-9 0.3e-6 0.77e-6} {
+        set values [window_times $::uneven 0.8e-6 $opened]
+        set phases [characterise::crossing_phases $values x 0.8e-6]
+        lappend result [expr {[llength $phases] == 18}]
+        foreach want $::uneven got $phases {
+            if {abs($want - $got) > 1e-9} {
+                lappend result "$want $got"
+            }
+        }
+    }
+    return $result
+} -result {1 1 1}
+
+test crossings-out-of-order {two exchanged taps fail} -body {
+    set values [window_times $::uneven 0.8e-6 0.3e-6]
+    set rise3 [dict get $values tx_rise3]
+    dict set values tx_rise3 [dict get $values tx_rise4]
+    dict set values tx_rise4 $rise3
+    characterise::crossing_phases $values x 0.8e-6
+} -returnCodes error -match glob -result {*out of ring order*}
+
+test crossings-wrong-period {a period read at half its length folds the crossings out of order} -body {
+    characterise::crossing_phases [window_times $::uneven 0.8e-6 0.3e-6] x 0.4e-6
+} -returnCodes error -match glob -result {*out of ring order*}
+
 # ring formula
 
 test diffusion-known {white FM from the ring formula with the noise bench's Vchar} -body {
