@@ -352,5 +352,6 @@ SRO characterisation at a 0.5 ns step ceiling
 To characterise both SROs within the model bench's time, the SRO deck was run with both rings at a
 0.5 ns step ceiling. On the nominal tt build fH moved by 0.015% and no crossing by more than 1e-4
 of a period against 0.25 ns, but in two of three tt mismatch samples the transient stopped with
-'Timestep too small' at an inner node of a load flip-flop. The deck is back at 0.25 ns with one
-ring, whose figures both SROs of the model take.
+'Timestep too small' at an inner node of a load flip-flop. The deck is back at 0.25 ns, and both rings
+fit in the bench's time because each window now starts at whichever tap crosses first and lasts a
+little over one period, where waiting for ph0 made it up to two.

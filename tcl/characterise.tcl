@@ -328,8 +328,8 @@ proc characterise::cco {folder header netlist vbp} {
 # at fH and then at fL. In each window every tap's first rising and falling crossing of the
 # flip-flop's D threshold is taken, which spans one period wherever the ring stands when the
 # window opens, and the earliest crossing's next one of the same edge gives the period, so a
-# window lasts a little over one period.
-proc characterise::sro {folder header netlist vbn vbc {fh_start 0.25e-6} {fl_start 0.6e-6} {stop 2.0e-6}} {
+# window lasts a little over one period. The windows hold fH down to 1.9 MHz and fL down to 0.78 MHz.
+proc characterise::sro {folder header netlist vbn vbc {fh_start 0.25e-6} {fl_start 0.95e-6} {stop 2.35e-6}} {
     set body "vdd vdd 0 {vdd}\n"
     append body "vbiasn vbn 0 $vbn\n"
     append body "vbiasc vbc 0 $vbc\n"

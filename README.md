@@ -392,7 +392,7 @@ delay.
 
 | block | file | behaviour |
 | --- | --- | --- |
-| CCO | `cco.sv` | phase in CCO cycles, integrating f(I) of the top current I; I = Idac + (v_side − Vtop(I)) / (Rin + Rsource), solved by Newton at each node solve, with f(I) and Vtop(I) quadratics fitted to the characterised ring, so the ring's own slope r_ring is carried; a tap is an integer crossing of the phase |
+| CCO | `cco.sv` | phase in CCO cycles, integrating f(I) of the top current I; I = Idac + (v_side − Vtop(I)) / (Rin + Rsource), solved by Newton at each node solve, with f(I) and Vtop(I) cubics fitted to the characterised ring, so the ring's own slope r_ring is carried; a tap is an integer crossing of the phase |
 | PFD | `pfd.sv` | tri-state: a tap of CCO_P sets UP or clears DN, a tap of CCO_N sets DN or clears UP |
 | SRO | `sro.sv` | phase in SRO cycles at fL, or fH while its PFD output is high; stage k toggles at crossings k − 1 and k + 8 of the 18 characterised crossing phases of a period |
 | sampler | `sampler.sv` | nine stage levels sampled at the rising edge, XOR with the previous sample |
@@ -417,18 +417,18 @@ with the procs of `tcl/characterise.tcl`, writes the parameter file and runs the
 `make model` into `build/model/`. Its decks hold signoff's header and netlist, so the DAC array is
 the extracted one.
 
-| deck | circuit | figures | CPU-s at tt |
+| deck | circuit | figures | CPU-s at tt and its seeds |
 | --- | --- | --- | --- |
-| bias | bias block with the array as its load, 2.2 µs transient, then .noise after a 2.2 µs pre-run | vbp, vbn, vbc, vbp noise | 44 |
-| cco | both rings, each fed by nine DAC units with their switches and by Rin from a side voltage stepped over 0.2, 0.4, 0.6, 0.8 and 1.0 V, vbp held | f, Vtop and current at five levels a ring, Rin, tap swing, the ring NMOS threshold | 36 to 41 |
-| sro | one SRO with a flip-flop on every tap, vbn and vbc held, at fH and then at fL | fL, fH, the 18 crossings of a period at the flip-flop's D threshold | 72 to 86 |
+| bias | bias block with the array as its load, 2.2 µs transient, then .noise after a 2.2 µs pre-run | vbp, vbn, vbc, vbp noise | 38 to 40 |
+| cco | both rings, each fed by nine DAC units with their switches and by Rin from a side voltage stepped over 0.2, 0.4, 0.6, 0.8 and 1.0 V, vbp held | f, Vtop and current at five levels a ring, Rin, tap swing, the ring NMOS threshold | 33 to 36 |
+| sro | both SROs with a flip-flop on every tap, vbn and vbc held, at fH and then at fL, 2.35 µs | fL, fH and the 18 crossings of a period of each ring at the flip-flop's D threshold | 95 to 104 |
 | dac | the array, both outputs at the rings' top voltage, vbp held | the 18 unit currents, gm/Id | 0.6 |
 | thermal | rin and the array at the balanced code | Rin and DAC noise in 250 kHz | 0.6 |
 
-Both SROs of the model take the one characterised ring. A difference between the two SROs is
-suppressed by the first integrator, and a second ring costs about 80 CPU-s (at a 0.5 ns step
-ceiling both rings cost 85 CPU-s, but the deck stopped at a load flip-flop in two of three mismatch
-samples). The noise bench
+In each SRO window every tap's first rising and falling crossing is taken, which spans one period
+wherever the ring stands when the window opens, and the earliest crossing's next one of the same
+edge gives the period, so a window lasts a little over one period and both rings fit in 2.35 µs. The
+model takes the mean of each crossing's phase at fL and at fH. The noise bench
 averages the vbp noise over eight pre-run ends, at about 1,000 CPU-s a corner; the model bench
 takes one, so its gain noise moves with the instant at which the pre-run ends.
 
@@ -446,23 +446,24 @@ samples, slow and fast nominal only), from the schematic blocks and the extracte
 
 | point | SNDR (dB) | SFDR (dB) | DR (dB) | largest PFD phase (cycles) | code −0.8 / 0 / +0.8 FS | CPU-s |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt nominal | 65.50 | 81.25 | 68.58 | 730 | −2.11752 / −0.00002 / 2.11752 | 152.0 |
-| tt seed 1 | 63.74 | 78.27 | 67.96 | 930 | −2.07323 / 0.01500 / 2.10324 | 154.1 |
-| tt seed 2 | 65.20 | 80.14 | 68.01 | 661 | −2.09789 / 0.01883 / 2.13545 | 154.6 |
-| tt seed 3 | 65.39 | 81.14 | 67.78 | 723 | −2.11391 / 0.01756 / 2.14909 | 152.2 |
-| slow nominal | 64.96 | 79.54 | 69.00 | 668 | −1.79836 / 0.00000 / 1.79834 | 147.2 |
-| fast nominal | 65.63 | 77.57 | 69.58 | 1.92 | −2.51735 / −0.00002 / 2.51736 | 148.0 |
+| tt nominal | 65.48 | 79.29 | 68.71 | 724 | −2.11751 / −0.00002 / 2.11755 | 168.9 |
+| tt seed 1 | 64.28 | 78.66 | 66.50 | 929 | −2.07323 / 0.01503 / 2.10316 | 179.0 |
+| tt seed 2 | 64.66 | 76.29 | 67.03 | 717 | −2.09782 / 0.01872 / 2.13536 | 176.6 |
+| tt seed 3 | 64.91 | 78.76 | 68.54 | 685 | −2.11397 / 0.01759 / 2.14912 | 179.5 |
+| slow nominal | 65.25 | 76.95 | 69.09 | 671 | −1.79837 / 0.00002 / 1.79836 | 158.9 |
+| fast nominal | 65.07 | 76.01 | 70.29 | 3.08 | −2.51732 / −0.00002 / 2.51733 | 168.9 |
 
 Up to four points ran side by side, so each CPU time is that of a shared machine. Against the loop
 table the model's nominal codes at ±0.8 FS are 0.44 to 0.49% FS low at tt and 0.48% FS low at
-slow, and 0.29 to 0.36% FS low at fast. At tt nominal, with seeds 0 to 2, the noiseless model gives
-68.9 dB (69.0 dB with even taps and equal units), the CCO phase diffusion alone (68.8 µVrms
-input-referred from the ring formula) 65.7 to 65.9 dB, the Rin and DAC thermal noise alone
-(21.7 µVrms) 67.7 to 68.5 dB, the bias gain noise alone (124 ppm) 67.7 to 68.4 dB, and all of them
-65.5 to 65.6 dB. At the nominal points the PFD phase runs away only with both gains at +30% (at tt
-and slow; 1.9 cycles at fast) and stays within 0.93 cycle in the other cases, and at the tt seeds
-the CCO gain at +30% alone takes it to 0.99 to 4.9 cycles. Kcco Idac is above its target (Blocks at
-every corner).
+slow, and 0.29 to 0.36% FS low at fast. At tt nominal five noise seeds give 65.3 to 65.7 dB of
+SNDR and 79.3 to 81.5 dB of SFDR, so the worst spur moves by about 2 dB between equally valid
+records. With seeds 0 to 2 the noiseless model gives 68.9 dB (69.0 dB with even taps and equal
+units), the CCO phase diffusion alone (68.8 µVrms input-referred from the ring formula) 65.7 to
+65.9 dB, the Rin and DAC thermal noise alone (21.7 µVrms) 67.7 to 68.5 dB, the bias gain noise
+alone (124 ppm) 67.7 to 68.4 dB, and all of them 65.5 to 65.6 dB (these breakdown runs took both
+SROs from one ring). The PFD phase runs away with both gains at +30% at tt and slow and reaches
+3.1 cycles there at fast; with the CCO gain alone at +30% it reaches 0.97 cycle at tt nominal and
+1.02 to 1.94 cycles at the tt seeds. Kcco Idac is above its target (Blocks at every corner).
 
 The bench uses the Verilator build. A 65,536-clock record (with 512 settling clocks) took 0.25
 CPU-s in Verilator 5.046 and 69 CPU-s in Icarus Verilog 13.0, so the model's share of a point is
