@@ -336,3 +336,39 @@ In a scratch run with tiny windows and three slots, a point that ended a run gav
 before the runs that continue from it had said that they wait, so a run of lower priority from
 another point took the slot first and the longest chain waited. A point now registers every run
 that has become ready before it releases the slots that its ended runs held.
+
+Bias noise with an input that does not reach vbp
+------------------------------------------------
+
+The model bench's first .noise of the bias block took a voltage source with no path to vbp as its
+input. onoise_total was right (44 uV), but the rppd resistors' own contributions came out at 1e4
+to 1e5 V, since ngspice scales them by the gain to that input, and the grouped bias noise read
+7.7e10 uV. The deck now takes the reference current source, which reaches vbp, as the input.
+
+Node voltages after a noise analysis of an oscillating block
+------------------------------------------------------------
+
+.noise keeps no node voltage, and with ``optran`` set every later operating point (an ``op`` to
+read vbp, or the noise analysis after it) repeats the whole pre-run, which doubled the bias deck's
+CPU time. The deck now reads vbp, vbn and vbc as averages over the last 0.3 us of a transient of
+its own, then runs the pre-run and .noise once.
+
+Stability with the built CCO gain
+---------------------------------
+
+In the model's stability cases (each gain at 0.7, 1.0 and 1.3, half a clock of DAC delay, ±0.8 FS)
+the PFD phase ran away with both gains at +30% at the tt and slow nominal points (730 and 668
+cycles) and reached 1.9 cycles at fast, and at the tt seeds the CCO gain at +30% alone took it to
+0.99 to 4.9 cycles. The cause is the CCO gain of the build, Kcco Idac about 0.9 MHz a unit at tt
+against the 0.72 MHz that the loop budget sets. No fix is taken yet; the cco_gain row is open for
+the same reason.
+
+SRO characterisation at a 0.5 ns step ceiling
+---------------------------------------------
+
+To characterise both SROs within the model bench's time, the SRO deck was run with both rings at a
+0.5 ns step ceiling. On the nominal tt build fH moved by 0.015% and no crossing by more than 1e-4
+of a period against 0.25 ns, but in two of three tt mismatch samples the transient stopped with
+'Timestep too small' at an inner node of a load flip-flop. The deck is back at 0.25 ns, and both rings
+fit in the bench's time because each window now starts at whichever tap crosses first and lasts a
+little over one period, where waiting for ph0 made it up to two.

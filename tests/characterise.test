@@ -9,25 +9,30 @@ proc near {expected actual tolerance} {
     expr {abs($actual - $expected) <= $tolerance * max(abs($expected), 1e-30)}
 }
 
-# quadratic fit
+# polynomial fit
 
-test quadratic-known {a quadratic is fitted exactly, about its own centre} -body {
+test polynomial-known {a cubic is fitted exactly, about its own centre} -body {
     set xs {40e-6 60e-6 76e-6 90e-6 110e-6}
-    set ys [lmap x $xs {expr {19e6 + 0.11e12 * ($x - 76e-6) - 4e14 * ($x - 76e-6) ** 2}}]
-    lassign [characterise::quadratic $xs $ys 76e-6] c0 c1 c2 worst
-    list [near 19e6 $c0 1e-9] [near 0.11e12 $c1 1e-7] [near -4e14 $c2 1e-6] [expr {$worst < 1e-3}]
+    set ys [lmap x $xs {expr {19e6 + 0.11e12 * ($x - 76e-6) - 4e14 * ($x - 76e-6) ** 2 + 2e18 * ($x - 76e-6) ** 3}}]
+    lassign [characterise::polynomial $xs $ys 76e-6 3] fit worst
+    lassign $fit c0 c1 c2 c3
+    list [near 19e6 $c0 1e-9] [near 0.11e12 $c1 1e-6] [near -4e14 $c2 1e-5] [near 2e18 $c3 1e-4] [expr {$worst < 1e-3}]
+} -result {1 1 1 1 1}
+
+test polynomial-slope-sign {a falling line gives a negative slope and no higher terms} -body {
+    lassign [characterise::polynomial {1.0 2.0 3.0 4.0 5.0} {10.0 8.0 6.0 4.0 2.0} 3.0 3] fit
+    lassign $fit c0 c1 c2 c3
+    list [near 6.0 $c0 1e-12] [near -2.0 $c1 1e-12] [expr {abs($c2) < 1e-12}] [expr {abs($c3) < 1e-12}]
 } -result {1 1 1 1}
 
-test quadratic-slope-sign {a falling line gives a negative slope and no curvature} -body {
-    set xs {1.0 2.0 3.0 4.0 5.0}
-    set ys {10.0 8.0 6.0 4.0 2.0}
-    lassign [characterise::quadratic $xs $ys 3.0] c0 c1 c2
-    list [near 6.0 $c0 1e-12] [near -2.0 $c1 1e-12] [expr {abs($c2) < 1e-12}]
-} -result {1 1 1}
+test polynomial-residual {a point off the curve shows as the largest residual} -body {
+    lassign [characterise::polynomial {1.0 2.0 3.0 4.0 5.0} {1.0 4.0 9.0 16.0 25.5} 3.0 2] fit worst
+    expr {$worst > 0.1 && $worst < 0.5}
+} -result 1
 
-test quadratic-too-few {two points cannot fix a quadratic} -body {
-    characterise::quadratic {1.0 2.0} {1.0 2.0} 1.5
-} -returnCodes error -match glob -result {*three or more points*}
+test polynomial-too-few {three points cannot fix a cubic} -body {
+    characterise::polynomial {1.0 2.0 3.0} {1.0 2.0 3.0} 2.0 3
+} -returnCodes error -match glob -result {*needs 4 or more points*}
 
 # figures of a log
 
@@ -48,8 +53,12 @@ test figures-empty {an empty echo fails, as a measure that never ran leaves it} 
 } -returnCodes error -match glob -result {*printed no vbp_v*}
 
 test figures-failed-measure {a failed measure fails even when an old value is printed} -body {
-    characterise::figures "meas tran t1p0 when v(outp)=0.6 rise=1 td=1u\nt1p0 failed!\nf_p0 = 1.9e7\n" {f_p0}
-} -returnCodes error -match glob -result {*t1p0 failed*}
+    characterise::figures " meas tran t1p0 when v(outp)=0.6 rise=1 td=1u failed!\nf_p0 = 1.9e7\n" {f_p0}
+} -returnCodes error -match glob -result {*measure t1p0 failed*}
+
+test figures-measure-error {an out-of-interval measure fails} -body {
+    characterise::figures "Error: measure  tx  when(WHEN) : out of interval\ntx_v = 1.0\n" {tx_v}
+} -returnCodes error -match glob -result {*measure tx failed*}
 
 test figures-nan {a figure of nan fails} -body {
     characterise::figures "f_p0 = nan\n" {f_p0}
@@ -86,6 +95,53 @@ test noise-groups-empty {a log without contributions fails} -body {
 test noise-groups-garbled {a contribution that is not a number fails} -body {
     characterise::noise_groups "inoise_total_n.xrin.xr1 = 3.0e-0x6\n" inoise_total {n.xrin.* rin}
 } -returnCodes error -match glob -result {*not a number*}
+
+# SRO crossings
+
+# crossing times of one window that opens between two crossings, from phases in ring order
+proc window_times {phases period opened} {
+    set values {}
+    set taps {1 2 3 4 5 6 7 8 0 1 2 3 4 5 6 7 8 0}
+    # ph0 rises at 0 and the first half of the list's crossings fall on the other edge
+    set edges [concat [lrepeat 8 rise] fall [lrepeat 8 fall] rise]
+    foreach phase $phases tap $taps edge $edges {
+        set time [expr {$phase * $period}]
+        if {$time <= $opened} {
+            set time [expr {$time + $period}]
+        }
+        dict set values tx_${edge}$tap $time
+    }
+    return $values
+}
+
+set uneven {0.05 0.11 0.16 0.23 0.28 0.34 0.39 0.45 0.5 0.56 0.61 0.67 0.72 0.78 0.83 0.89 0.94 1.0}
+
+test crossings-any-start {a window opening anywhere gives the phases from the ph0 rise, in ring order} -body {
+    set result {}
+    foreach opened {-1e-9 0.3e-6 0.77e-6} {
+        set values [window_times $::uneven 0.8e-6 $opened]
+        set phases [characterise::crossing_phases $values x 0.8e-6]
+        lappend result [expr {[llength $phases] == 18}]
+        foreach want $::uneven got $phases {
+            if {abs($want - $got) > 1e-9} {
+                lappend result "$want $got"
+            }
+        }
+    }
+    return $result
+} -result {1 1 1}
+
+test crossings-out-of-order {two exchanged taps fail} -body {
+    set values [window_times $::uneven 0.8e-6 0.3e-6]
+    set rise3 [dict get $values tx_rise3]
+    dict set values tx_rise3 [dict get $values tx_rise4]
+    dict set values tx_rise4 $rise3
+    characterise::crossing_phases $values x 0.8e-6
+} -returnCodes error -match glob -result {*out of ring order*}
+
+test crossings-wrong-period {a period read at half its length folds the crossings out of order} -body {
+    characterise::crossing_phases [window_times $::uneven 0.8e-6 0.3e-6] x 0.4e-6
+} -returnCodes error -match glob -result {*out of ring order*}
 
 # ring formula
 
