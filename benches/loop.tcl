@@ -221,6 +221,15 @@ proc write_state {folder} {
     return $path
 }
 
+# a job of another program in a slot of the loop, such as the model's characterisation; it writes
+# its own files in its folder
+proc start_command {folder command} {
+    foreach file {done run.log cpu.txt} {
+        file delete [file join $folder $file]
+    }
+    exec bash -c "cd [list $folder] && { time -p $command > run.log 2>&1 ; } 2> cpu.txt; echo \$? > done" &
+}
+
 proc start_ngspice {folder} {
     foreach file {done digital.txt wave.txt taps.txt state.txt cpu.txt} {
         file delete [file join $folder $file]
@@ -228,12 +237,10 @@ proc start_ngspice {folder} {
     exec bash -c "cd [list $folder] && { time -p ngspice -b run.sp > run.log 2>&1 ; } 2> cpu.txt; echo \$? > done" &
 }
 
-# the machine's slots for ngspice runs (tcl/slots.tcl), one a core; signoff sets OMP_NUM_THREADS=1
-# for its tools, which nproc would take for the count of cores
+# the machine's slots for ngspice runs (tcl/slots.tcl), one a core
 set slot_folder [file join $root build slots]
-set slot_count [env_or MARVIX_SLOTS [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]]
-if {![string is entier -strict $slot_count] || $slot_count < 1} {
-    fail_run "MARVIX_SLOTS must be a whole number of at least 1, not '$slot_count'"
+if {[catch {slots::count} slot_count]} {
+    fail_run $slot_count
 }
 
 # cycles still to run in a run and in the longest run that continues from it, plus the point's
@@ -376,6 +383,13 @@ proc run_all {directory runs {lead 0}} {
                         continue
                     }
                     dict set run slot $slot
+                }
+                if {[dict exists $run command]} {
+                    start_command [dict get $run deck] [dict get $run command]
+                    dict set run running 1
+                    dict set active $name $run
+                    set waiting 0
+                    continue
                 }
                 if {[dict exists $run deck]} {
                     start_ngspice [dict get $run deck]
@@ -654,6 +668,28 @@ proc end_count {directory} {
     return $count
 }
 
+# the model's long-run codes (agreement.tcl) against the transistors' at the three levels, in % of
+# the transistors' full-scale code
+proc model_agreement {folder figures} {
+    set status [string trim [read_file [file join $folder done]]]
+    if {$status ne "0"} {
+        error "the model's agreement run failed (status '$status'); see [file join $folder run.log]"
+    }
+    set codes [read_file [file join $folder codes.txt]]
+    set fs [dict get $figures fs]
+    set worst 0.0
+    set result {}
+    foreach level {positive zero negative} {
+        if {![regexp -line "^$level (\\S+)\$" $codes -> model] || ![string is double -strict $model]} {
+            error "[file join $folder codes.txt] has no model code at the $level level"
+        }
+        dict set result model_code_$level $model
+        set worst [expr {max($worst, abs($model - [dict get $figures code_$level]))}]
+    }
+    dict set result model_error_pct [expr {100.0 * $worst / $fs}]
+    return $result
+}
+
 set corner [env_or SIGNOFF_CORNER tt]
 set seed [env_or SIGNOFF_SEED ""]
 set vdd [env_or SIGNOFF_VDD 1.2]
@@ -675,7 +711,13 @@ switch -- $mode {
         # and to the leading points' chains, and goes before every other chain
         set runs [list [dict create name sro_fh deck $fh_folder priority 60] \
             [dict create name prefix cycles $prefix_cycles levels {0 0} origin power tail 0.25]]
+        # the model at this corner, from block runs of its own, at the three levels; nominal
+        # points only, like the agreement row
+        set model_folder [file join $directory model]
         if {$startup} {
+            file mkdir $model_folder
+            lappend runs [dict create name model deck $model_folder priority 60 \
+                command "tclsh [file join $root benches agreement.tcl]"]
             lappend runs [dict create name startup cycles [measure::run_cycles $windows startup] \
                 levels {0 0.8} origin power tail 0.6]
         }
@@ -698,6 +740,15 @@ switch -- $mode {
             fail_run $figures
         }
         print_figures $figures
+        # a failed model run leaves the agreement row without a figure, so that row fails and the
+        # transistors' rows are still judged
+        if {$startup} {
+            if {[catch {model_agreement $model_folder $figures} agreement]} {
+                puts stderr "loop: no model agreement: $agreement"
+            } else {
+                print_figures $agreement
+            }
+        }
         print_cost $results [concat prefix $names]
     }
     levels {

@@ -2,6 +2,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl characterise.tcl]
 source [file join $root tcl spectrum.tcl]
+source [file join $root tcl model_run.tcl]
+source [file join $root tcl slots.tcl]
 
 set fs 16e6
 set band 250e3
@@ -26,34 +28,15 @@ proc env_or {name default} {
 # one run of the model's driver; the codes file holds one code a clock after the settling clocks
 proc run_model {folder name cycles arguments} {
     global root settle seed parameters_path model_cpu
-    set codes [file join $folder $name.txt]
-    set peak [file join $folder $name.peak]
-    set times [file join $folder $name.cpu]
-    file delete $codes $peak $times
     set binary [file join $root build model model_bench]
-    if {![file executable $binary]} {
-        fail_run "$binary is not built (make model)"
-    }
-    set command [list $binary +params=$parameters_path +codes=$codes +peak=$peak +cycles=$cycles \
-        +settle=$settle +seed=$seed {*}$arguments]
     if {[catch {
-        exec bash -c "{ time -p [join $command] > [file join $folder $name.log] 2>&1 ; } 2> $times"
-    } message]} {
-        fail_run "the model run $name failed: $message"
+        model_run::run $binary $parameters_path $folder $name $cycles $settle $seed $arguments
+    } result]} {
+        fail_run $result
     }
-    set text [read_text $times]
-    if {![regexp {user\s+([0-9.]+)} $text -> user] || ![regexp {sys\s+([0-9.]+)} $text -> system]} {
-        fail_run "no CPU time for the model run $name"
-    }
-    set model_cpu [expr {$model_cpu + $user + $system}]
-    if {[catch {spectrum::read_codes $codes $cycles} values]} {
-        fail_run $values
-    }
-    set text [string trim [read_text $peak]]
-    if {![string is double -strict $text]} {
-        fail_run "the model run $name wrote no PFD peak: '$text'"
-    }
-    list $values $text
+    lassign $result values peak cpu
+    set model_cpu [expr {$model_cpu + $cpu}]
+    list $values $peak
 }
 
 proc read_text {path} {
@@ -61,14 +44,6 @@ proc read_text {path} {
     set text [read $channel]
     close $channel
     return $text
-}
-
-proc mean {values} {
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-    }
-    expr {$sum / [llength $values]}
 }
 
 set corner [env_or SIGNOFF_CORNER tt]
@@ -80,6 +55,14 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
         fail_run "$name is not set; run the bench through signoff"
     }
 }
+
+# One slot of the loop bench's for the whole point, so that the model's block runs do not crowd
+# the loop's transients. Its priority is its own length in loop cycles (about 200 CPU-s at about
+# 30 CPU-s a cycle), since no run continues from it.
+if {[catch {slots::count} slot_count]} {
+    fail_run $slot_count
+}
+set slot [slots::wait [file join $root build slots] $slot_count model_[pid] 7]
 
 # block characterisation at this corner and sample
 if {[catch {
@@ -113,7 +96,7 @@ foreach ring {a b} {
     puts [format "sro_%s_fh_mhz = %.6g" $ring [expr {[dict get $parameters sro_${ring}_fh_hz] / 1e6}]]
 }
 set units [dict get $blocks dac units]
-puts [format "dac_unit_ua = %.6g" [expr {[mean $units] * 1e6}]]
+puts [format "dac_unit_ua = %.6g" [expr {[model_run::mean $units] * 1e6}]]
 puts [format "input_noise_uvrms = %.4g" [expr {[dict get $parameters input_noise_vrms] * 1e6}]]
 puts [format "gain_noise_ppm = %.4g" [expr {[dict get $parameters gain_noise_rms] * 1e6}]]
 puts [format "vbp_noise_uvrms = %.4g" [expr {[dict get $blocks bias vbp_noise_vrms] * 1e6}]]
@@ -155,7 +138,7 @@ puts [format "dr_db = %.4g" [expr {[dict get $small sndr_db] + 60.0}]]
 # long-run mean codes at the loop bench's DC levels
 foreach {name level} {negative -0.8 zero 0 positive 0.8} {
     lassign [run_model $runs $name $record [list +dc=$level]] codes peak
-    puts [format "code_%s = %.5f" $name [mean $codes]]
+    puts [format "code_%s = %.5f" $name [model_run::mean $codes]]
 }
 
 # stability: each gain at -30%, 0 and +30%, half a clock of excess delay, at -0.8 and +0.8 FS
@@ -175,3 +158,4 @@ foreach cco_gain {0.7 1.0 1.3} {
 puts [format "pfd_peak_cycles = %.4g" $worst]
 puts [format "model_cpu_s = %.4g" $model_cpu]
 puts [format "point_cpu_s = %.4g" [expr {$characterisation_cpu + $model_cpu}]]
+slots::release $slot

@@ -372,3 +372,27 @@ of a period against 0.25 ns, but in two of three tt mismatch samples the transie
 'Timestep too small' at an inner node of a load flip-flop. The deck is back at 0.25 ns, and both rings
 fit in the bench's time because each window now starts at whichever tap crosses first and lasts a
 little over one period, where waiting for ph0 made it up to two.
+
+Logic bench too weak for a short first integrator
+-------------------------------------------------
+
+With the first integrator one bit short, the logic bench first passed, because its holds at full
+scale were short enough that the integrator wrapped once, and that wrap fell at a phase of the
+decimation that left every output word right. The full-scale
+holds now last 4,000 samples each, which move the first integrator by 36,000 and wrap it four times
+at different phases, and the planted fault breaks words.
+
+Report reader taking nan for a slack
+------------------------------------
+
+The flow's report reader first checked its numbers with Tcl's own test for a double, which takes
+nan and inf, so a report that held nan for a slack would have been read as a figure. The reader
+now takes decimal numbers only, and its tests give it nan.
+
+Unknown outputs from the gate-level netlist
+-------------------------------------------
+
+In Icarus every output of the Yosys netlist of kit cells stayed unknown after reset. Icarus does
+not run the cell models' specify blocks, and without them the delayed copies of the pins that the
+timing checks drive were never driven. The logic bench takes both out of a run-time copy of the
+kit's cell models, and the kit's file is left as it is.

@@ -14,7 +14,7 @@
 # loop or model bench is stale and is removed.
 
 namespace eval slots {
-    namespace export claim release
+    namespace export count claim wait release
 }
 
 proc slots::read_text {path} {
@@ -136,4 +136,26 @@ proc slots::release {slot} {
     if {$slot ne ""} {
         file delete $slot
     }
+}
+
+# one slot a core; signoff sets OMP_NUM_THREADS=1 for its tools, which nproc would take for the
+# count of cores
+proc slots::count {} {
+    if {[info exists ::env(MARVIX_SLOTS)] && $::env(MARVIX_SLOTS) ne ""} {
+        set count $::env(MARVIX_SLOTS)
+    } else {
+        set count [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
+    }
+    if {![string is entier -strict $count] || $count < 1} {
+        error "MARVIX_SLOTS must be a whole number of at least 1, not '$count'"
+    }
+    return $count
+}
+
+# claims a slot, waiting as long as it takes
+proc slots::wait {folder count name priority} {
+    while {[set slot [claim $folder $count $name $priority]] eq ""} {
+        after 2000
+    }
+    return $slot
 }

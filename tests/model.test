@@ -152,4 +152,22 @@ test model-icarus {Icarus runs the same model to the same codes} -constraints {b
     expr {$verilator eq $icarus}
 } -result 1
 
+# the runner that the model bench and the loop bench's agreement job share
+source [file join $root tcl model_run.tcl]
+
+test model-run-record {a run gives its codes, its PFD peak and its CPU time} -constraints built -body {
+    lassign [model_run::run $binary [parameters] $::records runner 4096 256 1 {+dc=0.8}] codes peak cpu
+    set expected [expr {0.32 / (2.0 * 7.74e-6 * 9800.0)}]
+    list [llength $codes] [expr {abs([model_run::mean $codes] - $expected) < 0.01 * $expected}] \
+        [expr {$peak > 0.1 && $peak < 1.0}] [expr {$cpu >= 0}]
+} -result {4096 1 1 1}
+
+test model-run-no-binary {a missing model binary fails the run} -body {
+    model_run::run [file join $::records no_such_bench] [parameters] $::records runner 1024 256 1 {}
+} -returnCodes error -match glob -result {*is not built*}
+
+test model-run-failed {a run that the driver refuses fails} -constraints built -body {
+    model_run::run $binary [file join $::cases no_such_parameters.txt] $::records runner 1024 256 1 {}
+} -returnCodes error -match glob -result {the model run runner failed*}
+
 cleanupTests

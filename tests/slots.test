@@ -107,5 +107,31 @@ test slots-unwritten {a slot whose holder has not written its id yet stays held 
     slots::claim $folder 1 a 10 $program
 } -result {}
 
+test slots-count-set {MARVIX_SLOTS sets the count} -body {
+    set env(MARVIX_SLOTS) 3
+    slots::count
+} -cleanup {
+    unset env(MARVIX_SLOTS)
+} -result 3
+
+test slots-count-garbled {a count that is not a whole number of at least 1 fails} -body {
+    set env(MARVIX_SLOTS) 0
+    slots::count
+} -cleanup {
+    unset env(MARVIX_SLOTS)
+} -returnCodes error -match glob -result {MARVIX_SLOTS must be*}
+
+test slots-count-cores {without MARVIX_SLOTS the count is the machine's cores, whatever OMP_NUM_THREADS says} -body {
+    set env(OMP_NUM_THREADS) 1
+    expr {[slots::count] == [exec env -u OMP_NUM_THREADS nproc]}
+} -cleanup {
+    unset env(OMP_NUM_THREADS)
+} -result 1
+
+test slots-wait {a wait returns once a slot is free} -body {
+    set folder [fresh wait]
+    file tail [slots::wait $folder 1 a 10]
+} -result slot_0
+
 file delete -force $scratch
 cleanupTests

@@ -12,8 +12,10 @@ the CCO ring, so f0 follows R C and not the device corners.
 This is the first transistor-level build. The DAC array is drawn, checked in a configuration of
 its own and simulated in the modulator from its extracted netlist; the other blocks are simulated
 from their schematics. The whole modulator converts at the nine points that the loop rows name
-(tt, slow and fast, each nominal and with two mismatch seeds), in CI. The model and the decimator
-do not exist yet. What is met and what is open is listed below and in `signoff/pending`.
+(tt, slow and fast, each nominal and with two mismatch seeds), in CI. A real-number SystemVerilog
+model, with figures from block simulations at each corner, carries the SNDR, SFDR and stability
+rows, and a sinc3 decimator in SystemVerilog goes through the stock OpenROAD flow. What is met and
+what is open is listed below and in `signoff/pending`.
 
 ```
  vinp --Rin--+--[CCO_P]--level shifter--+            +--UP--> SRO_A --ph[8:0]--> sampler --dp--+
@@ -225,6 +227,17 @@ Two commands do the set-up and the work on a fresh machine, from the project's r
 | `make loop-typ` | the main job: builds the netlists and the DAC layout and runs the loop bench at the typical nominal point as CI does (the 97-cycle start-up run beside the prefix and its zero and −0.8 FS level runs, on up to three cores, a little over an hour), printing the loop figures |
 | `make test` | builds the netlists and the DAC layout, runs the measurement tests and runs `signoff run` whole on each configuration in `signoff/`, side by side; this is what CI runs (`.ci/run`), with the loop bench at all nine points (5,353 s, 89 minutes, of wall time on the 8 cores in the clean-clone .ci/run of commit ca94174) |
 
+Other targets run one part:
+
+| command | what it does |
+| --- | --- |
+| `make model` | builds the model's driver with Verilator into `build/model/` |
+| `make model-typ` | runs the model bench at tt and its three mismatch samples (`signoff sim`) |
+| `make logic` | runs the decimator's testbench and reset test, at RTL and at gate level (`make logic-bench` and `make reset-test` run one each) |
+| `make flow` | takes the decimator through the stock OpenROAD flow into `build/flow/` |
+| `make datasheet RUN=build/signoff RUN_NAME=COMMIT` | writes the datasheet's result tables from a signoff run's `spec/table.md` and `spec/values.csv` |
+| `make plots PLOT_DATA=FOLDER PLOT_LOOP=FOLDER` | draws the datasheet's curves from a model run's records and the loop bench's levels (needs gnuplot) |
+
 `make loop-corner CORNER=slow SAMPLES=2` runs one corner's nominal point and its two mismatch
 samples as CI runs them, `make levels-typ` runs the three 160-cycle level runs at typical (one
 transient a level from power-up, read over the last 128 cycles), and `make step-study` runs the
@@ -234,12 +247,13 @@ its time-outs. `make layout` draws the DAC array into `build/layout/` and `make 
 its picture.
 
 The project needs these tools of the machine image: ngspice 45 with the kit's OSDI models, xschem,
-tclsh 8.6, the IHP SG13G2 kit under `$PDK_ROOT` and a Python with the klayout module in
-`$PYTHON_EXE` for the layout. It also needs `signoff`, the project's sign-off
+tclsh 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module in
+`$PYTHON_EXE` for the layout, Verilator for the model, Yosys and OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME` for the decimator, and gnuplot for `make plots`. It also needs `signoff`, the project's sign-off
 command, which judges every row of the specification from the project's benches. Only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list. `.ci/run` installs the Debian packages that it uses (make, tcl, tcllib) when they are
-missing.
+list. `.ci/run` installs the Debian packages that it uses (make, tcl, tcllib, time and Icarus
+Verilog) when they are missing.
 
 ## Ports
 
@@ -340,6 +354,69 @@ branch bias, commit 31e578b, the mean unit current was 7.70 to 7.76, 8.21 to 8.2
 over the five samples at tt, slow and fast (the vbp figures above are from the same run and the
 bias bench of that branch). The extracted select lines carry 61 to 92 fF each, against the 10 fF
 that the schematic had estimated.
+
+## Decimator
+
+The decimator (`rtl/marvix_decimator.sv`) forms the code y = DP − DM of each clock from the
+modulator's words and filters it with a sinc3 decimate-by-8 filter, from 16 MS/s to 2 MS/s. The
+words are registered at the input and their ones are counted. Three integrators run at 16 MS/s and
+three combs at 2 MS/s. The gain is 512, so the full-scale code of ±9 gives ±4,608. Every
+accumulator is 14 bits wide: the integrators wrap modulo 2^14, and the combs recover the exact word
+because it never exceeds ±8,191.
+
+| port | direction | width | description |
+| --- | --- | --- | --- |
+| clk | in | 1 | 16 MHz modulator clock; every register samples on its rising edge |
+| rst_n | in | 1 | active-low reset, asserted asynchronously; it must be released away from a rising edge of clk |
+| a | in | 9 | sampler word of half A, changing just after a rising edge |
+| b | in | 9 | sampler word of half B |
+| chop | in | 1 | chop phase of the cycle in which a and b were counted; when it is high, a is the DM word |
+| code | out | 14 | two's complement sinc3 sum of y, −4,608 to +4,608 |
+| valid | out | 1 | high for one clock after each new code |
+
+Sample n is the set of a, b and chop registered at the nth rising edge after reset is released,
+counting from 0. Samples before that count as zero.
+
+| quantity | value |
+| --- | --- |
+| valid | after rising edges 7, 15, 23 and so on (every 8 clocks, 2 MS/s) |
+| word m | the sum over j = 0 to 21 of h_j · y(8m + 3 − j), where h holds the coefficients of (1 + z⁻¹ + … + z⁻⁷)³ |
+| newest sample in a word | the one registered 4 edges before valid rises |
+| pipeline plus filter delay | 4 clocks plus 10.5 samples |
+
+The testbench (`benches/logic_tb.sv`) drives the decimator from the model and from directed words,
+and compares every word with a plain integer sinc3 that it computes from y. It also counts strobes
+that come early, late or not at all.
+
+| stimulus | samples |
+| --- | --- |
+| model, −3 dBFS tone at 20 kHz | 1,600 |
+| model, +0.32, 0 and −0.32 V | 3 × 400 |
+| y = +9, then y = −9, chop toggling every 16 clocks | 4,000 + 4,000 |
+| ±9 swings of 4 to 60 samples | 288 |
+| random words and random chop | 2,000 |
+
+The reset test (`benches/reset_tb.sv`) asserts reset between clock edges with unknown inputs, and
+again in the middle of a run, and counts every unknown output bit at both clock edges from the
+first assertion on. Both benches run on the RTL and on a Yosys netlist of the kit's cells, in
+Icarus Verilog (`iverilog -g2012`), because its four-state values carry an unknown from a register
+without reset to the outputs, where the reset test sees it; Verilator's two-state values would turn
+it into 0 or 1. The gate-level runs use a copy of the kit's cell models without their specify
+blocks, which Icarus cannot read.
+
+`benches/flow.tcl` (`make flow`) takes the decimator through the stock OpenROAD-flow-scripts for
+ihp-sg13g2 at 62.5 ns in `build/flow/`, on one thread, with the slow and fast Liberty corners and a
+5% derate. In `signoff sim` runs of the logic and flow benches on the decimator's branch (commit
+7d0b3b5) the figures were:
+
+| figure | slow | fast |
+| --- | --- | --- |
+| setup slack (ns) | 45.478 | 46.548 |
+| hold slack (ns) | 0.353 | 0.098 |
+
+Detailed routing ended with 0 violations. The design has 1,074 cells (fill cells not counted) on
+16,596 µm², and the flow takes about 140 CPU-s. The logic bench found 0 mismatched words in 1,640
+at RTL and at gate level, and the reset test 0 unknown outputs in 611 checks.
 
 ## Simulation
 
@@ -465,6 +542,35 @@ SROs from one ring). The PFD phase runs away with both gains at +30% at tt and s
 3.1 cycles there at fast; with the CCO gain alone at +30% it reaches 0.97 cycle at tt nominal and
 1.02 to 1.94 cycles at the tt seeds. Kcco Idac is above its target (Blocks at every corner).
 
+In a `signoff sim` of the model bench at tt on this build (the model's merge with the CCO pair
+bench, four points side by side with other work on the machine), the tt nominal point gave 65.31 dB
+of SNDR, 79.28 dB of SFDR, 68.74 dB of DR and a PFD phase of 710 cycles, and the three samples 64.39
+to 64.91 dB, 75.68 to 78.76 dB, 67.08 to 68.58 dB and 695 to 924 cycles. A point cost 352 to 368
+CPU-s there (SRO deck 212 s, bias 68 s, CCO 69 s), against about 170 CPU-s alone, because the
+machine's cores were shared.
+
+Every point of the model bench holds one of the loop bench's slots (Simulation) while it runs, at a
+priority of 7, its own length in loop cycles, so that its block runs do not crowd the loop's
+transients and it takes the slots that the loop leaves free. The bench's time-out is therefore
+that of a whole loop run.
+
+The model_agreement row is printed by the loop bench at each nominal point: beside its transients
+the point runs `benches/agreement.tcl` in a slot of its own, which characterises the blocks through
+the loop's own header and netlist, runs the model at −0.8, 0 and +0.8 FS for 65,536 clocks each
+(seed 0, 512 settling clocks), and writes the long-run mean codes. The loop bench prints them as
+model_code_* and the largest difference from its own codes, over its full-scale code, as
+model_error_pct. A failed agreement job leaves that row without a figure, so the row fails while
+the transistors' rows are still judged. Run by hand on the tt netlist of the model bench run above,
+the job took 241 CPU-s and gave 2.117523, 0.000000 and −2.117508, which is 0.49% FS from the
+transistors' codes of the ca94174 CI run.
+
+The planted SRO fault (`tests/faults/sro_high_current.patch`, every I_H leg at half width) gives fH
+4.22 MHz and a2 3.36 at tt in a `signoff sim` of the SRO bench, so the sro_gain row catches it. In
+a `signoff sim` of the model bench at tt with the fault, SNDR fell to 63.40 dB at the nominal point
+and 62.42 to 63.43 dB over the samples, about 2 dB below the same runs without it. The SNDR row
+cannot catch the fault while it misses without it, so the fault names the sro_gain row and the
+pending list says so.
+
 The bench uses the Verilator build. A 65,536-clock record (with 512 settling clocks) took 0.25
 CPU-s in Verilator 5.046 and 69 CPU-s in Icarus Verilog 13.0, so the model's share of a point is
 about 1 CPU-s against about 150 CPU-s of characterisation. Both run the same sources to identical
@@ -474,10 +580,11 @@ other and the model against the balanced-current code y = vin / (2 Idac (Rin + R
 
 ## Documents
 
-The doc folder holds three documents.
+The doc folder holds four documents.
 
 | document | contents |
 | --- | --- |
+| Datasheet | the design, ports, operating conditions and every row of the specification at every corner, from a signoff run |
 | Design review | the faults found in the plan, their fixes and what covers each |
 | Design failures | design failures met, with cause and fix |
 | Simulation cost | step settings and CPU time of the whole-modulator transient |
