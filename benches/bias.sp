@@ -1,9 +1,11 @@
-bias start-up and dac unit current
+bias start-up, dac unit current and replica loop gain
 
 * supplies, enable and reference
 vdd vdd 0 {vdd}
 vbias vddb 0 {vdd}
-ven en 0 pwl(0 0 100n 0 101n {vdd})
+* enable: the step for the transient, and a dc part that is raised for the loop-gain run
+ven en0 0 pwl(0 0 100n 0 101n {vdd})
+venac en en0 dc 0
 iref vdd ref 5u
 
 xdut ref en vbp vbn vbc vddb 0 bias
@@ -34,68 +36,109 @@ xunit16 load vbp vdd vdd sg13_lv_pmos w=6u l=3u ng=1 m=1
 xload load load 0 0 sg13_lv_nmos w=17u l=1u ng=1 m=1
 
 .options reltol=1e-3
-* load step on vbp after settling, for the loop's damping
-ikick vbp 0 pwl(0 0 2.6u 0 2.61u 0.3u)
 
-.tran 0.1n 5u 0 0.25n
-.save i(vsense) i(vbias) v(top) v(xdut.rep) v(xdut.vr) v(vbp)
+* Loop gain of the replica loop (Blackman): a unit ac current into vbp, the loop's only node outside
+* the block, gives the closed-loop impedance Zcl; a second run with 1 F on the amplifier's inputs
+* (rep and vr), which kills the loop for ac only and leaves the dc state alone, gives the dead
+* impedance Zd; T = Zd / Zcl - 1. Zero during the transient.
+iinj 0 vbp dc 0 ac 1
+ckillrep xdut.rep 0 1e-21
+ckillvr xdut.vr 0 1e-21
+
+.tran 0.1n 2.6u 0 0.25n
+.save i(vsense) i(vbias) v(top) v(xdut.rep) v(xdut.vr) v(vbp) v(vdd)
 
 .control
+set num_threads=1
 run
+
+* a failed measure keeps an old value or makes none, so each one starts from a mark and is checked
+let mark = -1e30
+let failed = 0
+let idac = mark
 meas tran idac avg i(vsense) from=2.1u to=2.6u
+let failed = failed + (idac eq mark)
+let isupply = mark
 meas tran isupply avg i(vbias) from=2.1u to=2.6u
+let failed = failed + (isupply eq mark)
+let vrep = mark
 meas tran vrep avg v(xdut.rep) from=2.1u to=2.6u
+let failed = failed + (vrep eq mark)
+let vtop = mark
 meas tran vtop avg v(top) from=2.1u to=2.6u
-let error = abs(i(vsense) / idac - 1)
-meas tran tsettle when error=0.01 cross=last from=0 to=2.6u
-
-* kick response: the first dip below the final level, then the overshoot above it
-meas tran ripplemax max v(vbp) from=2.1u to=2.6u
-meas tran ripplemin min v(vbp) from=2.1u to=2.6u
-meas tran vfinal avg v(vbp) from=4.6u to=5u
-let ripple = ripplemax - ripplemin
-
-* a decaying ring has its deepest dip first, so the dip is the lowest point after the kick
-let kicked = v(vbp) + 10 * (time lt 2.6u)
-let vdip = vecmin(kicked)
-let dip = vfinal - vdip
-let dipmark = time * (kicked le vdip)
-let tdip = vecmax(dipmark)
-let after = v(vbp) - 10 * (time lt tdip)
-let vpeak = vecmax(after)
-let overshoot = vpeak - vfinal
-
-* a dip that is not clear of the ripple, or not over before the final window, has no margin to read,
-* so the margin is printed as 0 to fail the row
-let found = (dip gt 3 * ripple) * (tdip lt 4.6u)
-let ratio = 0
-let pm_deg = 0
-if found > 0
-  let ratio = 3 * ripple / dip
-  if overshoot > 3 * ripple
-    let ratio = overshoot / dip
-  end
-
-  * a second-order loop rings with successive peaks in the ratio exp(-pi zeta / sqrt(1 - zeta^2));
-  * an overshoot hidden in the ripple is taken at three times the ripple, so the margin is a lower bound
-  let logratio = -ln(ratio)
-  let zeta = logratio / sqrt(pi^2 + logratio^2)
-  let pm_deg = 180 / pi * atan(2 * zeta / sqrt(sqrt(1 + 4 * zeta^4) - 2 * zeta^2))
+let failed = failed + (vtop eq mark)
+let tsettle = mark
+if idac ne mark
+  let error = abs(i(vsense) / idac - 1)
+  meas tran tsettle when error=0.01 cross=last from=0 to=2.6u
 end
-let dip_mv = 1000 * dip
-let dip_us = (tdip - 2.6e-6) * 1e6
+let failed = failed + (tsettle eq mark)
+let vsupply = v(vdd)[0]
 let idac_ua = idac * 1e6
 let settle_us = (tsettle - 100e-9) * 1e6
 let supply_ua = -isupply * 1e6
-echo "idac_ua = $&idac_ua"
-echo "settle_us = $&settle_us"
-echo "kick_dip_mv = $&dip_mv"
-echo "kick_dip_found = $&found"
-echo "kick_dip_us = $&dip_us"
-echo "kick_overshoot_ratio = $&ratio"
-echo "pm_deg = $&pm_deg"
-echo "supply_ua = $&supply_ua"
-echo "vrep_v = $&vrep"
-echo "vtop_v = $&vtop"
+set tranplot = "$curplot"
+
+* The ac runs linearise the loop at the end of the same 2.6 us settling with en high (optran), not
+* at a dc operating point: the replica ring has only its balanced, non-oscillating dc solution,
+* which moves rep by tens of mV, and at slow the dc solution is the latched state (vbp near 0,
+* the amplifier's tail out of headroom). The operating point is a snapshot of the oscillating
+* replica; the ring runs at about 20 MHz, ten times the loop's unity-gain frequency.
+alter venac dc = $&vsupply
+optran 0 0 0 0.25n 2.6u 0
+ac dec 20 1k 1g
+let zcl = v(vbp)
+set closedplot = "$curplot"
+alter ckillrep c = 1
+alter ckillvr c = 1
+ac dec 20 1k 1g
+let zdead = v(vbp)
+let loop = zdead / {$closedplot}.zcl - 1
+let mark = -1e30
+let failed = 0
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+* the loop must be negative feedback with gain at its low end (T real and positive there)
+let lowgain_db = loop_db[0]
+let lowphase_deg = loop_deg[0]
+let ugf = mark
+meas ac ugf when loop_db=0 fall=1
+let failed = failed + (ugf eq mark)
+let ugf_deg = mark
+if ugf ne mark
+  meas ac ugf_deg find loop_deg at=$&ugf
+end
+let failed = failed + (ugf_deg eq mark)
+let ugf_mhz = ugf / 1e6
+let pm_deg = 180 + ugf_deg
+set acfailed = "$&failed"
+set lowgain_s = "$&lowgain_db"
+set lowphase_s = "$&lowphase_deg"
+set ugf_s = "$&ugf_mhz"
+set pm_s = "$&pm_deg"
+
+setplot $tranplot
+let failed = failed + $acfailed
+let lowgain_db = $lowgain_s
+let lowphase_deg = $lowphase_s
+let ugf_mhz = $ugf_s
+let pm_deg = $pm_s
+if failed > 0
+  echo "bias bench: $&failed measure(s) failed, no figures printed"
+else
+  echo "idac_ua = $&idac_ua"
+  echo "settle_us = $&settle_us"
+  echo "supply_ua = $&supply_ua"
+  echo "vrep_v = $&vrep"
+  echo "vtop_v = $&vtop"
+  echo "loop_lowgain_db = $&lowgain_db"
+  echo "loop_lowphase_deg = $&lowphase_deg"
+  if (lowgain_db gt 0) & (abs(lowphase_deg) lt 90)
+    echo "ugf_mhz = $&ugf_mhz"
+    echo "pm_deg = $&pm_deg"
+  else
+    echo "bias bench: the replica loop is not negative feedback with gain at 1 kHz, no margin printed"
+  end
+end
 .endc
 .end

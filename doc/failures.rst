@@ -372,3 +372,25 @@ of a period against 0.25 ns, but in two of three tt mismatch samples the transie
 'Timestep too small' at an inner node of a load flip-flop. The deck is back at 0.25 ns, and both rings
 fit in the bench's time because each window now starts at whichever tap crosses first and lasts a
 little over one period, where waiting for ph0 made it up to two.
+
+Bias loop phase margin from a kick response
+-------------------------------------------
+
+The bias bench read the replica loop's phase margin from the dip and overshoot of vbp after a
+0.3 uA current step at 2.6 us. At tt and fast the settling was monotonic (an overdamped loop has no
+overshoot to read), and at slow the sustained 0.3 uA load pulled vbp away to 0.15 V, so the row
+printed 0 at every corner. The slow run-away is the amplifier, not the kick's shape: the replica top
+(0.62 V) and set node (0.66 V) sit so high on 1.08 V that the PMOS pair's tail node is within 20 mV
+of the supply, the tail current is gone, the loop keeps a 39 mV error between its inputs and can
+source less than 0.1 uA into vbp (a 0.1 uA step also runs away, while a 0.3 uA pulse of 0.1 us
+recovers in about 2 us), and the dc solution at slow is the latched state with vbp near 0 V.
+Nothing outside the bench loads vbp with a steady current, so the step was an artefact, but the
+headroom is real. The bench now measures the loop gain directly: a unit ac current into vbp gives
+the closed-loop impedance, a second .ac with 1 F on the amplifier's inputs (ac only, dc kept) gives
+the dead impedance, and T = Zd / Zcl - 1 (Blackman) gives the unity-gain frequency and the margin,
+with every measure checked. The operating point is the end of the same 2.6 us settling (optran),
+because the dc solution holds the replica ring still (rep 80 mV off at tt) or latched (slow). At tt
+a transient with a 20 nA, 1.5 MHz current into vbp gave a closed-loop impedance 11% larger and 8
+degrees later than the .ac, a margin of about 84 degrees against the .ac's 81, and ending the
+settling 12.5 or 25 ns later (other phases of the replica) moved the margin to 77.9 and 83.7 degrees
+and the unity-gain frequency from 1.73 to 1.52 and 1.61 MHz.
