@@ -302,7 +302,8 @@ design, and the slow and fast nominal points were run with the bench's earlier s
      - medium
      - The dip is the lowest point anywhere after the step, and a dip that is missing, not clear
        of the ripple or not over before the final window prints a margin of 0.
-     - bias_pm row at every corner (unmet, listed: no dip at tt and fast, no recovery at slow)
+     - bias_pm row at every corner, now read from the loop gain at vbp (81, 92 and 78 degrees at
+       tt, slow and fast); the kick is gone
    * - 6
      - The SRO taps alternate by 32% at fast, which costs about 5 dB of SQNR in a phase-domain
        model (64.6 against 70.1 dB with even taps).

@@ -138,7 +138,7 @@ blocks that hold the DAC array take its extracted netlist. Corners as in the loo
 | SRO tap spacing, worst deviation (%) | at most 10 | 18.97 (unmet) | 7.54 | 31.70 (unmet) |
 | Idac (µA) | 5 to 10 | 7.73 | 8.34 | 7.14 |
 | bias start-up from en to 1% (µs) | at most 1.875 | 0.63 | 1.54 | 0.48 |
-| bias loop phase margin (deg) | at least 45 | 0 (unmet) | 0 (unmet) | 0 (unmet) |
+| bias loop phase margin (deg), signoff sim at c623ea8 | at least 45 | 81.35 | 92.35 | 78.10 |
 
 The SRO's low-current legs are the stronger retune, which holds the idle count 18 fL / fs within
 1.15 to 1.85 at the three corners. At crossings of process, supply and temperature (`signoff sim`
@@ -153,32 +153,29 @@ steeply with the supply:
 | ss, 1.32 V, −20 C | 0.799 | 4.765 | 0.90 (unmet) |
 | tt, 1.08 V, 27 C | 1.484 | 8.674 (unmet) | 1.67 |
 
-The bias loop's plant is an oscillating replica ring, which has no DC operating point to break the
-loop at, so its phase margin is read from a 0.3 µA load step on vbp at 2.6 µs. The dip is the lowest
-vbp between the step and the end of the run (5 µs), taken against the final level (the mean over the
-last 0.4 µs), and the overshoot is the highest vbp after the dip. The ratio of the overshoot to the
-dip gives the damping of a second-order loop, and an overshoot below three times the ripple before
-the step is taken at that level, so the margin is then a lower bound. A dip that is not clear of
-three times the ripple, or that falls in the final window, gives no margin, and the bench prints 0
-degrees so that the row fails.
-
-The figures of the step are from `signoff sim signoff/marvix.toml bias` at each corner on branch
-bias, commit 31e578b, with the schematic DAC array:
+The bias bench reads the replica loop's phase margin from its loop gain at vbp, the loop's only
+node outside the block (Blackman): a unit ac current into vbp gives the closed-loop impedance Zcl, a
+second .ac with 1 F on the amplifier's inputs (switched in by alter, so the dc state is kept) gives
+the dead impedance Zd, and T = Zd / Zcl − 1. The replica ring oscillates, and its only dc solution
+holds it still (rep 80 mV off at tt) or latched (slow), so both .ac runs linearise the loop at the
+end of the 2.6 µs settling transient (optran). A failed measure prints no figure. From `signoff sim
+signoff/marvix.toml bias` at each corner on the bench's branch (commit c623ea8):
 
 | figure | tt | slow | fast |
 | --- | --- | --- | --- |
-| vbp before the step (V) | 0.5498 | 0.3711 | 0.7435 |
-| ripple of vbp before the step (mV) | 0.006 | 0.49 | 0.005 |
-| vbp over the last 0.4 µs (V) | 0.5416 | 0.1709 | 0.7341 |
-| dip below the final level (mV) | 0.003 | 19.7, in the final window | 0.002 |
-| phase margin (deg) | 0 | 0 | 0 |
+| phase margin (deg) | 81.35 | 92.35 | 78.10 |
+| unity-gain frequency (MHz) | 1.727 | 0.422 | 1.392 |
+| loop gain at 1 kHz (dB) | 35.4 | 23.6 | 31.2 |
+| Idac (µA) | 7.729 | 8.339 | 7.138 |
+| settling to 1% (µs) | 0.630 | 1.534 | 0.483 |
 
-At tt and fast, vbp falls by 8.2 and 9.4 mV and settles in about 0.6 µs without passing its final
-level, so the step shows no ring to read a damping from. At slow the loop does not recover: vbp
-falls at about 0.1 V/µs until the end of the run while rep rises from 0.62 to 0.80 V, and in a 12 µs
-run of the slow deck (ngspice on the deck that `signoff sim` wrote, lengthened, not a signoff run)
-it reached −0.09 V, where only the bench's load step holds it. The ripple at slow is the drift of
-vbp that is still settling before the step.
+At tt a transient with a 20 nA, 1.5 MHz current into vbp gave a closed-loop impedance 11% larger and
+8 degrees later than the .ac (a margin of about 84 degrees), and ending the settling 12.5 or 25 ns
+later moved the margin to 77.9 and 83.7 degrees, so the snapshot of the oscillating replica moves
+the margin by a few degrees. At slow the amplifier has little headroom: the replica top (0.62 V)
+and the set node (0.66 V) put the PMOS pair's tail within 20 mV of the 1.08 V supply, the loop holds
+a 39 mV error between its inputs, it can source less than 0.1 µA into vbp, and its dc solution is
+the latched state. This is listed as open (bias_headroom).
 
 ### Noise at every corner
 
