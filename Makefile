@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout layout-png model model-typ test unit signoff logic logic-bench reset-test flow loop-typ loop-corner levels-typ step-study datasheet plots clean
+.PHONY: all netlist layout layout-png model model-typ test unit signoff logic logic-bench reset-test flow loop-typ loop-corner levels-typ step-study datasheet plot-data plots clean
 
 all: netlist
 
@@ -120,6 +120,12 @@ datasheet:
 # build/signoff/marvix/spec/loop/tt, to take the transistors' DC codes from it.
 PLOT_DATA ?= build/plots
 PLOT_LOOP ?=
+# the curves' data from the model, with a parameter file that a model bench run wrote at tt, for
+# example build/signoff/marvix/spec/model/tt/model_parameters.txt
+plot-data: model
+	@test -n "$(PLOT_PARAMETERS)" || { echo "give PLOT_PARAMETERS, a model bench's model_parameters.txt"; exit 1; }
+	tclsh tcl/plot_data.tcl $(PLOT_PARAMETERS) $(PLOT_DATA)
+
 plots:
 	tclsh tcl/plots.tcl $(PLOT_DATA) doc/plots $(PLOT_LOOP)
 

@@ -13,8 +13,10 @@ A constant-frequency bias sets Idac from a replica of the CCO ring, so the centr
 the product of resistance and capacitance rather than the device corners.
 
 The modulator is simulated at transistor level, with every block from its schematic except the
-DAC array, which is drawn and simulated from its extracted netlist. The real-number model and the
-sinc3 decimator are not built, so the rows that they serve are printed as not run in the results.
+DAC array, which is drawn and simulated from its extracted netlist. The SNDR, SFDR, DR and
+stability rows come from a real-number SystemVerilog model of the loop, whose figures are taken
+from block simulations at the same corner and mismatch sample. A sinc3 decimator in synthesisable
+SystemVerilog follows the modulator and reduces its 16 MS/s codes to 2 MS/s words.
 
 Operation
 ---------
@@ -189,6 +191,69 @@ positions of each half sum to zero about the centre, so both halves share one ce
 
 .. image:: dac_layout.png
    :width: 320
+
+Real-number model
+-----------------
+
+The model advances the two CCO phases by their frequency curves f(I), which are cubics fitted to
+each ring's simulated frequency against its top-node current, and solves each top node's current
+through Rin and the ring's own voltage curve. The PFD, the SRO phases switching between fL and fH,
+the samplers with their exclusive OR, the chop with its word select and the 18 DAC units follow
+event by event, with the tap crossings of each simulated SRO in place of an even eighteenth of a
+period. CCO phase diffusion, the input-referred Rin and DAC thermal noise and the bias noise, as a
+gain noise on every unit, enter as seeded random sequences. At every corner and mismatch sample the
+model bench simulates the blocks (bias, both CCOs, both SROs, the extracted DAC array and the
+thermal noise) and runs the model for the rows. The loop bench runs the model at each nominal
+point beside the transistors, at −0.8, 0 and +0.8 of full scale, for the model_agreement row.
+
+The stability figure is the largest CCO phase difference at the PFD, in CCO cycles, over the CCO and
+SRO gains each at 70%, 100% and 130% of their characterised values, with half a clock of excess
+DAC delay, at −0.8 and +0.8 of full scale. DR is the SNDR of a −60 dBFS tone plus 60 dB.
+
+Decimator
+---------
+
+The decimator forms the code of each clock from the two sampler words and the chop phase and
+filters it by (1 + z⁻¹ + … + z⁻⁷)³, decimating by 8. The filter's gain is 512, so the code range of
+±9 gives words of ±4,608 in a 14-bit two's complement output, and every accumulator is 14 bits
+wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - width
+     - description
+   * - clk
+     - in
+     - 1
+     - the modulator's 16 MHz clock
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low, released away from a rising clock edge
+   * - a, b
+     - in
+     - 9 each
+     - the sampler words of halves A and B
+   * - chop
+     - in
+     - 1
+     - the chop phase of the words' cycle
+   * - code
+     - out
+     - 14
+     - the filtered word, −4,608 to +4,608
+   * - valid
+     - out
+     - 1
+     - high for one clock with each new word, every 8 clocks
+
+A word is valid after rising edges 7, 15, 23 and so on after reset is released. Its newest sample
+was registered 4 edges before valid rises, so the latency is 4 clocks plus the filter's group
+delay of 10.5 samples. The decimator is placed and routed by the stock OpenROAD flow for
+ihp-sg13g2 at 16 MHz, timed at the slow and fast Liberty corners with a 5% derate.
 
 SNDR and SFDR measurement
 -------------------------
@@ -1347,8 +1412,4 @@ negative when the figure is outside it. A row without a figure is printed as not
 Plots
 -----
 
-``make plots`` draws the output spectrum of the model at tt, the SNDR against the input level and
-the DC transfer of the transistors beside the model's into doc/plots/, from the data files that
-the model bench writes (the formats are given in tcl/plots.tcl). The transistors' DC codes can
-instead be taken from a loop point of a sign-off run (``PLOT_LOOP=build/signoff/marvix/spec/loop/tt``).
-The model bench is not built yet, so no plot is made.
+PLOTS_TEXT

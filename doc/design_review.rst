@@ -27,14 +27,14 @@ Faults of the first review
      - high
      - The halves are chopped every 16 clocks, so their mismatch sits at fs/32 and its
        harmonics.
-     - chop cell (built); model sndr and sfdr rows with the array's unit currents (pending)
+     - chop cell (built); model sndr and sfdr rows with the array's unit currents (unmet, listed)
    * - 2
      - With a1 = 0.12, CCO gain +30%, SRO gain -30% and half a period of excess delay, the PFD
        phase reaches 0.92 cycle at +0.8 FS and slips with the real Rin Idac.
      - high
      - Gain moved to the SRO: a1 = 0.09, a2 = 6.6 (fL 1.0 MHz, fH 6.9 MHz), full-scale code
        sized at the low-resistance corner.
-     - cco_gain, sro_fl, sro_fh and sro_gain rows at every corner; model stability row (pending)
+     - cco_gain, sro_fl, sro_fh and sro_gain rows at every corner; model stability row (unmet, listed)
    * - 3
      - A ring fed from a fixed current spreads its f0 from 15.0 to 27.7 MHz over the corners and
        crosses fs, where PFM tones alias into the band.
@@ -66,7 +66,7 @@ Faults of the first review
      - k falls to 0.43 at the slow corner with a fixed-current CCO and SRO, and SNDR to 67 dB.
      - medium
      - The constant-frequency bias holds a1; the SRO on iref speeds up at low VDD.
-     - cco and sro rows at every corner; model sndr row (pending)
+     - cco and sro rows at every corner; model sndr row (unmet, listed)
    * - 8
      - Nine loop runs at 23 CPU-s a cycle take about 99 minutes before any other bench.
      - medium
@@ -107,13 +107,13 @@ Cases of the second reading
      - high
      - UP stays on SRO_A and DN on SRO_B. The chop cell selects which sampler word steers each
        DAC half with a 2:1 selector, and the line swap toggles at the same clock edge.
-     - chop cell structure; model sndr row (pending)
+     - chop cell structure; model sndr row (unmet, listed)
    * - 2
      - One percent of CCO pair frequency mismatch gives 5.1% FS of offset, not 2.4%, so at the
        budgeted 0.25% sigma the 2% offset limit is only 1.6 sigma away.
      - medium
      - Pair mismatch budgeted at sigma 0.13% or less, with a mismatch row on the CCO pair alone.
-     - open: the pair mismatch bench is not built and is on the pending list
+     - cco_pair_mismatch row, five samples at every corner (unmet, listed)
    * - 3
      - An SRO starved on its falling edges only gives tap crossings at alternating spacings,
        which raises the quantization noise by up to 6 dB, and the model assumes even steps.
@@ -122,7 +122,7 @@ Cases of the second reading
        at tt (15%) and fast (32%) because the inverters' trip points do not track the sampler
        threshold; this is open.
      - sro_spacing row at every corner (unmet at tt and fast, listed); the model takes the
-       simulated phases (pending)
+       simulated phases of both SROs at each corner and sample
    * - 4
      - No sampler can count 9, because fH gives at most 8 transitions a clock, so the end_run
        row prints 0 whatever the loop does.
@@ -130,7 +130,7 @@ Cases of the second reading
      - A second row counts cycles in which either sampler reaches floor(18 fH / fs), with fH
        simulated by the loop bench on the real bias at the same corner (fH 6.39 MHz at tt, so
        the count is 7).
-     - end_run_saturated row, with the loop's corner and mismatch runs (pending)
+     - end_run row at every point of the loop bench
    * - 5
      - With a1 u_fs = 0.25 and a ring excess factor near 7, the input-referred thermal noise
        reaches about 64 uV at 85 C against 60 uV.
@@ -147,7 +147,7 @@ Cases of the second reading
      - Not fixed in this build. The replica is fed with the equivalent of nine units plus the
        typical input current, and f0 stays inside its window at the three corners (16.7 to
        23.2 MHz), with little margin at slow. Holding Vcco from the replica loop is open.
-     - cco_f0 row at every corner; function row at the corners (pending)
+     - cco_f0 row at every corner; function row at every point; replica_input_current (listed)
 
 Faults of the first build
 -------------------------
@@ -202,7 +202,7 @@ was run in a phase-domain model with the block figures that the build measured a
        supply the count is 1.96 and fH 9.44 MHz, because the ring's frequency falls steeply with
        the supply. In the clean-clone .ci/run of commit af0a4c9 the counts are 1.388, 1.273 and
        1.444 at tt, slow and fast, met.
-     - sro_idle_count row at every corner; the crossings (pending)
+     - sro_idle_count row at every corner; the crossings (listed)
    * - 4
      - The full-scale code is 2.66, and every input-referred noise term falls as 1 / (a1 u_fs).
        A full-scale code of 3.2 gains about 1 dB of SQNR.
@@ -295,13 +295,16 @@ design, and the slow and fast nominal points were run with the bench's earlier s
      - medium
      - The model must carry each unit's current and the word swap; the DAC unit error is
        budgeted at 10 uVrms.
-     - pending (chop_word_swap) until the model exists
+     - the model carries the 18 unit currents of the extracted array's mismatch run and the word
+       swap, and the sndr row takes them (unmet, listed)
    * - 5
      - The bias loop's phase margin fell back to 76 degrees when the dip after the load step lay
        outside its fixed window (kick_dip_mv -0.48 at tt), so the row could not fail.
      - medium
-     - The dip is the lowest point anywhere after the step, and a dip that is missing, not clear
-       of the ripple or not over before the final window prints a margin of 0.
+     - The dip was taken anywhere after the step, but at tt and fast the loop settles without a
+       dip and at slow it does not recover from the step. The margin is now read from the loop
+       gain at vbp (Blackman's closed-loop and dead impedances), and a failed measure prints no
+       figure.
      - bias_pm row at every corner, now read from the loop gain at vbp (81, 92 and 78 degrees at
        tt, slow and fast); the kick is gone
    * - 6
@@ -309,7 +312,9 @@ design, and the slow and fast nominal points were run with the bench's earlier s
        model (64.6 against 70.1 dB with even taps).
      - medium
      - The model takes the 18 tap-crossing phases from the sro bench at each corner.
-     - sro_spacing row (unmet, listed); pending (sro_tap_phases) until the model exists
+     - sro_spacing row (unmet, listed); the model takes the characterised crossings, and the
+       noiseless model at tt gives 68.9 dB with them against 69.0 dB with even taps and equal
+       units
    * - 7
      - The bias noise came from .noise on the oscillating replica at the instant its pre-run
        ended: 38.9 and 4.7 uVrms at tt from two builds with the same sources, 445 uVrms at slow

@@ -8,9 +8,9 @@ namespace eval plots {
     variable record 65536
     variable size "640,400"
 
-    # The model bench writes these plain text files into one folder. codes_tt.txt holds one number
-    # a line and nothing else. In the others, lines that begin with # are comments, and every other
-    # line holds numbers separated by spaces.
+    # tcl/plot_data.tcl (make plot-data) writes the first three of these plain text files into one
+    # folder. codes_tt.txt holds one number a line and nothing else. In the others, lines that begin
+    # with # are comments, and every other line holds numbers separated by spaces.
     #   codes_tt.txt       the model's output code at tt, one a clock, 65,536 lines, for a -3 dBFS
     #                      20 kHz tone at 16 MHz
     #   sndr_level.txt     input level (dBFS) and SNDR (dB), one level a line, at least three lines

@@ -233,7 +233,8 @@ Other targets run one part:
 | `make logic` | runs the decimator's testbench and reset test, at RTL and at gate level (`make logic-bench` and `make reset-test` run one each) |
 | `make flow` | takes the decimator through the stock OpenROAD flow into `build/flow/` |
 | `make datasheet RUN=build/signoff RUN_NAME=COMMIT` | writes the datasheet's result tables from a signoff run's `spec/table.md` and `spec/values.csv` |
-| `make plots PLOT_DATA=FOLDER PLOT_LOOP=FOLDER` | draws the datasheet's curves from a model run's records and the loop bench's levels (needs gnuplot) |
+| `make plot-data PLOT_PARAMETERS=FILE PLOT_DATA=FOLDER` | runs the model with a model bench's parameter file for the datasheet's curves: the −3 dBFS tone, SNDR at 12 levels and the DC transfer at 19 levels |
+| `make plots PLOT_DATA=FOLDER PLOT_LOOP=FOLDER` | draws the datasheet's curves from those files and a loop point's codes (needs gnuplot) |
 
 `make loop-corner CORNER=slow SAMPLES=2` runs one corner's nominal point and its two mismatch
 samples as CI runs them, `make levels-typ` runs the three 160-cycle level runs at typical (one
