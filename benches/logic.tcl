@@ -39,9 +39,11 @@ proc write_model_parameters {path} {
         dict set values cco_${ring}_f0_hz 19.2e6
         dict set values cco_${ring}_f1_hz_per_a 0.116e12
         dict set values cco_${ring}_f2_hz_per_a2 0
+        dict set values cco_${ring}_f3_hz_per_a3 0
         dict set values cco_${ring}_v0_v 0.53
         dict set values cco_${ring}_v1_v_per_a 1840
         dict set values cco_${ring}_v2_v_per_a2 0
+        dict set values cco_${ring}_v3_v_per_a3 0
         dict set values cco_${ring}_fm_noise_hz2_per_hz 0
     }
     foreach ring {a b} {

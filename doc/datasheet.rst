@@ -1412,4 +1412,18 @@ negative when the figure is outside it. A row without a figure is printed as not
 Plots
 -----
 
-PLOTS_TEXT
+The curves are those of the model with the block figures that the model bench characterised at
+the tt nominal point of the sign-off run RUNC, and the DC codes of the transistors are those of the
+same run's tt nominal loop point. ``make plot-data`` runs the model for them (the −3 dBFS tone of
+the SNDR row, twelve tone levels from −60 to −1 dBFS, and nineteen DC levels from −0.9 to
++0.9 of full scale, each over 65,536 clocks after 512 settling clocks, seed 0), and ``make plots``
+draws them.
+
+.. image:: plots/spectrum_tt.png
+   :width: 480
+
+.. image:: plots/sndr_level.png
+   :width: 480
+
+.. image:: plots/dc_transfer.png
+   :width: 480

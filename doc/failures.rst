@@ -418,3 +418,26 @@ a transient with a 20 nA, 1.5 MHz current into vbp gave a closed-loop impedance 
 degrees later than the .ac, a margin of about 84 degrees against the .ac's 81, and ending the
 settling 12.5 or 25 ns later (other phases of the replica) moved the margin to 77.9 and 83.7 degrees
 and the unity-gain frequency from 1.73 to 1.52 and 1.61 MHz.
+
+Loop bench time-out on a slower machine
+---------------------------------------
+
+The first clean-clone .ci/run of this build (commit 425eb91) was stopped by hand after 68 minutes.
+Its loop runs cost 35 to 37 CPU-s a cycle where the same runs of the same circuit cost 26.5 to 29
+in the run of commit ca94174 (the seed-1 points printed identical codes), so the machine's cores
+were about 35% slower. The fast nominal point's start-up run had finished 7 of its 13 segments,
+three of them remade, at about 9 minutes a segment, so the point would have outlasted the loop
+bench's 110-minute time-out and failed. The loop and model benches now have 150 minutes. The whole
+CI then takes longer than its 100-minute budget on such a machine, and the loop's cost a cycle is
+what must fall.
+
+Logic bench parameter file without the cubic ring terms
+-------------------------------------------------------
+
+In the clean-clone .ci/run of commit 2511b63 the logic bench and the reset test ran no word: the
+model stopped at once because the parameter file that the logic bench writes for its modulator
+(linear rings, even taps, equal units) had no cco_p_f3_hz_per_a3, a term that the model's cubic
+ring fit added after the bench was written. The planted accumulator fault then could catch
+nothing. The bench now writes the cubic and the Vtop cubic terms as zero. In a `signoff sim` of the
+logic bench after the fix it found 0 failures in 1,640 words at RTL and gate level and 0 unknown
+outputs in 611 checks, and with the accumulator patch applied to a copy it found 16 failures.

@@ -544,8 +544,8 @@ In a `signoff sim` of the model bench at tt on this build (the model's merge wit
 bench, four points side by side with other work on the machine), the tt nominal point gave 65.31 dB
 of SNDR, 79.28 dB of SFDR, 68.74 dB of DR and a PFD phase of 710 cycles, and the three samples 64.39
 to 64.91 dB, 75.68 to 78.76 dB, 67.08 to 68.58 dB and 695 to 924 cycles. A point cost 352 to 368
-CPU-s there (SRO deck 212 s, bias 68 s, CCO 69 s), against about 170 CPU-s alone, because the
-machine's cores were shared.
+CPU-s there (SRO deck 212 s, bias 68 s, CCO 69 s), against 159 to 180 CPU-s in the runs of the
+table above, which were made on an earlier machine with up to four points side by side.
 
 Every point of the model bench holds one of the loop bench's slots (Simulation) while it runs, at a
 priority of 7, its own length in loop cycles, so that its block runs do not crowd the loop's
