@@ -36,7 +36,7 @@ junction areas from the kit's device wrappers. The run that made each figure is 
 ### Loop at every point
 
 The loop bench at the nine points that the loop rows name, run by `signoff run
-signoff/marvix.toml` in the clean-clone .ci/run of commit ca94174 (5,353 s of wall time, SIGNOFF PASS dac, SIGNOFF OPEN marvix). Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, −20 C,
+signoff/marvix.toml` in the clean-clone .ci/run of commit 2511b63 (7,887 s of wall time, SIGNOFF PASS dac, SIGNOFF FAIL marvix on its logic bench alone, mended since). Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, −20 C,
 resistors and capacitors at worst case) and fast (ff, 1.32 V, 85 C, best case); a seed is a
 mismatch sample. Each level is read over 16 cycles (38 to 53 after en, or 81 to 96 for +0.8 FS at a
 nominal point) with the CCO phase correction (Simulation), and FS is the measured full-scale code,
@@ -96,15 +96,15 @@ runs, stopped attempts included):
 
 | point | start-up | prefix | +0.8 FS | zero | −0.8 FS |
 | --- | --- | --- | --- | --- | --- |
-| tt nominal | 31.1 (2) | 28.5 (0) | – | 27.5 (0) | 29.6 (0) |
-| tt seed 1 | – | 26.5 (0) | 27.5 (0) | 26.9 (0) | 27.1 (0) |
-| tt seed 2 | – | 29.0 (0) | 29.1 (0) | 29.0 (0) | 35.2 (1) |
-| slow nominal | 28.8 (2) | 25.4 (0) | – | 26.6 (0) | 29.1 (0) |
-| slow seed 1 | – | 24.4 (0) | 26.3 (0) | 26.0 (0) | 26.6 (0) |
-| slow seed 2 | – | 26.2 (0) | 27.7 (0) | 27.1 (0) | 27.6 (0) |
-| fast nominal | 42.7 (7) | 28.4 (0) | – | 28.1 (0) | 29.6 (0) |
-| fast seed 1 | – | 27.6 (0) | 36.5 (2) | 27.9 (0) | 28.7 (0) |
-| fast seed 2 | – | 31.6 (0) | 30.9 (0) | 29.7 (0) | 61.4 (4) |
+| tt nominal | 43.7 (2) | 39.1 (0) | – | 38.3 (0) | 40.0 (0) |
+| tt seed 1 | – | 40.3 (0) | 37.8 (0) | 36.8 (0) | 37.2 (0) |
+| tt seed 2 | – | 41.0 (0) | 40.0 (0) | 39.3 (0) | 48.5 (1) |
+| slow nominal | 40.6 (2) | 37.3 (0) | – | 36.0 (0) | 37.5 (0) |
+| slow seed 1 | – | 36.8 (0) | 35.4 (0) | 36.6 (0) | 36.6 (0) |
+| slow seed 2 | – | 37.3 (0) | 39.0 (0) | 39.6 (0) | 38.9 (0) |
+| fast nominal | 60.1 (7) | 39.1 (0) | – | 38.5 (0) | 41.8 (0) |
+| fast seed 1 | – | 42.3 (0) | 52.0 (2) | 37.1 (0) | 40.3 (0) |
+| fast seed 2 | – | 43.9 (0) | 41.7 (0) | 39.8 (0) | 84.7 (4) |
 
 The 160-cycle level runs of `make levels-typ` (one transient a DC level from power-up, averaged
 over the last 128 cycles; a run of the earlier circuit, with the schematic DAC array and the
@@ -122,7 +122,7 @@ earlier SRO, and the earlier bench) gave:
 
 ### Blocks at every corner
 
-Block benches (cco, sro, bias), run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run of commit ca94174 (5,353 s of wall time, SIGNOFF PASS dac, SIGNOFF OPEN marvix). The
+Block benches (cco, sro, bias), run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run of commit 2511b63 (7,887 s of wall time, SIGNOFF PASS dac, SIGNOFF FAIL marvix on its logic bench alone, mended since). The
 blocks that hold the DAC array take its extracted netlist. Corners as in the loop table.
 
 | figure | limit | tt | slow | fast |
@@ -138,7 +138,7 @@ blocks that hold the DAC array take its extracted netlist. Corners as in the loo
 | SRO tap spacing, worst deviation (%) | at most 10 | 18.97 (unmet) | 7.54 | 31.70 (unmet) |
 | Idac (µA) | 5 to 10 | 7.73 | 8.34 | 7.14 |
 | bias start-up from en to 1% (µs) | at most 1.875 | 0.63 | 1.54 | 0.48 |
-| bias loop phase margin (deg), signoff sim at c623ea8 | at least 45 | 81.35 | 92.35 | 78.10 |
+| bias loop phase margin (deg) | at least 45 | 81.35 | 92.35 | 78.10 |
 
 The SRO's low-current legs are the stronger retune, which holds the idle count 18 fL / fs within
 1.15 to 1.85 at the three corners. At crossings of process, supply and temperature (`signoff sim`
@@ -179,7 +179,7 @@ the latched state. This is listed as open (bias_headroom).
 
 ### Noise at every corner
 
-Bench noise, run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run of commit ca94174 (5,353 s of wall time, SIGNOFF PASS dac, SIGNOFF OPEN marvix). These figures are estimates:
+Bench noise, run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run of commit 2511b63 (7,887 s of wall time, SIGNOFF PASS dac, SIGNOFF FAIL marvix on its logic bench alone, mended since). These figures are estimates:
 .noise at operating points taken from the end of a transient (the rings have no DC solution),
 integrated from 1 Hz to 250 kHz and referred to the differential input, plus the CCO phase
 diffusion from the ring formula of "Phase Noise and Jitter in CMOS Ring Oscillators" (Abidi) with
@@ -222,7 +222,7 @@ Two commands do the set-up and the work on a fresh machine, from the project's r
 | command | what it does |
 | --- | --- |
 | `make loop-typ` | the main job: builds the netlists and the DAC layout and runs the loop bench at the typical nominal point as CI does (the 97-cycle start-up run beside the prefix and its zero and −0.8 FS level runs, on up to three cores, a little over an hour), printing the loop figures |
-| `make test` | builds the netlists and the DAC layout, runs the measurement tests and runs `signoff run` whole on each configuration in `signoff/`, side by side; this is what CI runs (`.ci/run`), with the loop bench at all nine points (5,353 s, 89 minutes, of wall time on the 8 cores in the clean-clone .ci/run of commit ca94174) |
+| `make test` | builds the netlists and the DAC layout, runs the measurement tests and runs `signoff run` whole on each configuration in `signoff/`, side by side; this is what CI runs (`.ci/run`), with the loop bench at all nine points (7,887 s, 131 minutes, of wall time on the 8 cores of this machine in the clean-clone .ci/run of commit 2511b63, over the 100-minute budget; 5,353 s on the earlier machine of commit ca94174's run) |
 
 Other targets run one part:
 
@@ -516,28 +516,34 @@ that tone's SNDR plus 60 dB. The stability figure is the largest CCO phase diffe
 cycles, over the cases; the seeded points run them too. A failed deck, a missing or failed
 measure, a missing model binary or a short or garbled model record fails the bench.
 
-Figures of the model bench (`signoff sim signoff/marvix.toml model`, tt with its three mismatch
-samples, slow and fast nominal only), from the schematic blocks and the extracted DAC array:
+Figures of the model bench at every point, from the schematic blocks and the extracted DAC array,
+in the clean-clone .ci/run of commit 2511b63 (CPU-s with the loop's transients on the other cores):
 
 | point | SNDR (dB) | SFDR (dB) | DR (dB) | largest PFD phase (cycles) | code −0.8 / 0 / +0.8 FS | CPU-s |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt nominal | 65.48 | 79.29 | 68.71 | 724 | −2.11751 / −0.00002 / 2.11755 | 168.9 |
-| tt seed 1 | 64.28 | 78.66 | 66.50 | 929 | −2.07323 / 0.01503 / 2.10316 | 179.0 |
-| tt seed 2 | 64.66 | 76.29 | 67.03 | 717 | −2.09782 / 0.01872 / 2.13536 | 176.6 |
-| tt seed 3 | 64.91 | 78.76 | 68.54 | 685 | −2.11397 / 0.01759 / 2.14912 | 179.5 |
-| slow nominal | 65.25 | 76.95 | 69.09 | 671 | −1.79837 / 0.00002 / 1.79836 | 158.9 |
-| fast nominal | 65.07 | 76.01 | 70.29 | 3.08 | −2.51732 / −0.00002 / 2.51733 | 168.9 |
+| tt nominal | 65.31 | 79.28 | 68.74 | 710 | -2.11751 / 0.00000 / 2.11752 | 244 |
+| tt seed 1 | 64.39 | 78.76 | 67.84 | 923.5 | -2.07321 / 0.01501 / 2.10312 | 300 |
+| tt seed 2 | 64.41 | 75.68 | 67.08 | 695 | -2.09781 / 0.01872 / 2.13539 | 285 |
+| tt seed 3 | 64.91 | 78.66 | 68.58 | 709.6 | -2.11397 / 0.01759 / 2.14914 | 278 |
+| slow nominal | 65.46 | 78.90 | 69.71 | 703 | -1.79832 / 0.00000 / 1.79836 | 220 |
+| slow seed 1 | 61.92 | 74.82 | 66.31 | 855.6 | -1.74155 / 0.01189 / 1.76535 | 269 |
+| slow seed 2 | 63.88 | 76.63 | 67.89 | 738.7 | -1.76050 / 0.01262 / 1.78564 | 267 |
+| slow seed 3 | 65.07 | 78.82 | 68.22 | 612.8 | -1.79495 / 0.01376 / 1.82249 | 260 |
+| fast nominal | 65.72 | 78.83 | 70.15 | 0.9584 | -2.51736 / -0.00003 / 2.51733 | 239 |
+| fast seed 1 | 65.50 | 76.27 | 69.50 | 28.97 | -2.46324 / 0.01913 / 2.50153 | 259 |
+| fast seed 2 | 65.04 | 73.68 | 66.39 | 1.043 | -2.48892 / 0.02780 / 2.54451 | 246 |
+| fast seed 3 | 66.42 | 79.72 | 69.27 | 0.9886 | -2.51097 / 0.02264 / 2.55621 | 254 |
 
-Up to four points ran side by side, so each CPU time is that of a shared machine. Against the loop
+Against the loop
 table the model's nominal codes at ±0.8 FS are 0.44 to 0.49% FS low at tt and 0.48% FS low at
-slow, and 0.29 to 0.36% FS low at fast. At tt nominal five noise seeds give 65.3 to 65.7 dB of
+slow, and 0.29 to 0.36% FS low at fast. In `signoff sim` runs on the model's branch, at tt nominal five noise seeds gave 65.3 to 65.7 dB of
 SNDR and 79.3 to 81.5 dB of SFDR, so the worst spur moves by about 2 dB between equally valid
 records. With seeds 0 to 2 the noiseless model gives 68.9 dB (69.0 dB with even taps and equal
 units), the CCO phase diffusion alone (68.8 µVrms input-referred from the ring formula) 65.7 to
 65.9 dB, the Rin and DAC thermal noise alone (21.7 µVrms) 67.7 to 68.5 dB, the bias gain noise
 alone (124 ppm) 67.7 to 68.4 dB, and all of them 65.5 to 65.6 dB (these breakdown runs took both
 SROs from one ring). The PFD phase runs away with both gains at +30% at tt and slow and reaches
-3.1 cycles there at fast; with the CCO gain alone at +30% it reaches 0.97 cycle at tt nominal and
+0.96 cycle at fast nominal (29 cycles at fast seed 1); with the CCO gain alone at +30% it reaches 0.97 cycle at tt nominal and
 1.02 to 1.94 cycles at the tt seeds. Kcco Idac is above its target (Blocks at every corner).
 
 In a `signoff sim` of the model bench at tt on this build (the model's merge with the CCO pair
@@ -558,9 +564,13 @@ the loop's own header and netlist, runs the model at −0.8, 0 and +0.8 FS for 6
 (seed 0, 512 settling clocks), and writes the long-run mean codes. The loop bench prints them as
 model_code_* and the largest difference from its own codes, over its full-scale code, as
 model_error_pct. A failed agreement job leaves that row without a figure, so the row fails while
-the transistors' rows are still judged. Run by hand on the tt netlist of the model bench run above,
-the job took 241 CPU-s and gave 2.117523, 0.000000 and −2.117508, which is 0.49% FS from the
-transistors' codes of the ca94174 CI run.
+the transistors' rows are still judged. In the clean-clone .ci/run of commit 2511b63:
+
+| point | model code +0.8 / 0 / −0.8 FS | model error (% FS) |
+| --- | --- | --- |
+| tt nominal | 2.11752 / 0.00000 / -2.11751 | 0.488 |
+| slow nominal | 1.79835 / 0.00000 / -1.79832 | 0.477 |
+| fast nominal | 2.51733 / -0.00003 / -2.51736 | 0.356 |
 
 The planted SRO fault (`tests/faults/sro_high_current.patch`, every I_H leg at half width) gives fH
 4.22 MHz and a2 3.36 at tt in a `signoff sim` of the SRO bench, so the sro_gain row catches it. In
