@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout layout-png model model-typ test unit signoff logic logic-bench reset-test flow loop-typ loop-corner levels-typ step-study datasheet plot-data plots clean
+.PHONY: all netlist layout layout-png model model-typ test unit signoff logic logic-bench reset-test flow chop-bench chop-sources loop-typ loop-corner levels-typ step-study datasheet plot-data plots clean
 
 all: netlist
 
@@ -82,7 +82,20 @@ reset-test:
 flow:
 	tclsh benches/flow.tcl
 
-# the typical nominal point as CI runs it: the start-up run, and the prefix with its zero and -0.8 FS level runs
+# the chop cell's own bench at tt, outside CI, from build/chop with the kit's model libraries
+chop-bench: netlist
+	@mkdir -p build/chop
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/chop/.spiceinit
+	printf 'set num_threads=1\nsetcs sourcepath = ( $$sourcepath $(CURDIR) )\n' >> build/chop/.spiceinit
+	cd build/chop && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/chop.sp > chop.log 2>&1
+	grep '^errors\|_ps' build/chop/chop.log
+
+# the chop schematic and its bench deck from their generators
+chop-sources:
+	python3 xschem/chop.py xschem/chop.sch
+	python3 benches/chop_bench.py benches/chop.sp
+
+# the typical nominal point as CI runs it: the start-up run with its zero and -0.8 FS level runs
 loop-typ: netlist layout
 	signoff sim signoff/marvix.toml loop --corner tt --samples 0
 

@@ -2,11 +2,8 @@
 # The model at the loop bench's corner, from block runs of its own, at the loop's three DC levels.
 # The loop bench starts it in a slot of its own, in the folder where it writes codes.txt.
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tcl characterise.tcl]
 source [file join $root tcl model_run.tcl]
 
-set record 65536
-set settle 512
 set seed 0
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
@@ -22,19 +19,13 @@ if {[info exists env(SIGNOFF_TEMP)] && $env(SIGNOFF_TEMP) ne ""} {
 set folder [pwd]
 
 if {[catch {
-    set blocks [characterise::all [file join $folder blocks] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-        $temperature]
-    set parameters [dict get $blocks parameters]
-    # the same sampler-to-DAC delay as the model bench
-    dict set parameters delay_periods 0.008
-    set parameters_path [file join $folder model_parameters.txt]
-    characterise::write_parameters $parameters_path $parameters
-
+    lassign [model_run::characterise $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $temperature] \
+        blocks parameters_path
     set binary [file join $root build model model_bench]
     set lines {}
     foreach {name level} {positive 0.8 zero 0 negative -0.8} {
-        lassign [model_run::run $binary $parameters_path $folder $name $record $settle $seed \
-            [list +dc=$level]] codes peak cpu
+        lassign [model_run::run $binary $parameters_path $folder $name $model_run::record \
+            $model_run::settle $seed [list +dc=$level]] codes peak cpu
         lappend lines [format "%s %.6f" $name [model_run::mean $codes]]
     }
 } message]} {

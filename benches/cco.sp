@@ -36,7 +36,8 @@ xs0_7 w0_7 0 s0_7 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xw0_7 top0 0 w0_7 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xr0 cm top0 0 rppd w=1u l=37.3u m=1 b=0
 xdut0 top0 out0 en vdd 0 cco
-xff0 q0 out0 vdd vdd vdd 0 sg13g2_dfrbpq_1
+* a pfd input as the load, the pfd held disabled
+xload0 out0 0 up0 dn0 0 vdd 0 pfd
 
 * cco 1, 9 units through their steering and swap switches
 xu1_0 s1_0 vbp vdd vdd sg13_lv_pmos w=6u l=3u ng=1 m=1
@@ -69,7 +70,7 @@ xw1_8 top1 0 w1_8 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xr1 cm top1 0 rppd w=1u l=37.3u m=1 b=0
 vsense1 top1 ring1 0
 xdut1 ring1 out1 en vdd 0 cco
-xff1 q1 out1 vdd vdd vdd 0 sg13g2_dfrbpq_1
+xload1 out1 0 up1 dn1 0 vdd 0 pfd
 
 * cco 2, 10 units through their steering and swap switches
 xu2_0 s2_0 vbp vdd vdd sg13_lv_pmos w=6u l=3u ng=1 m=1
@@ -104,7 +105,7 @@ xs2_9 w2_9 0 s2_9 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xw2_9 top2 0 w2_9 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xr2 cm top2 0 rppd w=1u l=37.3u m=1 b=0
 xdut2 top2 out2 en vdd 0 cco
-xff2 q2 out2 vdd vdd vdd 0 sg13g2_dfrbpq_1
+xload2 out2 0 up2 dn2 0 vdd 0 pfd
 
 .options reltol=1e-3
 .tran 0.1n 3.5u 0 0.25n

@@ -25,12 +25,11 @@ xdac topp topn vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd v
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 vdd vbp vdd dac
 
-* the pair, each loaded by one pfd flip-flop clock input; the pfd's reset pulse is left out,
-* because a time step on it stops the run ('timestep too small') and it does not load the ring
+* the pair, loaded by the pfd's inputs; the pfd is held disabled, since its reset pulse does not
+* load the rings
 xccop topp ccop en vdd 0 cco
 xccon topn ccon en vdd 0 cco
-xloadp qp ccop vdd vdd vdd 0 sg13g2_dfrbpq_1
-xloadn qn ccon vdd vdd vdd 0 sg13g2_dfrbpq_1
+xload ccop ccon loadup loaddn 0 vdd 0 pfd
 
 * estimated wire loads as in the top level
 xwtopp topp 0 cparasitic c=30f

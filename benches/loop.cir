@@ -15,23 +15,23 @@ ireference vdd iref 5u
 rsource_p input_p vinp 100
 rsource_n input_n vinn 100
 
-* decimator input load
-xload_a0 na0 a0 vdd 0 sg13g2_inv_1
-xload_a1 na1 a1 vdd 0 sg13g2_inv_1
-xload_a2 na2 a2 vdd 0 sg13g2_inv_1
-xload_a3 na3 a3 vdd 0 sg13g2_inv_1
-xload_a4 na4 a4 vdd 0 sg13g2_inv_1
-xload_a5 na5 a5 vdd 0 sg13g2_inv_1
-xload_a6 na6 a6 vdd 0 sg13g2_inv_1
-xload_a7 na7 a7 vdd 0 sg13g2_inv_1
-xload_a8 na8 a8 vdd 0 sg13g2_inv_1
-xload_b0 nb0 b0 vdd 0 sg13g2_inv_1
-xload_b1 nb1 b1 vdd 0 sg13g2_inv_1
-xload_b2 nb2 b2 vdd 0 sg13g2_inv_1
-xload_b3 nb3 b3 vdd 0 sg13g2_inv_1
-xload_b4 nb4 b4 vdd 0 sg13g2_inv_1
-xload_b5 nb5 b5 vdd 0 sg13g2_inv_1
-xload_b6 nb6 b6 vdd 0 sg13g2_inv_1
-xload_b7 nb7 b7 vdd 0 sg13g2_inv_1
-xload_b8 nb8 b8 vdd 0 sg13g2_inv_1
-xload_chop nchop chop vdd 0 sg13g2_inv_1
+* decimator input load, the input capacitance of sg13g2_inv_1 in the kit's typical library
+cload_a0 a0 0 2.9f
+cload_a1 a1 0 2.9f
+cload_a2 a2 0 2.9f
+cload_a3 a3 0 2.9f
+cload_a4 a4 0 2.9f
+cload_a5 a5 0 2.9f
+cload_a6 a6 0 2.9f
+cload_a7 a7 0 2.9f
+cload_a8 a8 0 2.9f
+cload_b0 b0 0 2.9f
+cload_b1 b1 0 2.9f
+cload_b2 b2 0 2.9f
+cload_b3 b3 0 2.9f
+cload_b4 b4 0 2.9f
+cload_b5 b5 0 2.9f
+cload_b6 b6 0 2.9f
+cload_b7 b7 0 2.9f
+cload_b8 b8 0 2.9f
+cload_chop chop 0 2.9f

@@ -2,12 +2,11 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl slots.tcl]
+source [file join $root tcl model_run.tcl]
 
 set tcycle 62.5e-9
 set nominal_fs 2.75
 set windows [measure::run_windows]
-set prefix_cycles [dict get $windows prefix]
-set segment_cycles 8
 set careful_cycles 16
 
 # A segment that stops is made again from the same state with the next setting; the next segment
@@ -138,7 +137,8 @@ proc write_segment {folder run index span setting state} {
     global root tcycle careful_cycles
     lassign $span start stop
     set powered [expr {$state eq ""}]
-    set ceiling [expr {[dict get $run origin] eq "power" && $start < $careful_cycles * $tcycle ? "0.15n" : "0.25n"}]
+    set careful [expr {$::corner eq "fast" || ([dict get $run origin] eq "power" && $start < $careful_cycles * $tcycle)}]
+    set ceiling [expr {$careful ? "0.15n" : "0.25n"}]
     if {[dict exists $run ceiling]} {
         set ceiling [dict get $run ceiling]
     }
@@ -243,8 +243,8 @@ if {[catch {slots::count} slot_count]} {
     fail_run $slot_count
 }
 
-# cycles still to run in a run and in the longest run that continues from it, plus the point's
-# lead, so that the slots go to the longest remaining chain and a leading point ends early
+# cycles still to run in a run, or to the end of the longest run that continues from it, plus the
+# point's lead, so that the slots go to the longest remaining chain and a leading point ends early
 proc run_priority {runs name lead} {
     global tcycle
     set run [dict get $runs $name]
@@ -253,14 +253,24 @@ proc run_priority {runs name lead} {
         lassign $span start stop
         set remaining [expr {$remaining + ($stop - $start) / $tcycle}]
     }
-    set after 0.0
+    set chain $remaining
     dict for {other next} $runs {
-        if {[dict get $next origin] eq $name} {
-            set length [expr {([lindex [dict get $next spans] end 1] - [lindex [dict get $next spans] 0 0]) / $tcycle}]
-            set after [expr {max($after, $length)}]
+        if {[dict get $next origin] ne $name} {
+            continue
         }
+        set reach $remaining
+        if {[dict exists $next from]} {
+            set reach 0.0
+            set index [dict get $run segment]
+            foreach span [lrange [dict get $run spans] $index [dict get $next from]] {
+                lassign $span start stop
+                set reach [expr {$reach + ($stop - $start) / $tcycle}]
+            }
+        }
+        set length [expr {([lindex [dict get $next spans] end 1] - [lindex [dict get $next spans] 0 0]) / $tcycle}]
+        set chain [expr {max($chain, $reach + $length)}]
     }
-    format %.2f [expr {$remaining + $after + $lead}]
+    format %.2f [expr {$chain + $lead}]
 }
 
 # what a finished segment left, or why it is not usable
@@ -320,14 +330,33 @@ proc priority_of {runs name lead} {
     run_priority $runs $name $lead
 }
 
+# the state that a continuing run starts from: its origin's last, or the one that the origin's
+# segment from left; empty while that segment has not finished
+proc origin_state {run pools} {
+    set origin [dict get $run origin]
+    foreach pool $pools {
+        if {[dict exists $run from]} {
+            set key [list $origin states [dict get $run from]]
+        } elseif {[dict exists $pool $origin finished]} {
+            set key [list $origin state]
+        } else {
+            continue
+        }
+        if {[dict exists $pool {*}$key]} {
+            return [dict get $pool {*}$key]
+        }
+    }
+    return ""
+}
+
 # Runs go side by side, each a chain of segments, each segment in a slot. A run is a dict: name,
-# cycles, levels, origin (power, or the name of the run whose last state it continues), tail; or a
+# cycles, levels, origin (power, or the name of the run whose last state it continues), tail,
+# and optionally branch, the cycle of the origin's own whose state it continues instead; or a
 # single deck already written: name, deck (its folder) and priority. lead raises the priority of
 # every chain of the point.
 proc run_all {directory runs {lead 0}} {
     global settings tcycle slot_folder slot_count
     set active {}
-    set finished {}
     set results {}
     foreach run $runs {
         set name [dict get $run name]
@@ -352,10 +381,30 @@ proc run_all {directory runs {lead 0}} {
         dict set run state ""
         dict set run cost {cpu_s 0.0 timepoints 0 iterations 0}
         dict set run remade {}
+        dict set run states {}
         dict set run running 0
         dict set run slot ""
         file mkdir [dict get $run folder]
         dict set active $name $run
+    }
+
+    # a run that branches at a cycle of its origin continues from the segment that ends there
+    dict for {name run} $active {
+        if {![dict exists $run branch]} {
+            continue
+        }
+        set at [expr {([dict get $run branch] + 0.25) * $tcycle}]
+        set index 0
+        foreach span [dict get $active [dict get $run origin] spans] {
+            if {abs([lindex $span 1] - $at) < 1e-3 * $tcycle} {
+                dict set active $name from $index
+                break
+            }
+            incr index
+        }
+        if {![dict exists $active $name from]} {
+            fail_run "$name: no segment of [dict get $run origin] ends at cycle [dict get $run branch]"
+        }
     }
 
     # every run that can start says first that it waits, and points that start together see one
@@ -373,7 +422,7 @@ proc run_all {directory runs {lead 0}} {
         dict for {name run} $active {
             set origin [dict get $run origin]
             if {![dict get $run running]} {
-                if {$origin ne "power" && $origin ni $finished} {
+                if {$origin ne "power" && [origin_state $run [list $results $active]] eq ""} {
                     continue
                 }
                 if {[dict get $run slot] eq ""} {
@@ -399,7 +448,7 @@ proc run_all {directory runs {lead 0}} {
                     continue
                 }
                 if {$origin ne "power" && [dict get $run segment] == 0} {
-                    dict set run state [dict get $results $origin state]
+                    dict set run state [origin_state $run [list $results $active]]
                 }
                 set index [dict get $run segment]
                 set folder [file join [dict get $run folder] segment_$index]
@@ -429,7 +478,6 @@ proc run_all {directory runs {lead 0}} {
             if {[dict exists $run deck]} {
                 dict incr run segment
                 dict set results $name $run
-                lappend finished $name
                 dict unset active $name
                 continue
             }
@@ -467,11 +515,12 @@ proc run_all {directory runs {lead 0}} {
                 fail_run "$name segment $index: $state"
             }
             dict set run state $state
+            dict set run states $index $state
             dict set run attempt 0
             dict incr run segment
             if {[dict get $run segment] >= [llength [dict get $run spans]]} {
+                dict set run finished 1
                 dict set results $name $run
-                lappend finished $name
                 dict unset active $name
             } else {
                 dict set active $name $run
@@ -484,7 +533,7 @@ proc run_all {directory runs {lead 0}} {
             dict for {name run} $active {
                 set origin [dict get $run origin]
                 if {[dict get $run running] || [dict get $run slot] ne "" \
-                        || ($origin ne "power" && $origin ni $finished)} {
+                        || ($origin ne "power" && [origin_state $run [list $results $active]] eq "")} {
                     continue
                 }
                 set priority [priority_of [dict merge $results $active] $name $lead]
@@ -668,29 +717,12 @@ proc end_count {directory} {
     return $count
 }
 
-# the model's long-run codes (agreement.tcl) against the transistors' at the three levels, in % of
-# the transistors' full-scale code
-proc model_agreement {folder figures} {
-    set status [string trim [read_file [file join $folder done]]]
-    if {$status ne "0"} {
-        error "the model's agreement run failed (status '$status'); see [file join $folder run.log]"
-    }
-    set codes [read_file [file join $folder codes.txt]]
-    set fs [dict get $figures fs]
-    set worst 0.0
-    set result {}
-    foreach level {positive zero negative} {
-        if {![regexp -line "^$level (\\S+)\$" $codes -> model] || ![string is double -strict $model]} {
-            error "[file join $folder codes.txt] has no model code at the $level level"
-        }
-        dict set result model_code_$level $model
-        set worst [expr {max($worst, abs($model - [dict get $figures code_$level]))}]
-    }
-    dict set result model_error_pct [expr {100.0 * $worst / $fs}]
-    return $result
-}
 
 set corner [env_or SIGNOFF_CORNER tt]
+# The fast corner stops every few cycles at a 0.25 ns ceiling and hardly ever at 0.15 ns, which
+# costs it about as much a cycle there, so every fast run takes the finer ceiling. Its segments are
+# shorter too, since a stopped segment is made again whole (each segment costs about 7 s to load).
+set segment_cycles [expr {$corner eq "fast" ? 4 : 8}]
 set seed [env_or SIGNOFF_SEED ""]
 set vdd [env_or SIGNOFF_VDD 1.2]
 set directory [env_or SIGNOFF_DIR [pwd]]
@@ -699,35 +731,36 @@ set mode [env_or MARVIX_LOOP points]
 
 switch -- $mode {
     points {
-        # nominal points carry the start-up run; seeded points read the +0.8 FS level in a run
-        # of its own. The slots go to the longest remaining chain, which is the start-up run.
-        # signoff starts the ninth point, and the benches queued behind the loop, only when a
-        # point has ended, so the points of seed 1 lead and end early.
+        # Every point powers up at +0.8 FS: a nominal point in the start-up run, a seeded point in
+        # a shorter run read as soon as the loop has settled. The zero and -0.8 FS runs branch
+        # from it (measure::run_windows). The slots go to the longest remaining chain, which is
+        # the first run. signoff starts the ninth point, and the benches queued behind the loop,
+        # only when a point has ended, so the points of seed 1 lead and end early.
         set startup [expr {$seed eq ""}]
         set lead [expr {$seed eq "1" ? 1000 : 0}]
         set fh_folder [file join $directory sro_fh]
         write_fh_deck $fh_folder
         # the fH run (about 150 CPU-s, needed only for the figures) yields to the start-up runs
         # and to the leading points' chains, and goes before every other chain
-        set runs [list [dict create name sro_fh deck $fh_folder priority 60] \
-            [dict create name prefix cycles $prefix_cycles levels {0 0} origin power tail 0.25]]
+        set runs [list [dict create name sro_fh deck $fh_folder priority 60]]
         # the model at this corner, from block runs of its own, at the three levels; nominal
         # points only, like the agreement row
         set model_folder [file join $directory model]
+        set first [expr {$startup ? "startup" : "positive"}]
         if {$startup} {
             file mkdir $model_folder
             lappend runs [dict create name model deck $model_folder priority 60 \
                 command "tclsh [file join $root benches agreement.tcl]"]
-            lappend runs [dict create name startup cycles [measure::run_cycles $windows startup] \
-                levels {0 0.8} origin power tail 0.6]
         }
-        foreach {name level} {positive 0.8 zero 0 negative -0.8} {
-            if {$startup && $name eq "positive"} {
-                continue
-            }
-            lappend runs [dict create name $name cycles [measure::run_cycles $windows $name] \
-                levels [list 0 0 0 $level] origin prefix tail 0.6]
-        }
+        lassign [dict get $windows branch] zero_branch negative_branch
+        # a seeded +0.8 FS run ends where the zero run branches, so the zero run takes its last state
+        set tail [expr {$startup ? 0.6 : 0.25}]
+        lappend runs [dict create name $first cycles [measure::run_cycles $windows $first] \
+            levels {0 0.8} origin power tail $tail]
+        lappend runs [dict create name zero cycles [measure::run_cycles $windows zero] \
+            levels {0 0.8 0 0} origin $first branch $zero_branch tail 0.6]
+        lappend runs [dict create name negative cycles [measure::run_cycles $windows negative] \
+            levels {0 0 0 -0.8} origin zero branch $negative_branch tail 0.6]
         set results [run_all $directory $runs $lead]
         set names [measure::run_names $startup]
         lassign [column_names] a b
@@ -743,13 +776,13 @@ switch -- $mode {
         # a failed model run leaves the agreement row without a figure, so that row fails and the
         # transistors' rows are still judged
         if {$startup} {
-            if {[catch {model_agreement $model_folder $figures} agreement]} {
+            if {[catch {model_run::agreement $model_folder $figures} agreement]} {
                 puts stderr "loop: no model agreement: $agreement"
             } else {
                 print_figures $agreement
             }
         }
-        print_cost $results [concat prefix $names]
+        print_cost $results $names
     }
     levels {
         # the three 160-cycle level runs from power-up, read over their last 128 cycles

@@ -1,14 +1,13 @@
 #!/usr/bin/env tclsh
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tcl characterise.tcl]
 source [file join $root tcl spectrum.tcl]
 source [file join $root tcl model_run.tcl]
 source [file join $root tcl slots.tcl]
 
 set fs 16e6
 set band 250e3
-set record 65536
-set settle 512
+set record $model_run::record
+set settle $model_run::settle
 # a prime bin near 20 kHz, so the tone is coherent with the record
 set tone_bin 83
 set stability_cycles 8192
@@ -66,17 +65,12 @@ set slot [slots::wait [file join $root build slots] $slot_count model_[pid] 7]
 
 # block characterisation at this corner and sample
 if {[catch {
-    characterise::all [file join $directory blocks] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $temperature
-} blocks]} {
-    fail_run "characterisation: $blocks"
+    model_run::characterise $directory $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $temperature
+} result]} {
+    fail_run "characterisation: $result"
 }
+lassign $result blocks parameters_path
 set parameters [dict get $blocks parameters]
-
-# the sampler flip-flop, XOR and word select before the DAC switches, estimated from the kit's
-# cell delays
-dict set parameters delay_periods 0.008
-set parameters_path [file join $directory model_parameters.txt]
-characterise::write_parameters $parameters_path $parameters
 
 set characterisation_cpu 0.0
 foreach block {bias cco sro dac thermal} {

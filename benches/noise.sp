@@ -25,8 +25,8 @@ hsensep sensep 0 vsensep 1
 hsensen sensen 0 vsensen 1
 xccop ringp outp en vdd 0 cco
 xccon ringn outn en vdd 0 cco
-xffp qp outp vdd vdd vdd 0 sg13g2_dfrbpq_1
-xffn qn outn vdd vdd vdd 0 sg13g2_dfrbpq_1
+* the pfd's inputs as the load, the pfd held disabled
+xload outp outn loadup loaddn 0 vdd 0 pfd
 
 * steering code, dp = 5 and dm = 4
 vswap swap 0 0

@@ -161,8 +161,9 @@ through estimated wire loads (5 to 40 fF a net) in the top level.
        tap
      - 82
    * - pfd
-     - two sg13g2_dfrbpq_1 and the reset gate
-     - 74
+     - two precharged edge latches, each with its output inverter, and one reset gate that also
+       holds the outputs low while en is low
+     - 22
    * - sro
      - nine single-ended stages, each starved on both edges by its own legs, with I_L always on
        and I_H switched by ctl
@@ -171,9 +172,9 @@ through estimated wire loads (5 to 40 fF a net) in the top level.
      - nine sample and nine delay sg13g2_dfrbpq_1 and nine sg13g2_xor2_1
      - 670
    * - chop
-     - divide-by-32 ripple counter retimed to the clock, and the word select that gives each DAC
-       half its word and complement
-     - 388
+     - divide-by-32 ripple counter of static transmission-gate flip-flops retimed to the clock,
+       and the word select that gives each DAC half its word and complement
+     - 276
    * - dac
      - 18 PMOS units (w 6 µm, l 3 µm) with steering pairs, the line-swap switches and dummies,
        drawn common-centroid
@@ -183,7 +184,7 @@ through estimated wire loads (5 to 40 fF a net) in the top level.
        20 µm × 20 µm MIM filter, start-up leak, iref diode and the SRO cascode bias
      - 94
 
-The modulator holds 2,316 transistors, with two instances each of cco, sro and sampler.
+The modulator holds 2,152 transistors, with two instances each of cco, sro and sampler.
 
 The DAC array is a 9 × 5 grid of 5.6 µm × 16.8 µm tiles (57.6 µm × 95.0 µm). The 18 units fill
 the inner 7 × 3 tiles with three dummies among them, inside a ring of dummy tiles, and the tile

@@ -177,7 +177,15 @@ was run in a phase-domain model with the block figures that the build measured a
        ran through, with 7 segments remade at the fast nominal point, and CI took 7,733 s, above
        the 100 minutes. With the loop's transients held to one a core over all points (slots that
        go to the longest remaining chain) the clean-clone .ci/run of commit ca94174 took 5,353 s
-       (SIGNOFF PASS dac, SIGNOFF OPEN marvix), 18 segments remade.
+       (SIGNOFF PASS dac, SIGNOFF OPEN marvix), 18 segments remade. On a machine whose cores
+       were about a third slower the clean-clone .ci/run of commit 2511b63 took 7,887 s and the
+       project's CI of commit 8e43e5c stopped at its two hours (Design failures). Each level is
+       now read over 8 cycles with the same estimate (0.084% FS worst case on the phase-domain
+       records), the zero and -0.8 FS runs branch from the first run at cycle 48, a seeded point
+       reads +0.8 FS from power-up, the fast corner runs at a 0.15 ns ceiling in 4-cycle
+       segments, and the PFD and the chop cell were redrawn at transistor level (74 to 22 and
+       388 to 276 transistors), so the nine points simulate 843 cycles of a 2,253-transistor
+       bench instead of 1,137 of 2,455.
      - loop rows at every point in CI; the runs' remade segments and CPU-s a cycle (README)
    * - 2
      - Kcco Idac is 0.897 MHz a unit at tt, 25% above the 0.72 MHz of a1 = 0.09. With +30% on

@@ -441,3 +441,26 @@ ring fit added after the bench was written. The planted accumulator fault then c
 nothing. The bench now writes the cubic and the Vtop cubic terms as zero. In a `signoff sim` of the
 logic bench after the fix it found 0 failures in 1,640 words at RTL and gate level and 0 unknown
 outputs in 611 checks, and with the accumulator patch applied to a copy it found 16 failures.
+
+CI over its two hours
+---------------------
+
+The project's CI of commit 8e43e5c did not finish within its 7,200 s. In the clean-clone .ci/run
+of commit 2511b63 the spec check alone took 7,527 s: the nine loop points simulated 1,137 cycles
+at 35 to 44 CPU-s a cycle with the cores full (about 49,000 CPU-s, stopped attempts included),
+beside about 10,000 CPU-s of block, noise and model benches, on 8 cores. A segment of the same
+deck cost 29.5 CPU-s a cycle when it ran alone on the idle machine (236 s for 8 cycles, tt), so a
+third of the cost a cycle comes from sharing the cores. The fast corner's three points stopped 13 times in
+their 379 cycles, all at the 0.25 ns ceiling, and each stop made its whole 8-cycle segment again
+at a slower setting, so the fast start-up run cost 60 CPU-s a cycle and was the longest chain.
+
+The bench now reads each level over 8 cycles instead of 16 (the phase-corrected estimate's largest
+error on the phase-domain records is 0.084% FS against its 0.33% FS bound), branches the zero and
+-0.8 FS runs from the first run's state at cycle 48 instead of a separate prefix, and reads a
+seeded point's +0.8 FS level from power-up over cycles 40 to 47. The nine points now simulate
+3 x 121 + 6 x 80 = 843 cycles. At the fast corner every run takes the 0.15 ns ceiling, which cost
+about as much a cycle there (9,600 against 8,800 Newton iterations for 4 cycles, 145 to 158 against
+146 to 154 CPU-s with the cores full), and 4-cycle segments. The PFD (74 to 22 transistors) and
+the chop cell (388 to 276) were redrawn at transistor level, and the decimator's input load in
+the loop bench is the kit inverter's input capacitance instead of 19 inverters, so the loop
+bench simulates 2,253 transistors instead of 2,455.

@@ -1,8 +1,9 @@
 Simulation cost
 ===============
 
-The whole modulator has 2,316 transistors, 1,802 of them in the kit cells of the samplers, chop and
-PFD. The loop bench runs it as several transients a point, each in 8-cycle segments, one thread
+The whole modulator has 2,152 transistors, 1,340 of them in the kit cells of the samplers (the
+runs below before the end of this page had 2,316, 1,802 of them in the kit cells of the samplers,
+chop and PFD). The loop bench runs it as several transients a point, each in 8-cycle segments, one thread
 an ngspice run, with PSP103 from the kit's OSDI models. Device evaluation dominates: on every run below the matrix load took 85 to
 90% of the analysis time.
 

@@ -232,8 +232,9 @@ proc characterise::cco {folder header netlist vbp} {
         }
         append body "vsense$ring top$ring ring$ring 0\n"
         append body "xcco$ring ring$ring out$ring en vdd 0 cco\n"
-        append body "xff$ring q$ring out$ring vdd vdd vdd 0 sg13g2_dfrbpq_1\n"
     }
+    # the pfd's inputs as the rings' load, held disabled
+    append body "xload outp outn loadup loaddn 0 vdd 0 pfd\n"
     # threshold of the ring's nmos for the excess factor, as the noise bench takes it
     append body "vgate gate 0 pwl(0 0 $stop 0.85)\n"
     append body "vdrain drain 0 0.1\n"
@@ -281,7 +282,7 @@ proc characterise::cco {folder header netlist vbp} {
     }
     append body "quit\n.endc"
     lassign [run_deck $folder "cco characterisation, two rings over [llength $sides] top currents" \
-        $header $netlist $body sg13g2_dfrbpq_1] log cpu
+        $header $netlist $body] log cpu
     set values [figures $log $names]
     foreach {name end} $ends {
         if {[dict get $values $name] > $end} {

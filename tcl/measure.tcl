@@ -655,15 +655,16 @@ proc measure::level_summary {positive zero negative startup nominal} {
     return $figures
 }
 
-# Cycles count from en. A nominal point holds +0.8 FS from power-up in its start-up run, which
-# carries the ring check, the start-up window and then the +0.8 FS level; a seeded point has a
-# +0.8 FS level run instead. The level runs continue a prefix that powers up at zero, so their
-# first cycle is the prefix's length: they step to their level there, settle for eight cycles and
-# are read over sixteen. The fits of the phase level start two cycles after the step, and at
-# cycle 48 in the start-up run.
+# Cycles count from en. Every point holds +0.8 FS from power-up in its first run: at a nominal
+# point the start-up run, which carries the ring check, the start-up window and then the +0.8 FS
+# level, and at a seeded point a shorter +0.8 FS run, read as soon as the loop has settled. The
+# zero run continues from the first run's state at cycle branch 0 and the -0.8 FS run from the
+# zero run's at its own cycle branch 1; each steps to its level at its start, settles and is read
+# over the level window, in its own cycles. The fits of the phase level start at fit_level in a
+# level run and at fit_startup or fit_seeded in the first run.
 proc measure::run_windows {} {
-    dict create prefix 30 level {38 16} startup {48 33} startup_level {81 16} rings {16 32} \
-        end_run_from 48 fit_level 32 fit_startup 48
+    dict create level {8 8} startup {48 33} startup_level {81 8} seeded_level {40 8} rings {16 32} \
+        end_run_from 48 fit_level 2 fit_startup 48 fit_seeded 32 branch {48 8}
 }
 
 proc measure::check_windows {windows names} {
@@ -672,29 +673,58 @@ proc measure::check_windows {windows names} {
             fail "no $name window"
         }
     }
-    set prefix [dict get $windows prefix]
-    check_index $prefix "prefix length"
-    lassign [dict get $windows level] start length
-    check_index $start "level window start"
-    if {$prefix < 1 || $start < $prefix} {
-        fail "the level window starts at cycle $start, before the prefix of $prefix cycles ends"
+    foreach name {level startup_level seeded_level} {
+        if {[dict exists $windows $name]} {
+            lassign [dict get $windows $name] start length
+            check_index $start "$name window start"
+            check_index $length "$name window length"
+        }
+    }
+    if {[dict exists $windows branch]} {
+        set branch [dict get $windows branch]
+        if {[llength $branch] != 2} {
+            fail "the branch window needs the zero and -0.8 FS branch cycles: \"$branch\""
+        }
+        foreach cycle $branch {
+            check_index $cycle "branch cycle"
+        }
+        lassign $branch zero negative
+        if {[dict exists $windows seeded_level]} {
+            lassign [dict get $windows seeded_level] start length
+            if {$start + $length > $zero} {
+                fail "the seeded +0.8 FS window ends at cycle [expr {$start + $length}], after the zero run branches at $zero"
+            }
+        }
+        if {[dict exists $windows level]} {
+            lassign [dict get $windows level] start length
+            if {$negative > $start} {
+                fail "the -0.8 FS run branches at cycle $negative of the zero run, before its level window at $start"
+            }
+        }
     }
 }
 
 # cycles that each run must cover
 proc measure::run_cycles {windows run} {
-    check_windows $windows {prefix level startup_level}
+    check_windows $windows {level startup_level branch}
     if {$run eq "startup"} {
         lassign [dict get $windows startup_level] start length
         return [expr {$start + $length}]
     }
+    if {$run eq "positive"} {
+        return [lindex [dict get $windows branch] 0]
+    }
     lassign [dict get $windows level] start length
-    expr {$start + $length - [dict get $windows prefix]}
+    expr {$start + $length}
 }
 
 # the first cycle of a run, counted from en
 proc measure::run_offset {windows run} {
-    expr {$run eq "startup" ? 0 : [dict get $windows prefix]}
+    if {$run in {startup positive}} {
+        return 0
+    }
+    lassign [dict get $windows branch] zero negative
+    expr {$run eq "zero" ? $zero : $zero + $negative}
 }
 
 proc measure::run_names {startup} {
@@ -703,13 +733,25 @@ proc measure::run_names {startup} {
 
 # the run, window and fit start of each level, in the run's own cycles
 proc measure::level_window {windows startup level} {
-    if {$startup && $level eq "positive"} {
-        lassign [dict get $windows startup_level] start length
-        return [list startup $start $length [dict get $windows fit_startup]]
+    if {$level eq "positive"} {
+        if {$startup} {
+            lassign [dict get $windows startup_level] start length
+            return [list startup $start $length [dict get $windows fit_startup]]
+        }
+        lassign [dict get $windows seeded_level] start length
+        return [list positive $start $length [dict get $windows fit_seeded]]
     }
-    set offset [dict get $windows prefix]
     lassign [dict get $windows level] start length
-    list $level [expr {$start - $offset}] $length [expr {[dict get $windows fit_level] - $offset}]
+    list $level $start $length [dict get $windows fit_level]
+}
+
+# the fit start of a run, in its own cycles
+proc measure::run_fit {windows run} {
+    switch -- $run {
+        startup {return [dict get $windows fit_startup]}
+        positive {return [dict get $windows fit_seeded]}
+        default {return [dict get $windows fit_level]}
+    }
 }
 
 # runs: for each run, its cycle counts and the CCO phase difference at each cycle's clock edge
@@ -721,7 +763,8 @@ proc measure::run_figures {runs windows args} {
     if {![string is boolean -strict $startup]} {
         fail "-startup must be a boolean: \"$startup\""
     }
-    check_windows $windows {prefix level startup startup_level end_run_from fit_level fit_startup}
+    check_windows $windows {level startup startup_level seeded_level end_run_from fit_level fit_startup \
+        fit_seeded branch}
     if {!$startup && [dict exists $runs startup]} {
         fail "a start-up run was given to a point without one"
     }
@@ -743,7 +786,11 @@ proc measure::run_figures {runs windows args} {
         }
         set counts [dict get $runs $run counts]
         dict set codes $run [codes $counts]
+        # a seeded +0.8 FS run ends before the end-run window and counts no end run
         set from [expr {max(0, [dict get $windows end_run_from] - [run_offset $windows $run])}]
+        if {$run eq "positive" && $from >= [llength $counts]} {
+            continue
+        }
         set longest [expr {max($longest, [end_run_cycles $counts $from [dict get $options -end_count]])}]
     }
 
@@ -877,7 +924,7 @@ proc measure::run_bench_figures {records args} {
     set period [dict get $options -period]
     check_number $period "period"
     set windows [dict get $options -windows]
-    check_windows $windows {prefix level rings fit_level fit_startup}
+    check_windows $windows {level rings fit_level fit_startup fit_seeded}
     set startup [dict get $options -startup]
     if {![string is boolean -strict $startup]} {
         fail "-startup must be a boolean: \"$startup\""
@@ -891,8 +938,7 @@ proc measure::run_bench_figures {records args} {
         lassign [dict get $records $run] cycle_path wave_path crossing_path
         lassign [read_counts $cycle_path $options] times counts
         set cycles [llength $counts]
-        set fit [expr {$run eq "startup" ? [dict get $windows fit_startup] \
-            : [dict get $windows fit_level] - [run_offset $windows $run]}]
+        set fit [run_fit $windows $run]
         set crossings [read_crossings $crossing_path [dict get $options -stages]]
         dict set runs $run counts $counts
         dict set runs $run phases [edge_phases $crossings $cycles $period $fit]
@@ -919,7 +965,6 @@ proc measure::run_bench_figures {records args} {
     set times [dict get $cycle_times zero]
     set wave [read_wave [lindex [dict get $records zero] 1] $options]
     lassign [dict get $windows level] start length
-    set start [expr {$start - [run_offset $windows zero]}]
     check_window [llength $counts] $start $length "power"
     lassign [cycle_span $times $start [expr {$start + $length - 1}]] span_start span_stop
     dict set figures power_uw [power_uw [dict get $wave time] [dict get $wave current] \

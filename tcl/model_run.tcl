@@ -2,9 +2,29 @@
 # bench's agreement job
 
 source [file join [file dirname [info script]] spectrum.tcl]
+source [file join [file dirname [info script]] characterise.tcl]
 
 namespace eval model_run {
-    namespace export run mean
+    namespace export characterise run mean agreement
+    # clocks of a record and of settling before it
+    variable record 65536
+    variable settle 512
+    # the sampler flip-flop, XOR and word select before the DAC switches, estimated from the
+    # kit's cell delays
+    variable delay_periods 0.008
+}
+
+# The blocks at a corner, simulated through the bench's header and netlist in folder/blocks, and
+# the model's parameter file written from them. Returns the characterisation and the file's path.
+proc model_run::characterise {folder header netlist temperature} {
+    variable delay_periods
+    set blocks [characterise::all [file join $folder blocks] $header $netlist $temperature]
+    set parameters [dict get $blocks parameters]
+    dict set parameters delay_periods $delay_periods
+    set path [file join $folder model_parameters.txt]
+    characterise::write_parameters $path $parameters
+    dict set blocks parameters $parameters
+    list $blocks $path
 }
 
 proc model_run::read_text {path} {
@@ -49,4 +69,34 @@ proc model_run::mean {values} {
         set sum [expr {$sum + $value}]
     }
     expr {$sum / [llength $values]}
+}
+
+# The agreement job's long-run codes (benches/agreement.tcl, in folder) against the transistors'
+# level codes in figures, in % of the transistors' full-scale code
+proc model_run::agreement {folder figures} {
+    set done [file join $folder done]
+    if {![file exists $done]} {
+        error "the model's agreement run did not finish: no $done"
+    }
+    set status [string trim [read_text $done]]
+    if {$status ne "0"} {
+        error "the model's agreement run failed (status '$status'); see [file join $folder run.log]"
+    }
+    set path [file join $folder codes.txt]
+    if {![file exists $path]} {
+        error "the model's agreement run wrote no $path"
+    }
+    set codes [read_text $path]
+    set fs [dict get $figures fs]
+    set worst 0.0
+    set result {}
+    foreach level {positive zero negative} {
+        if {![regexp -line "^$level (\\S+)\$" $codes -> model] || ![string is double -strict $model]} {
+            error "$path has no model code at the $level level"
+        }
+        dict set result model_code_$level $model
+        set worst [expr {max($worst, abs($model - [dict get $figures code_$level]))}]
+    }
+    dict set result model_error_pct [expr {100.0 * $worst / $fs}]
+    return $result
 }

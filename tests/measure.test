@@ -148,7 +148,7 @@ proc reference_runs {{zero_run 4} {negative_run 6} {startup_run 0}} {
 
 proc seeded_runs {} {
     dict create \
-        positive [known_run {0 7 -5 2 8 23 3 2} 24 3] \
+        positive [known_run {0 39 -5 2 40 47 3 2} 48 3] \
         zero [known_run {0 7 5 2 8 23 1 2} 24 1] \
         negative [known_run {0 7 4 2 8 23 -2 2} 24 -2]
 }
@@ -641,9 +641,10 @@ proc model_reading {record first length fit_from} {
     measure::phase_level [dict get $record codes] $phases $first $length $fit_from
 }
 
-# level runs after a 30-cycle prefix, read as the bench reads them: cycles 8 to 23 of a
-# 24-cycle run, fitted from cycle 2
+# level runs after a step from a settled level, read as the bench reads them (measure::run_windows): after
+# 8 cycles of settling, over the level window, fitted from cycle 2
 proc model_errors {a1 spread delay cases} {
+    lassign [dict get [measure::run_windows] level] start length
     set errors {}
     set plain {}
     foreach {before after start_p start_n} $cases {
@@ -653,7 +654,7 @@ proc model_errors {a1 spread delay cases} {
         set edges [lrange [dict get $record edges] 60 end]
         dict set record codes $codes
         dict set record edges $edges
-        set reading [model_reading $record 8 16 2]
+        set reading [model_reading $record $start $length [dict get [measure::run_windows] fit_level]]
         lappend errors [expr {100.0 * ([dict get $reading level] - $after) / 2.75}]
         lappend plain [expr {100.0 * ([dict get $reading plain] - $after) / 2.75}]
     }
@@ -671,8 +672,8 @@ proc worst {values} {
 
 # prints the largest errors of a case set, so that the run shows the figures and not only the bound
 proc report_errors {name errors plain} {
-    puts [format "phase level, %s: largest error %.4f%% FS, plain 16-cycle mean %.3f%% FS" \
-        $name [worst $errors] [worst $plain]]
+    puts [format "phase level, %s: largest error %.4f%% FS, plain %d-cycle mean %.3f%% FS" \
+        $name [worst $errors] [lindex [dict get [measure::run_windows] level] 1] [worst $plain]]
 }
 
 test measure-phase-level-known {levels read within 0.33% FS, with a correction that matters} -body {
@@ -796,7 +797,7 @@ test measure-run-figures-plain {plain means beside the phase levels} -body {
     dict set runs zero [dict create counts $counts phases [known_phases $counts 1]]
     set figures [measure::run_figures $runs [measure::run_windows] -end_count 8]
     list [dict get $figures code_zero] [dict get $figures plain_zero]
-} -match close -result {1.0 1.25}
+} -match close -result {1.0 1.5}
 
 test measure-run-figures-nominal {the nominal full-scale code is a parameter} -body {
     set figures [measure::run_figures [reference_runs] [measure::run_windows] -nominal 2.5 -end_count 8]
@@ -825,15 +826,15 @@ test measure-run-figures-no-end-count {a point without an end count fails} -body
 
 test measure-run-figures-zero-span {equal codes at +0.8 and -0.8 fail} -body {
     set runs [seeded_runs]
-    dict set runs negative [dict get $runs positive]
+    dict set runs negative [known_run {0 7 4 2 8 23 3 2} 24 3]
     measure::run_figures $runs [measure::run_windows] -end_count 8 -startup 0
 } -returnCodes error -match glob -result {*full-scale code is zero*}
 
 test measure-run-figures-short {a run too short for the level window fails} -body {
     set runs [reference_runs]
-    dict set runs zero counts [lrange [dict get $runs zero counts] 0 19]
+    dict set runs zero counts [lrange [dict get $runs zero counts] 0 13]
     measure::run_figures $runs [measure::run_windows] -end_count 8
-} -returnCodes error -match glob -result {*outside the 20 cycles*}
+} -returnCodes error -match glob -result {*outside the 14 cycles*}
 
 test measure-run-figures-missing-startup {a missing start-up run fails} -body {
     measure::run_figures [dict remove [reference_runs] startup] [measure::run_windows] -end_count 8
@@ -853,25 +854,64 @@ test measure-run-figures-option {an unknown option fails} -body {
     measure::run_figures [reference_runs] [measure::run_windows] -nominl 2.5
 } -returnCodes error -match glob -result {*unknown option -nominl*}
 
-test measure-run-figures-end-run-prefix {a level run counts end runs from cycle 48 after en, its own cycle 18} -body {
+test measure-run-figures-end-run-seeded-positive {a seeded +0.8 FS run ends at cycle 48 and counts no end run} -body {
+    set runs [seeded_runs]
+    set counts [dict get $runs positive counts]
+    foreach cycle {40 41 42 43 44 45 46 47} {
+        lset counts $cycle {9 8 0}
+    }
+    dict set runs positive counts $counts
+    dict get [measure::run_figures $runs [measure::run_windows] -end_count 8 -startup 0] end_run_cycles
+} -result 0
+
+test measure-run-figures-end-run-branch {a zero run starts at cycle 48 after en, so it counts from its own cycle 0} -body {
     set runs [reference_runs 0 0]
     set counts [dict get $runs zero counts]
-    foreach cycle {14 15 16 17 18 19} {
+    foreach cycle {0 1 2 3 4 5} {
         lset counts $cycle {9 8 0}
     }
     dict set runs zero counts $counts
     dict get [measure::run_figures $runs [measure::run_windows] -end_count 8] end_run_cycles
-} -result 2
+} -result 6
 
-test measure-run-cycles {the start-up run covers 97 cycles and each level run 24} -body {
-    list [measure::run_cycles [measure::run_windows] startup] [measure::run_cycles [measure::run_windows] zero]
-} -result {97 24}
-
-test measure-run-figures-level-before-prefix {a level window that starts inside the prefix fails} -body {
+test measure-run-offset {the first runs start at en and the level runs at the branches} -body {
     set windows [measure::run_windows]
-    dict set windows prefix 40
+    lmap run {startup positive zero negative} {
+        measure::run_offset $windows $run
+    }
+} -result {0 0 48 56}
+
+test measure-run-figures-end-run-seeded-branch {a seeded zero run counts end runs from its own cycle 0} -body {
+    set runs [seeded_runs]
+    set counts [dict get $runs zero counts]
+    foreach cycle {0 1 2} {
+        lset counts $cycle {9 8 0}
+    }
+    dict set runs zero counts $counts
+    dict get [measure::run_figures $runs [measure::run_windows] -end_count 8 -startup 0] end_run_cycles
+} -result 3
+
+test measure-run-figures-branch-garbled {a branch window without two cycles fails} -body {
+    set windows [measure::run_windows]
+    dict set windows branch 48
     measure::run_figures [reference_runs] $windows -end_count 8
-} -returnCodes error -match glob -result {*before the prefix*}
+} -returnCodes error -match glob -result {*branch window needs*}
+
+test measure-run-cycles {the start-up run covers 89 cycles, a seeded +0.8 FS run 48 and each level run 16} -body {
+    lmap run {startup positive zero} {measure::run_cycles [measure::run_windows] $run}
+} -result {89 48 16}
+
+test measure-run-figures-seeded-window-late {a seeded +0.8 FS window that ends after the zero run branches fails} -body {
+    set windows [measure::run_windows]
+    dict set windows seeded_level {44 8}
+    measure::run_figures [seeded_runs] $windows -end_count 8 -startup 0
+} -returnCodes error -match glob -result {*after the zero run branches*}
+
+test measure-run-figures-branch-early {a -0.8 FS branch before the zero run's level window fails} -body {
+    set windows [measure::run_windows]
+    dict set windows branch {48 12}
+    measure::run_figures [reference_runs] $windows -end_count 8
+} -returnCodes error -match glob -result {*before its level window*}
 
 test measure-run-figures-seeded {a seeded point reads +0.8 FS in a level run and has no start-up error} -body {
     set figures [measure::run_figures [seeded_runs] [measure::run_windows] -startup 0 -end_count 8]
@@ -913,17 +953,23 @@ proc reference_records {{prefix ""} {wave ""} {runs ""} {spread 0.0}} {
     return $records
 }
 
-test measure-bench-figures {every figure from the bench tables of a nominal point, within 0.1% FS with uneven stages} -setup {
+# a level within 0.33% of the 2.75-code full scale, the level estimate's bound; the power is the
+# supply current's mean over the zero run's level window, the current at the window's middle
+set level_bound [expr {0.0033 * 2.75}]
+lassign [dict get [measure::run_windows] level] level_start level_length
+set power_middle [expr {($level_start + $level_length / 2.0 + 0.5) * $period}]
+
+test measure-bench-figures {every figure from the bench tables of a nominal point, the levels within 0.33% FS with uneven stages} -setup {
     set records [reference_records v "" "" 0.2]
     set a_columns [lmap bit {0 1 2 3 4 5 6 7 8} {string cat v(a $bit )}]
     set b_columns [lmap bit {0 1 2 3 4 5 6 7 8} {string cat v(b $bit )}]
 } -body {
     set figures [measure::run_bench_figures $records -a $a_columns -b $b_columns -end_count 8]
     set reading [figure_list $figures]
-    set bounds {0.003 0.1 0.1 0.1 0.002 0.1 0.003 0.003 0.003 1e-9}
+    set bounds [list 0.003 0.1 0.1 0.1 0.002 0.1 $level_bound $level_bound $level_bound 1e-9]
     set errors [lmap want $reference_figures got $reading bound $bounds {expr {abs($got - $want) < $bound}}]
     concat $errors [dict get $figures end_run_cycles] [dict get $figures rings_running] \
-        [expr {abs([dict get $figures power_uw] + 1.2e6 * [supply_current [expr {16.5 * $period}]]) < 1e-6}]
+        [expr {abs([dict get $figures power_uw] + 1.2e6 * [supply_current $power_middle]) < 1e-6}]
 } -result {1 1 1 1 1 1 1 1 1 1 6 3 1}
 
 test measure-bench-rings-four {a running cco_n makes four rings} -setup {
@@ -944,11 +990,11 @@ test measure-bench-rings-startup-run {the rings are read from the start-up run} 
 
 test measure-bench-short-table {a cycle table too short for the windows fails} -setup {
     set records [reference_records]
-    set short [write_cycle_table bench_cycles_short.txt [lrange [dict get [reference_runs] zero counts] 0 19]]
+    set short [write_cycle_table bench_cycles_short.txt [lrange [dict get [reference_runs] zero counts] 0 13]]
     dict set records zero [lreplace [dict get $records zero] 0 0 $short]
 } -body {
     measure::run_bench_figures $records -end_count 8
-} -returnCodes error -match glob -result {*outside the 20 cycles*}
+} -returnCodes error -match glob -result {*outside the 14 cycles*}
 
 test measure-bench-missing-wave-column {a waveform table without cco_n fails} -setup {
     set records [reference_records]
@@ -1000,7 +1046,7 @@ test measure-bench-wave-short {a waveform that ends before the power window fail
 test measure-bench-seeded {a seeded point gives no ring count} -body {
     set figures [measure::run_bench_figures [reference_records "" "" [seeded_runs]] -startup 0 -end_count 8]
     list [dict exists $figures rings_running] [expr {abs([dict get $figures offset_pct] - 32.0) < 0.1}] \
-        [expr {abs([dict get $figures power_uw] + 1.2e6 * [supply_current [expr {16.5 * $period}]]) < 1e-6}]
+        [expr {abs([dict get $figures power_uw] + 1.2e6 * [supply_current $power_middle]) < 1e-6}]
 } -result {0 1 1}
 
 

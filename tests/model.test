@@ -170,4 +170,47 @@ test model-run-failed {a run that the driver refuses fails} -constraints built -
     model_run::run $binary [file join $::cases no_such_parameters.txt] $::records runner 1024 256 1 {}
 } -returnCodes error -match glob -result {the model run runner failed*}
 
+# the loop bench's reading of the agreement job's folder
+proc agreement_folder {name {status 0} {codes "positive 2.1\nzero 0.01\nnegative -2.12\n"}} {
+    set folder [file join $::records $name]
+    file delete -force $folder
+    file mkdir $folder
+    foreach {file text} [list done $status codes.txt $codes] {
+        if {$text ne "-"} {
+            set channel [open [file join $folder $file] w]
+            puts -nonewline $channel $text
+            close $channel
+        }
+    }
+    return $folder
+}
+
+set loop_figures {fs 2.0 code_positive 2.0 code_zero 0.0 code_negative -2.0}
+
+test model-agreement {the largest difference of the three levels, in % of the transistors' full scale} -body {
+    set result [model_run::agreement [agreement_folder agreement_good] $loop_figures]
+    list [dict get $result model_code_negative] [format %.3f [dict get $result model_error_pct]]
+} -result {-2.12 6.000}
+
+test model-agreement-unfinished {a job that wrote no status fails} -body {
+    model_run::agreement [agreement_folder agreement_unfinished -] $loop_figures
+} -returnCodes error -match glob -result {*did not finish*}
+
+test model-agreement-status {a job that exited non-zero fails} -body {
+    model_run::agreement [agreement_folder agreement_status 1] $loop_figures
+} -returnCodes error -match glob -result {*failed (status '1')*}
+
+test model-agreement-no-codes {a job that wrote no codes fails} -body {
+    model_run::agreement [agreement_folder agreement_no_codes 0 -] $loop_figures
+} -returnCodes error -match glob -result {*wrote no*codes.txt*}
+
+test model-agreement-missing-level {a codes file without the -0.8 FS level fails} -body {
+    model_run::agreement [agreement_folder agreement_missing 0 "positive 2.1\nzero 0.01\n"] $loop_figures
+} -returnCodes error -match glob -result {*no model code at the negative level*}
+
+test model-agreement-garbled {a level code that is not a number fails} -body {
+    model_run::agreement [agreement_folder agreement_garbled 0 "positive 2.1\nzero 0.0x1\nnegative -2.1\n"] \
+        $loop_figures
+} -returnCodes error -match glob -result {*no model code at the zero level*}
+
 cleanupTests
