@@ -457,10 +457,22 @@ at a slower setting, so the fast start-up run cost 60 CPU-s a cycle and was the 
 The bench now reads each level over 8 cycles instead of 16 (the phase-corrected estimate's largest
 error on the phase-domain records is 0.084% FS against its 0.33% FS bound), branches the zero and
 -0.8 FS runs from the first run's state at cycle 48 instead of a separate prefix, and reads a
-seeded point's +0.8 FS level from power-up over cycles 40 to 47. The nine points now simulate
+seeded point's +0.8 FS level from power-up over cycles 39 to 46. The nine points now simulate
 3 x 121 + 6 x 80 = 843 cycles. At the fast corner every run takes the 0.15 ns ceiling, which cost
 about as much a cycle there (9,600 against 8,800 Newton iterations for 4 cycles, 145 to 158 against
 146 to 154 CPU-s with the cores full), and 4-cycle segments. The PFD (74 to 22 transistors) and
 the chop cell (388 to 276) were redrawn at transistor level, and the decimator's input load in
 the loop bench is the kit inverter's input capacitance instead of 19 inverters, so the loop
 bench simulates 2,253 transistors instead of 2,455.
+
+Seeded +0.8 FS window at the end of its run
+-------------------------------------------
+
+The first clean-clone .ci/run of the branched runs was stopped after 56 minutes, when all six
+seeded points had failed: the +0.8 FS run ends a quarter period into cycle 48, where the zero run
+branches, but the phase level asked for the CCO phase at the clock edge of cycle 48 (half a
+period in), after the last tap crossing. The seeded window is now cycles 39 to 46, the phases of
+that run stop at the edge after the window, and the window check fails a seeded window that does
+not end a cycle before the branch. Read again from the same run's files, tt seed 1 gave
+2.1766 codes at +0.8 FS, and readings over cycles 23 to 46 of that run spread by 0.015 codes,
+so the loop had settled.

@@ -663,7 +663,7 @@ proc measure::level_summary {positive zero negative startup nominal} {
 # over the level window, in its own cycles. The fits of the phase level start at fit_level in a
 # level run and at fit_startup or fit_seeded in the first run.
 proc measure::run_windows {} {
-    dict create level {8 8} startup {48 33} startup_level {81 8} seeded_level {40 8} rings {16 32} \
+    dict create level {8 8} startup {48 33} startup_level {81 8} seeded_level {39 8} rings {16 32} \
         end_run_from 48 fit_level 2 fit_startup 48 fit_seeded 32 branch {48 8}
 }
 
@@ -689,10 +689,13 @@ proc measure::check_windows {windows names} {
             check_index $cycle "branch cycle"
         }
         lassign $branch zero negative
+        # the phase level reads the CCO phase at the clock edge after the window, which a seeded
+        # +0.8 FS run, ending a quarter period after the branch cycle starts, holds only if the
+        # window ends a cycle before the branch
         if {[dict exists $windows seeded_level]} {
             lassign [dict get $windows seeded_level] start length
-            if {$start + $length > $zero} {
-                fail "the seeded +0.8 FS window ends at cycle [expr {$start + $length}], after the zero run branches at $zero"
+            if {$start + $length >= $zero} {
+                fail "the seeded +0.8 FS window ends at cycle [expr {$start + $length}], too late for the zero run's branch at $zero"
             }
         }
         if {[dict exists $windows level]} {
@@ -924,7 +927,7 @@ proc measure::run_bench_figures {records args} {
     set period [dict get $options -period]
     check_number $period "period"
     set windows [dict get $options -windows]
-    check_windows $windows {level rings fit_level fit_startup fit_seeded}
+    check_windows $windows {level rings fit_level fit_startup fit_seeded seeded_level}
     set startup [dict get $options -startup]
     if {![string is boolean -strict $startup]} {
         fail "-startup must be a boolean: \"$startup\""
@@ -941,7 +944,14 @@ proc measure::run_bench_figures {records args} {
         set fit [run_fit $windows $run]
         set crossings [read_crossings $crossing_path [dict get $options -stages]]
         dict set runs $run counts $counts
-        dict set runs $run phases [edge_phases $crossings $cycles $period $fit]
+        # a seeded +0.8 FS run ends a quarter period into its last cycle, so its phases stop at
+        # the edge after its window
+        set edges $cycles
+        if {$run eq "positive"} {
+            lassign [dict get $windows seeded_level] start length
+            set edges [expr {min($cycles, $start + $length)}]
+        }
+        dict set runs $run phases [edge_phases $crossings $edges $period $fit]
         dict set cycle_times $run $times
     }
     set figures [run_figures $runs $windows -nominal [dict get $options -nominal] \

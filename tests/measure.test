@@ -148,7 +148,7 @@ proc reference_runs {{zero_run 4} {negative_run 6} {startup_run 0}} {
 
 proc seeded_runs {} {
     dict create \
-        positive [known_run {0 39 -5 2 40 47 3 2} 48 3] \
+        positive [known_run {0 38 -5 2 39 47 3 2} 48 3] \
         zero [known_run {0 7 5 2 8 23 1 2} 24 1] \
         negative [known_run {0 7 4 2 8 23 -2 2} 24 -2]
 }
@@ -903,9 +903,9 @@ test measure-run-cycles {the start-up run covers 89 cycles, a seeded +0.8 FS run
 
 test measure-run-figures-seeded-window-late {a seeded +0.8 FS window that ends after the zero run branches fails} -body {
     set windows [measure::run_windows]
-    dict set windows seeded_level {44 8}
+    dict set windows seeded_level {40 8}
     measure::run_figures [seeded_runs] $windows -end_count 8 -startup 0
-} -returnCodes error -match glob -result {*after the zero run branches*}
+} -returnCodes error -match glob -result {*too late for the zero run's branch*}
 
 test measure-run-figures-branch-early {a -0.8 FS branch before the zero run's level window fails} -body {
     set windows [measure::run_windows]

@@ -38,8 +38,9 @@ junction areas from the kit's device wrappers. The run that made each figure is 
 The loop bench at the nine points that the loop rows name, run by `signoff run
 signoff/marvix.toml` in the clean-clone .ci/run of commit 2511b63 (7,887 s of wall time, SIGNOFF PASS dac, SIGNOFF FAIL marvix on its logic bench alone, mended since). Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, −20 C,
 resistors and capacitors at worst case) and fast (ff, 1.32 V, 85 C, best case); a seed is a
-mismatch sample. Each level is read over 16 cycles (38 to 53 after en, or 81 to 96 for +0.8 FS at a
-nominal point) with the CCO phase correction (Simulation), and FS is the measured full-scale code,
+mismatch sample. Each level is read over 8 cycles (56 to 63 after en for zero, 64 to 71 for −0.8 FS, and 81 to 88
+for +0.8 FS at a nominal point or 39 to 46 at a seeded one) with the CCO phase correction
+(Simulation), and FS is the measured full-scale code,
 (code(+0.8) − code(−0.8)) / 1.6, over the nominal full-scale code of 2.75. The start-up error is the
 sinc3-weighted mean over cycles 48 to 80 of the start-up run less the +0.8 FS level. The
 end-of-range run is the longest run of cycles from cycle 48 in which either sampler count is at or
@@ -75,7 +76,7 @@ Every figure above is within its row's limit at every point, and signoff judged 
 every point that it names. The figures in the tables are the bench's own printed output at each
 point.
 
-The fitted a1 (code per unit of CCO phase difference, from the same windows), the plain 16-cycle
+The fitted a1 (code per unit of CCO phase difference, from the same windows), the plain 8-cycle
 means, the supply power over the zero level's window (iref included) and the SRO's fH with its end
 count:
 
@@ -221,7 +222,7 @@ Two commands do the set-up and the work on a fresh machine, from the project's r
 
 | command | what it does |
 | --- | --- |
-| `make loop-typ` | the main job: builds the netlists and the DAC layout and runs the loop bench at the typical nominal point as CI does (the 97-cycle start-up run beside the prefix and its zero and −0.8 FS level runs, on up to three cores, a little over an hour), printing the loop figures |
+| `make loop-typ` | the main job: builds the netlists and the DAC layout and runs the loop bench at the typical nominal point as CI does (the 89-cycle start-up run, with the zero and −0.8 FS level runs branched from it, on up to three cores, about an hour), printing the loop figures |
 | `make test` | builds the netlists and the DAC layout, runs the measurement tests and runs `signoff run` whole on each configuration in `signoff/`, side by side; this is what CI runs (`.ci/run`), with the loop bench at all nine points (7,887 s, 131 minutes, of wall time on the 8 cores of this machine in the clean-clone .ci/run of commit 2511b63, over the 100-minute budget; 5,353 s on the earlier machine of commit ca94174's run) |
 
 Other targets run one part:
@@ -426,13 +427,13 @@ transients, with en rising in the first clock. Cycles count from en.
 | run | points | input | length | windows |
 | --- | --- | --- | --- | --- |
 | start-up | nominal | +0.8 FS from power-up | 89 cycles | rings running over cycles 16 to 48; start-up window, sinc3 weight over cycles 48 to 80; +0.8 FS level over cycles 81 to 88 |
-| +0.8 FS | seeded | +0.8 FS from power-up | 48 cycles | +0.8 FS level over cycles 40 to 47 |
+| +0.8 FS | seeded | +0.8 FS from power-up | 48 cycles | +0.8 FS level over cycles 39 to 46 (the phase at the edge after it must lie in the run, which ends a quarter period into cycle 48) |
 | zero | all | continues from the first run's state at cycle 48, steps to 0 there | 16 cycles | level over cycles 56 to 63; supply power over the same window |
 | −0.8 FS | all | continues from the zero run's state at cycle 56, steps there | 16 cycles | level over cycles 64 to 71 |
 
-A seeded point reads +0.8 FS from power-up over cycles 40 to 47. On the start-up runs of the
-clean-clone .ci/run of commit 2511b63 the same 8-cycle reading there gave 2.1294, 1.8076 and
-2.5236 codes at tt, slow and fast against 2.1306, 1.8091 and 2.5264 over cycles 81 to 96, within
+A seeded point reads +0.8 FS from power-up over cycles 39 to 46. On the start-up runs of the
+clean-clone .ci/run of commit 2511b63 the same 8-cycle reading there gave 2.1283, 1.8084 and
+2.5270 codes at tt, slow and fast against 2.1306, 1.8091 and 2.5264 over cycles 81 to 96, within
 0.1% FS. A level settles for 8 cycles after its step and is read over 8. The reading is the mean code over
 the window corrected by the change of the CCO phase difference across it: the phase difference at
 each clock edge comes from the crossings of all 18 taps of each ring, a least-squares fit of its
