@@ -185,7 +185,9 @@ was run in a phase-domain model with the block figures that the build measured a
        reads +0.8 FS from power-up, the fast corner runs at a 0.15 ns ceiling in 4-cycle
        segments, and the PFD and the chop cell were redrawn at transistor level (74 to 22 and
        388 to 276 transistors), so the nine points simulate 843 cycles of a 2,253-transistor
-       bench instead of 1,137 of 2,455.
+       bench instead of 1,137 of 2,455. The clean-clone .ci/run of commit ee9a618 took 5,445 s
+       (SIGNOFF PASS dac, SIGNOFF OPEN marvix), with 27.7 to 42.4 CPU-s a cycle and one segment
+       remade.
      - loop rows at every point in CI; the runs' remade segments and CPU-s a cycle (README)
    * - 2
      - Kcco Idac is 0.897 MHz a unit at tt, 25% above the 0.72 MHz of a1 = 0.09. With +30% on

@@ -463,7 +463,8 @@ about as much a cycle there (9,600 against 8,800 Newton iterations for 4 cycles,
 146 to 154 CPU-s with the cores full), and 4-cycle segments. The PFD (74 to 22 transistors) and
 the chop cell (388 to 276) were redrawn at transistor level, and the decimator's input load in
 the loop bench is the kit inverter's input capacitance instead of 19 inverters, so the loop
-bench simulates 2,253 transistors instead of 2,455.
+bench simulates 2,253 transistors instead of 2,455. The clean-clone .ci/run of commit ee9a618 then
+took 5,445 s.
 
 Seeded +0.8 FS window at the end of its run
 -------------------------------------------

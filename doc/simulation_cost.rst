@@ -302,3 +302,36 @@ points after about 4,370 s at 27 CPU-s a cycle, 4,820 s at 30 and 5,740 s at 36.
 .ci/run of commit ca94174, the first with the slots, the runs cost 24.4 to 61.4 CPU-s a cycle,
 stopped attempts included, 18 segments were remade, the nine points took about 35,000 CPU-s,
 and CI took 5,353 s (SIGNOFF PASS dac, SIGNOFF OPEN marvix).
+
+Shorter readings and branched runs
+----------------------------------
+
+On a machine whose cores were about a third slower the clean-clone .ci/run of commit 2511b63 took
+7,887 s, with the nine points at about 49,000 CPU-s (35 to 44 CPU-s a cycle with the cores full,
+29.5 for the same segment alone on the idle machine), and the project's CI stopped at its two
+hours (Design failures). The bench now does less, in four ways.
+
+- Each level is read over 8 cycles after 8 of settling. The phase-corrected estimate's largest
+  error on the phase-domain records is 0.084% FS at 8 cycles against 0.050% at 16, both under
+  the 0.33% FS bound (`tclsh tests/run.tcl`).
+- The zero run continues from the first run's state at cycle 48 and the -0.8 FS run from the zero
+  run's at its cycle 8, so no point runs a separate prefix. A seeded point's first run holds
+  +0.8 FS from power-up and is read over cycles 39 to 46. A nominal point simulates 89 + 16 + 16
+  = 121 cycles and a seeded point 48 + 16 + 16 = 80, 843 in all against 1,137.
+- At the fast corner every run takes the 0.15 ns ceiling, in 4-cycle segments. There it cost
+  about as much a cycle as 0.25 ns (9,600 against 8,800 Newton iterations for 4 cycles, 145 to 158
+  against 146 to 154 CPU-s, cores full), and in a `signoff sim` of the three fast points (with
+  the kit-cell PFD and chop, and the seeded points still after a prefix) it stopped once in their
+  277 cycles, where the 0.25 ns ceiling had stopped 13 times in 379.
+- The PFD (22 transistors) and the chop cell (276) are drawn at transistor level instead of kit
+  cells (74 and 388), and the decimator's input load is the kit inverter's input capacitance, so
+  the loop bench holds 2,253 transistors instead of 2,455. On their own benches (tt, one run at a
+  time on a shared machine) 11 PFDs with their loads cost 19.8 CPU-s for 0.5 us against 129.7
+  with the kit-cell PFD, and the chop bench 163 against 211 CPU-s.
+
+In the clean-clone .ci/run of commit ee9a618 (empty HOME) the runs cost 27.7 to 42.4 CPU-s a
+cycle, one segment was remade in the nine points, the spec check took 5,091 s and the faults
+311 s, and CI took 5,445 s (SIGNOFF PASS dac, SIGNOFF OPEN marvix). The same tt start-up segments
+cost 192 to 230 CPU-s in a stopped run of commit 028325b an hour earlier and 206 to 255 CPU-s in
+this one, so the machine's speed moved by about a fifth between the two; the margin to the
+100 minutes is about that.

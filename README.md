@@ -36,7 +36,7 @@ junction areas from the kit's device wrappers. The run that made each figure is 
 ### Loop at every point
 
 The loop bench at the nine points that the loop rows name, run by `signoff run
-signoff/marvix.toml` in the clean-clone .ci/run of commit 2511b63 (7,887 s of wall time, SIGNOFF PASS dac, SIGNOFF FAIL marvix on its logic bench alone, mended since). Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, −20 C,
+signoff/marvix.toml` in the clean-clone .ci/run of commit ee9a618 (5,445 s of wall time, SIGNOFF PASS dac, SIGNOFF OPEN marvix). Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, −20 C,
 resistors and capacitors at worst case) and fast (ff, 1.32 V, 85 C, best case); a seed is a
 mismatch sample. Each level is read over 8 cycles (56 to 63 after en for zero, 64 to 71 for −0.8 FS, and 81 to 88
 for +0.8 FS at a nominal point or 39 to 46 at a seeded one) with the CCO phase correction
@@ -49,15 +49,15 @@ segments that stopped and were made again with the next setting.
 
 | point | code +0.8 FS | code 0 | code −0.8 FS | span (FS) | offset (% FS) | bow (% FS) | gain error (%) | start-up error (% FS) | rings | end-of-range run (cycles) | remade segments |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt nominal | 2.1305 | -0.0011 | -2.1292 | 1.549 | -0.043 | 0.067 | -3.19 | 0.008 | 4 | 0 | 2 |
-| tt seed 1 | 2.1500 | 0.0265 | -2.0999 | 1.545 | 0.998 | -0.055 | -3.41 | – | – | 0 | 0 |
-| tt seed 2 | 2.1499 | 0.0186 | -2.1059 | 1.548 | 0.698 | 0.128 | -3.28 | – | – | 0 | 1 |
-| slow nominal | 1.8091 | -0.0016 | -1.8091 | 1.316 | -0.070 | 0.069 | -17.77 | 0.105 | 4 | 0 | 2 |
-| slow seed 1 | 1.8416 | 0.0204 | -1.8046 | 1.326 | 0.896 | -0.085 | -17.13 | – | – | 0 | 0 |
-| slow seed 2 | 1.8207 | 0.0158 | -1.7886 | 1.312 | 0.702 | 0.010 | -17.97 | – | – | 0 | 0 |
-| fast nominal | 2.5264 | 0.0008 | -2.5286 | 1.838 | 0.026 | -0.060 | 14.89 | 0.079 | 4 | 0 | 7 |
-| fast seed 1 | 2.5506 | 0.0350 | -2.4815 | 1.830 | 1.114 | -0.014 | 14.37 | – | – | 0 | 2 |
-| fast seed 2 | 2.5603 | 0.0293 | -2.4979 | 1.839 | 0.928 | 0.058 | 14.96 | – | – | 0 | 4 |
+| tt nominal | 2.1282 | -0.0060 | -2.1324 | 1.549 | -0.224 | 0.146 | -3.17 | -0.216 | 4 | 0 | 1 |
+| tt seed 1 | 2.1761 | 0.0183 | -2.1136 | 1.560 | 0.683 | 0.483 | -2.50 | – | – | 0 | 0 |
+| tt seed 2 | 2.1490 | 0.0196 | -2.1010 | 1.545 | 0.737 | 0.165 | -3.41 | – | – | 0 | 0 |
+| slow nominal | 1.8072 | 0.0003 | -1.8149 | 1.317 | 0.011 | -0.181 | -17.68 | 0.054 | 4 | 0 | 0 |
+| slow seed 1 | 1.8455 | 0.0113 | -1.7900 | 1.322 | 0.497 | 0.722 | -17.38 | – | – | 0 | 0 |
+| slow seed 2 | 1.8208 | 0.0176 | -1.7840 | 1.311 | 0.781 | 0.034 | -18.07 | – | – | 0 | 0 |
+| fast nominal | 2.5287 | 0.0002 | -2.5266 | 1.838 | 0.006 | 0.028 | 14.89 | 0.054 | 4 | 0 | 0 |
+| fast seed 1 | 2.5954 | 0.0318 | -2.5140 | 1.858 | 0.996 | 0.279 | 16.12 | – | – | 0 | 0 |
+| fast seed 2 | 2.5469 | 0.0292 | -2.4918 | 1.832 | 0.929 | -0.054 | 14.52 | – | – | 0 | 0 |
 
 | row | limit | points |
 | --- | --- | --- |
@@ -80,32 +80,32 @@ The fitted a1 (code per unit of CCO phase difference, from the same windows), th
 means, the supply power over the zero level's window (iref included) and the SRO's fH with its end
 count:
 
-| point | fitted a1 (+0.8 / 0 / −0.8) | plain 16-cycle means (+0.8 / 0 / −0.8) | power (µW) | fH (MHz), end count |
+| point | fitted a1 (+0.8 / 0 / −0.8) | plain 8-cycle means (+0.8 / 0 / −0.8) | power (µW) | fH (MHz), end count |
 | --- | --- | --- | --- | --- |
-| tt nominal | 0.1103 / 0.1115 / 0.1103 | 2.1875 / 0.0000 / -2.2500 | 233.1 | 6.918, 7 |
-| tt seed 1 | 0.1101 / 0.1114 / 0.1096 | 2.1875 / 0.1250 / -2.1250 | 233.6 | 7.272, 8 |
-| tt seed 2 | 0.1096 / 0.1116 / 0.1089 | 2.2500 / 0.0000 / -2.1875 | 232.6 | 7.294, 8 |
-| slow nominal | 0.1170 / 0.1165 / 0.1176 | 1.7500 / 0.0625 / -1.8125 | 208.8 | 6.654, 7 |
-| slow seed 1 | 0.1159 / 0.1158 / 0.1157 | 1.8750 / 0.0625 / -1.8125 | 207.9 | 7.027, 7 |
-| slow seed 2 | 0.1158 / 0.1157 / 0.1158 | 1.7500 / 0.0000 / -1.7500 | 209.4 | 6.943, 7 |
-| fast nominal | 0.1057 / 0.1059 / 0.1054 | 2.5625 / -0.0625 / -2.5625 | 276.3 | 6.352, 7 |
-| fast seed 1 | 0.1055 / 0.1066 / 0.1055 | 2.6250 / 0.0000 / -2.4375 | 277.4 | 6.624, 7 |
-| fast seed 2 | 0.1061 / 0.1063 / 0.1066 | 2.5625 / 0.0625 / -2.4375 | 276.2 | 6.632, 7 |
+| tt nominal | 0.1103 / 0.1116 / 0.1112 | 2.0000 / 0.0000 / -2.2500 | 227.5 | 6.918, 7 |
+| tt seed 1 | 0.1096 / 0.1106 / 0.1108 | 2.1250 / 0.1250 / -2.1250 | 228.0 | 7.272, 8 |
+| tt seed 2 | 0.1103 / 0.1115 / 0.1116 | 2.5000 / 0.0000 / -2.2500 | 228.5 | 7.294, 8 |
+| slow nominal | 0.1161 / 0.1167 / 0.1157 | 1.7500 / -0.1250 / -1.7500 | 206.0 | 6.654, 7 |
+| slow seed 1 | 0.1157 / 0.1163 / 0.1158 | 1.7500 / 0.1250 / -1.7500 | 205.9 | 7.027, 7 |
+| slow seed 2 | 0.1169 / 0.1170 / 0.1175 | 2.0000 / 0.1250 / -1.6250 | 205.1 | 6.943, 7 |
+| fast nominal | 0.1046 / 0.1067 / 0.1064 | 2.6250 / 0.1250 / -2.5000 | 266.8 | 6.352, 7 |
+| fast seed 1 | 0.1044 / 0.1053 / 0.1048 | 2.6250 / -0.1250 / -2.5000 | 267.4 | 6.624, 7 |
+| fast seed 2 | 0.1066 / 0.1065 / 0.1060 | 2.5000 / -0.1250 / -2.3750 | 268.2 | 6.632, 7 |
 
 CPU-s a cycle of each run, with its remade segments in brackets (user and system time of the ngspice
 runs, stopped attempts included):
 
-| point | start-up | prefix | +0.8 FS | zero | −0.8 FS |
-| --- | --- | --- | --- | --- | --- |
-| tt nominal | 43.7 (2) | 39.1 (0) | – | 38.3 (0) | 40.0 (0) |
-| tt seed 1 | – | 40.3 (0) | 37.8 (0) | 36.8 (0) | 37.2 (0) |
-| tt seed 2 | – | 41.0 (0) | 40.0 (0) | 39.3 (0) | 48.5 (1) |
-| slow nominal | 40.6 (2) | 37.3 (0) | – | 36.0 (0) | 37.5 (0) |
-| slow seed 1 | – | 36.8 (0) | 35.4 (0) | 36.6 (0) | 36.6 (0) |
-| slow seed 2 | – | 37.3 (0) | 39.0 (0) | 39.6 (0) | 38.9 (0) |
-| fast nominal | 60.1 (7) | 39.1 (0) | – | 38.5 (0) | 41.8 (0) |
-| fast seed 1 | – | 42.3 (0) | 52.0 (2) | 37.1 (0) | 40.3 (0) |
-| fast seed 2 | – | 43.9 (0) | 41.7 (0) | 39.8 (0) | 84.7 (4) |
+| point | start-up | +0.8 FS | zero | −0.8 FS |
+| --- | --- | --- | --- | --- |
+| tt nominal | 29.5 (0) | – | 31.5 (1) | 30.1 (0) |
+| tt seed 1 | – | 29.8 (0) | 30.8 (0) | 30.9 (0) |
+| tt seed 2 | – | 30.8 (0) | 28.1 (0) | 28.4 (0) |
+| slow nominal | 29.1 (0) | – | 27.7 (0) | 28.1 (0) |
+| slow seed 1 | – | 29.2 (0) | 30.4 (0) | 29.6 (0) |
+| slow seed 2 | – | 30.1 (0) | 28.9 (0) | 28.5 (0) |
+| fast nominal | 34.7 (0) | – | 33.2 (0) | 34.0 (0) |
+| fast seed 1 | – | 35.7 (0) | 34.5 (0) | 33.2 (0) |
+| fast seed 2 | – | 34.6 (0) | 39.5 (0) | 42.4 (0) |
 
 The 160-cycle level runs of `make levels-typ` (one transient a DC level from power-up, averaged
 over the last 128 cycles; a run of the earlier circuit, with the schematic DAC array and the
@@ -123,13 +123,13 @@ earlier SRO, and the earlier bench) gave:
 
 ### Blocks at every corner
 
-Block benches (cco, sro, bias), run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run of commit 2511b63 (7,887 s of wall time, SIGNOFF PASS dac, SIGNOFF FAIL marvix on its logic bench alone, mended since). The
+Block benches (cco, sro, bias, pfd), run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run of commit ee9a618 (5,445 s of wall time, SIGNOFF PASS dac, SIGNOFF OPEN marvix). The
 blocks that hold the DAC array take its extracted netlist. Corners as in the loop table.
 
 | figure | limit | tt | slow | fast |
 | --- | --- | --- | --- | --- |
 | CCO f0 (MHz) | 16.5 to 23.75 | 19.19 | 16.71 | 23.22 |
-| Kcco Idac, one DAC unit (MHz) | 0.61 to 0.83 | 0.897 (unmet) | 0.931 (unmet) | 0.850 (unmet) |
+| Kcco Idac, one DAC unit (MHz) | 0.61 to 0.83 | 0.896 (unmet) | 0.931 (unmet) | 0.850 (unmet) |
 | CCO top voltage (V) |  | 0.532 | 0.603 | 0.446 |
 | SRO fL (MHz) | 0.5 to 1.5 | 1.233 | 1.132 | 1.284 |
 | idle SRO count 18 fL / fs | 1.15 to 1.85 | 1.388 | 1.273 | 1.444 |
@@ -140,6 +140,9 @@ blocks that hold the DAC array take its extracted netlist. Corners as in the loo
 | Idac (µA) | 5 to 10 | 7.73 | 8.34 | 7.14 |
 | bias start-up from en to 1% (µs) | at most 1.875 | 0.63 | 1.54 | 0.48 |
 | bias loop phase margin (deg) | at least 45 | 81.35 | 92.35 | 78.10 |
+| PFD width error against phase, −49.4 to +49.4 ns (ps) | at most 25 | 7.63 | 15.98 | 7.49 |
+| PFD pulse peak at zero phase (of vdd) | at least 0.9 | 0.999 | 1.016 | 0.972 |
+| PFD output while en is low (mV) | at most 100 | 0.28 | 0.32 | 0.27 |
 
 The SRO's low-current legs are the stronger retune, which holds the idle count 18 fL / fs within
 1.15 to 1.85 at the three corners. At crossings of process, supply and temperature (`signoff sim`
@@ -180,7 +183,7 @@ the latched state. This is listed as open (bias_headroom).
 
 ### Noise at every corner
 
-Bench noise, run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run of commit 2511b63 (7,887 s of wall time, SIGNOFF PASS dac, SIGNOFF FAIL marvix on its logic bench alone, mended since). These figures are estimates:
+Bench noise, run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run of commit ee9a618 (5,445 s of wall time, SIGNOFF PASS dac, SIGNOFF OPEN marvix). These figures are estimates:
 .noise at operating points taken from the end of a transient (the rings have no DC solution),
 integrated from 1 Hz to 250 kHz and referred to the differential input, plus the CCO phase
 diffusion from the ring formula of "Phase Noise and Jitter in CMOS Ring Oscillators" (Abidi) with
@@ -223,12 +226,14 @@ Two commands do the set-up and the work on a fresh machine, from the project's r
 | command | what it does |
 | --- | --- |
 | `make loop-typ` | the main job: builds the netlists and the DAC layout and runs the loop bench at the typical nominal point as CI does (the 89-cycle start-up run, with the zero and −0.8 FS level runs branched from it, on up to three cores, about an hour), printing the loop figures |
-| `make test` | builds the netlists and the DAC layout, runs the measurement tests and runs `signoff run` whole on each configuration in `signoff/`, side by side; this is what CI runs (`.ci/run`), with the loop bench at all nine points (7,887 s, 131 minutes, of wall time on the 8 cores of this machine in the clean-clone .ci/run of commit 2511b63, over the 100-minute budget; 5,353 s on the earlier machine of commit ca94174's run) |
+| `make test` | builds the netlists and the DAC layout, runs the measurement tests and runs `signoff run` whole on each configuration in `signoff/`, side by side; this is what CI runs (`.ci/run`), with the loop bench at all nine points (5,445 s, 91 minutes, of wall time on the 8 cores of this machine in the clean-clone .ci/run of commit ee9a618, with an empty HOME: SIGNOFF PASS dac, SIGNOFF OPEN marvix; the same segment cost about a quarter more CPU there than in a stopped run of commit 028325b on the same machine an hour before) |
 
 Other targets run one part:
 
 | command | what it does |
 | --- | --- |
+| `make chop-bench` | runs the chop cell's own bench at tt in `build/chop/` (its phase against the clock, every word-select output in every cycle, delays and edges into the DAC's gates), outside CI |
+| `make chop-sources` | writes `xschem/chop.sch` and `benches/chop.sp` again from their generators, `xschem/chop.py` and `benches/chop_bench.py` |
 | `make model` | builds the model's driver with Verilator into `build/model/` |
 | `make model-typ` | runs the model bench at tt and its three mismatch samples (`signoff sim`) |
 | `make logic` | runs the decimator's testbench and reset test, at RTL and at gate level (`make logic-bench` and `make reset-test` run one each) |
@@ -522,33 +527,33 @@ cycles, over the cases; the seeded points run them too. A failed deck, a missing
 measure, a missing model binary or a short or garbled model record fails the bench.
 
 Figures of the model bench at every point, from the schematic blocks and the extracted DAC array,
-in the clean-clone .ci/run of commit 2511b63 (CPU-s with the loop's transients on the other cores):
+in the clean-clone .ci/run of commit ee9a618 (CPU-s with the loop's transients on the other cores):
 
 | point | SNDR (dB) | SFDR (dB) | DR (dB) | largest PFD phase (cycles) | code −0.8 / 0 / +0.8 FS | CPU-s |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt nominal | 65.31 | 79.28 | 68.74 | 710 | -2.11751 / 0.00000 / 2.11752 | 244 |
-| tt seed 1 | 64.39 | 78.76 | 67.84 | 923.5 | -2.07321 / 0.01501 / 2.10312 | 300 |
-| tt seed 2 | 64.41 | 75.68 | 67.08 | 695 | -2.09781 / 0.01872 / 2.13539 | 285 |
-| tt seed 3 | 64.91 | 78.66 | 68.58 | 709.6 | -2.11397 / 0.01759 / 2.14914 | 278 |
-| slow nominal | 65.46 | 78.90 | 69.71 | 703 | -1.79832 / 0.00000 / 1.79836 | 220 |
-| slow seed 1 | 61.92 | 74.82 | 66.31 | 855.6 | -1.74155 / 0.01189 / 1.76535 | 269 |
-| slow seed 2 | 63.88 | 76.63 | 67.89 | 738.7 | -1.76050 / 0.01262 / 1.78564 | 267 |
-| slow seed 3 | 65.07 | 78.82 | 68.22 | 612.8 | -1.79495 / 0.01376 / 1.82249 | 260 |
-| fast nominal | 65.72 | 78.83 | 70.15 | 0.9584 | -2.51736 / -0.00003 / 2.51733 | 239 |
-| fast seed 1 | 65.50 | 76.27 | 69.50 | 28.97 | -2.46324 / 0.01913 / 2.50153 | 259 |
-| fast seed 2 | 65.04 | 73.68 | 66.39 | 1.043 | -2.48892 / 0.02780 / 2.54451 | 246 |
-| fast seed 3 | 66.42 | 79.72 | 69.27 | 0.9886 | -2.51097 / 0.02264 / 2.55621 | 254 |
+| tt nominal | 65.68 | 78.15 | 69.09 | 724.3 | -2.11751 / -0.00002 / 2.11752 | 270 |
+| tt seed 1 | 64.35 | 78.05 | 67.52 | 931.5 | -2.07341 / 0.01489 / 2.10297 | 250 |
+| tt seed 2 | 64.42 | 75.41 | 66.75 | 715 | -2.12924 / -0.01270 / 2.10394 | 281 |
+| tt seed 3 | 65.08 | 79.13 | 68.33 | 725 | -2.16769 / -0.03627 / 2.09532 | 280 |
+| slow nominal | 65.66 | 78.98 | 68.94 | 663 | -1.79831 / 0.00002 / 1.79832 | 254 |
+| slow seed 1 | 62.28 | 75.85 | 66.43 | 823.3 | -1.74382 / 0.00961 / 1.76309 | 269 |
+| slow seed 2 | 63.70 | 75.22 | 67.56 | 756.9 | -1.78494 / -0.01186 / 1.76118 | 277 |
+| slow seed 3 | 65.01 | 77.64 | 67.88 | 632.3 | -1.83830 / -0.02966 / 1.77905 | 268 |
+| fast nominal | 65.32 | 77.87 | 70.16 | 0.9917 | -2.51733 / -0.00003 / 2.51733 | 275 |
+| fast seed 1 | 65.87 | 79.21 | 69.77 | 18.95 | -2.46130 / 0.02113 / 2.50340 | 299 |
+| fast seed 2 | 64.98 | 74.81 | 69.31 | 6.888 | -2.52975 / -0.01306 / 2.50363 | 291 |
+| fast seed 3 | 66.52 | 79.42 | 69.54 | 0.9674 | -2.58044 / -0.04692 / 2.48672 | 299 |
 
 Against the loop
-table the model's nominal codes at ±0.8 FS are 0.44 to 0.49% FS low at tt and 0.48% FS low at
-slow, and 0.29 to 0.36% FS low at fast. In `signoff sim` runs on the model's branch, at tt nominal five noise seeds gave 65.3 to 65.7 dB of
+table (8-cycle readings) the model's nominal codes differ by at most 0.56, 0.73 and 0.36% FS at tt,
+slow and fast (model_agreement below). In `signoff sim` runs on the model's branch, at tt nominal five noise seeds gave 65.3 to 65.7 dB of
 SNDR and 79.3 to 81.5 dB of SFDR, so the worst spur moves by about 2 dB between equally valid
 records. With seeds 0 to 2 the noiseless model gives 68.9 dB (69.0 dB with even taps and equal
 units), the CCO phase diffusion alone (68.8 µVrms input-referred from the ring formula) 65.7 to
 65.9 dB, the Rin and DAC thermal noise alone (21.7 µVrms) 67.7 to 68.5 dB, the bias gain noise
 alone (124 ppm) 67.7 to 68.4 dB, and all of them 65.5 to 65.6 dB (these breakdown runs took both
 SROs from one ring). The PFD phase runs away with both gains at +30% at tt and slow and reaches
-0.96 cycle at fast nominal (29 cycles at fast seed 1); with the CCO gain alone at +30% it reaches 0.97 cycle at tt nominal and
+0.99 cycle at fast nominal (19 cycles at fast seed 1, in the run of the table above); with the CCO gain alone at +30% it reaches 0.97 cycle at tt nominal and
 1.02 to 1.94 cycles at the tt seeds. Kcco Idac is above its target (Blocks at every corner).
 
 In a `signoff sim` of the model bench at tt on this build (the model's merge with the CCO pair
@@ -569,13 +574,13 @@ the loop's own header and netlist, runs the model at −0.8, 0 and +0.8 FS for 6
 (seed 0, 512 settling clocks), and writes the long-run mean codes. The loop bench prints them as
 model_code_* and the largest difference from its own codes, over its full-scale code, as
 model_error_pct. A failed agreement job leaves that row without a figure, so the row fails while
-the transistors' rows are still judged. In the clean-clone .ci/run of commit 2511b63:
+the transistors' rows are still judged. In the clean-clone .ci/run of commit ee9a618:
 
 | point | model code +0.8 / 0 / −0.8 FS | model error (% FS) |
 | --- | --- | --- |
-| tt nominal | 2.11752 / 0.00000 / -2.11751 | 0.488 |
-| slow nominal | 1.79835 / 0.00000 / -1.79832 | 0.477 |
-| fast nominal | 2.51733 / -0.00003 / -2.51736 | 0.356 |
+| tt nominal | 2.11752 / -0.00002 / -2.11751 | 0.558 |
+| slow nominal | 1.79832 / 0.00002 / -1.79831 | 0.732 |
+| fast nominal | 2.51733 / -0.00003 / -2.51733 | 0.361 |
 
 The planted SRO fault (`tests/faults/sro_high_current.patch`, every I_H leg at half width) gives fH
 4.22 MHz and a2 3.36 at tt in a `signoff sim` of the SRO bench, so the sro_gain row catches it. In
