@@ -477,3 +477,13 @@ that run stop at the edge after the window, and the window check fails a seeded 
 not end a cycle before the branch. Read again from the same run's files, tt seed 1 gave
 2.1766 codes at +0.8 FS, and readings over cycles 23 to 46 of that run spread by 0.015 codes,
 so the loop had settled.
+
+CCO centre frequency at the slow corner with a high supply
+----------------------------------------------------------
+
+A `signoff sim` of the CCO bench at the slow corner with the supply at 1.32 V (commit ee9a618)
+gave f0 16.46 MHz against the cco_f0 row's 16.5 MHz floor, where the slow corner's own 1.08 V gives
+16.71 MHz. The same run at the fast corner with 1.08 V met it (22.94 MHz). The replica loop holds
+the ring's current, not its frequency, so the CCO's margin at the bottom of its window is about
+1% at slow; the replica's missing input current (pending list) is the same margin. It is not
+mended, and the pending list carries it under crossings.
