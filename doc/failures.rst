@@ -483,7 +483,7 @@ CCO centre frequency at the slow corner with a high supply
 
 A `signoff sim` of the CCO bench at the slow corner with the supply at 1.32 V (commit ee9a618)
 gave f0 16.46 MHz against the cco_f0 row's 16.5 MHz floor, where the slow corner's own 1.08 V gives
-16.71 MHz. The same run at the fast corner with 1.08 V met it (22.94 MHz). The replica loop holds
-the ring's current, not its frequency, so the CCO's margin at the bottom of its window is about
-1% at slow; the replica's missing input current (pending list) is the same margin. It is not
-mended, and the pending list carries it under crossings.
+16.71 MHz. The same run at the fast corner with 1.08 V met it (22.94 MHz). The CCO's margin at
+the bottom of its window is about 1% at slow, the margin that the pending list's
+replica_input_current item names. It is not mended, and the pending list carries it under
+crossings.
