@@ -258,14 +258,10 @@ proc run_priority {runs name lead} {
         if {[dict get $next origin] ne $name} {
             continue
         }
-        set reach $remaining
-        if {[dict exists $next from]} {
-            set reach 0.0
-            set index [dict get $run segment]
-            foreach span [lrange [dict get $run spans] $index [dict get $next from]] {
-                lassign $span start stop
-                set reach [expr {$reach + ($stop - $start) / $tcycle}]
-            }
+        set reach 0.0
+        foreach span [lrange [dict get $run spans] [dict get $run segment] [dict get $next from]] {
+            lassign $span start stop
+            set reach [expr {$reach + ($stop - $start) / $tcycle}]
         }
         set length [expr {([lindex [dict get $next spans] end 1] - [lindex [dict get $next spans] 0 0]) / $tcycle}]
         set chain [expr {max($chain, $reach + $length)}]
@@ -330,18 +326,11 @@ proc priority_of {runs name lead} {
     run_priority $runs $name $lead
 }
 
-# the state that a continuing run starts from: its origin's last, or the one that the origin's
-# segment from left; empty while that segment has not finished
+# the state that a continuing run starts from, the one that its origin's segment from left;
+# empty while that segment has not finished
 proc origin_state {run pools} {
-    set origin [dict get $run origin]
+    set key [list [dict get $run origin] states [dict get $run from]]
     foreach pool $pools {
-        if {[dict exists $run from]} {
-            set key [list $origin states [dict get $run from]]
-        } elseif {[dict exists $pool $origin finished]} {
-            set key [list $origin state]
-        } else {
-            continue
-        }
         if {[dict exists $pool {*}$key]} {
             return [dict get $pool {*}$key]
         }
@@ -388,9 +377,14 @@ proc run_all {directory runs {lead 0}} {
         dict set active $name $run
     }
 
-    # a run that branches at a cycle of its origin continues from the segment that ends there
+    # a continuing run starts from its origin's last segment, or from the segment that ends at
+    # its branch cycle
     dict for {name run} $active {
+        if {[dict get $run origin] eq "power"} {
+            continue
+        }
         if {![dict exists $run branch]} {
+            dict set active $name from [expr {[llength [dict get $active [dict get $run origin] spans]] - 1}]
             continue
         }
         set at [expr {([dict get $run branch] + 0.25) * $tcycle}]
@@ -519,7 +513,6 @@ proc run_all {directory runs {lead 0}} {
             dict set run attempt 0
             dict incr run segment
             if {[dict get $run segment] >= [llength [dict get $run spans]]} {
-                dict set run finished 1
                 dict set results $name $run
                 dict unset active $name
             } else {
@@ -716,7 +709,6 @@ proc end_count {directory} {
     puts "end_count = $count"
     return $count
 }
-
 
 set corner [env_or SIGNOFF_CORNER tt]
 # The fast corner stops every few cycles at a 0.25 ns ceiling and hardly ever at 0.15 ns, which

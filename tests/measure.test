@@ -1043,6 +1043,28 @@ test measure-bench-wave-short {a waveform that ends before the power window fail
     measure::run_bench_figures $records -end_count 8
 } -returnCodes error -match glob -result {*power span*outside*}
 
+# a seeded +0.8 FS run ends a quarter period into cycle 48, where the zero run branches, so its
+# crossings stop there, before the clock edge of cycle 48
+test measure-bench-seeded-run-end {a seeded +0.8 FS run read up to the edge after its window, within its crossings} -setup {
+    set records [reference_records "" "" [seeded_runs]]
+    set path [lindex [dict get $records positive] 2]
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set end [expr {48.25 * $period}]
+    set kept {}
+    foreach line $lines {
+        if {[lindex $line 2] <= $end} {
+            lappend kept $line
+        }
+    }
+    dict set records positive [lreplace [dict get $records positive] 2 2 \
+        [write_file bench_crossings_positive_end.txt "[join $kept \n]\n"]]
+} -body {
+    set figures [measure::run_bench_figures $records -startup 0 -end_count 8]
+    expr {abs([dict get $figures code_positive] - 3.0) < $level_bound}
+} -result 1
+
 test measure-bench-seeded {a seeded point gives no ring count} -body {
     set figures [measure::run_bench_figures [reference_records "" "" [seeded_runs]] -startup 0 -end_count 8]
     list [dict exists $figures rings_running] [expr {abs([dict get $figures offset_pct] - 32.0) < 0.1}] \
