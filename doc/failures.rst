@@ -449,7 +449,7 @@ The project's CI of commit 8e43e5c did not finish within its 7,200 s. In the cle
 of commit 2511b63 the spec check alone took 7,527 s: the nine loop points simulated 1,137 cycles
 at 35 to 44 CPU-s a cycle with the cores full (about 49,000 CPU-s, stopped attempts included),
 beside about 10,000 CPU-s of block, noise and model benches, on 8 cores. A segment of the same
-deck cost 29.5 CPU-s a cycle when it ran alone on the idle machine (236 s for 8 cycles, tt), so a
+deck (tt, the zero run's second segment of that run) cost 29.5 CPU-s a cycle when ngspice ran it alone on the idle machine (236 s for 8 cycles), so a
 third of the cost a cycle comes from sharing the cores. The fast corner's three points stopped 13 times in
 their 379 cycles, all at the 0.25 ns ceiling, and each stop made its whole 8-cycle segment again
 at a slower setting, so the fast start-up run cost 60 CPU-s a cycle and was the longest chain.
@@ -459,7 +459,7 @@ error on the phase-domain records is 0.084% FS against its 0.33% FS bound), bran
 -0.8 FS runs from the first run's state at cycle 48 instead of a separate prefix, and reads a
 seeded point's +0.8 FS level from power-up over cycles 39 to 46. The nine points now simulate
 3 x 121 + 6 x 80 = 843 cycles. At the fast corner every run takes the 0.15 ns ceiling, which cost
-about as much a cycle there (9,600 against 8,800 Newton iterations for 4 cycles, 145 to 158 against
+about as much a cycle there (in a `signoff sim` of the loop bench at fast before commit 028325b, 9,600 against 8,800 Newton iterations for 4 cycles, 145 to 158 against
 146 to 154 CPU-s with the cores full), and 4-cycle segments. The PFD (74 to 22 transistors) and
 the chop cell (388 to 276) were redrawn at transistor level, and the decimator's input load in
 the loop bench is the kit inverter's input capacitance instead of 19 inverters, so the loop

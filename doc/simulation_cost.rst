@@ -319,7 +319,7 @@ hours (Design failures). The bench now does less, in four ways.
   +0.8 FS from power-up and is read over cycles 39 to 46. A nominal point simulates 89 + 16 + 16
   = 121 cycles and a seeded point 48 + 16 + 16 = 80, 843 in all against 1,137.
 - At the fast corner every run takes the 0.15 ns ceiling, in 4-cycle segments. There it cost
-  about as much a cycle as 0.25 ns (9,600 against 8,800 Newton iterations for 4 cycles, 145 to 158
+  about as much a cycle as 0.25 ns (in a `signoff sim` of the loop bench at fast before commit 028325b, 9,600 against 8,800 Newton iterations for 4 cycles, 145 to 158
   against 146 to 154 CPU-s, cores full), and in a `signoff sim` of the three fast points (with
   the kit-cell PFD and chop, and the seeded points still after a prefix) it stopped once in their
   277 cycles, where the 0.25 ns ceiling had stopped 13 times in 379.
