@@ -783,13 +783,46 @@ switch -- $mode {
             lappend runs [dict create name $name cycles 160 levels [list 0 $level] origin power tail 0.6]
         }
         set results [run_all $directory $runs]
+        lassign [column_names] a b
+        set readings {}
         foreach name {positive zero negative} {
             set run [dict get $results $name]
-            lassign [column_names] a b
             set table [measure::read_table [write_cycle_table $run] [concat time $a $b chop]]
             set codes [measure::codes [measure::cycle_counts $table $a $b chop [expr {$vdd / 2.0}]]]
             print_figures [measure::window_mean $codes 32 128] "${name}_level_"
+
+            # the same record read as the points read a level: 8-cycle windows, each fitted from
+            # six cycles before it, and the whole 128 cycles with the phase correction
+            if {[catch {
+                set crossings [measure::read_crossings [write_crossings $run] 9]
+                set phases [measure::edge_phases $crossings 160 $tcycle 26]
+                set whole [measure::phase_level $codes $phases 32 128 26]
+                set windows {}
+                for {set start 40} {$start + 8 <= 160} {incr start 8} {
+                    lappend windows $start [measure::phase_level $codes $phases $start 8 [expr {$start - 6}]]
+                }
+            } message]} {
+                fail_run "$name: $message"
+            }
+            print_figures [dict create level_phase [dict get $whole level] a1 [dict get $whole a1] \
+                delay [dict get $whole delay]] "${name}_whole_"
+            foreach {start reading} $windows {
+                puts [format "%s_window_%d = %.6g" $name $start [dict get $reading level]]
+                puts [format "%s_window_%d_delay = %.4g" $name $start [dict get $reading delay]]
+            }
+            dict set readings $name [dict create whole [dict get $whole level] windows $windows]
         }
+
+        # largest difference of an 8-cycle reading from the same record's 128-cycle reading
+        set fs [expr {([dict get $readings positive whole] - [dict get $readings negative whole]) / 1.6}]
+        set worst 0.0
+        foreach name {positive zero negative} {
+            set whole [dict get $readings $name whole]
+            foreach {start reading} [dict get $readings $name windows] {
+                set worst [expr {max($worst, abs([dict get $reading level] - $whole) / $fs * 100.0)}]
+            }
+        }
+        puts [format "window_error_pct = %.6g" $worst]
         print_cost $results {positive zero negative}
     }
     step {
