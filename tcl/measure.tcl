@@ -8,6 +8,10 @@ namespace eval measure {
         level_summary run_windows run_cycles run_offset run_names run_figures run_bench_figures
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+    # the DAC takes a new code a few nanoseconds after the clock edge, and the fit of a short
+    # window moves the delay by a few hundredths of a period
+    variable delay_range {-0.05 0.5}
 }
 
 proc measure::fail {message} {
@@ -612,6 +616,13 @@ proc measure::phase_level {codes phases first length fit_from} {
     if {$a1 <= 0.01 || $a1 > 1.0} {
         fail "fitted a1 [format %.4g $a1] lies outside 0.01 to 1"
     }
+    # a phase list that is off by an edge still fits, with a delay near a whole period
+    variable delay_range
+    lassign $delay_range shortest longest
+    set delay [expr {$before / $a1}]
+    if {$delay < $shortest || $delay > $longest} {
+        fail "fitted DAC delay [format %.4g $delay] periods lies outside $shortest to $longest"
+    }
     set residual 0.0
     for {set cycle $fit_from} {$cycle <= $last} {incr cycle} {
         set step [expr {[lindex $phases [expr {$cycle + 1}]] - [lindex $phases $cycle]}]
@@ -623,7 +634,7 @@ proc measure::phase_level {codes phases first length fit_from} {
         set applied [expr {$applied + $now * [lindex $codes $cycle] + $before * [lindex $codes [expr {$cycle - 1}]]}]
     }
     dict create level [expr {($applied + $gained) / ($a1 * $length)}] plain $plain a1 $a1 \
-        delay [expr {$before / $a1}] gained $gained residual [expr {sqrt($residual / $steps)}]
+        delay $delay gained $gained residual [expr {sqrt($residual / $steps)}]
 }
 
 # figures
@@ -803,6 +814,7 @@ proc measure::run_figures {runs windows args} {
         dict set figures code_$level [dict get $reading level]
         dict set figures plain_$level [dict get $reading plain]
         dict set figures a1_$level [dict get $reading a1]
+        dict set figures delay_$level [dict get $reading delay]
     }
     set startup_code ""
     if {$startup} {
