@@ -21,7 +21,7 @@ xdac topp topn a0 a1 a2 a3 a4 a5 a6 a7 a8 b0 b1 b2 b3 b4 b5 b6 b7 b8 a_b0 a_b1 a
 * current into each cco, made a voltage for .noise
 vsensep topp ringp 0
 vsensen topn ringn 0
-hsensep sensep 0 vsensep 1
+hsensep sensep devices vsensep 1
 hsensen sensen 0 vsensen 1
 xccop ringp outp en vdd 0 cco
 xccon ringn outn en vdd 0 cco
@@ -68,13 +68,35 @@ vsbb7 b_b7 0 {vdd}
 vsb8 b8 0 0
 vsbb8 b_b8 0 {vdd}
 
-* threshold of the ring's nmos for the excess factor
-vgate gate 0 pwl(0 0 1.7u 0.85)
-vdrain drain 0 0.1
-xvt drain gate 0 0 sg13_lv_nmos w=1u l=0.8u ng=1 m=1
+* The ring's own inverter devices at half the swing, for Vchar. The ramped pairs give ID and gm
+* (the second of each with its gate 5 mV further on) at V/2 in the one-unit transient; the PMOS
+* source and bulk ramp at twice the gate. The held pair is set to V/2 after that transient, and
+* its drain currents add to the noise output, so .noise reports their sources beside the others
+* without a run of its own; the output's total is not used.
+vramp ramp 0 pwl(0 0.15 1.7u 0.4)
+vrampn rampn 0 pwl(0 0.155 1.7u 0.405)
+vrampp rampp 0 pwl(0 0.145 1.7u 0.395)
+vramps ramps 0 pwl(0 0.3 1.7u 0.8)
+vsna ramp sna 0
+vsnb ramp snb 0
+xna sna ramp 0 0 sg13_lv_nmos w=19.2u l=0.5u ng=6 m=1
+xnb snb rampn 0 0 sg13_lv_nmos w=19.2u l=0.5u ng=6 m=1
+vspa spa ramp 0
+vspb spb ramp 0
+xpa spa ramp ramps ramps sg13_lv_pmos w=38.4u l=0.5u ng=12 m=1
+xpb spb rampp ramps ramps sg13_lv_pmos w=38.4u l=0.5u ng=12 m=1
+vheldn heldn 0 0.25
+vheldp heldp 0 0.25
+vhelds helds 0 0.5
+vsnc heldn snc 0
+vspc spc heldp 0
+xnc snc heldn 0 0 sg13_lv_nmos w=19.2u l=0.5u ng=6 m=1
+xpc spc heldp helds helds sg13_lv_pmos w=38.4u l=0.5u ng=12 m=1
+hdevn devn 0 vsnc 1
+hdevp devices devn vspc 1
 
 .options reltol=1e-3
-.save v(outp) v(outn) v(ringp) v(ringn) v(vinp) v(vinn) v(xccop.a5) v(xbias.a5) v(vdd) v(gate) i(vsensep) i(vsensen) i(vinp) i(vinn) i(vdrain)
+.save v(outp) v(outn) v(ringp) v(ringn) v(vinp) v(vinn) v(xccop.a5) v(xbias.a5) v(vdd) v(ramp) i(vsensep) i(vsensen) i(vinp) i(vinn) i(vsna) i(vsnb) i(vspa) i(vspb)
 
 * end of the first pre-run, and the replica phases at which the bias noise is taken
 .param prerun = 3u
@@ -104,7 +126,6 @@ meas tran iinn avg i(vinn) from=0.6u to=1.6u
 meas tran vinp_v avg v(vinp) from=0.6u to=1.6u
 meas tran tapmax max v(xccop.a5) from=0.6u to=1.6u
 meas tran tapmin min v(xccop.a5) from=0.6u to=1.6u
-meas tran vt_v find v(gate) when i(vdrain)=-125e-9
 meas tran repmax max v(xbias.a5) from=0.6u to=1.6u
 meas tran repmin min v(xbias.a5) from=0.6u to=1.6u
 let repmid = (repmax + repmin) / 2
@@ -134,13 +155,27 @@ echo "swing_v = $&swing_v"
 echo "rin_ohm = $&rin_ohm"
 echo "r_ring_ohm = $&r_ring_ohm"
 echo "replica_mhz = $&replica_mhz"
-echo "vt_v = $&vt_v"
+let half = swing_v / 2
+set half_v = "$&half"
+set swing_s = "$&swing_v"
+meas tran n_id find i(vsna) when v(ramp)=$half_v
+meas tran n_id_step find i(vsnb) when v(ramp)=$half_v
+meas tran p_id find i(vspa) when v(ramp)=$half_v
+meas tran p_id_step find i(vspb) when v(ramp)=$half_v
+echo "n_id = $&n_id"
+echo "n_id_step = $&n_id_step"
+echo "p_id = $&p_id"
+echo "p_id_step = $&p_id_step"
+alter vheldn dc = $half_v
+alter vheldp dc = $half_v
+alter vhelds dc = $swing_s
 
-* balanced code, dp = dm = 4
+* balanced code, dp = dm = 4; a dec sweep stops at its last grid point below fstop (199.5 kHz
+* for 1 Hz to 250 kHz), so every sweep starts at 250 kHz / 10^5.4, where its grid meets 250 kHz
 save all
 alter vsa4 dc = 0
 alter vsab4 dc = $supply_v
-noise v(sensep, sensen) vdiff dec 10 1 250k 1
+noise v(sensep, sensen) vdiff dec 10 0.9952679 250.25k 1
 print all > noise_balanced.txt
 
 * unbalanced code, dp = 5 and dm = 3, at eight operating points spread over one replica period
@@ -153,7 +188,7 @@ foreach phase 0 1 2 3 4 5 6 7
   let prerun_end = prerun + ($phase + phase_shift) * $replica_period_s / 8
   set prerun_end_s = "$&prerun_end"
   optran 0 0 0 0.5n $prerun_end_s 0
-  noise v(sensep, sensen) vdiff dec 10 1 250k 1
+  noise v(sensep, sensen) vdiff dec 10 0.9952679 250.25k 1
   print all > noise_unbalanced_{$phase}.txt
 end
 .endc

@@ -1,16 +1,15 @@
 #!/usr/bin/env tclsh
 # every figure here is an estimate: ngspice has no periodic noise analysis
 
+source [file join [file dirname [info script]] .. tcl characterise.tcl]
+
 set band 250e3
 set eta 1.0
-set gamma [expr {2.0 / 3.0}]
-set slope 1.3
 set source_ohm 100.0
 set full_scale_v 0.4
 set unbalanced_code 2.0
 set phases 8
 set boltzmann 1.380649e-23
-set charge 1.602176634e-19
 
 proc fail {message} {
     puts stderr "noise: $message"
@@ -86,16 +85,31 @@ proc noise_groups {path} {
 set directory [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
 set temperature [number [expr {[info exists env(SIGNOFF_TEMP)] ? $env(SIGNOFF_TEMP) : 27}] "temperature"]
 set kelvin [expr {$temperature + 273.15}]
-set thermal_voltage [expr {$boltzmann * $kelvin / $charge}]
 
 set deck [deck_figures [file join $directory run.log] \
-    {f0_mhz kcco_hz_per_a idac_ua vcco_v power_uw swing_v rin_ohm r_ring_ohm replica_mhz vt_v}]
+    {f0_mhz kcco_hz_per_a idac_ua vcco_v power_uw swing_v rin_ohm r_ring_ohm replica_mhz \
+    n_id n_id_step p_id p_id_step}]
 dict with deck {}
+
+# Vchar of the ring's own devices at half the swing, their white noise from the balanced .noise,
+# which carries the held pair's drain currents in its output over 1 Hz to the band's edge
+if {[catch {
+    set whites [characterise::white_densities [join [read_lines [file join $directory noise_balanced.txt]] \n] \
+        {xnc xpc} [expr {$band - 0.9952679}]]
+    set devices [characterise::ring_devices_figures $deck \
+        [dict create n [dict get $whites xnc] p [dict get $whites xpc]] $kelvin]
+} message]} {
+    fail "ring devices: $message"
+}
+foreach device {n p} {
+    foreach name {id_over_gm gamma vchar} {
+        puts [format "ring_%s_%s = %.4g" $device $name [dict get $devices ${device}_$name]]
+    }
+}
+set vchar [dict get $devices vchar]
 
 # ring formula of "Phase Noise and Jitter in CMOS Ring Oscillators" (Abidi),
 # L(df) = (8/3 eta)(kT/P)(V/Vchar)(f0/df)^2, the same excess factor for both rings
-set overdrive [expr {$swing_v / 2.0 - $vt_v}]
-set vchar [expr {max($overdrive / $gamma, 2.0 * $slope * $thermal_voltage)}]
 set excess [expr {8.0 / (3.0 * $eta) * $swing_v / $vchar}]
 set power [expr {$power_uw * 1e-6}]
 set f0 [expr {$f0_mhz * 1e6}]
@@ -169,17 +183,44 @@ if {!($even > 0 && $odd > 0)} {
 }
 puts [format "reference_repeat_ratio = %.4g" [expr {max($even, $odd) / min($even, $odd)}]]
 
-# the bias noise is a gain noise, so it scales with the code to the -3 dBFS tone's rms code
+# The bias noise is a gain noise, so it scales with the code to the -3 dBFS tone's rms code. The
+# whole flicker part from 1 Hz is counted, although the part within the tone's own lobe would read
+# as signal.
 set tone_code [expr {$fs_code / 2.0}]
-set reference [expr {1e6 * sqrt([dict get $averages bias]) * $tone_code / $unbalanced_code}]
-if {!($reference > 0)} {
+set scale [expr {1e6 * $tone_code / $unbalanced_code}]
+set reference_thermal [expr {$scale * sqrt([dict get $averages bias])}]
+set reference_flicker [expr {$scale * sqrt([dict get $averages bias_flicker])}]
+set reference [expr {hypot($reference_thermal, $reference_flicker)}]
+if {!($reference_thermal > 0)} {
     fail "the bias noise at the unbalanced code is not positive"
 }
 puts [format "tone_rms_code = %.4g" $tone_code]
+puts [format "reference_thermal_uvrms = %.4g" $reference_thermal]
+puts [format "reference_flicker_uvrms = %.4g" $reference_flicker]
 puts [format "reference_uvrms = %.4g" $reference]
-puts [format "reference_flicker_uvrms = %.4g" \
-    [expr {1e6 * sqrt([dict get $averages bias_flicker]) * $tone_code / $unbalanced_code}]]
-puts "note: reference_uvrms is an estimate, .noise averaged over $phases operating points spread over one replica period"
+puts "note: reference_uvrms is an estimate, .noise averaged over $phases operating points spread over one replica period, thermal and flicker"
 
 # zero input, where the code averages to balanced
 puts [format "vn_uvrms = %.4g" $balanced]
+
+# Budget of the terms referred to the input in 250 kHz, each an estimate from .noise and the ring
+# formula. The DAC unit flicker is the static figure at the balanced code, before the rotation
+# and the chop move it; the model bench prints what reaches the band.
+set groups [noise_groups [file join $directory noise_balanced.txt]]
+set ring [expr {1e6 * sqrt($cco_squared / 2.0)}]
+set budget [list \
+    cco_p $ring "CCO_P phase diffusion" \
+    cco_n $ring "CCO_N phase diffusion" \
+    rin [expr {1e6 * sqrt([dict get $groups rin])}] "Rin thermal" \
+    dac_thermal [expr {1e6 * sqrt([dict get $groups dac])}] "DAC units, thermal" \
+    dac_flicker [expr {1e6 * sqrt([dict get $groups dac_flicker])}] "DAC units, flicker, static" \
+    bias_thermal $reference_thermal "bias, thermal, at the tone's rms code" \
+    bias_flicker $reference_flicker "bias, flicker, at the tone's rms code"]
+set lines [list "term | uVrms in 250 kHz, estimate"]
+foreach {name value label} $budget {
+    puts [format "budget_%s_uvrms = %.4g" $name $value]
+    lappend lines [format "%s | %.1f" $label $value]
+}
+set channel [open [file join $directory budget.txt] w]
+puts $channel [join $lines \n]
+close $channel

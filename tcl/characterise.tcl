@@ -3,10 +3,10 @@ namespace eval characterise {
     variable charge 1.602176634e-19
     variable band 250e3
     variable source_ohm 100.0
-    # the ring's excess factor as in the noise bench
+    # the ring formula's eta
     variable eta 1.0
-    variable gamma [expr {2.0 / 3.0}]
-    variable slope 1.3
+    # gate step for gm at the ring devices' operating point
+    variable device_step 0.005
     # input side voltages of the CCO sweep; the middle one is the common mode
     variable sides {0.2 0.4 0.6 0.8 1.0}
     # each level settles for 50 ns and is read over two periods; the first also starts the rings
@@ -235,17 +235,11 @@ proc characterise::cco {folder header netlist vbp} {
     }
     # the pfd's inputs as the rings' load, held disabled
     append body "xload outp outn loadup loaddn 0 vdd 0 pfd\n"
-    # threshold of the ring's nmos for the excess factor, as the noise bench takes it
-    append body "vgate gate 0 pwl(0 0 $stop 0.85)\n"
-    append body "vdrain drain 0 0.1\n"
-    append body "xvt drain gate 0 0 sg13_lv_nmos w=1u l=0.8u ng=1 m=1\n"
     append body ".options reltol=1e-3\n"
-    append body ".save v(outp) v(outn) v(ringp) v(ringn) v(side) v(xccop.a5) v(xccon.a5) v(gate) i(vsensep) i(vsensen) i(vrinp) i(vrinn) i(vdrain)\n"
+    append body ".save v(outp) v(outn) v(ringp) v(ringn) v(side) v(xccop.a5) v(xccon.a5) i(vsensep) i(vsensen) i(vrinp) i(vrinn)\n"
     append body ".tran 0.1n $stop 0 0.25n\n"
     append body ".control\nrun\n"
-    append body "meas tran vt find v(gate) when i(vdrain)=-125e-9\n"
-    append body "echo \"vt_v = \$&vt\"\n"
-    set names {vt_v}
+    set names {}
     set ends {}
     set start 0.0
     set index 0
@@ -291,7 +285,7 @@ proc characterise::cco {folder header netlist vbp} {
     }
 
     # sorted by current, for the fits
-    set result [dict create cpu_s $cpu vt_v [dict get $values vt_v]]
+    set result [dict create cpu_s $cpu]
     foreach ring {p n} {
         set rows {}
         for {set index 0} {$index < [llength $order]} {incr index} {
@@ -668,15 +662,174 @@ proc characterise::noise_groups {log kind patterns} {
     return $groups
 }
 
-# white FM of a ring, one-sided Hz^2/Hz, from the ring formula with the noise bench's Vchar
-proc characterise::diffusion {frequency current vtop swing vt kelvin} {
+# Abidi's characteristic voltage of one device, 2 (ID/gm) / gamma: in weak inversion ID/gm is
+# n kT/q and gamma n/2, so it tends to 4kT/q; in square law it is the overdrive over gamma
+proc characterise::device_vchar {id_over_gm gamma} {
+    if {!($id_over_gm > 0) || !($gamma > 0)} {
+        error "ID/gm $id_over_gm and gamma $gamma must be positive"
+    }
+    expr {2.0 * $id_over_gm / $gamma}
+}
+
+# gamma from the white drain current noise, S = 4 k T gamma gm
+proc characterise::device_gamma {white gm kelvin} {
     variable boltzmann
-    variable charge
+    if {!($white > 0) || !($gm > 0) || !($kelvin > 0)} {
+        error "white noise $white, gm $gm and temperature $kelvin must be positive"
+    }
+    expr {$white / (4.0 * $boltzmann * $kelvin * $gm)}
+}
+
+# the NMOS times the falling edges and the PMOS the rising ones, and a period has one of each,
+# so their jitter powers, each as 1/Vchar, are averaged
+proc characterise::ring_vchar {nmos pmos} {
+    if {!($nmos > 0) || !($pmos > 0)} {
+        error "device Vchar $nmos and $pmos must be positive"
+    }
+    expr {2.0 / (1.0 / $nmos + 1.0 / $pmos)}
+}
+
+# White drain current noise density of each instance, in A^2/Hz, from .noise printed as integrated
+# onoise_total lines over band Hz. The output is the sum of the sensed drain currents through
+# 1-ohm transresistances.
+proc characterise::white_densities {text instances band} {
+    set totals {}
+    foreach line [split $text \n] {
+        if {[regexp {^onoise_total_n\.(\S+?)\s+=\s+(\S+)$} $line -> name value]} {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "noise contribution $name is not a finite number: '$value'"
+            }
+            lappend totals $name $value
+        }
+    }
+    set result {}
+    foreach instance $instances {
+        # the device's own total is the shortest of its names and reads wrong for the compiled
+        # models, so the sources other than flicker are summed; gate-induced noise that reaches the
+        # drain is kept, which errs towards more noise
+        set names {}
+        foreach {name value} $totals {
+            if {[string first "[string tolower $instance]." $name] == 0} {
+                lappend names $name $value
+            }
+        }
+        if {[llength $names] < 4} {
+            error ".noise printed no sources of $instance"
+        }
+        set total_name ""
+        foreach {name value} $names {
+            if {$total_name eq "" || [string length $name] < [string length $total_name]} {
+                set total_name $name
+            }
+        }
+        set white 0.0
+        foreach {name value} $names {
+            if {$name ne $total_name && ![string match *flicker* $name]} {
+                set white [expr {$white + $value * $value}]
+            }
+        }
+        set white [expr {$white / $band}]
+        if {!($white > 0)} {
+            error "$instance has no white drain noise"
+        }
+        dict set result $instance $white
+    }
+    return $result
+}
+
+# ID/gm, gamma and Vchar of a ring's NMOS and PMOS at half the swing. values holds, for device d (n
+# or p), the drain current d_id at V/2 and d_id_step with the gate 5 mV further on, and whites the
+# white drain noise density of each, in A^2/Hz.
+proc characterise::ring_devices_figures {values whites kelvin {step 0.005}} {
+    set result {}
+    foreach device {n p} {
+        foreach name [list ${device}_id ${device}_id_step] {
+            if {![dict exists $values $name]} {
+                error "no $name"
+            }
+        }
+        set current [expr {abs([dict get $values ${device}_id])}]
+        set gm [expr {(abs([dict get $values ${device}_id_step]) - $current) / $step}]
+        if {!($gm > 0) || !($current > 0)} {
+            error "the ring's [expr {$device eq "n" ? "NMOS" : "PMOS"}] gives ID $current and gm $gm at V/2"
+        }
+        set gamma [device_gamma [dict get $whites $device] $gm $kelvin]
+        dict set result ${device}_id_over_gm [expr {$current / $gm}]
+        dict set result ${device}_gamma $gamma
+        dict set result ${device}_vchar [device_vchar [expr {$current / $gm}] $gamma]
+    }
+    dict set result vchar [ring_vchar [dict get $result n_vchar] [dict get $result p_vchar]]
+    return $result
+}
+
+# The ring's own inverter devices at half its swing: the NMOS with gate and drain at V/2, the PMOS
+# with source and bulk at V and gate and drain at V/2. The ring's PMOS bulk sits on the top node a
+# few tens of millivolts above its source, which is left out.
+proc characterise::ring_devices {folder header netlist swings kelvin} {
+    variable device_step
+    set body ""
+    set sensed {}
+    foreach ring {p n} swing $swings {
+        set half [expr {$swing / 2.0}]
+        append body "vgn$ring gn$ring 0 dc $half ac 1\n"
+        append body "vgns$ring gns$ring 0 dc [expr {$half + $device_step}]\n"
+        append body "vdn$ring dn$ring 0 dc $half\n"
+        append body "vsn$ring dn$ring sn$ring 0\n"
+        append body "vsns$ring dn$ring sns$ring 0\n"
+        append body "xn$ring sn$ring gn$ring 0 0 sg13_lv_nmos w=19.2u l=0.5u ng=6 m=1\n"
+        append body "xns$ring sns$ring gns$ring 0 0 sg13_lv_nmos w=19.2u l=0.5u ng=6 m=1\n"
+        append body "vsource$ring source$ring 0 dc $swing\n"
+        append body "vgp$ring gp$ring 0 dc $half\n"
+        append body "vgps$ring gps$ring 0 dc [expr {$half - $device_step}]\n"
+        append body "vdp$ring dp$ring 0 dc $half\n"
+        append body "vsp$ring sp$ring dp$ring 0\n"
+        append body "vsps$ring sps$ring dp$ring 0\n"
+        append body "xp$ring sp$ring gp$ring source$ring source$ring sg13_lv_pmos w=38.4u l=0.5u ng=12 m=1\n"
+        append body "xps$ring sps$ring gps$ring source$ring source$ring sg13_lv_pmos w=38.4u l=0.5u ng=12 m=1\n"
+        lappend sensed vsn$ring vsp$ring
+    }
+    set previous 0
+    set index 0
+    foreach source $sensed {
+        append body "hsum$index sum$index $previous $source 1\n"
+        set previous sum$index
+        incr index
+    }
+    append body ".control\nop\n"
+    foreach ring {p n} {
+        foreach {name source} [list n_id vsn$ring n_id_step vsns$ring p_id vsp$ring p_id_step vsps$ring] {
+            append body "let ${ring}_$name = i($source)\n"
+            append body "echo \"${ring}_$name = \$&${ring}_$name\"\n"
+        }
+    }
+    append body "noise v($previous) vgnp lin 2 9.9meg 10.1meg 1\n"
+    append body "print all\n"
+    append body "quit\n.endc"
+    lassign [run_deck $folder "ring devices at half the swing" $header $netlist $body] log cpu
+    set names {}
+    foreach ring {p n} {
+        foreach name {n_id n_id_step p_id p_id_step} {
+            lappend names ${ring}_$name
+        }
+    }
+    set values [figures $log $names]
+    set whites [white_densities $log {xnp xpp xnn xpn} 0.2e6]
+    set result [dict create cpu_s $cpu]
+    foreach ring {p n} {
+        set own {}
+        foreach name {n_id n_id_step p_id p_id_step} {
+            dict set own $name [dict get $values ${ring}_$name]
+        }
+        dict set result $ring [ring_devices_figures $own \
+            [dict create n [dict get $whites xn$ring] p [dict get $whites xp$ring]] $kelvin $device_step]
+    }
+    return $result
+}
+
+# white FM of a ring, one-sided Hz^2/Hz, from the ring formula with its devices' Vchar
+proc characterise::diffusion {frequency current vtop swing vchar kelvin} {
+    variable boltzmann
     variable eta
-    variable gamma
-    variable slope
-    set thermal [expr {$boltzmann * $kelvin / $charge}]
-    set vchar [expr {max(($swing / 2.0 - $vt) / $gamma, 2.0 * $slope * $thermal)}]
     set excess [expr {8.0 / (3.0 * $eta) * $swing / $vchar}]
     set power [expr {$vtop * $current}]
     expr {2.0 * $excess * $boltzmann * $kelvin / $power * $frequency * $frequency}
@@ -690,10 +843,12 @@ proc characterise::all {folder header netlist temperature {vtop_guess 0.53}} {
     set bias [bias [file join $folder bias] $header $netlist $vtop_guess]
     set cco [cco [file join $folder cco] $header $netlist [dict get $bias vbp]]
     set vtop [expr {([dict get $cco p centre_vtop] + [dict get $cco n centre_vtop]) / 2.0}]
+    set devices [ring_devices [file join $folder devices] $header $netlist \
+        [list [dict get $cco p swing] [dict get $cco n swing]] $kelvin]
     set sro [sro [file join $folder sro] $header $netlist [dict get $bias vbn] [dict get $bias vbc]]
     set dac [dac [file join $folder dac] $header $netlist [dict get $bias vbp] $vtop]
     set thermal [thermal [file join $folder thermal] $header $netlist [dict get $bias vbp] $vtop]
-    set result [dict create bias $bias cco $cco sro $sro dac $dac thermal $thermal]
+    set result [dict create bias $bias cco $cco devices $devices sro $sro dac $dac thermal $thermal]
 
     set parameters [dict create period_s 62.5e-9 common_v 0.6 band_hz $band rsource_ohm $source_ohm \
         cco_gain 1 sro_gain 1]
@@ -714,7 +869,7 @@ proc characterise::all {folder header netlist temperature {vtop_guess 0.53}} {
         dict set parameters cco_${ring}_v2_v_per_a2 $v2
         dict set parameters cco_${ring}_v3_v_per_a3 $v3
         dict set parameters cco_${ring}_fm_noise_hz2_per_hz [diffusion [dict get $block centre_frequency] \
-            $i0 [dict get $block centre_vtop] [dict get $block swing] [dict get $cco vt_v] $kelvin]
+            $i0 [dict get $block centre_vtop] [dict get $block swing] [dict get $devices $ring vchar] $kelvin]
         dict set parameters rin_${ring}_ohm [dict get $block rin]
         dict set result fit $ring [dict create frequency_error_hz $ferror vtop_error_v $verror]
     }

@@ -9,6 +9,20 @@ proc near {expected actual tolerance} {
     expr {abs($actual - $expected) <= $tolerance * max(abs($expected), 1e-30)}
 }
 
+# lists of numbers equal within a part in a million
+proc close_match {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach want $expected got $actual {
+        if {![string is double -strict $got] || ![near $want $got 1e-6]} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch close close_match
+
 # polynomial fit
 
 test polynomial-known {a cubic is fitted exactly, about its own centre} -body {
@@ -145,22 +159,11 @@ test crossings-wrong-period {a period read at half its length folds the crossing
 
 # ring formula
 
-test diffusion-known {white FM from the ring formula with the noise bench's Vchar} -body {
-    # swing 0.56 V and Vt 0.26 V give (0.28 - 0.26) * 1.5, under the weak-inversion floor
-    # 2 * 1.3 * kT/q, so Vchar is 67.2 mV at 300 K and the excess factor 8/3 * 0.56 / Vchar
-    set kelvin 300.0
-    set thermal [expr {1.380649e-23 * $kelvin / 1.602176634e-19}]
-    set vchar [expr {2.0 * 1.3 * $thermal}]
-    set excess [expr {8.0 / 3.0 * 0.56 / $vchar}]
-    set expected [expr {2.0 * $excess * 1.380649e-23 * $kelvin / (0.53 * 76e-6) * 19e6 * 19e6}]
-    near $expected [characterise::diffusion 19e6 76e-6 0.53 0.56 0.26 $kelvin] 1e-12
-} -result 1
-
-test diffusion-moderate {above the floor Vchar is the overdrive over gamma} -body {
-    set vchar [expr {(0.28 - 0.1) * 1.5}]
-    set excess [expr {8.0 / 3.0 * 0.56 / $vchar}]
+test diffusion-known {white FM from the ring formula with a given Vchar} -body {
+    # swing 0.56 V and Vchar 0.12 V give an excess factor 8/3 * 0.56 / 0.12
+    set excess [expr {8.0 / 3.0 * 0.56 / 0.12}]
     set expected [expr {2.0 * $excess * 1.380649e-23 * 300.0 / (0.53 * 76e-6) * 19e6 * 19e6}]
-    near $expected [characterise::diffusion 19e6 76e-6 0.53 0.56 0.1 300.0] 1e-12
+    near $expected [characterise::diffusion 19e6 76e-6 0.53 0.56 0.12 300.0] 1e-12
 } -result 1
 
 test diffusion-power {twice the ring power halves the frequency noise} -body {
@@ -168,5 +171,74 @@ test diffusion-power {twice the ring power halves the frequency noise} -body {
     set high [characterise::diffusion 19e6 152e-6 0.53 0.56 0.1 300.0]
     near 2.0 [expr {$low / $high}] 1e-12
 } -result 1
+
+# characteristic voltage of the ring devices
+
+set thermal_300 [expr {1.380649e-23 * 300.0 / 1.602176634e-19}]
+
+test vchar-weak-inversion {ID/gm = n kT/q and gamma = n/2 give 4kT/q whatever n} -body {
+    set low [characterise::device_vchar [expr {1.2 * $thermal_300}] 0.6]
+    set high [characterise::device_vchar [expr {1.6 * $thermal_300}] 0.8]
+    list [near [expr {4.0 * $thermal_300}] $low 1e-12] [near [expr {4.0 * $thermal_300}] $high 1e-12]
+} -result {1 1}
+
+test vchar-square-law {ID/gm = overdrive / 2 gives the overdrive over gamma} -body {
+    characterise::device_vchar [expr {0.2 / 2.0}] [expr {2.0 / 3.0}]
+} -match close -result 0.3
+
+test vchar-negative {a gm that is not positive fails} -body {
+    characterise::device_vchar -0.04 0.6
+} -returnCodes error -match glob -result {*must be positive*}
+
+test gamma-known {the white noise of 4 k T gamma gm gives gamma back} -body {
+    characterise::device_gamma [expr {4.0 * 1.380649e-23 * 350.0 * 0.7 * 2e-4}] 2e-4 350.0
+} -match close -result 0.7
+
+test ring-vchar-both-orders {the ring's Vchar averages 1/Vchar, in either order} -body {
+    list [characterise::ring_vchar 0.12 0.06] [characterise::ring_vchar 0.06 0.12]
+} -match close -result {0.08 0.08}
+
+test ring-devices-figures {ID/gm from the current and its step, gamma and Vchar of each device} -body {
+    # NMOS: 8 uA, 8.2 uA with the gate 5 mV on, so gm 40 uS and ID/gm 0.2 V; PMOS: 0.5 uA, 0.6 uA
+    set whites [dict create n [expr {4.0 * 1.380649e-23 * 300.0 * 0.5 * 40e-6}] \
+        p [expr {4.0 * 1.380649e-23 * 300.0 * 1.0 * 20e-6}]]
+    set figures [characterise::ring_devices_figures {n_id 8e-6 n_id_step 8.2e-6 p_id -0.5e-6 p_id_step -0.6e-6} \
+        $whites 300.0]
+    lmap name {n_id_over_gm n_gamma n_vchar p_id_over_gm p_gamma p_vchar vchar} {dict get $figures $name}
+} -match close -result {0.2 0.5 0.8 0.025 1.0 0.05 0.0941176}
+
+test ring-devices-missing {a device without its stepped current fails} -body {
+    characterise::ring_devices_figures {n_id 8e-6 n_id_step 8.2e-6 p_id -0.5e-6} {n 1e-24 p 1e-24} 300.0
+} -returnCodes error -match glob -result {*no p_id_step*}
+
+test ring-devices-falling {a current that falls as the gate rises fails} -body {
+    characterise::ring_devices_figures {n_id 8e-6 n_id_step 7.9e-6 p_id -0.5e-6 p_id_step -0.6e-6} {n 1e-24 p 1e-24} 300.0
+} -returnCodes error -match glob -result {*NMOS gives ID*}
+
+set device_noise {
+onoise_total = 1.0e-09
+onoise_total_n.xnp.nsg13_lv_nmos = 2.7e-06
+onoise_total_n.xnp.nsg13_lv_nmos_flicker = 0.0
+onoise_total_n.xnp.nsg13_lv_nmos_flicker = 4.0e-10
+onoise_total_n.xnp.nsg13_lv_nmos_idid = 6.0e-10
+onoise_total_n.xnp.nsg13_lv_nmos_igig = 8.0e-10
+onoise_total_n.xpp.nsg13_lv_pmos = 8.0e-07
+onoise_total_n.xpp.nsg13_lv_pmos_flicker = 1.0e-10
+onoise_total_n.xpp.nsg13_lv_pmos_idid = 2.0e-10
+onoise_total_n.xpp.nsg13_lv_pmos_rgate = 0.0
+}
+
+test white-densities-known {each device's sources but flicker, over the band} -body {
+    set whites [characterise::white_densities $device_noise {xnp xpp} 0.2e6]
+    list [dict get $whites xnp] [dict get $whites xpp]
+} -match close -result {5e-24 2e-25}
+
+test white-densities-missing {a device that .noise did not print fails} -body {
+    characterise::white_densities $device_noise {xnp xnn} 0.2e6
+} -returnCodes error -match glob -result {*no sources of xnn*}
+
+test white-densities-garbled {a contribution that is not a number fails} -body {
+    characterise::white_densities [string map {6.0e-10 6.0e-1x} $device_noise] {xnp} 0.2e6
+} -returnCodes error -match glob -result {*not a finite number*}
 
 cleanupTests
