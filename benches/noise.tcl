@@ -107,6 +107,7 @@ foreach device {n p} {
     }
 }
 set vchar [dict get $devices vchar]
+set vchar_both [dict get $devices vchar_both]
 
 # ring formula of "Phase Noise and Jitter in CMOS Ring Oscillators" (Abidi),
 # L(df) = (8/3 eta)(kT/P)(V/Vchar)(f0/df)^2, the same excess factor for both rings
@@ -130,6 +131,8 @@ puts [format "cco_vchar_v = %.4g" $vchar]
 puts [format "r_ring_ohm = %.4g" $r_ring_ohm]
 puts [format "cco_mhz_per_v = %.4g" [expr {$hz_per_volt / 1e6}]]
 puts [format "cco_uvrms = %.4g" [expr {1e6 * sqrt($cco_squared)}]]
+puts [format "cco_vchar_both_v = %.4g" $vchar_both]
+puts [format "cco_with_pmos_uvrms = %.4g" [expr {1e6 * sqrt($cco_squared * $vchar / $vchar_both)}]]
 
 # the loop balances the input current against the dac, so full scale is 0.4 V over 2 Idac (Rin + Rsource)
 set fs_code [expr {$full_scale_v / (2.0 * $idac_ua * 1e-6 * ($rin_ohm + $source_ohm))}]

@@ -680,8 +680,8 @@ proc characterise::device_gamma {white gm kelvin} {
     expr {$white / (4.0 * $boltzmann * $kelvin * $gm)}
 }
 
-# the NMOS times the falling edges and the PMOS the rising ones, and a period has one of each,
-# so their jitter powers, each as 1/Vchar, are averaged
+# the NMOS times the falling edges and the PMOS the rising ones, and a period has one of each, so
+# with both their jitter powers, each as 1/Vchar, are averaged
 proc characterise::ring_vchar {nmos pmos} {
     if {!($nmos > 0) || !($pmos > 0)} {
         error "device Vchar $nmos and $pmos must be positive"
@@ -758,7 +758,10 @@ proc characterise::ring_devices_figures {values whites kelvin {step 0.005}} {
         dict set result ${device}_gamma $gamma
         dict set result ${device}_vchar [device_vchar [expr {$current / $gm}] $gamma]
     }
-    dict set result vchar [ring_vchar [dict get $result n_vchar] [dict get $result p_vchar]]
+    # The ring formula's Vchar is the NMOS's, which times the falling edges. The PMOS at V/2 lies
+    # in weak inversion; both, averaged as 1/Vchar, are printed beside it.
+    dict set result vchar [dict get $result n_vchar]
+    dict set result vchar_both [ring_vchar [dict get $result n_vchar] [dict get $result p_vchar]]
     return $result
 }
 

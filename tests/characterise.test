@@ -204,8 +204,8 @@ test ring-devices-figures {ID/gm from the current and its step, gamma and Vchar 
         p [expr {4.0 * 1.380649e-23 * 300.0 * 1.0 * 20e-6}]]
     set figures [characterise::ring_devices_figures {n_id 8e-6 n_id_step 8.2e-6 p_id -0.5e-6 p_id_step -0.6e-6} \
         $whites 300.0]
-    lmap name {n_id_over_gm n_gamma n_vchar p_id_over_gm p_gamma p_vchar vchar} {dict get $figures $name}
-} -match close -result {0.2 0.5 0.8 0.025 1.0 0.05 0.0941176}
+    lmap name {n_id_over_gm n_gamma n_vchar p_id_over_gm p_gamma p_vchar vchar vchar_both} {dict get $figures $name}
+} -match close -result {0.2 0.5 0.8 0.025 1.0 0.05 0.8 0.0941176}
 
 test ring-devices-missing {a device without its stepped current fails} -body {
     characterise::ring_devices_figures {n_id 8e-6 n_id_step 8.2e-6 p_id -0.5e-6} {n 1e-24 p 1e-24} 300.0
