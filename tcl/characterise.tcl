@@ -489,18 +489,22 @@ proc characterise::bias {folder header netlist vtop} {
     # pre-run, so the voltages come from a transient of their own
     append body "optran 0 0 0 0.5n $bias_settle_s 0\n"
     append body "noise v(vbp) iref dec 10 1 [expr {$band}] 1\n"
+    append body [write_spectra spectra.txt]
     append body "setplot noise2\n"
     append body "print all\n"
     append body "quit\n.endc"
+    file delete [file join $folder spectra.txt]
     lassign [run_deck $folder "bias block node voltages and vbp noise" $header $netlist $body] log cpu
     set values [figures $log {vbp_v vbn_v vbc_v}]
     set groups [noise_groups $log onoise_total {n.xbias.* bias}]
     if {!([dict get $groups bias] > 0)} {
         error "$folder: no vbp noise from the bias block"
     }
+    set spectra [noise_spectra [file join $folder spectra.txt] {n.xbias.* bias}]
+    set fit [flicker_fit [dict get $spectra frequency] [dict get $spectra bias_flicker] [dict get $spectra bias]]
     dict create cpu_s $cpu vbp [dict get $values vbp_v] vbn [dict get $values vbn_v] \
         vbc [dict get $values vbc_v] vbp_noise_vrms [expr {sqrt([dict get $groups bias])}] \
-        vbp_flicker_vrms [expr {sqrt([dict get $groups bias_flicker])}]
+        vbp_flicker_vrms [expr {sqrt([dict get $groups bias_flicker])}] vbp_flicker $fit
 }
 
 # The 18 unit currents into a node held at the rings' top voltage, with vbp at its value in the
@@ -645,27 +649,191 @@ proc characterise::noise_groups {log kind patterns} {
     }
     set names [dict keys $contributions]
     dict for {name values} $contributions {
-        if {[lsearch -glob $names "${name}_*"] >= 0} {
-            continue
-        }
-        set group ""
-        foreach {pattern candidate} $patterns {
-            if {[string match $pattern $name]} {
-                set group $candidate
-                break
-            }
-        }
+        set group [noise_group $name $names $patterns]
         if {$group eq ""} {
             continue
-        }
-        if {[string match *flicker* $name] || [string match *1/f* $name]} {
-            append group _flicker
         }
         foreach value $values {
             dict set groups $group [expr {[dict get $groups $group] + $value * $value}]
         }
     }
     return $groups
+}
+
+# the group of one noise source, or "" for a device's own total and for a source outside the
+# patterns
+proc characterise::noise_group {name names patterns} {
+    if {[lsearch -glob $names "${name}_*"] >= 0} {
+        return ""
+    }
+    foreach {pattern group} $patterns {
+        if {[string match $pattern $name]} {
+            if {[string match *flicker* $name] || [string match *1/f* $name]} {
+                return ${group}_flicker
+            }
+            return $group
+        }
+    }
+    return ""
+}
+
+# control lines that write every density of the last .noise to a file in the run's folder
+proc characterise::write_spectra {file} {
+    return "setplot noise1\nset wr_singlescale\nset wr_vecnames\nwrdata $file all\n"
+}
+
+# Densities of each group at each frequency, in V^2/Hz, from the file that write_spectra wrote:
+# a list of frequencies and, for each group and its flicker part, a list of densities.
+proc characterise::noise_spectra {path patterns} {
+    if {![file exists $path]} {
+        error "no noise spectra in $path"
+    }
+    set lines [split [string trim [read_text $path]] \n]
+    # a name may hold spaces (the kit resistor's "nr1_body 1/f noise"), so a word that starts no
+    # vector name belongs to the name before it
+    set header {}
+    foreach word [regexp -all -inline {\S+} [lindex $lines 0]] {
+        if {[regexp {^(frequency$|onoise_|inoise_)} $word] || [llength $header] == 0} {
+            lappend header $word
+        } else {
+            lset header end "[lindex $header end] $word"
+        }
+    }
+    set names {}
+    foreach name $header {
+        if {[regsub {^onoise_} $name {} source]} {
+            lappend names $source
+        }
+    }
+    set columns {}
+    set index 0
+    foreach name $header {
+        if {[regsub {^onoise_} $name {} source] && $source ne "spectrum"} {
+            set group [noise_group $source $names $patterns]
+            if {$group ne ""} {
+                dict lappend columns $group $index
+            }
+        }
+        incr index
+    }
+    if {[lindex $header 0] ne "frequency" || [dict size $columns] == 0} {
+        error "$path holds no noise sources of [join [dict values $patterns] {, }]"
+    }
+    set result [dict create frequency {}]
+    foreach {pattern group} $patterns {
+        dict set result $group {}
+        dict set result ${group}_flicker {}
+    }
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $header]} {
+            error "$path: a row of [llength $fields] fields under [llength $header] names"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
+                error "$path: '$field' is not a number"
+            }
+        }
+        dict lappend result frequency [lindex $fields 0]
+        foreach group [dict keys $result] {
+            if {$group eq "frequency"} {
+                continue
+            }
+            set sum 0.0
+            if {[dict exists $columns $group]} {
+                foreach index [dict get $columns $group] {
+                    set sum [expr {$sum + [lindex $fields $index] ** 2}]
+                }
+            }
+            dict lappend result $group $sum
+        }
+    }
+    if {[llength [dict get $result frequency]] < 2} {
+        error "$path holds fewer than two frequencies"
+    }
+    return $result
+}
+
+# K and alpha of a flicker density K / f^alpha, by a straight line through log density against
+# log frequency over the frequencies where it is at least the thermal density there. Also the
+# thermal density at the lowest frequency, the fitted span and the largest residual in dB.
+proc characterise::flicker_fit {frequencies flicker thermal} {
+    set xs {}
+    set ys {}
+    foreach frequency $frequencies density $flicker floor $thermal {
+        if {!($frequency > 0) || !($density >= 0) || !($floor >= 0)} {
+            error "flicker fit: a frequency or density that is not positive at $frequency Hz"
+        }
+        if {$density > 0 && $density >= $floor} {
+            lappend xs [expr {log10($frequency)}]
+            lappend ys [expr {log10($density)}]
+        }
+    }
+    if {[llength $xs] < 2 || [lindex $xs end] - [lindex $xs 0] < 1.0} {
+        error "flicker fit: the 1/f part dominates over less than a decade"
+    }
+    set count [llength $xs]
+    set mean_x [expr {[tcl::mathop::+ {*}$xs] / $count}]
+    set mean_y [expr {[tcl::mathop::+ {*}$ys] / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    set alpha [expr {-$sxy / $sxx}]
+    set intercept [expr {$mean_y + $alpha * $mean_x}]
+    set worst 0.0
+    foreach x $xs y $ys {
+        set worst [expr {max($worst, 10.0 * abs($y - ($intercept - $alpha * $x)))}]
+    }
+    if {!($alpha > 0.0 && $alpha < 2.0)} {
+        error "flicker fit: a slope of $alpha lies outside 0 to 2"
+    }
+    dict create k [expr {10.0 ** $intercept}] alpha $alpha thermal [lindex $thermal 0] \
+        from_hz [expr {10.0 ** [lindex $xs 0]}] to_hz [expr {10.0 ** [lindex $xs end]}] residual_db $worst
+}
+
+# .noise of one DAC unit's drain current at its operating point: unit 0 of the array alone is
+# steered to outn, held with outp at the rings' top voltage, with vbp from a quiet source. The
+# density at outn is the unit's own with its switch and the line switch in series.
+proc characterise::unit_noise {folder header netlist vbp vtop} {
+    variable band
+    set body "vdd vdd 0 {vdd}\n"
+    append body "vbias vbp 0 dc $vbp ac 1\n"
+    set sel {}
+    set sel_b {}
+    for {set unit 0} {$unit < 18} {incr unit} {
+        lappend sel sel$unit
+        lappend sel_b sel_b$unit
+        # half A reaches outn through a_one and half B outp through b_one while swap is low
+        set one [expr {$unit == 0 || $unit >= 9}]
+        append body "vsel$unit sel$unit 0 [expr {$one ? "{vdd}" : 0}]\n"
+        append body "vsel_b$unit sel_b$unit 0 [expr {$one ? 0 : "{vdd}"}]\n"
+    }
+    append body "vswap swap 0 0\n"
+    append body "vswap_b swap_b 0 {vdd}\n"
+    append body "xdac outp outn [join $sel] [join $sel_b] swap swap_b vbp vdd dac\n"
+    append body "voutp outp 0 $vtop\n"
+    append body "vsense outn sink 0\n"
+    append body "vsink sink 0 $vtop\n"
+    append body "hsense sense 0 vsense 1\n"
+    append body ".control\n"
+    append body "op\n"
+    append body "let unit = i(vsense)\n"
+    append body "echo \"unit_a = \$&unit\"\n"
+    append body "noise v(sense) vbias dec 10 1 [expr {$band}] 1\n"
+    append body [write_spectra spectra.txt]
+    append body "quit\n.endc"
+    file delete [file join $folder spectra.txt]
+    lassign [run_deck $folder "one dac unit's drain current noise" $header $netlist $body] log cpu
+    set values [figures $log {unit_a}]
+    if {!([dict get $values unit_a] > 0)} {
+        error "$folder: DAC unit 0 gives no current: [dict get $values unit_a]"
+    }
+    set spectra [noise_spectra [file join $folder spectra.txt] {n.xdac.* dac}]
+    set fit [flicker_fit [dict get $spectra frequency] [dict get $spectra dac_flicker] [dict get $spectra dac]]
+    dict create cpu_s $cpu current [dict get $values unit_a] flicker $fit
 }
 
 # white FM of a ring, one-sided Hz^2/Hz, from the ring formula with the noise bench's Vchar
@@ -693,7 +861,8 @@ proc characterise::all {folder header netlist temperature {vtop_guess 0.53}} {
     set sro [sro [file join $folder sro] $header $netlist [dict get $bias vbn] [dict get $bias vbc]]
     set dac [dac [file join $folder dac] $header $netlist [dict get $bias vbp] $vtop]
     set thermal [thermal [file join $folder thermal] $header $netlist [dict get $bias vbp] $vtop]
-    set result [dict create bias $bias cco $cco sro $sro dac $dac thermal $thermal]
+    set unit [unit_noise [file join $folder unit] $header $netlist [dict get $bias vbp] $vtop]
+    set result [dict create bias $bias cco $cco sro $sro dac $dac thermal $thermal unit $unit]
 
     set parameters [dict create period_s 62.5e-9 common_v 0.6 band_hz $band rsource_ohm $source_ohm \
         cco_gain 1 sro_gain 1]
@@ -733,9 +902,21 @@ proc characterise::all {folder header netlist temperature {vtop_guess 0.53}} {
         incr index
     }
     dict set parameters input_noise_vrms [expr {hypot([dict get $thermal rin_vrms], [dict get $thermal dac_vrms])}]
-    # vbp noise moves every unit by its gm/Id, a relative error of the whole DAC; the thermal part,
-    # as the noise bench's reference figure takes it
+    # vbp noise moves every unit by its gm/Id, a relative error of the whole DAC; the thermal part
+    # here, and the flicker part as K / f^alpha of vbp, which the model scales by gm/Id
     dict set parameters gain_noise_rms [expr {[dict get $dac gm_id] * [dict get $bias vbp_noise_vrms]}]
+    dict set parameters dac_gm_id_per_v [dict get $dac gm_id]
+    dict set parameters vbp_flicker_1hz_v2_per_hz [dict get $bias vbp_flicker k]
+    dict set parameters vbp_flicker_alpha [dict get $bias vbp_flicker alpha]
+
+    # Each unit's own drain-current flicker as K / f^alpha. The fit leaves out the unit's thermal
+    # noise (in input_noise_vrms), any bend of the density outside the span where the flicker
+    # dominates, its change with the unit's code and top voltage, and the unit-to-unit spread of
+    # K, since unit 0 stands for all 18.
+    dict set parameters unit_flicker_1hz_a2_per_hz [dict get $unit flicker k]
+    dict set parameters unit_flicker_alpha [dict get $unit flicker alpha]
+    # the .noise sweeps start at 1 Hz, as the noise bench's figures do
+    dict set parameters flicker_low_hz 1.0
     dict set result parameters $parameters
     return $result
 }

@@ -96,6 +96,75 @@ test noise-groups-garbled {a contribution that is not a number fails} -body {
     characterise::noise_groups "inoise_total_n.xrin.xr1 = 3.0e-0x6\n" inoise_total {n.xrin.* rin}
 } -returnCodes error -match glob -result {*not a number*}
 
+# noise spectra and the flicker fit
+
+# a wrdata file as ngspice writes it, densities in V/rtHz: a MOS whose flicker is K / f^alpha in
+# power over a white thermal floor, a kit resistor whose names hold spaces, and a source outside
+# the patterns
+proc spectra_file {name k alpha white {garble ""}} {
+    set header [list frequency frequency inoise_spectrum onoise_n.xbias.xm1.nsg13_lv_pmos \
+        onoise_n.xbias.xm1.nsg13_lv_pmos_flicker onoise_n.xbias.xm1.nsg13_lv_pmos_flicker \
+        onoise_n.xbias.xm1.nsg13_lv_pmos_idid "onoise_n.xbias.xr1.nr1_body 1/f noise" \
+        "onoise_n.xbias.xr1.nr1_body thermal noise" onoise_n.xdac.x0.nsg13_lv_pmos_idid onoise_spectrum]
+    set lines [list " [join $header {  }]"]
+    for {set point 0} {$point <= 50} {incr point} {
+        set f [expr {10.0 ** ($point / 10.0)}]
+        set flicker [expr {sqrt($k * $f ** -$alpha)}]
+        set thermal [expr {sqrt($white)}]
+        set row [list $f $f 1.0 [expr {hypot($flicker, $thermal)}] 0.0 $flicker $thermal \
+            [expr {1e-3 * $flicker}] [expr {1e-3 * $thermal}] 7.0 [expr {hypot($flicker, $thermal)}]]
+        set row [lmap value $row {format %.10e $value}]
+        if {$garble ne "" && $point == 20} {
+            lset row 5 $garble
+        }
+        lappend lines " [join $row {  }]"
+    }
+    set path [file join [file dirname [info script]] cases $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+test noise-spectra-groups {densities are squared and summed per group, device totals and other groups left out} -body {
+    set spectra [characterise::noise_spectra [spectra_file spectra_known.txt 1e-10 1.0 4e-15] {n.xbias.* bias}]
+    set f [lindex [dict get $spectra frequency] 10]
+    list [near 10.0 $f 1e-9] [near [expr {1.000001 * 1e-11}] [lindex [dict get $spectra bias_flicker] 10] 1e-6] \
+        [near [expr {1.000001 * 4e-15}] [lindex [dict get $spectra bias] 10] 1e-6] [llength [dict get $spectra frequency]]
+} -result {1 1 1 51}
+
+test flicker-fit-known {K and alpha of a 1/f^1.2 density over the decades where it dominates} -body {
+    set spectra [characterise::noise_spectra [spectra_file spectra_steep.txt 3e-10 1.2 4e-15] {n.xbias.* bias}]
+    set fit [characterise::flicker_fit [dict get $spectra frequency] [dict get $spectra bias_flicker] \
+        [dict get $spectra bias]]
+    # K f^-1.2 meets the floor at (3e-10 / 4e-15)^(1 / 1.2), 11.6 kHz
+    list [near 3e-10 [dict get $fit k] 1e-5] [near 1.2 [dict get $fit alpha] 1e-6] \
+        [near 10e3 [dict get $fit to_hz] 1e-6] [near 4e-15 [dict get $fit thermal] 1e-5] \
+        [expr {[dict get $fit residual_db] < 1e-4}]
+} -result {1 1 1 1 1}
+
+test flicker-fit-buried {a flicker density under the floor over most of the sweep fails} -body {
+    set spectra [characterise::noise_spectra [spectra_file spectra_buried.txt 1e-14 1.0 4e-15] {n.xbias.* bias}]
+    characterise::flicker_fit [dict get $spectra frequency] [dict get $spectra bias_flicker] [dict get $spectra bias]
+} -returnCodes error -match glob -result {*less than a decade*}
+
+test flicker-fit-flat {a slope outside 0 to 2 fails} -body {
+    characterise::flicker_fit {1 10 100 1000} {1e-10 1e-10 1e-10 1e-10} {1e-15 1e-15 1e-15 1e-15}
+} -returnCodes error -match glob -result {*slope of * outside 0 to 2*}
+
+test noise-spectra-garbled {a density that is not a number fails} -body {
+    characterise::noise_spectra [spectra_file spectra_garbled.txt 1e-10 1.0 4e-15 1.2e-0x6] {n.xbias.* bias}
+} -returnCodes error -match glob -result {*'1.2e-0x6' is not a number*}
+
+test noise-spectra-missing {a run that wrote no spectra fails} -body {
+    characterise::noise_spectra [file join [file dirname [info script]] cases no_such_spectra.txt] {n.xbias.* bias}
+} -returnCodes error -match glob -result {no noise spectra in *}
+
+test noise-spectra-no-group {a file with no source of the group fails} -body {
+    characterise::noise_spectra [spectra_file spectra_other.txt 1e-10 1.0 4e-15] {n.xcco.* cco}
+} -returnCodes error -match glob -result {*holds no noise sources of cco*}
+
 # SRO crossings
 
 # crossing times of one window that opens between two crossings, from phases in ring order
