@@ -1,6 +1,8 @@
 module dac;
   // units 0 to 8 are half A, 9 to 17 half B
   real unit [0:17];
+  // each unit's own flicker current, and the relative error of every unit from vbp
+  real flicker [0:17];
   real gain_error = 0.0;
 
   logic [8:0] sel_a = '0;
@@ -21,7 +23,7 @@ module dac;
     real sum = 0.0;
     for (int k = 0; k < 18; k++)
       if (to_n(k))
-        sum = sum + unit[k];
+        sum = sum + unit[k] + flicker[k];
     return sum * (1.0 + gain_error);
   endfunction
 
@@ -29,7 +31,7 @@ module dac;
     real sum = 0.0;
     for (int k = 0; k < 18; k++)
       if (!to_n(k))
-        sum = sum + unit[k];
+        sum = sum + unit[k] + flicker[k];
     return sum * (1.0 + gain_error);
   endfunction
 

@@ -19,9 +19,13 @@ module marvix_model (
   noise_source noise_n ();
   noise_source noise_input ();
   noise_source noise_bias ();
+  flicker gain_flicker ();
+  flicker #(.COUNT(18)) unit_flicker ();
 
   real period, common_v, delay, band;
   real input_sigma, gain_sigma;
+  real input_error, gain_thermal_error, gain_flicker_error;
+  real cco_p_factor, cco_n_factor, input_factor, gain_thermal_factor, gain_flicker_factor, unit_flicker_factor;
   real vin_last;
   bit running = 0;
 
@@ -69,9 +73,20 @@ module marvix_model (
     return parameter_value(wanted);
   endfunction
 
+  // each noise term's rms scales by its plusarg, 1 unless given; its stream runs on at 0
+  function automatic real noise_factor(input string wanted);
+    real number;
+    if (!$value$plusargs({wanted, "=%f"}, number))
+      return 1.0;
+    if (!(number >= 0.0))
+      $fatal(1, "marvix_model: +%s must be 0 or more", wanted);
+    return number;
+  endfunction
+
   initial begin
     string path;
-    int seed;
+    int seed, equal_units;
+    real mean_unit, low;
     if (!$value$plusargs("params=%s", path))
       $fatal(1, "marvix_model: no +params=PATH");
     if (!$value$plusargs("seed=%d", seed))
@@ -91,14 +106,40 @@ module marvix_model (
     configure_sro_b();
     for (int k = 0; k < 18; k++)
       dac.unit[k] = parameter_value($sformatf("dac_unit%0d_a", k));
+    if ($value$plusargs("equal_units=%d", equal_units) && equal_units != 0) begin
+      mean_unit = 0.0;
+      for (int k = 0; k < 18; k++)
+        mean_unit = mean_unit + dac.unit[k] / 18.0;
+      for (int k = 0; k < 18; k++)
+        dac.unit[k] = mean_unit;
+    end
 
     // in-band rms held for a clock, white up to fs / 2
     input_sigma = parameter_value("input_noise_vrms") * $sqrt(0.5 / (period * band));
     gain_sigma = parameter_value("gain_noise_rms") * $sqrt(0.5 / (period * band));
+
+    // 1/f parts from the lowest pole to fs / 2: vbp's scaled by the unit's gm/Id, and each unit's own
+    low = parameter_value("flicker_low_hz");
+    gain_flicker.configure(parameter_value("dac_gm_id_per_v") ** 2 * parameter_value("vbp_flicker_1hz_v2_per_hz"),
+        parameter_value("vbp_flicker_alpha"), low, period);
+    unit_flicker.configure(parameter_value("unit_flicker_1hz_a2_per_hz"), parameter_value("unit_flicker_alpha"),
+        low, period);
+
+    cco_p_factor = noise_factor("cco_p_noise");
+    cco_n_factor = noise_factor("cco_n_noise");
+    input_factor = noise_factor("input_noise");
+    gain_thermal_factor = noise_factor("gain_thermal_noise");
+    gain_flicker_factor = noise_factor("gain_flicker_noise");
+    unit_flicker_factor = noise_factor("unit_flicker_noise");
+
+    // streams 4 seed to 4 seed + 3 as before the 1/f terms; theirs sit above 2^32, so no seed
+    // gives any two terms one stream
     noise_p.seed(4 * seed);
     noise_n.seed(4 * seed + 1);
     noise_input.seed(4 * seed + 2);
     noise_bias.seed(4 * seed + 3);
+    gain_flicker.seed(1, seed);
+    unit_flicker.seed(2, seed);
     reset();
   end
 
@@ -178,13 +219,20 @@ module marvix_model (
   // one clock period from the last rising edge to this one, event by event: a tap of either CCO,
   // the DAC update, or a node solve every eighth of a period while vin moves
   task automatic run_period(input real v_start, input real v_end);
-    real t, solve_end, dt, dt_p, dt_n, v, v_noise;
+    real t, solve_end, dt, dt_p, dt_n, v;
     int slice;
 
-    cco_p.diffuse(noise_p.normal(), period);
-    cco_n.diffuse(noise_n.normal(), period);
-    v_noise = input_sigma * noise_input.normal();
-    dac.gain_error = gain_sigma * noise_bias.normal();
+    // every stream draws each period whatever its factor
+    cco_p.diffuse(cco_p_factor * noise_p.normal(), period);
+    cco_n.diffuse(cco_n_factor * noise_n.normal(), period);
+    input_error = input_factor * input_sigma * noise_input.normal();
+    gain_thermal_error = gain_thermal_factor * gain_sigma * noise_bias.normal();
+    gain_flicker.step();
+    unit_flicker.step();
+    gain_flicker_error = gain_flicker_factor * gain_flicker.value[0];
+    dac.gain_error = gain_thermal_error + gain_flicker_error;
+    for (int k = 0; k < 18; k++)
+      dac.flicker[k] = unit_flicker_factor * unit_flicker.value[k];
 
     t = 0.0;
     slice = 0;
@@ -197,7 +245,7 @@ module marvix_model (
         solve_end = dac.update_at;
         slice--;
       end
-      v = v_start + (v_end - v_start) * (t + solve_end) / (2.0 * period) + v_noise;
+      v = v_start + (v_end - v_start) * (t + solve_end) / (2.0 * period) + input_error;
       cco_p.settle_node(dac.current_p(), common_v + v / 2.0);
       cco_n.settle_node(dac.current_n(), common_v - v / 2.0);
 

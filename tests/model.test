@@ -15,7 +15,8 @@ file mkdir $records
 proc parameters {args} {
     set values [dict create period_s 62.5e-9 common_v 0.6 band_hz 250e3 delay_periods 0.008 \
         rsource_ohm 100 rin_p_ohm 9700 rin_n_ohm 9700 cco_gain 1 sro_gain 1 \
-        input_noise_vrms 0 gain_noise_rms 0]
+        input_noise_vrms 0 gain_noise_rms 0 dac_gm_id_per_v 6.2 vbp_flicker_1hz_v2_per_hz 0 vbp_flicker_alpha 1 \
+        unit_flicker_1hz_a2_per_hz 0 unit_flicker_alpha 1 flicker_low_hz 1]
     foreach ring {p n} {
         dict set values cco_${ring}_i0_a 76e-6
         dict set values cco_${ring}_f0_hz 19.2e6
@@ -146,7 +147,8 @@ test model-missing-parameter {a parameter file without a figure fails the run} -
 test model-icarus {Icarus runs the same model to the same codes} -constraints {built icarus} -body {
     set compiled [file join $::records model_bench.vvp]
     exec iverilog -g2012 -o $compiled {*}[lsort [glob [file join $root model *.sv]]]
-    set path [parameters cco_p_fm_noise_hz2_per_hz 2e3 cco_n_fm_noise_hz2_per_hz 2e3]
+    set path [parameters cco_p_fm_noise_hz2_per_hz 2e3 cco_n_fm_noise_hz2_per_hz 2e3 gain_noise_rms 124e-6 \
+        vbp_flicker_1hz_v2_per_hz 1.28e-10 unit_flicker_1hz_a2_per_hz 1.2e-19]
     lassign [run_model $binary $path 1024 +dc=0.5 +seed=3] verilator
     lassign [run_model [list vvp -n $compiled] $path 1024 +dc=0.5 +seed=3] icarus
     expr {$verilator eq $icarus}
