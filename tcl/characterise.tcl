@@ -861,8 +861,8 @@ proc characterise::all {folder header netlist temperature {vtop_guess 0.53}} {
     set sro [sro [file join $folder sro] $header $netlist [dict get $bias vbn] [dict get $bias vbc]]
     set dac [dac [file join $folder dac] $header $netlist [dict get $bias vbp] $vtop]
     set thermal [thermal [file join $folder thermal] $header $netlist [dict get $bias vbp] $vtop]
-    set unit [unit_noise [file join $folder unit] $header $netlist [dict get $bias vbp] $vtop]
-    set result [dict create bias $bias cco $cco sro $sro dac $dac thermal $thermal unit $unit]
+    set unit_run [unit_noise [file join $folder unit] $header $netlist [dict get $bias vbp] $vtop]
+    set result [dict create bias $bias cco $cco sro $sro dac $dac thermal $thermal unit $unit_run]
 
     set parameters [dict create period_s 62.5e-9 common_v 0.6 band_hz $band rsource_ohm $source_ohm \
         cco_gain 1 sro_gain 1]
@@ -913,8 +913,8 @@ proc characterise::all {folder header netlist temperature {vtop_guess 0.53}} {
     # noise (in input_noise_vrms), any bend of the density outside the span where the flicker
     # dominates, its change with the unit's code and top voltage, and the unit-to-unit spread of
     # K, since unit 0 stands for all 18.
-    dict set parameters unit_flicker_1hz_a2_per_hz [dict get $unit flicker k]
-    dict set parameters unit_flicker_alpha [dict get $unit flicker alpha]
+    dict set parameters unit_flicker_1hz_a2_per_hz [dict get $unit_run flicker k]
+    dict set parameters unit_flicker_alpha [dict get $unit_run flicker alpha]
     # the .noise sweeps start at 1 Hz, as the noise bench's figures do
     dict set parameters flicker_low_hz 1.0
     dict set result parameters $parameters
