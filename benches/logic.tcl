@@ -33,7 +33,8 @@ proc simulate {name sources plusargs} {
 proc write_model_parameters {path} {
     set values [dict create period_s 62.5e-9 common_v 0.6 band_hz 250e3 delay_periods 0.008 \
         rsource_ohm 100 rin_p_ohm 9700 rin_n_ohm 9700 cco_gain 1 sro_gain 1 \
-        input_noise_vrms 40e-6 gain_noise_rms 0]
+        input_noise_vrms 40e-6 gain_noise_rms 0 dac_gm_id_per_v 6.2 vbp_flicker_1hz_v2_per_hz 0 \
+        vbp_flicker_alpha 1 unit_flicker_1hz_a2_per_hz 0 unit_flicker_alpha 1 flicker_low_hz 1]
     foreach ring {p n} {
         dict set values cco_${ring}_i0_a 76e-6
         dict set values cco_${ring}_f0_hz 19.2e6
