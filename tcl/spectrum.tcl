@@ -21,6 +21,13 @@ namespace eval spectrum {
     # a signal lobe must stand this far above the median lobe about it, in power
     variable signal_floor 100.0
     variable neighbours 16
+
+    # On noise a 15-bin lobe of this window sums about 4.4 independent exponential terms (the
+    # eigenvalues of its bin covariance), so it passes four times its median about once in 3,300
+    # lobes. A spur must therefore leave three times its floor once the floor is taken out, where
+    # a spur 6 dB over the median lobe leaves about four.
+    variable spur_margin 3.0
+    variable floor_pairs 4
 }
 
 proc spectrum::fail {message} {
@@ -244,11 +251,67 @@ proc spectrum::median {values} {
     expr {0.5 * ([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]])}
 }
 
+# The floor beside a lobe is the median lobe about it, taken in pairs at equal distances on
+# either side. A distance at which either lobe falls outside the spectrum or touches the signal's
+# bins is left out. Shaped noise rises as a power of frequency, steeply enough near the signal
+# that a plain median would rest on the two nearest lobes, so every lobe is first scaled to the
+# centre by the slope of log power against log frequency. The slope is the median over the
+# farther half of the pairs, since a near pair is too short to read one. Near the DC lobe, where
+# fewer pairs fit, the median of every lobe that fits is taken as it is. Returns an empty string
+# when no lobe fits.
+proc spectrum::floor_about {sums centre first reach skip_from skip_to} {
+    variable lobe
+    variable neighbours
+    variable floor_pairs
+    set width [expr {2 * $lobe + 1}]
+    set pairs {}
+    set single {}
+    for {set step 1} {$step <= $neighbours} {incr step} {
+        set distance [expr {$step * $width}]
+        set fitting {}
+        foreach other [list [expr {$centre - $distance}] [expr {$centre + $distance}]] {
+            if {$other - $lobe >= $first && $other <= $reach
+                    && ($other + $lobe < $skip_from || $other - $lobe > $skip_to)} {
+                lappend fitting [lindex $sums $other]
+            }
+        }
+        lappend single {*}$fitting
+        if {[llength $fitting] == 2} {
+            lappend pairs [list $distance {*}$fitting]
+        }
+    }
+    if {[llength $pairs] < $floor_pairs} {
+        if {![llength $single]} {
+            return ""
+        }
+        return [median $single]
+    }
+
+    # slope
+    set slopes {}
+    foreach pair [lrange $pairs [expr {[llength $pairs] / 2}] end] {
+        lassign $pair distance below above
+        if {$below > 0.0 && $above > 0.0} {
+            lappend slopes [expr {log($above / $below) / log(double($centre + $distance) / ($centre - $distance))}]
+        }
+    }
+    set slope [expr {[llength $slopes] ? [median $slopes] : 0.0}]
+
+    set scaled {}
+    foreach pair $pairs {
+        lassign $pair distance below above
+        lappend scaled [expr {$below * pow(double($centre) / ($centre - $distance), $slope)}] \
+            [expr {$above * pow(double($centre) / ($centre + $distance), $slope)}]
+    }
+    median $scaled
+}
+
 proc spectrum::analyse {samples fs band args} {
     variable number
     variable lobe
     variable signal_floor
     variable neighbours
+    variable spur_margin
 
     # options
     set fin ""
@@ -316,9 +379,9 @@ proc spectrum::analyse {samples fs band args} {
     }
     set signal_power [lobe_power $powers $signal_bin $first $last $excluded]
     set weighted 0.0
-    set from [expr {max($first, $signal_bin - $lobe)}]
-    set to [expr {min($last, $signal_bin + $lobe)}]
-    for {set bin $from} {$bin <= $to} {incr bin} {
+    set signal_from [expr {max($first, $signal_bin - $lobe)}]
+    set signal_to [expr {min($last, $signal_bin + $lobe)}]
+    for {set bin $signal_from} {$bin <= $signal_to} {incr bin} {
         set weighted [expr {$weighted + $bin * [lindex $powers $bin]}]
         dict set excluded $bin signal
     }
@@ -381,37 +444,116 @@ proc spectrum::analyse {samples fs band args} {
         lappend harmonic_list [dict create order $order bin $bin in_band $in_band power $power]
     }
 
-    # worst spur: the largest lobe about any local peak of the band, harmonic or not
-    set spur_bin -1
-    set spur_power 0.0
+    # lobes about every bin that a floor beside the band can reach
+    set reach [expr {min($length / 2 - $lobe, $last + $neighbours * $width)}]
+    set sums [lrepeat [expr {$reach + 1}] 0.0]
+    for {set centre [expr {$first + $lobe}]} {$centre <= $reach} {incr centre} {
+        set sum 0.0
+        foreach power [lrange $powers [expr {$centre - $lobe}] [expr {$centre + $lobe}]] {
+            set sum [expr {$sum + $power}]
+        }
+        lset sums $centre $sum
+    }
+
+    # Candidates are the lobes about every bin of the band, harmonic or not, that is the largest
+    # of its own lobe, less their floor. A smaller peak on a spur's skirt would take most of the
+    # spur into a lobe off its centre.
+    set candidates {}
     for {set bin $first} {$bin <= $last} {incr bin} {
         if {[dict exists $excluded $bin]} {
             continue
         }
         set power [lindex $powers $bin]
         set peak 1
-        foreach neighbour [list [expr {$bin - 1}] [expr {$bin + 1}]] {
-            if {$neighbour >= $first && $neighbour <= $last && ![dict exists $excluded $neighbour]
-                    && [lindex $powers $neighbour] > $power} {
+        set from [expr {max($first, $bin - $lobe)}]
+        set to [expr {min($last, $bin + $lobe)}]
+        for {set neighbour $from} {$neighbour <= $to} {incr neighbour} {
+            if {![dict exists $excluded $neighbour] && [lindex $powers $neighbour] > $power} {
                 set peak 0
+                break
             }
         }
         if {!$peak} {
             continue
         }
+        set floor [floor_about $sums $bin $first $reach $signal_from $signal_to]
+        if {$floor eq ""} {
+            fail "no lobe beside bin $bin to measure its floor"
+        }
         set sum [lobe_power $powers $bin $first $last $excluded]
-        if {$sum > $spur_power} {
-            set spur_power $sum
-            set spur_bin $bin
+        lappend candidates [list $bin [expr {$sum - $floor}] $floor]
+    }
+    if {![llength $candidates]} {
+        fail "no spur in band outside the signal lobe"
+    }
+
+    # A spur is a lobe that stands above its floor by the margin, and a lobe overlapping a larger
+    # spur's is the same spur. The limit is the largest spur that could go unfound anywhere in the
+    # band, one whose lobe holds no noise.
+    set found {}
+    set limit_power 0.0
+    set limit_bin -1
+    set nearest [lindex $candidates 0]
+    set nearest_ratio -Inf
+    foreach candidate $candidates {
+        lassign $candidate bin power floor
+        set unfound [expr {($spur_margin + 1.0) * $floor}]
+        if {$unfound > $limit_power} {
+            set limit_power $unfound
+            set limit_bin $bin
+        }
+        if {$power > $spur_margin * $floor} {
+            lappend found $candidate
+        }
+        if {$floor > 0.0 && $power / $floor > $nearest_ratio} {
+            set nearest_ratio [expr {$power / $floor}]
+            set nearest $candidate
         }
     }
-    if {$spur_bin < 0} {
-        fail "no spur in band outside the signal lobe"
+    set spurs {}
+    foreach candidate [lsort -real -decreasing -index 1 $found] {
+        lassign $candidate bin power floor
+        set distinct 1
+        foreach spur $spurs {
+            if {abs([dict get $spur bin] - $bin) < $width} {
+                set distinct 0
+                break
+            }
+        }
+        if {$distinct} {
+            lappend spurs [dict create bin $bin power $power floor $floor]
+        }
+    }
+
+    # SFDR is the signal over the largest found spur or over the limit, whichever is larger, so
+    # that it never reads above what a spur hidden in the noise would give. sfdr_bound is 1 when
+    # the limit sets it, and the figure is then only a lower bound. With no spur found, spur_bin
+    # and spur_power describe the lobe that stands highest over its floor.
+    if {[llength $spurs]} {
+        set spur_found 1
+        set spur [lindex $spurs 0]
+        set spur_bin [dict get $spur bin]
+        set spur_power [dict get $spur power]
+        set spur_floor [dict get $spur floor]
+    } else {
+        set spur_found 0
+        lassign $nearest spur_bin spur_power spur_floor
+    }
+    if {$spur_found && $spur_power >= $limit_power} {
+        set sfdr_bound 0
+        set worst $spur_power
+    } else {
+        set sfdr_bound 1
+        set worst $limit_power
+    }
+    if {$worst <= 0.0} {
+        fail "no spur above the floor and no floor to bound the SFDR"
     }
 
     set result [dict create \
         sndr_db [expr {10.0 * log10($signal_power / $noise_power)}] \
-        sfdr_db [expr {10.0 * log10($signal_power / $spur_power)}] \
+        sfdr_db [expr {10.0 * log10($signal_power / $worst)}] \
+        sfdr_bound $sfdr_bound \
         thd_db [expr {$thd_power > 0.0 ? 10.0 * log10($thd_power / $signal_power) : "-Inf"}] \
         signal_bin $signal_bin \
         signal_hz [expr {$signal_bin * $bin_hz}] \
@@ -421,6 +563,13 @@ proc spectrum::analyse {samples fs band args} {
         spur_bin $spur_bin \
         spur_hz [expr {$spur_bin * $bin_hz}] \
         spur_power $spur_power \
+        spur_floor $spur_floor \
+        spur_found $spur_found \
+        spurs $spurs \
+        lobes $candidates \
+        limit_bin $limit_bin \
+        limit_hz [expr {$limit_bin * $bin_hz}] \
+        limit_power $limit_power \
         band_bins [list $first $last] \
         bin_hz $bin_hz \
         harmonics $harmonic_list]

@@ -26,7 +26,11 @@ proc within_tenth {expected actual} {
 proc within_tiny {expected actual} {
     within 1e-9 $expected $actual
 }
+proc within_decibel {expected actual} {
+    within 1.0 $expected $actual
+}
 customMatch tenth within_tenth
+customMatch decibel within_decibel
 customMatch tiny within_tiny
 
 proc write_file {name text} {
@@ -117,6 +121,52 @@ proc amplitude {power} {
     expr {sqrt(2.0 * $power)}
 }
 
+# seeded gaussian noise of count points, white or shaped by (1 - z^-1)^2
+proc noise {count sigma shaped seed} {
+    expr {srand($seed)}
+    set record {}
+    set previous 0.0
+    set before 0.0
+    for {set index 0} {$index < $count} {incr index} {
+        set white [expr {$sigma * sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * $::pi * rand())}]
+        lappend record [expr {$shaped ? $white - 2.0 * $previous + $before : $white}]
+        set before $previous
+        set previous $white
+    }
+    return $record
+}
+
+proc with_lines {record lines} {
+    set step [expr {2.0 * $::pi / [llength $record]}]
+    set index 0
+    set summed {}
+    foreach value $record {
+        foreach line $lines {
+            lassign $line bin amplitude phase
+            set value [expr {$value + $amplitude * cos($step * $bin * $index + $phase)}]
+        }
+        lappend summed $value
+        incr index
+    }
+    return $summed
+}
+
+# the median of the 32 lobes at 15, 30 ... 240 bins either side of bin
+proc median_lobe {powers bin} {
+    set lobes {}
+    foreach direction {-1 1} {
+        for {set step 1} {$step <= 16} {incr step} {
+            set centre [expr {$bin + $direction * 15 * $step}]
+            set sum 0.0
+            foreach power [lrange $powers [expr {$centre - 7}] [expr {$centre + 7}]] {
+                set sum [expr {$sum + $power}]
+            }
+            lappend lobes $sum
+        }
+    }
+    spectrum::median $lobes
+}
+
 # transform
 
 test spectrum-fft-direct {the real transform matches a direct DFT of 32 points} -body {
@@ -171,9 +221,13 @@ test spectrum-closed-sndr {SNDR of a tone with known harmonics and noise} -body 
     dict get $closed sndr_db
 } -match tenth -result [db [expr {$signal / $noise}]]
 
-test spectrum-closed-sfdr {SFDR is the tone over its third harmonic} -body {
-    list [dict get $closed sfdr_db] [dict get $closed spur_bin]
-} -match tenth -result [list 81.0 288]
+# The third harmonic's lobe holds no comb line, but the median lobe about it holds part of a line
+# and of the second and fifth harmonics, and that floor is taken out of the harmonic.
+set closed_floor [dict get $closed spur_floor]
+test spectrum-closed-sfdr {SFDR is the tone over its third harmonic less the floor about it} -body {
+    list [dict get $closed sfdr_db] [dict get $closed spur_bin] [dict get $closed spur_found] \
+        [expr {$closed_floor >= 0.5 * $comb_line && $closed_floor <= $comb_line}]
+} -match tenth -result [list [db [expr {$signal / ($signal * pow(10.0, -8.1) - $closed_floor)}]] 288 1 1]
 
 test spectrum-closed-thd {THD sums the harmonics in band} -body {
     dict get $closed thd_db
@@ -232,21 +286,7 @@ test spectrum-between-bins-found {the same tone found as the largest bin} -body 
 
 # A small tone in noise shaped by (1 - z^-1)^2 lies about 30 dB above the floor about it but
 # below the band's median lobe, and under the largest bins near the band edge.
-proc shaped_record {amplitude {seed 9}} {
-    expr {srand($seed)}
-    set record {}
-    set previous 0.0
-    set before 0.0
-    set step [expr {2.0 * $::pi / $::length}]
-    for {set index 0} {$index < $::length} {incr index} {
-        set white [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(2.0 * $::pi * rand())}]
-        lappend record [expr {$amplitude * cos($step * 96 * $index) + $white - 2.0 * $previous + $before}]
-        set before $previous
-        set previous $white
-    }
-    return $record
-}
-set shaped [shaped_record 1e-4]
+set shaped [with_lines [noise $length 1.0 1 9] {{96 1e-4 0.0}}]
 
 test spectrum-shaped-given {with -fin, a small tone in shaped noise is measured against the floor about it} -body {
     set result [spectrum::analyse $shaped $fs $band -fin [expr {96 * $bin_hz}]]
@@ -312,22 +352,123 @@ test spectrum-alias-bins {folded bins and the band of each harmonic} -body {
     set bins
 } -result {20032 1 30048 0 25472 1 15456 1 5440 1 4576 1 14592 1 24608 1}
 
-# unequal spurs in both orders, one of them not a harmonic
+# Unequal spurs in both orders, one of them not a harmonic (672 is the seventh). The 32 lobes
+# about a bin on a multiple of 32 step through every offset from the comb's lines, and the two
+# middle ones hold the two halves of one line, so the floor about either spur is half a line.
 proc spur_case {first_dbc second_dbc} {
     set lines [list [list 96 [amplitude $::signal] 0.0]]
     lappend lines [list 320 [amplitude [expr {$::signal * pow(10.0, $first_dbc / 10.0)}]] 0.5]
     lappend lines [list 672 [amplitude [expr {$::signal * pow(10.0, $second_dbc / 10.0)}]] 1.5]
     set result [spectrum::analyse [line_record [concat $lines [comb_lines [amplitude $::comb_line]]]] $::fs $::band]
-    list [dict get $result spur_bin] [dict get $result sfdr_db]
+    set spurs [dict get $result spurs]
+    list [dict get $result spur_bin] [dict get $result sfdr_db] [dict get [lindex $spurs 0] bin] \
+        [dict get [lindex $spurs 1] bin] [expr {[dict get $result spur_floor] / $::comb_line}]
 }
+set spur_79 [db [expr {$signal / ($signal * pow(10.0, -7.9) - 0.5 * $comb_line)}]]
 
 test spectrum-spurs-lower-first {the larger spur above the smaller} -body {
     spur_case -84.0 -79.0
-} -match tenth -result {672 79.0}
+} -match tenth -result [list 672 $spur_79 672 320 0.5]
 
 test spectrum-spurs-lower-last {the larger spur below the smaller} -body {
     spur_case -79.0 -84.0
-} -match tenth -result {320 79.0}
+} -match tenth -result [list 320 $spur_79 320 672 0.5]
+
+# spurs against the floor
+
+# The -3 dBFS tone of the model's former record (bin 83 of 65,536) in shaped noise about as deep
+# as the model's at the band edge, where the largest lobe of noise alone stands about 79 dB under
+# the tone.
+set quiet_tone [list 83 [amplitude $signal] 0.3]
+set quiet_noise [noise $length 0.75 1 9]
+set quiet [spectrum::analyse [with_lines $quiet_noise [list $quiet_tone]] $fs $band -fin [expr {83 * $bin_hz}]]
+
+test spectrum-floor-no-spur {a tone in shaped noise has no spur above the floor, and its SFDR is the limit} -body {
+    list [dict get $quiet spur_found] [dict get $quiet sfdr_bound] \
+        [expr {[dict get $quiet sfdr_db] - [db [expr {[dict get $quiet signal_power] / [dict get $quiet limit_power]}]]}] \
+        [expr {[dict get $quiet limit_bin] > 0.75 * $band_last}]
+} -match tenth -result {0 1 0.0 1}
+
+# A spur as large as the limit, where the limit is set, must not read a higher SFDR than the
+# record without it: found, it reads at least its own level, and unfound, the limit stays.
+test spectrum-floor-hidden-spur {a spur at the limit reads no higher SFDR than the noise alone} -body {
+    set hidden [list [dict get $quiet limit_bin] [amplitude [dict get $quiet limit_power]] 1.0]
+    set result [spectrum::analyse [with_lines $quiet_noise [list $quiet_tone $hidden]] $fs $band \
+        -fin [expr {83 * $bin_hz}]]
+    expr {[dict get $result sfdr_db] <= [dict get $quiet sfdr_db] + 0.1}
+} -result 1
+
+# A spur four times the median lobe about it, in white noise. The noise in the spur's own lobe
+# adds a cross term with the spur that moved single readings by up to 2.5 dB either way, so the
+# case takes 16 draws and compares the power mean of the readings with that of the spurs. The
+# record is 4,096 points because the lobe statistics do not depend on its length.
+test spectrum-floor-6db-spur {a spur 6 dB over the median lobe is found and reads within 1 dB} -body {
+    set count 4096
+    set tone [list 83 [amplitude $signal] 0.0]
+    set found 0
+    set read 0.0
+    set true 0.0
+    for {set draw 1} {$draw <= 16} {incr draw} {
+        set record [with_lines [noise $count 1e-3 0 $draw] [list $tone]]
+        set spur [expr {4.0 * [median_lobe [spectrum::powers $record] 530]}]
+        set result [spectrum::analyse [with_lines $record [list [list 530 [amplitude $spur] [expr {0.4 * $draw}]]]] \
+            $fs $wide_band -fin [expr {83 * $fs / $count}]]
+        set reading 0.0
+        foreach candidate [dict get $result lobes] {
+            lassign $candidate bin power
+            if {abs($bin - 530) <= 2} {
+                set reading [expr {max($reading, $power)}]
+            }
+        }
+        foreach entry [dict get $result spurs] {
+            if {abs([dict get $entry bin] - 530) <= 2} {
+                incr found
+            }
+        }
+        set read [expr {$read + $reading}]
+        set true [expr {$true + $spur}]
+    }
+    set error [db [expr {$read / $true}]]
+    puts [format "spectrum: a 6 dB spur found in %d of 16 draws, power mean read %+.2f dB" $found $error]
+    list [expr {$found >= 8}] [expr {abs($error) < 1.0}]
+} -result {1 1}
+
+# A -85 dBc third harmonic of the model's tone (bin 331 of 262,144) in shaped noise that puts the
+# limit 3.4 dB under it at the band edge; the harmonic stands 35 dB over its own floor.
+test spectrum-floor-third-long {a -85 dBc third harmonic in shaped noise reads within 1 dB at 262,144 points} -body {
+    set count 262144
+    set record [with_lines [noise $count 0.3 1 13] [list [list 331 [amplitude $signal] 0.2] \
+        [list 993 [amplitude [expr {$signal * pow(10.0, -8.5)}]] 0.9]]]
+    set start [clock microseconds]
+    set result [spectrum::analyse $record $fs $band -fin [expr {331 * $fs / $count}]]
+    puts [format "spectrum: one 262,144-point analysis took %.2f s" [expr {([clock microseconds] - $start) / 1e6}]]
+    if {[dict get $result spur_bin] != 993 || ![dict get $result spur_found] || [dict get $result sfdr_bound]} {
+        return "spur at [dict get $result spur_bin], found [dict get $result spur_found], bound [dict get $result sfdr_bound]"
+    }
+    dict get $result sfdr_db
+} -match decibel -result 85.0
+
+# A harmonic and a spur elsewhere, in both orders of size, 40 dB over shaped noise; 16,384 points
+# resolve them, so the case runs at a quarter of the model's former length.
+proc noisy_spur_case {third_dbc other_dbc} {
+    set count 16384
+    set lines [list [list 23 [amplitude $::signal] 0.0]]
+    lappend lines [list 69 [amplitude [expr {$::signal * pow(10.0, $third_dbc / 10.0)}]] 0.7]
+    lappend lines [list 150 [amplitude [expr {$::signal * pow(10.0, $other_dbc / 10.0)}]] 2.1]
+    set result [spectrum::analyse [with_lines [noise $count 0.01 1 17] $lines] $::fs $::band \
+        -fin [expr {23 * $::fs / $count}]]
+    set spurs [dict get $result spurs]
+    list [dict get $result spur_bin] [dict get $result sfdr_db] [dict get [lindex $spurs 0] bin] \
+        [dict get [lindex $spurs 1] bin]
+}
+
+test spectrum-floor-harmonic-larger {in noise, a harmonic larger than a spur elsewhere} -body {
+    noisy_spur_case -80.0 -84.0
+} -match tenth -result {69 80.0 69 150}
+
+test spectrum-floor-harmonic-smaller {in noise, a harmonic smaller than a spur elsewhere} -body {
+    noisy_spur_case -84.0 -80.0
+} -match tenth -result {150 80.0 150 69}
 
 # records that must fail
 
