@@ -8,8 +8,11 @@ set fs 16e6
 set band 250e3
 set record $model_run::record
 set settle $model_run::settle
-# a prime bin near 20 kHz, so the tone is coherent with the record
-set tone_bin 83
+# The tone runs take 262,144 clocks, so that a lobe of noise alone sits 6 dB lower against
+# the signal than at 65,536; averaging the spectra of several seeds would only steady the noise in
+# a lobe, not lower it. The tone is on a prime bin near 20 kHz, so it is coherent with the record.
+set tone_record 262144
+set tone_bin 331
 set stability_cycles 8192
 
 proc fail_run {message} {
@@ -107,10 +110,10 @@ puts [format "characterisation_cpu_s = %.4g" $characterisation_cpu]
 set model_cpu 0.0
 set runs [file join $directory model]
 file mkdir $runs
-set tone_hz [expr {$tone_bin * $fs / $record}]
+set tone_hz [expr {$tone_bin * $fs / $tone_record}]
 
 # -3 dBFS tone for SNDR and SFDR
-lassign [run_model $runs tone $record [list +dbfs=-3 +fin=$tone_hz]] codes peak
+lassign [run_model $runs tone $tone_record [list +dbfs=-3 +fin=$tone_hz]] codes peak
 if {[catch {spectrum::analyse $codes $fs $band -fin $tone_hz} tone]} {
     fail_run $tone
 }
@@ -122,7 +125,7 @@ puts [format "tone_pfd_peak_cycles = %.4g" $peak]
 
 # DR is the full-scale sine's power over the in-band noise and distortion of a -60 dBFS tone,
 # which is that tone's SNDR plus 60 dB
-lassign [run_model $runs small $record [list +dbfs=-60 +fin=$tone_hz]] codes peak
+lassign [run_model $runs small $tone_record [list +dbfs=-60 +fin=$tone_hz]] codes peak
 if {[catch {spectrum::analyse $codes $fs $band -fin $tone_hz} small]} {
     fail_run $small
 }
