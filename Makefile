@@ -49,7 +49,9 @@ build/model/model_bench.vvp: $(MODEL_SOURCES)
 model-typ: netlist layout model
 	signoff sim signoff/marvix.toml model --corner tt
 
-test: netlist model unit signoff
+# the measurement tests run beside the sign-off, which takes far longer
+test: netlist layout model
+	@$(MAKE) --no-print-directory -j2 unit signoff
 
 unit: model
 	tclsh tests/run.tcl

@@ -76,7 +76,7 @@ lassign $result blocks parameters_path
 set parameters [dict get $blocks parameters]
 
 set characterisation_cpu 0.0
-foreach block {bias cco sro dac thermal} {
+foreach block {bias cco devices sro dac thermal unit} {
     set cpu [dict get $blocks $block cpu_s]
     puts [format "%s_cpu_s = %.4g" $block $cpu]
     set characterisation_cpu [expr {$characterisation_cpu + $cpu}]
@@ -87,6 +87,13 @@ foreach ring {p n} {
     puts [format "cco_%s_r_ring_ohm = %.6g" $ring [dict get $parameters cco_${ring}_v1_v_per_a]]
     puts [format "cco_%s_fit_error_khz = %.4g" $ring [expr {[dict get $blocks fit $ring frequency_error_hz] / 1e3}]]
     puts [format "rin_%s_ohm = %.6g" $ring [dict get $parameters rin_${ring}_ohm]]
+}
+foreach ring {p n} {
+    foreach device {n p} {
+        foreach name {id_over_gm gamma vchar} {
+            puts [format "ring_%s_%s_%s = %.4g" $ring $device $name [dict get $blocks devices $ring ${device}_$name]]
+        }
+    }
 }
 foreach ring {a b} {
     puts [format "sro_%s_fl_mhz = %.6g" $ring [expr {[dict get $parameters sro_${ring}_fl_hz] / 1e6}]]
@@ -105,6 +112,10 @@ puts [format "dac_flicker_uvrms = %.4g" [expr {[dict get $blocks thermal dac_fli
 foreach ring {p n} {
     puts [format "cco_%s_fm_noise_hz2_per_hz = %.4g" $ring [dict get $parameters cco_${ring}_fm_noise_hz2_per_hz]]
 }
+foreach {name key} {vbp_flicker vbp_flicker unit_flicker unit_flicker} {
+    puts [format "%s_1hz = %.4g" $name [dict get $parameters ${key}_1hz_[expr {$name eq "vbp_flicker" ? "v2" : "a2"}]_per_hz]]
+    puts [format "%s_alpha = %.4g" $name [dict get $parameters ${key}_alpha]]
+}
 puts [format "characterisation_cpu_s = %.4g" $characterisation_cpu]
 
 set model_cpu 0.0
@@ -119,9 +130,81 @@ if {[catch {spectrum::analyse $codes $fs $band -fin $tone_hz} tone]} {
 }
 puts [format "sndr_db = %.4g" [dict get $tone sndr_db]]
 puts [format "sfdr_db = %.4g" [dict get $tone sfdr_db]]
+puts "sfdr_bound = [dict get $tone sfdr_bound]"
+puts "spur_found = [dict get $tone spur_found]"
+puts [format "spur_hz = %.6g" [dict get $tone spur_hz]]
 puts [format "thd_db = %.4g" [dict get $tone thd_db]]
 puts [format "tone_hz = %.6g" [dict get $tone signal_hz]]
 puts [format "tone_pfd_peak_cycles = %.4g" $peak]
+
+# Noise budget of the tone, each term referred to the input in 250 kHz. A term's own level is read
+# with it alone at four times its rms, over the noiseless run, and scaled back, because at its own
+# level the quantization noise's spread between runs hides the smaller terms. Its cost in SNDR is
+# the drop from the run with it off to the run with every term on. The DAC mismatch cannot be
+# scaled, so its level is read at its own size.
+set amplitude_rms [expr {0.4 * 10.0 ** (-3.0 / 20.0) / sqrt(2.0)}]
+proc referred_uv {analysis} {
+    global amplitude_rms
+    expr {1e6 * $amplitude_rms * sqrt([dict get $analysis noise_power] / [dict get $analysis signal_power])}
+}
+proc tone_run {name arguments} {
+    global runs tone_record tone_hz fs band
+    lassign [run_model $runs $name $tone_record [concat [list +dbfs=-3 +fin=$tone_hz] $arguments]] codes
+    if {[catch {spectrum::analyse $codes $fs $band -fin $tone_hz} analysis]} {
+        fail_run "$name: $analysis"
+    }
+    return $analysis
+}
+set terms {
+    cco_p cco_p_noise "CCO_P phase diffusion"
+    cco_n cco_n_noise "CCO_N phase diffusion"
+    input input_noise "Rin and DAC thermal"
+    unit_flicker unit_flicker_noise "DAC unit flicker, through the rotation and the chop"
+    gain_thermal gain_thermal_noise "bias thermal, a gain noise"
+    gain_flicker gain_flicker_noise "bias flicker, a gain noise"
+}
+set silent {+equal_units=1}
+foreach {name factor label} $terms {
+    lappend silent +$factor=0
+}
+set quiet [tone_run quantization $silent]
+set quantization [referred_uv $quiet]
+set total [referred_uv $tone]
+set rows [list [list "every term on (SNDR [format %.2f [dict get $tone sndr_db]] dB)" $total "model" ""] \
+    [list "quantization, noiseless model with equal units" $quantization "model" ""]]
+puts [format "sqnr_db = %.4g" [dict get $quiet sndr_db]]
+puts [format "budget_total_uvrms = %.4g" $total]
+puts [format "budget_quantization_uvrms = %.4g" $quantization]
+set nominal [expr {![info exists env(SIGNOFF_SEED)] || $env(SIGNOFF_SEED) eq ""}]
+if {$nominal} {
+    foreach {name factor label} $terms {
+        set alone [tone_run ${name}_alone [lmap argument $silent {
+            expr {$argument eq "+$factor=0" ? "+$factor=4" : $argument}
+        }]]
+        set level [expr {sqrt(max(0.0, [referred_uv $alone] ** 2 - $quantization ** 2)) / 4.0}]
+        set off [tone_run ${name}_off [list +$factor=0]]
+        set cost [expr {[dict get $off sndr_db] - [dict get $tone sndr_db]}]
+        puts [format "budget_%s_uvrms = %.4g" $name $level]
+        puts [format "budget_%s_cost_db = %.4g" $name $cost]
+        lappend rows [list $label $level "model, alone at 4 times and scaled back" $cost]
+    }
+}
+set mismatch_alone [tone_run mismatch_alone [lsearch -all -inline -not $silent +equal_units=1]]
+set mismatch [expr {sqrt(max(0.0, [referred_uv $mismatch_alone] ** 2 - $quantization ** 2))}]
+set mismatch_off [tone_run mismatch_off {+equal_units=1}]
+set mismatch_cost [expr {[dict get $mismatch_off sndr_db] - [dict get $tone sndr_db]}]
+puts [format "budget_mismatch_uvrms = %.4g" $mismatch]
+puts [format "budget_mismatch_cost_db = %.4g" $mismatch_cost]
+lappend rows [list "DAC unit mismatch with the chop's word swap" $mismatch "model, alone" $mismatch_cost]
+set lines [list "term | uVrms in 250 kHz | how it is read | SNDR cost (dB)"]
+foreach row $rows {
+    lassign $row label level how cost
+    lappend lines [format "%s | %.1f | %s | %s" $label $level $how \
+        [expr {$cost eq "" ? "" : [format %.2f $cost]}]]
+}
+set channel [open [file join $directory budget.txt] w]
+puts $channel [join $lines \n]
+close $channel
 
 # DR is the full-scale sine's power over the in-band noise and distortion of a -60 dBFS tone,
 # which is that tone's SNDR plus 60 dB
