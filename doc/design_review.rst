@@ -338,3 +338,97 @@ design, and the slow and fast nominal points were run with the bench's earlier s
        1.04 at tt, 3.63 at slow and 3.33 at fast in the clean-clone .ci/run of commit af0a4c9, so
        the estimate repeats within 10% at tt only and stays open at slow and fast
      - noise_reference row at every corner (unmet, listed)
+
+Faults of the model build
+-------------------------
+
+The build with the model, the spectrum procedure, the decimator and the datasheet was read again
+as netlists, benches, model and measurement code, independently of its design. The spectrum
+procedure and the short-window level estimate were run on records with known answers, the model
+against the phase-domain loop of the earlier reviews, and the ring NMOS alone at its switching
+bias at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The SFDR took the largest 15-bin lobe outside the signal as the spur, noise included. A
+       model with nothing in it that can distort read 75.5 to 79.1 dB over five seeds, the
+       "spur" always the shaped noise at 194 to 246 kHz.
+     - high
+     - A lobe counts as a spur only when, after the median of the lobes beside it is taken out,
+       three times that floor is left. The SFDR is the signal over the larger of the largest spur
+       and four times the highest floor in the band, the largest spur that could go unfound, and
+       the bench prints whether that limit set it (sfdr_bound). The tone record is 2^18 points, so
+       a lobe of noise alone sits 6 dB lower against the signal than at 2^16.
+     - sfdr row; spectrum tests: a tone in shaped noise with no spur (a listed miss at its seed,
+       where a chance lobe stands 3.35 times its floor, 41 dB under the limit), a 6 dB spur over
+       white noise found in 15 of 16 draws within 0.63 dB, a -85 dBc HD3 at 2^18 read at
+       85.05 dB, a harmonic and another spur in both orders
+   * - 2
+     - The noise bench and the model's diffusion took Vchar = max((V/2 - Vt)/gamma, 2nkT/q)
+       with Vt from a stand-in device, and the clamp dropped 1/gamma.
+     - high
+     - Vchar = 2 (ID/gm) / gamma of the ring's own NMOS at half the swing, with ID and gm from the
+       device and gamma from its white drain noise in .noise, in the noise bench and in the
+       model's characterisation. The PMOS is printed beside it, and the CCO term with both
+       devices averaged as 1/Vchar.
+     - noise row (unmet, listed); characterisation tests: a weak-inversion device gives 4kT/q,
+       a square-law one the overdrive over gamma
+   * - 3
+     - The reference noise row and the model's gain noise took the bias thermal noise alone, and
+       the DAC unit flicker was in neither.
+     - high
+     - The noise_reference row counts the bias thermal and flicker noise at the tone's rms code.
+       The model's gain noise carries a 1/f part fitted to the vbp .noise density, and each DAC
+       unit its own seeded 1/f current fitted to .noise of a unit at its operating point, which
+       rides with the unit through the rotation and the chop.
+     - noise_reference row (unmet, listed); model sndr row; model noise tests: slope within 0.1
+       and level within 1 dB over three decades of 2^20-sample sequences, a level off by a factor
+       of two fails
+   * - 4
+     - The README's noise table named one run and held the figures of another.
+     - medium
+     - The tables are written from the run that they name.
+     - README against the named run
+   * - 5
+     - The short-window level estimate did not check its fitted delay: fed the phase list one edge
+       early, it fitted about one period and returned up to 0.76% FS of error.
+     - medium
+     - A fitted DAC delay outside -0.05 to 0.5 of a period fails the level. The 160-cycle
+       transistor records fit 0.067 to 0.078.
+     - measurement tests with the phase list one edge early and one edge late
+   * - 6
+     - cco_pair.sp and dac.sp took Idac and Vcco from a table of other benches' figures chosen by
+       supply, so at a crossing they took another corner's.
+     - medium
+     - FIX6
+     - COVER6
+   * - 7
+     - The PFD bench drove ideal 100 ps pulses with no source impedance, and the model's DAC delay
+       was a fixed 0.5 ns.
+     - medium
+     - FIX7
+     - COVER7
+   * - 8
+     - The level windows were read over 8 cycles with an estimate whose error on transistor
+       records was unknown.
+     - medium
+     - The 160-cycle level runs at typical were run on the current build, and each record was
+       also read in fifteen 8-cycle windows as the points read a level: the largest difference
+       from the same record's 128-cycle reading was 0.186% FS, against the 0.33% bound.
+     - make levels-typ (README, Loop at every point)
+   * - 9
+     - Every .noise sweep of the project, written dec 10 from 1 Hz to 250 kHz, stopped at its last
+       grid point below 250 kHz, 199.5 kHz, so each white term read about 11% low in rms (found
+       while building fix 2).
+     - medium
+     - Every sweep starts at 250 kHz / 10^5.4, where its grid meets 250 kHz.
+     - noise row and the model's input and gain noise; the noise bench at tt moved Rin from 8.0
+       to 8.9 and the DAC units from 20.2 to 22.6 uVrms

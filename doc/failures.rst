@@ -487,3 +487,21 @@ gave f0 16.46 MHz against the cco_f0 row's 16.5 MHz floor, where the slow corner
 the bottom of its window is about 1% at slow, the margin that the pending list's
 replica_input_current item names. It is not mended, and the pending list carries it under
 crossings.
+
+Noise sweeps short of the band edge
+-----------------------------------
+
+Every .noise sweep was written ``dec 10 1 250k``. ngspice stops a decade sweep at its last grid
+point below the stop frequency, 199.5 kHz here, so every integrated term covered 1 Hz to 199.5 kHz
+and each white term read about 11% low in rms. It was found when the ring devices' white noise,
+read from the bench's balanced .noise, gave a gamma 20% below the same device's .noise over 9.9 to
+10.1 MHz. Every sweep now starts at 250 kHz / 10^5.4 (0.995 Hz), where the grid meets 250 kHz. In
+`signoff sim` of the noise bench at tt, Rin moved from 8.0 to 8.9 uVrms, the DAC units from 20.2 to
+22.6 uVrms and the bias thermal part at the tone's rms code from 26.1 to 29.2 uVrms.
+
+Device noise total of the compiled models
+-----------------------------------------
+
+For a PSP103 device, .noise prints the device's own integrated total (onoise_total_n.xnp.nsg13_lv_nmos)
+as 2.7e-6 V where its sources sum to 1.0e-9 V. The ring-device gamma therefore sums the device's
+sources other than flicker and never reads the device total.
