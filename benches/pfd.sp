@@ -1,19 +1,47 @@
 phase-frequency detector pfd, up and dn widths against phase, reset pulse and disabled hold
 
-* about 19 MHz, with the edges of the level-shifted cco taps
-.param period=52n edge=100p
+* about 19 MHz; the pulses set the phase, and each reaches the pfd through the cco's output stage
+.param period=52n edge=0.5n
 .param width={period/2 - edge}
 
 * en rises at 150 ns and falls at 450 ns; the leading input's first edge after it comes 1 ns later
 .param ten=150n tlead={ten + 1n - 2*period}
 
 vsup vdd 0 {vdd}
-ven en 0 pulse(0 {vdd} {ten} {edge} {edge} {300n} {1u})
+vdrive vdd_drive 0 {vdd}
+ven enable_source 0 pulse(0 {vdd} {ten} {edge} {edge} {300n} {1u})
+xenable en enable_source vdd_drive 0 sg13g2_buf_1
+
+* the cco's output stage: its latched level shifter and output inverter, with their wire loads, as
+* drawn on the cco's a5 and b5 taps
+.subckt output_stage tap tap_b out vdd
+xpull x tap 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xpull_b xb tap_b 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xlatch x xb vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 m=1
+xlatch_b xb x vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 m=1
+xoutn out x 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xoutp out x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xwx x 0 cparasitic c=2f
+xwxb xb 0 cparasitic c=2f
+xwout out 0 cparasitic c=2f
+.ends
+
+* A ring cannot be given an exact phase, so each tap pair comes from kit inverters fed by
+* complementary pulses. These taps swing to vdd with the inverter's edges, wider and faster than a
+* ring's, which reach only its top voltage.
+.subckt driver out vdd_drive delay=0
+vrise rise_source 0 pulse(0 {vdd} {delay} {edge} {edge} {width} {period})
+vfall fall_source 0 pulse({vdd} 0 {delay} {edge} {edge} {width} {period})
+xtap tap fall_source vdd_drive 0 sg13g2_inv_1
+xtap_b tap_b rise_source vdd_drive 0 sg13g2_inv_1
+xstage tap tap_b out vdd_drive output_stage
+xwout out 0 cparasitic c=5f
+.ends
 
 * one detector a phase, b lagging a by the phase
-.subckt cell en vdd phase=0
-va a 0 pulse(0 {vdd} {tlead + max(-phase, 0)} {edge} {edge} {width} {period})
-vb b 0 pulse(0 {vdd} {tlead + max(phase, 0)} {edge} {edge} {width} {period})
+.subckt cell en vdd vdd_drive phase=0
+xa a vdd_drive driver delay={tlead + max(-phase, 0)}
+xb b vdd_drive driver delay={tlead + max(phase, 0)}
 xdut a b up dn en vdd 0 pfd
 xloadup up vdd load
 xloaddn dn vdd load
@@ -28,17 +56,17 @@ cwire ctl 0 15f
 .ends
 
 * near a full cycle, wide, small and near zero, each sign
-x0 en vdd cell phase=-49.4n
-x1 en vdd cell phase=-13n
-x2 en vdd cell phase=-2n
-x3 en vdd cell phase=-0.2n
-x4 en vdd cell phase=-0.05n
-x5 en vdd cell phase=0
-x6 en vdd cell phase=0.05n
-x7 en vdd cell phase=0.2n
-x8 en vdd cell phase=2n
-x9 en vdd cell phase=13n
-x10 en vdd cell phase=49.4n
+x0 en vdd vdd_drive cell phase=-49.4n
+x1 en vdd vdd_drive cell phase=-13n
+x2 en vdd vdd_drive cell phase=-2n
+x3 en vdd vdd_drive cell phase=-0.2n
+x4 en vdd vdd_drive cell phase=-0.05n
+x5 en vdd vdd_drive cell phase=0
+x6 en vdd vdd_drive cell phase=0.05n
+x7 en vdd vdd_drive cell phase=0.2n
+x8 en vdd vdd_drive cell phase=2n
+x9 en vdd vdd_drive cell phase=13n
+x10 en vdd vdd_drive cell phase=49.4n
 
 .options method=gear reltol=1e-4
 .save v(vdd) v(en) v(x0.up) v(x0.dn) v(x1.up) v(x1.dn) v(x2.up) v(x2.dn) v(x3.up) v(x3.dn)
@@ -47,6 +75,7 @@ x10 en vdd cell phase=49.4n
 .tran 0.1n 500n 0 0.25n
 
 .control
+set num_threads=1
 run
 rusage trantime
 
