@@ -2,6 +2,7 @@ namespace eval characterise {
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
     variable band 250e3
+    variable period_s 62.5e-9
     variable source_ohm 100.0
     # the ring's excess factor as in the noise bench
     variable eta 1.0
@@ -571,6 +572,104 @@ proc characterise::dac {folder header netlist vbp vtop} {
     dict create cpu_s $cpu units $units gm_id $gm_id
 }
 
+# The feedback path of one DAC unit: the clock's rising edge through sampler A, the chop's word
+# select and the array's steering pair, with vbp and both outputs held. Tap 0 is high from the start,
+# so the first edge after reset raises bit 0 of the word and the second lowers it again; unit 0 then
+# moves from outp to outn and back. The delay runs from the clock's half-supply crossing to the
+# half-way point of the unit's current at outn.
+proc characterise::dac_delay {folder header netlist vbp vtop} {
+    variable period_s
+    set body "vdd vdd 0 {vdd}\n"
+    # the loop bench's clock: 0.5 ns edges through 50 ohm, first edge at 20 ns
+    append body "vclock clock_source 0 pulse(0 {vdd} 19.75n 0.5n 0.5n [expr {$period_s / 2 - 0.5e-9}] $period_s)\n"
+    append body "rclock clock_source clk 50\n"
+    append body "xwclk clk 0 cparasitic c=30f\n"
+    append body "venable enable_source 0 pwl(0 0 5n 0 6n {vdd})\n"
+    append body "renable enable_source en 1k\n"
+    append body "vtap tap 0 {vdd}\n"
+    set taps [concat tap [lrepeat 8 0]]
+    set dp {}
+    set low [lrepeat 9 0]
+    foreach half {a b} {
+        foreach suffix {"" _b} {
+            set word($half$suffix) {}
+            for {set bit 0} {$bit < 9} {incr bit} {
+                lappend word($half$suffix) ${half}${suffix}$bit
+            }
+        }
+    }
+    for {set bit 0} {$bit < 9} {incr bit} {
+        lappend dp dp$bit
+    }
+    append body "xsampler clk en [join $taps] [join $dp] vdd 0 sampler\n"
+    # the other sampler's clock buffer as the rest of the clock's load
+    append body "xclock_load clock_load clk vdd 0 sg13g2_buf_4\n"
+    append body "xchop clk en [join $dp] [join $low] [join $word(a)] [join $word(a_b)] [join $word(b)] [join $word(b_b)] swap swap_b vdd 0 chop\n"
+    # decimator input load, as in the loop bench
+    foreach name [concat $word(a) $word(b)] {
+        append body "cload_$name $name 0 2.9f\n"
+    }
+    append body "vbias vbp 0 $vbp\n"
+    append body "voutp outp 0 $vtop\n"
+    append body "voutn outn 0 $vtop\n"
+    append body "xdac outp outn [join $word(a)] [join $word(b)] [join $word(a_b)] [join $word(b_b)] swap swap_b vbp vdd dac\n"
+    append body ".options reltol=1e-4\n"
+    append body ".save v(vdd) v(clk) i(voutn)\n"
+    append body ".tran 0.05n 120n 0 0.1n\n"
+    append body ".control\nrun\n"
+    append body "let vmid = v(vdd)\[0\] / 2\n"
+    append body "meas tran clock_first when v(clk)=\$&vmid rise=1\n"
+    append body "meas tran clock_second when v(clk)=\$&vmid rise=2\n"
+    # levels before the first edge, between the edges and after the second
+    append body "meas tran current_before avg i(voutn) from=12n to=19n\n"
+    append body "meas tran current_on avg i(voutn) from=65n to=80n\n"
+    append body "meas tran current_after avg i(voutn) from=110n to=120n\n"
+    append body "let current_rise = (current_before + current_on) / 2\n"
+    append body "let current_fall = (current_on + current_after) / 2\n"
+    # the last crossing of each window, after any injection spikes of the gates' edges
+    append body "meas tran unit_rise when i(voutn)=\$&current_rise rise=last from=19n to=65n\n"
+    append body "meas tran unit_fall when i(voutn)=\$&current_fall fall=last from=81n to=110n\n"
+    foreach name {clock_first clock_second current_before current_on current_after unit_rise unit_fall} {
+        append body "echo \"$name = \$&$name\"\n"
+    }
+    append body "quit\n.endc"
+    lassign [run_deck $folder "dac delay from the clock through sampler, word select and steering pair" \
+        $header $netlist $body {sg13g2_dfrbpq_1 sg13g2_xor2_1 sg13g2_buf_4}] log cpu
+    set result [dac_delay_read $log]
+    dict set result cpu_s $cpu
+
+    # figures of the model bench, which prints only the blocks that it names
+    foreach {name key} {dac_delay_rise_periods rise_periods dac_delay_fall_periods fall_periods \
+            dac_delay_periods periods} {
+        puts [format "%s = %.5g" $name [dict get $result $key]]
+    }
+    puts [format "dac_delay_cpu_s = %.4g" $cpu]
+    return $result
+}
+
+# the delays of a dac_delay log in periods, each edge's and their mean, which the model takes
+proc characterise::dac_delay_read {log} {
+    variable period_s
+    set values [figures $log {clock_first clock_second current_before current_on current_after unit_rise unit_fall}]
+    dict with values {}
+    set step [expr {$current_on - $current_before}]
+    if {!($step > 0)} {
+        error "the unit's select moved no current to outn: $current_before A before the edge, $current_on A after"
+    }
+    if {abs($current_after - $current_before) > 0.1 * $step} {
+        error "the unit's current did not return after the second edge: $current_after A against $current_before A"
+    }
+    set rise [expr {($unit_rise - $clock_first) / $period_s}]
+    set fall [expr {($unit_fall - $clock_second) / $period_s}]
+    foreach {edge delay} [list rising $rise falling $fall] {
+        if {!($delay > 0 && $delay < 0.5)} {
+            error "the unit's current follows the $edge clock edge by $delay periods, outside 0 to 0.5"
+        }
+    }
+    dict create rise_periods $rise fall_periods $fall periods [expr {($rise + $fall) / 2.0}] \
+        unit_a $step
+}
+
 # .noise of Rin and the DAC at the balanced code, with both tops held at the rings' voltage and
 # vbp from a quiet source; a noise current at a top reaches the ring as an input voltage would,
 # through Rin and the source, so the input-referred figure needs no ring
@@ -693,7 +792,8 @@ proc characterise::all {folder header netlist temperature {vtop_guess 0.53}} {
     set sro [sro [file join $folder sro] $header $netlist [dict get $bias vbn] [dict get $bias vbc]]
     set dac [dac [file join $folder dac] $header $netlist [dict get $bias vbp] $vtop]
     set thermal [thermal [file join $folder thermal] $header $netlist [dict get $bias vbp] $vtop]
-    set result [dict create bias $bias cco $cco sro $sro dac $dac thermal $thermal]
+    set delay [dac_delay [file join $folder dac_delay] $header $netlist [dict get $bias vbp] $vtop]
+    set result [dict create bias $bias cco $cco sro $sro dac $dac thermal $thermal dac_delay $delay]
 
     set parameters [dict create period_s 62.5e-9 common_v 0.6 band_hz $band rsource_ohm $source_ohm \
         cco_gain 1 sro_gain 1]
@@ -736,6 +836,7 @@ proc characterise::all {folder header netlist temperature {vtop_guess 0.53}} {
     # vbp noise moves every unit by its gm/Id, a relative error of the whole DAC; the thermal part,
     # as the noise bench's reference figure takes it
     dict set parameters gain_noise_rms [expr {[dict get $dac gm_id] * [dict get $bias vbp_noise_vrms]}]
+    dict set parameters delay_periods [dict get $delay periods]
     dict set result parameters $parameters
     return $result
 }

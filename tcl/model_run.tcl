@@ -9,18 +9,13 @@ namespace eval model_run {
     # clocks of a record and of settling before it
     variable record 65536
     variable settle 512
-    # the sampler flip-flop, XOR and word select before the DAC switches, estimated from the
-    # kit's cell delays
-    variable delay_periods 0.008
 }
 
 # The blocks at a corner, simulated through the bench's header and netlist in folder/blocks, and
 # the model's parameter file written from them. Returns the characterisation and the file's path.
 proc model_run::characterise {folder header netlist temperature} {
-    variable delay_periods
     set blocks [characterise::all [file join $folder blocks] $header $netlist $temperature]
     set parameters [dict get $blocks parameters]
-    dict set parameters delay_periods $delay_periods
     set path [file join $folder model_parameters.txt]
     characterise::write_parameters $path $parameters
     dict set blocks parameters $parameters

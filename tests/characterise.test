@@ -169,4 +169,57 @@ test diffusion-power {twice the ring power halves the frequency noise} -body {
     near 2.0 [expr {$low / $high}] 1e-12
 } -result 1
 
+# DAC delay
+
+proc delay_log {args} {
+    set values [dict create clock_first 20.25e-9 clock_second 82.75e-9 current_before 69.3e-6 \
+        current_on 77.0e-6 current_after 69.31e-6 unit_rise 21.15e-9 unit_fall 83.35e-9]
+    foreach {name value} $args {
+        if {$value eq "-"} {
+            dict unset values $name
+        } else {
+            dict set values $name $value
+        }
+    }
+    set log "Doing analysis at TEMP = 27.000000\n"
+    dict for {name value} $values {
+        append log "$name = $value\n"
+    }
+    return $log
+}
+
+test dac-delay-known {each edge's delay from its own clock edge, in periods, and their mean} -body {
+    set delay [characterise::dac_delay_read [delay_log]]
+    list [near 0.0144 [dict get $delay rise_periods] 1e-9] [near 0.0096 [dict get $delay fall_periods] 1e-9] \
+        [near 0.012 [dict get $delay periods] 1e-9] [near 7.7e-6 [dict get $delay unit_a] 1e-9]
+} -result {1 1 1 1}
+
+test dac-delay-missing {a delay measure that printed nothing fails} -body {
+    characterise::dac_delay_read [delay_log unit_fall -]
+} -returnCodes error -match glob -result {*printed no unit_fall*}
+
+test dac-delay-garbled {a garbled clock crossing fails} -body {
+    characterise::dac_delay_read [delay_log clock_first 2.025e-8x]
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test dac-delay-failed-measure {a failed measure fails even when an old value is printed} -body {
+    characterise::dac_delay_read "meas tran unit_rise when i(voutn)=7.3e-05 rise=last from=19n to=65n failed!\n[delay_log]"
+} -returnCodes error -match glob -result {*measure unit_rise failed*}
+
+test dac-delay-wrong-edge {a current crossing read a period late fails} -body {
+    characterise::dac_delay_read [delay_log unit_rise 83.65e-9]
+} -returnCodes error -match glob -result {*rising clock edge by * periods, outside 0 to 0.5*}
+
+test dac-delay-before-edge {a current crossing before its clock edge fails} -body {
+    characterise::dac_delay_read [delay_log unit_fall 82.0e-9]
+} -returnCodes error -match glob -result {*falling clock edge by -* periods*}
+
+test dac-delay-sign {a unit that leaves outn on the first edge fails} -body {
+    characterise::dac_delay_read [delay_log current_on 61.6e-6 current_after 69.3e-6]
+} -returnCodes error -match glob -result {*moved no current to outn*}
+
+test dac-delay-no-return {a unit that stays at outn after the second edge fails} -body {
+    characterise::dac_delay_read [delay_log current_after 77.0e-6]
+} -returnCodes error -match glob -result {*did not return*}
+
 cleanupTests
