@@ -76,7 +76,7 @@ lassign $result blocks parameters_path
 set parameters [dict get $blocks parameters]
 
 set characterisation_cpu 0.0
-foreach block {bias cco devices sro dac thermal unit} {
+foreach block {bias cco devices sro dac thermal unit dac_delay} {
     set cpu [dict get $blocks $block cpu_s]
     puts [format "%s_cpu_s = %.4g" $block $cpu]
     set characterisation_cpu [expr {$characterisation_cpu + $cpu}]
@@ -111,6 +111,10 @@ puts [format "dac_noise_uvrms = %.4g" [expr {[dict get $blocks thermal dac_vrms]
 puts [format "dac_flicker_uvrms = %.4g" [expr {[dict get $blocks thermal dac_flicker_vrms] * 1e6}]]
 foreach ring {p n} {
     puts [format "cco_%s_fm_noise_hz2_per_hz = %.4g" $ring [dict get $parameters cco_${ring}_fm_noise_hz2_per_hz]]
+}
+foreach {name key} {dac_delay_rise_periods rise_periods dac_delay_fall_periods fall_periods \
+        dac_delay_periods periods} {
+    puts [format "%s = %.5g" $name [dict get $blocks dac_delay $key]]
 }
 foreach {name key} {vbp_flicker vbp_flicker unit_flicker unit_flicker} {
     puts [format "%s_1hz = %.4g" $name [dict get $parameters ${key}_1hz_[expr {$name eq "vbp_flicker" ? "v2" : "a2"}]_per_hz]]

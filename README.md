@@ -183,41 +183,56 @@ the latched state. This is listed as open (bias_headroom).
 
 ### Noise at every corner
 
-Bench noise, run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run of commit ee9a618 (5,445 s of wall time, SIGNOFF PASS dac, SIGNOFF OPEN marvix). These figures are estimates:
+Bench noise, run by `signoff run signoff/marvix.toml` in NOISE_RUN. These figures are estimates:
 .noise at operating points taken from the end of a transient (the rings have no DC solution),
-integrated from 1 Hz to 250 kHz and referred to the differential input, plus the CCO phase
-diffusion from the ring formula of "Phase Noise and Jitter in CMOS Ring Oscillators" (Abidi) with
-each ring's own simulated power, swing and f0, and an excess factor C = (8/3 eta)(V/Vchar) with
-eta = 1, Vchar = max((V/2 − Vt)/gamma, 2 n kT/q), gamma = 2/3, n = 1.3. The CCO's frequency noise is
-referred to the input through Kring / (Rin + Rsource + r_ring), where r_ring = dVcco/dI is the
-ring's own slope, measured between the two CCOs of a one-unit step. The noise row's figure is the
-total at the balanced code (zero input), where the bias noise cancels. The bias noise at an
-unbalanced code (DP 5, DM 3, code 2) is a gain noise: it is taken as the power average of .noise at
-eight operating points spread over one replica period, since one snapshot of the oscillating
-replica moves it by more than the figure itself, and scaled to the rms code of the −3 dBFS tone
-(half the full-scale code) for the noise_reference row. The same estimate from the even and from
-the odd phases alone gives the repeat ratio. Thermal figures are in µVrms.
+integrated from 0.995 Hz to 250 kHz (a decade sweep stops at its last grid point below its stop,
+so the sweep starts where its grid meets 250 kHz) and referred to the differential input, plus the
+CCO phase diffusion from the ring formula of "Phase Noise and Jitter in CMOS Ring Oscillators"
+(Abidi) with each ring's own simulated power, swing V and f0, and an excess factor
+C = (8/3 eta)(V/Vchar) with eta = 1.
 
-| contributor | tt | slow | fast |
-| --- | --- | --- | --- |
-| CCO phase diffusion (excess factor) | 74.1 (21.1) | 76.4 (28.9) | 56.7 (7.8) |
-| ring slope r_ring (kΩ) | 1.84 | 1.87 | 1.8 |
-| Rin | 8.0 | 7.7 | 8.3 |
-| DAC units | 20.2 | 21.4 | 18.9 |
-| bias, balanced code | 0.0 | 0.3 | 0.1 |
-| total, balanced code (the noise row's figure, limit 60) | 77.2 | 79.7 | 60.3 |
-| bias, unbalanced code (code 2), eight-phase average | 39.2 | 188.2 | 140.6 |
-| largest over smallest of the eight phases | 1.34 | 10.40 | 87.73 |
-| total, unbalanced code | 86.6 | 204.5 | 153.1 |
-| full-scale code, and the tone's rms code | 2.656, 1.328 | 2.299, 1.149 | 3.153, 1.577 |
-| bias at the tone's rms code (noise_reference, limit 15) | 26.0 | 108.2 | 110.8 |
-| repeat ratio, even against odd phases | 1.042 | 3.628 | 3.326 |
-| DAC unit flicker, balanced code (not in the row) | 50.0 | 57.5 | 42.9 |
-| bias flicker at the tone's rms code (not in the row) | 52.8 | 450.6 | 249.7 |
+Vchar = 2 (ID/gm) / gamma is taken from the ring's own inverter NMOS (w 19.2 µm, l 0.5 µm, six
+fingers) at half the swing, gate and drain at V/2: ID and gm from a pair of such devices whose
+gates are 5 mV apart, ramped slowly through V/2 in the bench's first transient, and gamma from the
+device's white drain current noise in .noise, S = 4 k T gamma gm, which takes every source of the
+device other than flicker (the gate-induced noise that reaches the drain included). The ring's
+PMOS (w 38.4 µm, l 0.5 µm, source and bulk at V, gate and drain at V/2) is read the same way and
+printed beside it. At V/2 it lies in weak inversion, and its gamma of about 1.08 puts its Vchar
+below 4kT/q; averaged with the NMOS as 1/Vchar, since the NMOS times the falling edges and the
+PMOS the rising ones, it would raise the CCO term by about a quarter (the row "CCO, both devices"
+below, not in the noise row). The ring's PMOS bulk sits on the top node, a few tens of millivolts
+above its source, which the device run leaves out.
 
-The noise row is not met. The ring runs near threshold (Vcco about 0.53 V against a Vt of 0.23 V at
-tt), so its excess factor is about three times the budget's 7, and the replica bias passes its own
-noise to every unit inside the band.
+The CCO's frequency noise is referred to the input through Kring / (Rin + Rsource + r_ring),
+where r_ring = dVcco/dI is the ring's own slope, measured between the two CCOs of a one-unit step.
+The noise row's figure is the total at the balanced code (zero input), where the bias noise
+cancels. The bias noise at an unbalanced code (DP 5, DM 3, code 2) is a gain noise: it is taken
+as the power average of .noise at eight operating points spread over one replica period, since one
+snapshot of the oscillating replica moves it by more than the figure itself, and scaled to the rms
+code of the −3 dBFS tone (half the full-scale code). The noise_reference row counts its thermal
+and flicker parts from 1 Hz; the part of the flicker within the tone's own spectral lobe would
+read as signal, so the row errs high. The same estimate from the even and from the odd phases
+alone gives the repeat ratio. Figures are in µVrms.
+
+NOISE_TABLE
+
+The noise row is not met at tt and slow. The ring runs near threshold (Vcco about 0.53 V against a
+threshold of about 0.25 V at tt), so its excess factor is well above the budget's 7, and the
+replica bias passes its own thermal and flicker noise to every unit inside the band.
+
+### Noise and SNDR budget
+
+The noise bench's terms above and the model bench's own reading of each term at every nominal
+point, from the same run. The model reads a term's level with that term alone at four times its
+rms, over the noiseless run with equal units, scaled back, because at its own level the spread of
+the quantization noise between equally valid runs (about 0.3 dB of SNDR) hides the smaller terms.
+Its cost in SNDR is the drop from the run with that term off to the run with every term on, read
+from one run each, so costs under about 0.3 dB are within that spread. The DAC unit mismatch is
+read at its own size at every point (nominal points have the extracted array's systematic errors
+only), and the unit flicker through the rotation and the chop only in the model. Every figure is an
+estimate; the model's are model figures.
+
+BUDGET_TABLE
 
 ## Running it
 
@@ -482,20 +497,27 @@ delay.
 | SRO | `sro.sv` | phase in SRO cycles at fL, or fH while its PFD output is high; stage k toggles at crossings k − 1 and k + 8 of the 18 characterised crossing phases of a period |
 | sampler | `sampler.sv` | nine stage levels sampled at the rising edge, XOR with the previous sample |
 | chop | `chop.sv` | divide-by-32, so the line swap toggles every 16 clocks; half A takes the SRO_A word while swap is low and the SRO_B word while it is high |
-| DAC | `dac.sv` | 18 unit currents; with swap low a unit of half A whose bit is 1 feeds CCO_N and a unit of half B whose bit is 1 feeds CCO_P, and the lines are exchanged while swap is high; the words and the swap apply together, 0.5 ns (an estimate of the sampler, XOR and word-select delay) or half a clock after the edge |
-| noise | `noise_source.sv` | xorshift64* with Box-Muller, seeded by `+seed=N` |
+| DAC | `dac.sv` | 18 unit currents; with swap low a unit of half A whose bit is 1 feeds CCO_N and a unit of half B whose bit is 1 feeds CCO_P, and the lines are exchanged while swap is high; the words and the swap apply together, after the delay that the characterisation measures from the clock edge through a sampler, the word select and a steering pair (0.0133 period, 0.83 ns, in a `signoff sim` of the model bench at tt on the delay deck's branch), or half a clock after the edge in the stability cases |
+| flicker | `flicker.sv` | a 1/f^alpha sequence from first-order low-pass sections, two a decade from 1 Hz to fs/2, each driven by its own white stream and started in its steady state |
+| noise | `noise_source.sv` | xorshift64* with Box-Muller, one independent stream a channel, seeded by `+seed=N` |
 
 The ports are `clk`, `en`, `vin` (the differential input in volts, read at each rising edge and
 interpolated linearly between edges), `a[8:0]`, `b[8:0]` and `chop`, which change just after the
 rising edge as the circuit's do. Every figure comes from a parameter file named by
 `+params=PATH`, one name and value a line, and `+cco_gain`, `+sro_gain` and `+delay_periods`
-override the file for the stability cases. The noise terms are:
+override the file for the stability cases. Each noise term has a factor on its rms (`+cco_p_noise`,
+`+cco_n_noise`, `+input_noise`, `+gain_thermal_noise`, `+gain_flicker_noise`,
+`+unit_flicker_noise`, default 1), and `+equal_units=1` sets every DAC unit to the mean of the 18.
+Every stream draws each clock whatever its factor, so turning one term off leaves the others'
+sequences as they were. The noise terms are:
 
 | term | model | source |
 | --- | --- | --- |
-| CCO phase diffusion | white frequency noise of each ring, held for a clock, a random walk of the phase | ring formula of "Phase Noise and Jitter in CMOS Ring Oscillators" (Abidi) with each ring's simulated current, top voltage, tap swing and frequency, and the noise bench's Vchar |
+| CCO phase diffusion | white frequency noise of each ring, held for a clock, a random walk of the phase | ring formula of "Phase Noise and Jitter in CMOS Ring Oscillators" (Abidi) with each ring's simulated current, top voltage, tap swing and frequency, and Vchar of the ring's own NMOS at half its swing (Noise at every corner) |
 | Rin and DAC thermal noise | input voltage noise, white up to fs / 2 | .noise of rin and the DAC array at the balanced code, both tops held at the rings' voltage, so the noise reaches the ring through Rin and the source as the input does |
-| bias (vbp) noise | relative error of every unit, held for a clock | .noise of vbp on the bias block loaded by the array, thermal part, times the unit's gm/Id |
+| bias (vbp) thermal noise | relative error of every unit, held for a clock | .noise of vbp on the bias block loaded by the array, thermal part, times the unit's gm/Id |
+| bias (vbp) flicker | relative error of every unit, a 1/f^alpha sequence | K and alpha fitted to the vbp .noise density where the flicker part is at least the thermal part, times the unit's gm/Id |
+| DAC unit flicker | each unit's own 1/f^alpha current, which rides with the unit through the rotation and the chop | K and alpha fitted to the drain-current .noise density of unit 0 of the extracted array at its operating point; the same K serves every unit |
 
 `benches/model.tcl` (the model bench) characterises the blocks at its corner and mismatch sample
 with the procs of `tcl/characterise.tcl`, writes the parameter file and runs the model, built by
@@ -505,10 +527,13 @@ the extracted one.
 | deck | circuit | figures | CPU-s at tt and its seeds |
 | --- | --- | --- | --- |
 | bias | bias block with the array as its load, 2.2 µs transient, then .noise after a 2.2 µs pre-run | vbp, vbn, vbc, vbp noise | 38 to 40 |
-| cco | both rings, each fed by nine DAC units with their switches and by Rin from a side voltage stepped over 0.2, 0.4, 0.6, 0.8 and 1.0 V, vbp held | f, Vtop and current at five levels a ring, Rin, tap swing, the ring NMOS threshold | 33 to 36 |
+| cco | both rings, each fed by nine DAC units with their switches and by Rin from a side voltage stepped over 0.2, 0.4, 0.6, 0.8 and 1.0 V, vbp held | f, Vtop and current at five levels a ring, Rin, tap swing | 28 to 36 |
+| devices | the ring's NMOS and PMOS at half of each ring's swing, .op and .noise over 9.9 to 10.1 MHz | ID/gm, gamma and Vchar of each device | 0.2 |
 | sro | both SROs with a flip-flop on every tap, vbn and vbc held, at fH and then at fL, 2.35 µs | fL, fH and the 18 crossings of a period of each ring at the flip-flop's D threshold | 95 to 104 |
 | dac | the array, both outputs at the rings' top voltage, vbp held | the 18 unit currents, gm/Id | 0.6 |
 | thermal | rin and the array at the balanced code | Rin and DAC noise in 250 kHz | 0.6 |
+| unit | unit 0 of the array steered alone to outn, .noise of its drain current | the unit's flicker K and alpha | 0.5 |
+| dac_delay | the clock (0.5 ns edges through 50 Ω) through sampler A, the chop's word select and the array's steering pair, the CCO top held | the delay from the clock edge to the half-way point of unit 0's current, both edges | 30 |
 
 In each SRO window every tap's first rising and falling crossing is taken, which spans one period
 wherever the ring stands when the window opens, and the earliest crossing's next one of the same
