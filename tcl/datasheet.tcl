@@ -428,6 +428,57 @@ proc datasheet::loop_lines {run corners} {
     return $lines
 }
 
+# The noise and SNDR budget at each nominal corner: the noise bench's estimate of each term
+# (spec/noise, post.log) and the model bench's reading and SNDR cost (spec/model, command.log).
+proc datasheet::budget_lines {run corners} {
+    variable dash
+    set terms {
+        "CCO_P phase diffusion" cco_p cco_p cco_p
+        "CCO_N phase diffusion" cco_n cco_n cco_n
+        "Rin thermal" rin "" ""
+        "DAC units, thermal" dac_thermal "" ""
+        "Rin and DAC thermal" "" input input
+        "DAC unit flicker (noise bench: static, balanced code; model: through the rotation and the chop)" dac_flicker unit_flicker unit_flicker
+        "bias thermal at the tone's rms code, a gain noise" bias_thermal gain_thermal gain_thermal
+        "bias flicker at the tone's rms code, a gain noise" bias_flicker gain_flicker gain_flicker
+        "DAC unit mismatch with the word swap" "" mismatch mismatch
+        "quantization, noiseless model" "" quantization ""
+        "every term on" "" total ""
+    }
+    set folder [dict get $run folder]
+    set found 0
+    set logs {}
+    foreach corner $corners {
+        foreach {kind path} [list noise [file join $folder spec noise $corner post.log] \
+                model [file join $folder spec model $corner command.log]] {
+            set figures {}
+            if {[file isfile $path]} {
+                set figures [read_figures $path]
+                set found 1
+            }
+            dict set logs $kind $corner $figures
+        }
+    }
+    if {!$found} {
+        return {}
+    }
+    set lines {}
+    foreach {label noise model cost} $terms {
+        set line [list $label]
+        foreach {kind name suffix} [list noise $noise _uvrms model $model _uvrms model $cost _cost_db] {
+            foreach corner $corners {
+                set figures [dict get $logs $kind $corner]
+                set key budget_$name$suffix
+                lappend line [expr {$name ne "" && [dict exists $figures $key] \
+                    ? [format %.[expr {$suffix eq "_cost_db" ? 2 : 1}]f [dict get $figures $key]] : $dash}]
+            }
+        }
+        lappend line [dict get $run name]
+        lappend lines $line
+    }
+    return $lines
+}
+
 proc datasheet::results {runs} {
     set configs {}
     foreach run $runs {
@@ -441,6 +492,8 @@ proc datasheet::results {runs} {
     set project_lines {}
     set status_lines {}
     set loop ""
+    set budget {}
+    set budget_corners {}
     foreach config $configs {
         lassign [read_config $config] rows corners
         if {![llength $rows]} {
@@ -452,6 +505,10 @@ proc datasheet::results {runs} {
                 lappend config_runs $run
                 if {$loop eq "" && [file isdirectory [file join [dict get $run folder] spec loop]]} {
                     set loop [loop_lines $run $corners]
+                }
+                if {![llength $budget]} {
+                    set budget [budget_lines $run $corners]
+                    set budget_corners $corners
                 }
             }
         }
@@ -486,6 +543,16 @@ figure is outside it. A row without a figure is printed as not run."] ""]
         {point {code +0.8 FS} {code 0} {code -0.8 FS} {span (FS)} {offset (% FS)} {bow (% FS)} {gain error (%)}
             {start-up error (% FS)} rings {end-of-range run (cycles)} {power (uW)} {remade segments} run} \
         $loop]
+    if {[llength $budget]} {
+        set header [list term]
+        foreach what {{noise bench (uVrms)} {model (uVrms)} {SNDR cost (dB)}} {
+            foreach corner $budget_corners {
+                lappend header "$what, $corner"
+            }
+        }
+        lappend header run
+        lappend text [list_table "Noise and SNDR budget at each nominal corner (estimates)" $header $budget]
+    }
     join $text \n
 }
 

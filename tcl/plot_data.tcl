@@ -5,10 +5,10 @@ source [file join $root tcl model_run.tcl]
 
 set fs 16e6
 set band 250e3
-set record 65536
+set record 262144
 set settle 512
 set seed 0
-set tone_bin 83
+set tone_bin 331
 
 proc write_lines {path lines} {
     set channel [open $path w]

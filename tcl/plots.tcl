@@ -5,7 +5,7 @@ namespace eval plots {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable fs 16e6
     variable band 250e3
-    variable record 65536
+    variable record 262144
     variable size "640,400"
 
     # tcl/plot_data.tcl (make plot-data) writes the first three of these plain text files into one

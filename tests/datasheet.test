@@ -124,6 +124,9 @@ noise,slow,61,uVrms,schematic
     write_file [file join $folder spec loop tt cells.spice] "* The cells of bench loop\n* dac, extracted by Magic\n"
     write_file [file join $folder spec loop tt command.log] "code_positive = 2.5\ncode_zero = 0.01\nspan_fs = 1.5\n"
     write_file [file join $folder spec noise tt cells.spice] "* The cells of bench noise\n* rin\n"
+    write_file [file join $folder spec noise tt post.log] "budget_cco_p_uvrms = 38.92\nbudget_rin_uvrms = 8.949\n"
+    write_file [file join $folder spec model slow command.log] \
+        "budget_cco_p_uvrms = 41.3\nbudget_cco_p_cost_db = 0.406\nbudget_total_uvrms = 105.7\n"
     return $folder
 }
 
@@ -177,6 +180,13 @@ test datasheet-verdicts {the verdicts are taken from the run's table} -body {
 test datasheet-loop {the loop table reads each point's printed figures} -body {
     lsearch -all -inline $lines {tt nominal*}
 } -result [list "tt nominal | 2.5 | 0.01 | \u2013 | 1.5 | \u2013 | \u2013 | \u2013 | \u2013 | \u2013 | \u2013 | \u2013 | \u2013 | run1"]
+
+test datasheet-budget {the budget reads each nominal corner's noise and model figures} -body {
+    list [lsearch -all -inline $lines {CCO_P phase diffusion*}] [lsearch -all -inline $lines {Rin thermal*}] \
+        [lsearch -all -inline $lines {every term on*}]
+} -result [list [list "CCO_P phase diffusion | 38.9 | \u2013 | \u2013 | 41.3 | \u2013 | 0.41 | run1"] \
+    [list "Rin thermal | 8.9 | \u2013 | \u2013 | \u2013 | \u2013 | \u2013 | run1"] \
+    [list "every term on | \u2013 | \u2013 | \u2013 | 105.7 | \u2013 | \u2013 | run1"]]
 
 test datasheet-splice {text outside the generated block is kept, and the old table is gone} -body {
     list [string match "Title\n=====\n\nResults\n-------\n\n$datasheet::begin\n*" $generated] \
