@@ -104,7 +104,11 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export POST_FINAL_REPORT_TCL = @work@/corner_slack.tcl
 }]
 
-# the stock flow, on one thread
+# the stock flow, on one thread; a make that calls this bench passes its job server in MAKEFLAGS,
+# and the flow's make then runs its steps in parallel, which its rules do not allow
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
+    unset -nocomplain ::env($name)
+}
 set start [clock milliseconds]
 set cpu_before [children_cpu]
 set status [catch {

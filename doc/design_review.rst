@@ -408,14 +408,26 @@ bias at each corner.
      - cco_pair.sp and dac.sp took Idac and Vcco from a table of other benches' figures chosen by
        supply, so at a crossing they took another corner's.
      - medium
-     - FIX6
-     - COVER6
+     - The cco_pair deck runs the bias block with the array as its load in the same deck and takes
+       Idac and Vcco from it at its own corner and supply; the dac deck runs the bias block and a
+       ring first, then the array at that vbp and top voltage (alter), so no figure comes from
+       another bench.
+     - cco_pair_mismatch and dac_matching rows at every corner; signoff sim at the fast corner
+       with a 1.08 V supply on the benches' branch: cco_pair found Idac 6.75 to 6.98 uA and Vcco
+       0.440 to 0.444 V (sigma 0.280%), the dac bench units of 6.72 to 6.97 uA (spread 0.276 to
+       0.371%)
    * - 7
      - The PFD bench drove ideal 100 ps pulses with no source impedance, and the model's DAC delay
        was a fixed 0.5 ns.
      - medium
-     - FIX7
-     - COVER7
+     - The PFD bench drives its inputs through the CCO's own level shifter and output inverter,
+       fed from kit inverters. The model's DAC delay comes from a block run at the bench's corner
+       and sample (clock through sampler A, the word select and a steering pair): 0.0133 of a
+       period, 0.83 ns, at tt. The ring's own slow, low taps as the drive are not built
+       (pfd_drive on the pending list).
+     - pfd rows at every corner (8.38, 16.67 and 8.57 ps of width error at tt, slow and fast in
+       the clean-clone .ci/run of dfb94f4); the model bench prints dac_delay_periods at every
+       point; characterisation tests of the delay reading
    * - 8
      - The level windows were read over 8 cycles with an estimate whose error on transistor
        records was unknown.

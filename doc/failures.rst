@@ -505,3 +505,15 @@ Device noise total of the compiled models
 For a PSP103 device, .noise prints the device's own integrated total (onoise_total_n.xnp.nsg13_lv_nmos)
 as 2.7e-6 V where its sources sum to 1.0e-9 V. The ring-device gamma therefore sums the device's
 sources other than flicker and never reads the device total.
+
+Flow bench under a parallel make
+--------------------------------
+
+The Makefile's test target came to run the measurement tests and signoff side by side
+(``make -j2 unit signoff``). make passed its job server to signoff in MAKEFLAGS, and the flow bench
+handed it on to the stock flow's own make, which then ran its steps in parallel, which its rules do
+not allow: in the clean-clone .ci/run of commit dfb94f4 it stopped with "No rule to make target
+2_1_floorplan.sdc", and the flow rows failed while every other item was met or on the pending
+list. The flow bench now clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow; under a
+scratch ``make -j2`` that runs the bench beside another job, the flow ran through (1,074 cells,
+150 CPU-s).

@@ -36,7 +36,7 @@ junction areas from the kit's device wrappers. The run that made each figure is 
 ### Loop at every point
 
 The loop bench at the nine points that the loop rows name, run by `signoff run
-signoff/marvix.toml` in the clean-clone .ci/run of commit ee9a618 (5,445 s of wall time, SIGNOFF PASS dac, SIGNOFF OPEN marvix). Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, −20 C,
+signoff/marvix.toml` in the clean-clone .ci/run of commit dfb94f4 (5,497 s of wall time with an empty HOME, SIGNOFF PASS dac, SIGNOFF FAIL marvix only because the flow bench failed, Running it). Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, −20 C,
 resistors and capacitors at worst case) and fast (ff, 1.32 V, 85 C, best case); a seed is a
 mismatch sample. Each level is read over 8 cycles (56 to 63 after en for zero, 64 to 71 for −0.8 FS, and 81 to 88
 for +0.8 FS at a nominal point or 39 to 46 at a seeded one) with the CCO phase correction
@@ -74,7 +74,7 @@ segments that stopped and were made again with the next setting.
 
 Every figure above is within its row's limit at every point, and signoff judged every loop row at
 every point that it names. The figures in the tables are the bench's own printed output at each
-point.
+point, and every one of them equals that of the clean-clone .ci/run of commit ee9a618.
 
 The fitted a1 (code per unit of CCO phase difference, from the same windows), the plain 8-cycle
 means, the supply power over the zero level's window (iref included) and the SRO's fH with its end
@@ -97,33 +97,41 @@ runs, stopped attempts included):
 
 | point | start-up | +0.8 FS | zero | −0.8 FS |
 | --- | --- | --- | --- | --- |
-| tt nominal | 29.5 (0) | – | 31.5 (1) | 30.1 (0) |
-| tt seed 1 | – | 29.8 (0) | 30.8 (0) | 30.9 (0) |
-| tt seed 2 | – | 30.8 (0) | 28.1 (0) | 28.4 (0) |
-| slow nominal | 29.1 (0) | – | 27.7 (0) | 28.1 (0) |
-| slow seed 1 | – | 29.2 (0) | 30.4 (0) | 29.6 (0) |
-| slow seed 2 | – | 30.1 (0) | 28.9 (0) | 28.5 (0) |
-| fast nominal | 34.7 (0) | – | 33.2 (0) | 34.0 (0) |
-| fast seed 1 | – | 35.7 (0) | 34.5 (0) | 33.2 (0) |
-| fast seed 2 | – | 34.6 (0) | 39.5 (0) | 42.4 (0) |
+| tt nominal | 30.3 (0) | – | 33.2 (1) | 30.6 (0) |
+| tt seed 1 | – | 32.6 (0) | 28.9 (0) | 28.5 (0) |
+| tt seed 2 | – | 29.4 (0) | 30.0 (0) | 31.4 (0) |
+| slow nominal | 30.1 (0) | – | 28.7 (0) | 30.3 (0) |
+| slow seed 1 | – | 30.6 (0) | 30.2 (0) | 28.6 (0) |
+| slow seed 2 | – | 29.2 (0) | 31.1 (0) | 29.9 (0) |
+| fast nominal | 35.7 (0) | – | 35.6 (0) | 36.1 (0) |
+| fast seed 1 | – | 37.0 (0) | 33.3 (0) | 34.1 (0) |
+| fast seed 2 | – | 34.5 (0) | 35.0 (0) | 35.4 (0) |
 
-The 160-cycle level runs of `make levels-typ` (one transient a DC level from power-up, averaged
-over the last 128 cycles; a run of the earlier circuit, with the schematic DAC array and the
-earlier SRO, and the earlier bench) gave:
+The 160-cycle level runs of `make levels-typ` at commit ddc660f (one transient a DC level from
+power-up, the extracted array, the loop bench's segmented setting, 31 to 35 CPU-s a cycle, no
+segment remade) check the 8-cycle reading on transistor records. Each record was read over its
+last 128 cycles and also, as the points read a level, in fifteen 8-cycle windows from cycle 40 on,
+each with the phase correction fitted from six cycles before it:
 
-| figure | sinc3 weight | plain mean |
-| --- | --- | --- |
-| code at +0.8 FS | 2.1262 | 2.1094 |
-| code at 0 | −0.0001 | 0.0000 |
-| code at −0.8 FS | −2.1274 | −2.1172 |
-| span over the nominal full-scale code (FS) | 1.547 | 1.537 |
-| offset (% FS) | −0.004 | 0.000 |
-| bow (% FS) | −0.02 | −0.15 |
-| supply power over cycles 32 to 159 (µW), iref included, at +0.8 / 0 / −0.8 FS | 232.9 / 229.1 / 233.0 | |
+| figure | +0.8 FS | 0 | −0.8 FS |
+| --- | --- | --- | --- |
+| sinc3 weight, cycles 32 to 159 | 2.1286 | −0.0009 | −2.1276 |
+| plain mean, cycles 32 to 159 | 2.1328 | 0.0000 | −2.1250 |
+| phase-corrected, cycles 32 to 159 | 2.1279 | −0.0002 | −2.1276 |
+| 8-cycle phase-corrected windows, lowest and highest | 2.1256, 2.1323 | −0.0014, 0.0008 | −2.1311, −2.1226 |
+| fitted DAC delay (periods), whole record | 0.070 | 0.076 | 0.071 |
+| the same readings in the clean-clone .ci/run of ee9a618, tt nominal (8 cycles) | 2.1282 | −0.0060 | −2.1324 |
+
+The largest difference of an 8-cycle window from the 128-cycle phase-corrected reading of the same
+record is 0.186% FS (FS 2.660 codes), against the 0.33% FS bound that the estimate's tests hold on
+phase-domain records, and the CI's 8-cycle readings of the same build lie within 0.22% FS of the
+160-cycle ones. The fitted delays of all 48 windows lie between 0.067 and 0.078 of a period. Supply
+power is not read in this mode, so signoff reports the loop's rows as not measured there and the
+make target exits with an error after printing the figures.
 
 ### Blocks at every corner
 
-Block benches (cco, sro, bias, pfd), run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run of commit ee9a618 (5,445 s of wall time, SIGNOFF PASS dac, SIGNOFF OPEN marvix). The
+Block benches (cco, sro, bias, pfd), run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run of commit dfb94f4 (5,497 s of wall time with an empty HOME, SIGNOFF PASS dac, SIGNOFF FAIL marvix only because the flow bench failed, Running it). The
 blocks that hold the DAC array take its extracted netlist. Corners as in the loop table.
 
 | figure | limit | tt | slow | fast |
@@ -138,11 +146,15 @@ blocks that hold the DAC array take its extracted netlist. Corners as in the loo
 | SRO low-level margin to the flip-flop threshold (V) | at least 0.1 | 0.594 | 0.542 | 0.646 |
 | SRO tap spacing, worst deviation (%) | at most 10 | 18.97 (unmet) | 7.54 | 31.70 (unmet) |
 | Idac (µA) | 5 to 10 | 7.73 | 8.34 | 7.14 |
-| bias start-up from en to 1% (µs) | at most 1.875 | 0.63 | 1.54 | 0.48 |
+| bias start-up from en to 1% (µs) | at most 1.875 | 0.63 | 1.53 | 0.48 |
 | bias loop phase margin (deg) | at least 45 | 81.35 | 92.35 | 78.10 |
-| PFD width error against phase, −49.4 to +49.4 ns (ps) | at most 25 | 7.63 | 15.98 | 7.49 |
-| PFD pulse peak at zero phase (of vdd) | at least 0.9 | 0.999 | 1.016 | 0.972 |
-| PFD output while en is low (mV) | at most 100 | 0.28 | 0.32 | 0.27 |
+| PFD width error against phase, −49.4 to +49.4 ns (ps) | at most 25 | 8.38 | 16.67 | 8.57 |
+| PFD pulse peak at zero phase (of vdd) | at least 0.9 | 1.000 | 1.017 | 0.977 |
+| PFD output while en is low (mV) | at most 100 | 0.40 | 0.31 | 0.54 |
+
+The PFD bench drives the PFD through the CCO's own level shifter and output inverter, whose inputs
+come from kit inverters; the ring's own taps, slower and lower, are not yet the drive (pfd_drive on
+the pending list).
 
 The SRO's low-current legs are the stronger retune, which holds the idle count 18 fL / fs within
 1.15 to 1.85 at the three corners. At crossings of process, supply and temperature (`signoff sim`
@@ -183,7 +195,7 @@ the latched state. This is listed as open (bias_headroom).
 
 ### Noise at every corner
 
-Bench noise, run by `signoff run signoff/marvix.toml` in NOISE_RUN. These figures are estimates:
+Bench noise, run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run of commit dfb94f4 (5,497 s, which ended SIGNOFF FAIL only because the flow bench's make took CI's job server; Running it). These figures are estimates:
 .noise at operating points taken from the end of a transient (the rings have no DC solution),
 integrated from 0.995 Hz to 250 kHz (a decade sweep stops at its last grid point below its stop,
 so the sweep starts where its grid meets 250 kHz) and referred to the differential input, plus the
@@ -214,11 +226,36 @@ and flicker parts from 1 Hz; the part of the flicker within the tone's own spect
 read as signal, so the row errs high. The same estimate from the even and from the odd phases
 alone gives the repeat ratio. Figures are in µVrms.
 
-NOISE_TABLE
+| figure | limit | tt | slow | fast |
+| --- | --- | --- | --- | --- |
+| ring NMOS ID/gm at V/2 (mV) |  | 40.1 | 26.9 | 58.6 |
+| ring NMOS gamma |  | 0.643 | 0.570 | 0.699 |
+| ring NMOS Vchar = 2 (ID/gm) / gamma (mV), taken |  | 124.8 | 94.3 | 167.4 |
+| ring PMOS ID/gm, gamma, Vchar (mV) |  | 30.8, 1.081, 57.0 | 24.8, 1.044, 47.5 | 41.7, 1.156, 72.1 |
+| Vchar of both devices, as 1/Vchar averaged (mV) |  | 78.3 | 63.2 | 100.8 |
+| excess factor C |  | 11.7 | 17.4 | 7.3 |
+| ring slope r_ring (kohm) |  | 1.84 | 1.87 | 1.80 |
+| CCO phase diffusion, both rings |  | 55.0 | 59.5 | 55.1 |
+| CCO, both devices (not in the noise row) |  | 69.5 | 72.8 | 71.0 |
+| Rin thermal |  | 8.9 | 8.6 | 9.3 |
+| DAC units, thermal |  | 22.6 | 24.0 | 21.1 |
+| bias at the balanced code |  | 0.007 | 0.057 | 0.219 |
+| noise row: thermal total at the balanced code | at most 60 | 60.16 (unmet) | 64.74 (unmet) | 59.73 |
+| DAC units, flicker, static at the balanced code (not in the noise row) |  | 50.5 | 58.0 | 43.3 |
+| full-scale code, rms code of the −3 dBFS tone |  | 2.656, 1.328 | 2.299, 1.149 | 3.153, 1.577 |
+| bias thermal at the tone's rms code |  | 29.2 | 55.0 | 49.5 |
+| bias flicker at the tone's rms code |  | 53.7 | 239.0 | 95.6 |
+| noise_reference row: both, as root sum of squares | at most 15 | 61.15 (unmet) | 245.3 (unmet) | 107.6 (unmet) |
+| spread of the eight operating points (largest over smallest), repeat ratio |  | 1.79, 1.01 | 5.47, 1.34 | 15.3, 2.46 |
 
 The noise row is not met at tt and slow. The ring runs near threshold (Vcco about 0.53 V against a
 threshold of about 0.25 V at tt), so its excess factor is well above the budget's 7, and the
-replica bias passes its own thermal and flicker noise to every unit inside the band.
+replica bias passes its own thermal and flicker noise to every unit inside the band. With the ring
+NMOS's own Vchar the CCO term fell from 74.1, 76.4 and 56.7 µVrms (the clamped estimate of the
+clean-clone .ci/run of ee9a618) to 55.0, 59.5 and 55.1. The noise_reference row now counts the bias
+flicker, which is the larger part at every corner; at slow and fast the eight operating points
+spread widely and the estimate repeats poorly (ratios 1.34 and 2.46), so those two figures are
+rough.
 
 ### Noise and SNDR budget
 
@@ -232,7 +269,32 @@ read at its own size at every point (nominal points have the extracted array's s
 only), and the unit flicker through the rotation and the chop only in the model. Every figure is an
 estimate; the model's are model figures.
 
-BUDGET_TABLE
+Input-referred µVrms in 250 kHz, and the SNDR cost in dB (model only), in the clean-clone .ci/run of commit dfb94f4 (5,497 s, which ended SIGNOFF FAIL only because the flow bench's make took CI's job server; Running it):
+
+| term | noise bench tt / slow / fast | model tt / slow / fast | SNDR cost tt / slow / fast |
+| --- | --- | --- | --- |
+| CCO_P phase diffusion | 38.9 / 42.1 / 38.9 | 39.2 / 41.9 / 38.5 | 0.62 / 0.94 / 0.21 |
+| CCO_N phase diffusion | 38.9 / 42.1 / 38.9 | 38.7 / 41.3 / 38.4 | 0.72 / 0.67 / 0.14 |
+| Rin thermal | 8.9 / 8.6 / 9.3 | – | – |
+| DAC units, thermal | 22.6 / 24.0 / 21.1 | – | – |
+| Rin and DAC thermal | – | 24.0 / 25.0 / 22.5 | 0.46 / 0.44 / 0.04 |
+| DAC unit flicker (noise bench: static at the balanced code; model: through the rotation and the chop) | 50.5 / 58.0 / 43.3 | 7.5 / 8.5 / 7.4 | −0.03 / 0.41 / −0.11 |
+| bias thermal at the tone's rms code, a gain noise | 29.2 / 55.0 / 49.5 | 29.8 / 33.8 / 65.6 | 0.20 / 0.64 / 0.82 |
+| bias flicker at the tone's rms code, a gain noise | 53.7 / 239.0 / 95.6 | 38.1 / 44.7 / 94.8 | 0.64 / 0.98 / 2.29 |
+| DAC unit mismatch with the word swap, nominal | – | 0.0 / 0.0 / 18.6 | 0.04 / 0.00 / 0.00 |
+| DAC unit mismatch with the word swap, seeds 1 to 3 | – | 60.2, 20.9, 32.9 / 72.9, 36.0, 41.0 / 46.6, 18.9, 33.2 | 1.21, 0.34, 0.46 / 0.42, 0.50, 0.38 / 1.03, 0.26, 0.10 |
+| quantization, noiseless model with equal units | – | 76.2 / 68.5 / 71.2 | – |
+| every term on | – | 107.8 / 111.1 / 145.5 | SNDR 65.38 / 65.12 / 62.77 dB |
+
+The quantization noise is the largest single term at every corner, then the CCO phase diffusion
+(the two rings together 55 to 59 µVrms) and, at fast, the bias flicker. The model's bias terms come
+from one pre-run end, the noise bench's from the power average of eight, so they differ most where
+the eight spread most (slow and fast). SNDR 68 dB with the −3 dBFS tone (0.2 V rms) allows 80 µVrms
+in all, and the quantization noise alone takes 68.5 to 76.2 of it, so the loop comes first: with
+the plan's targets (Kcco Idac 0.72 MHz a unit, fL 1.2 MHz, a full-scale code of 3.2) a
+phase-domain loop model gave about 70.6 dB of SQNR in the review of the model build (not run
+here), which leaves about 48 µVrms for every other term,
+the gain noise at the tone included.
 
 ## Running it
 
@@ -241,7 +303,7 @@ Two commands do the set-up and the work on a fresh machine, from the project's r
 | command | what it does |
 | --- | --- |
 | `make loop-typ` | the main job: builds the netlists and the DAC layout and runs the loop bench at the typical nominal point as CI does (the 89-cycle start-up run, with the zero and −0.8 FS level runs branched from it, on up to three cores, about an hour), printing the loop figures |
-| `make test` | builds the netlists and the DAC layout, runs the measurement tests and runs `signoff run` whole on each configuration in `signoff/`, side by side; this is what CI runs (`.ci/run`), with the loop bench at all nine points (5,445 s, 91 minutes, of wall time on the 8 cores of this machine in the clean-clone .ci/run of commit ee9a618, with an empty HOME: SIGNOFF PASS dac, SIGNOFF OPEN marvix; the same segment cost about a quarter more CPU there than in a stopped run of commit 028325b on the same machine an hour before) |
+| `make test` | builds the netlists and the DAC layout, runs the measurement tests and runs `signoff run` whole on each configuration in `signoff/`, side by side; this is what CI runs (`.ci/run`), with the loop bench at all nine points (5,497 s, 92 minutes, of wall time on the 8 cores of this machine in the clean-clone .ci/run of commit dfb94f4, with an empty HOME: SIGNOFF PASS dac and SIGNOFF FAIL marvix, whose only failing item not on the pending list was the flow bench: the parallel make passed its job server to the flow's own make, whose steps then ran out of order; the flow bench now clears MAKEFLAGS before it calls the flow, and ran through under `make -j2` on its own after that) |
 
 Other targets run one part:
 
@@ -462,8 +524,11 @@ steps against the codes that the DAC applied gives a1 and the phase-to-code dela
 window's length. The measurement tests run it on records from a phase-domain model of the loop
 with a known answer (a1 at its nominal 0.09 and 10% to either side, uneven taps, steps up and down
 between unequal levels): its largest error there is 0.084% FS against a 0.33% FS bound, where the
-plain 8-cycle mean is off by up to 6.4% FS (`tclsh tests/run.tcl`, which prints both figures). A missing, short or garbled tap record fails the
-bench. The start-up window keeps the sinc3 weight that the startup_settle row names, and the
+plain 8-cycle mean is off by up to 6.4% FS (`tclsh tests/run.tcl`, which prints both figures). On
+the transistor records of `make levels-typ` it stays within 0.186% FS of the 128-cycle reading
+(Loop at every point). A fitted DAC delay outside −0.05 to 0.5 of a period fails the level, since a
+phase list one edge off still fits, with a delay near a whole period, and a missing, short or
+garbled tap record fails the bench. The start-up window keeps the sinc3 weight that the startup_settle row names, and the
 plain mean of each window is printed beside it.
 
 Every transient runs in segments of 8 cycles (4 at the fast corner, which stops every few cycles, so that a remade segment repeats less), each continuing from the node state that the one before
@@ -542,8 +607,9 @@ model takes the mean of each crossing's phase at fL and at fH. The noise bench
 averages the vbp noise over eight pre-run ends, at about 1,000 CPU-s a corner; the model bench
 takes one, so its gain noise moves with the instant at which the pre-run ends.
 
-The model then runs a -3 dBFS tone at 20.26 kHz (bin 83 of 65,536 samples, coherent) for SNDR and
-SFDR (`spectrum::analyse`), a −60 dBFS tone at the same bin for DR, the three DC levels for the
+The model then runs a -3 dBFS tone at 20.20 kHz (bin 331 of 262,144 samples, coherent) for SNDR and
+SFDR (`spectrum::analyse`), the budget runs of the same tone (Noise and SNDR budget), a −60 dBFS
+tone at the same bin for DR, the three DC levels (65,536 clocks each) for the
 long-run mean codes, and 18 stability cases of 8,192 clocks, CCO and SRO gains each at 0.7, 1.0 and
 1.3 with half a clock of DAC delay, at -0.8 and +0.8 FS. Each record follows 512 settling clocks.
 DR is the power of a full-scale sine over the in-band noise and distortion at -60 dBFS, so it is
@@ -551,42 +617,55 @@ that tone's SNDR plus 60 dB. The stability figure is the largest CCO phase diffe
 cycles, over the cases; the seeded points run them too. A failed deck, a missing or failed
 measure, a missing model binary or a short or garbled model record fails the bench.
 
+The spectrum is taken with a 7-term Blackman-Harris window, and a tone or spur is the power of its
+15-bin lobe. A lobe counts as a spur only when, after the median of the lobes beside it (in pairs
+at equal distances, scaled along the noise's slope) is taken out, at least three times that floor
+is left: a 15-bin lobe of noise behaves like a sum of about 4.4 independent terms and passes four
+times its median about once in 3,300 lobes. The SFDR is the signal over the larger of the largest
+spur and four times the highest floor in the band, the largest spur that could go unfound, so it
+never reads above what a spur hidden in the noise would give; sfdr_bound says when that limit set
+it, and spur_found whether any lobe counted as a spur. The 262,144-sample record puts a lobe of
+noise alone 6 dB lower against the signal than 65,536 samples did; averaging several seeds' spectra
+would only steady it. The procedure's tests in `tests/spectrum.test` keep one listed miss: at its
+seed, a chance lobe of shaped noise stands 3.35 times its floor, 41 dB under the limit, and is
+reported as a spur, though the SFDR is the limit's.
+
 Figures of the model bench at every point, from the schematic blocks and the extracted DAC array,
-in the clean-clone .ci/run of commit ee9a618 (CPU-s with the loop's transients on the other cores):
+in the clean-clone .ci/run of commit dfb94f4 (CPU-s with the loop's transients on the other cores).
+"(bound)" marks an SFDR set by the band's highest noise floor, with no lobe standing out as a spur;
+SQNR is the noiseless run with equal units (Noise and SNDR budget), and mismatch is the DAC unit
+mismatch term with its SNDR cost:
 
-| point | SNDR (dB) | SFDR (dB) | DR (dB) | largest PFD phase (cycles) | code −0.8 / 0 / +0.8 FS | CPU-s |
-| --- | --- | --- | --- | --- | --- | --- |
-| tt nominal | 65.68 | 78.15 | 69.09 | 724.3 | -2.11751 / -0.00002 / 2.11752 | 270 |
-| tt seed 1 | 64.35 | 78.05 | 67.52 | 931.5 | -2.07341 / 0.01489 / 2.10297 | 250 |
-| tt seed 2 | 64.42 | 75.41 | 66.75 | 715 | -2.12924 / -0.01270 / 2.10394 | 281 |
-| tt seed 3 | 65.08 | 79.13 | 68.33 | 725 | -2.16769 / -0.03627 / 2.09532 | 280 |
-| slow nominal | 65.66 | 78.98 | 68.94 | 663 | -1.79831 / 0.00002 / 1.79832 | 254 |
-| slow seed 1 | 62.28 | 75.85 | 66.43 | 823.3 | -1.74382 / 0.00961 / 1.76309 | 269 |
-| slow seed 2 | 63.70 | 75.22 | 67.56 | 756.9 | -1.78494 / -0.01186 / 1.76118 | 277 |
-| slow seed 3 | 65.01 | 77.64 | 67.88 | 632.3 | -1.83830 / -0.02966 / 1.77905 | 268 |
-| fast nominal | 65.32 | 77.87 | 70.16 | 0.9917 | -2.51733 / -0.00003 / 2.51733 | 275 |
-| fast seed 1 | 65.87 | 79.21 | 69.77 | 18.95 | -2.46130 / 0.02113 / 2.50340 | 299 |
-| fast seed 2 | 64.98 | 74.81 | 69.31 | 6.888 | -2.52975 / -0.01306 / 2.50363 | 291 |
-| fast seed 3 | 66.52 | 79.42 | 69.54 | 0.9674 | -2.58044 / -0.04692 / 2.48672 | 299 |
+| point | SNDR (dB) | SFDR (dB) | DR (dB) | SQNR (dB) | largest PFD phase (cycles) | code −0.8 / 0 / +0.8 FS | mismatch (µVrms, dB) | CPU-s |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt nominal | 65.38 | 80.71 (bound) | 69.32 | 68.39 | 730.2 | -2.11746 / -0.00003 / 2.11743 | 0.0, 0.04 | 338 |
+| tt seed 1 | 64.11 | 79.60 (bound) | 67.72 | 67.98 | 935.2 | -2.07318 / 0.01489 / 2.10271 | 60.2, 1.21 | 289 |
+| tt seed 2 | 64.48 | 76.74 | 67.35 | 67.33 | 710.9 | -2.12895 / -0.01268 / 2.10364 | 20.9, 0.34 | 294 |
+| tt seed 3 | 64.83 | 80.65 (bound) | 69.22 | 68.60 | 734.8 | -2.16771 / -0.03627 / 2.09532 | 32.9, 0.46 | 287 |
+| slow nominal | 65.12 | 80.75 (bound) | 70.35 | 69.32 | 694.1 | -1.79828 / -0.00002 / 1.79828 | 0.0, 0.00 | 328 |
+| slow seed 1 | 59.20 | 73.43 (bound) | 66.76 | 67.90 | 853.5 | -1.74301 / 0.00961 / 1.76224 | 72.9, 0.42 | 281 |
+| slow seed 2 | 63.89 | 78.57 (bound) | 68.11 | 67.32 | 723.7 | -1.78464 / -0.01186 / 1.76086 | 36.0, 0.50 | 268 |
+| slow seed 3 | 64.85 | 79.16 (bound) | 69.09 | 68.67 | 642.4 | -1.83832 / -0.02968 / 1.77908 | 41.0, 0.38 | 257 |
+| fast nominal | 62.77 | 77.55 | 69.95 | 68.98 | 0.9964 | -2.51732 / -0.00002 / 2.51732 | 18.6, -0.00 | 355 |
+| fast seed 1 | 64.80 | 78.58 | 69.22 | 68.77 | 17.05 | -2.46106 / 0.02113 / 2.50311 | 46.6, 1.03 | 279 |
+| fast seed 2 | 64.57 | 76.02 | 69.29 | 67.43 | 7.039 | -2.52934 / -0.01309 / 2.50323 | 18.9, 0.26 | 278 |
+| fast seed 3 | 65.54 | 81.56 (bound) | 70.26 | 69.53 | 1.018 | -2.58044 / -0.04694 / 2.48674 | 33.2, 0.10 | 275 |
 
-Against the loop
-table (8-cycle readings) the model's nominal codes differ by at most 0.56, 0.73 and 0.36% FS at tt,
-slow and fast (model_agreement below). In `signoff sim` runs on the model's branch, at tt nominal five noise seeds gave 65.3 to 65.7 dB of
-SNDR and 79.3 to 81.5 dB of SFDR, so the worst spur moves by about 2 dB between equally valid
-records. With seeds 0 to 2 the noiseless model gives 68.9 dB (69.0 dB with even taps and equal
-units), the CCO phase diffusion alone (68.8 µVrms input-referred from the ring formula) 65.7 to
-65.9 dB, the Rin and DAC thermal noise alone (21.7 µVrms) 67.7 to 68.5 dB, the bias gain noise
-alone (124 ppm) 67.7 to 68.4 dB, and all of them 65.5 to 65.6 dB (these breakdown runs took both
-SROs from one ring). The PFD phase runs away with both gains at +30% at tt and slow and reaches
-0.99 cycle at fast nominal (19 cycles at fast seed 1, in the run of the table above); with the CCO gain alone at +30% it reaches 0.97 cycle at tt nominal and
-1.02 to 1.94 cycles at the tt seeds. Kcco Idac is above its target (Blocks at every corner).
+Against the loop table (8-cycle readings) the model's nominal codes differ by at most 0.56, 0.73
+and 0.36% FS at tt, slow and fast (model_agreement below). Of the three SFDR figures under 78 dB,
+tt seed 2 has a second harmonic at 40.4 kHz and fast seed 2 a spur at 222.2 kHz, the eleventh
+harmonic of the tone (as has fast nominal, at 77.55 dB); slow seed 1 is bound by its noise floor.
+Its SNDR of 59.2 dB comes from the bias gain noise: at that sample the one pre-run end that the
+model bench takes gave 484 ppm of thermal gain noise and a vbp flicker 17 times that of slow
+nominal (164 ppm), where the slow bias has no headroom (bias_headroom on the pending list) and its
+eight operating points in the noise bench spread by 5.5 to one. The PFD phase runs away with both
+gains at +30% at tt and slow and reaches 0.996 cycle at fast nominal and 17 cycles at fast seed 1;
+Kcco Idac is above its target (Blocks at every corner).
 
-In a `signoff sim` of the model bench at tt on this build (the model's merge with the CCO pair
-bench, four points side by side with other work on the machine), the tt nominal point gave 65.31 dB
-of SNDR, 79.28 dB of SFDR, 68.74 dB of DR and a PFD phase of 710 cycles, and the three samples 64.39
-to 64.91 dB, 75.68 to 78.76 dB, 67.08 to 68.58 dB and 695 to 924 cycles. A point cost 352 to 368
-CPU-s there (SRO deck 212 s, bias 68 s, CCO 69 s), against 159 to 180 CPU-s in the runs of the
-table above, which were made on an earlier machine with up to four points side by side.
+The model bench's point cost 257 to 355 CPU-s in that run (at tt nominal and fast nominal: the SRO deck 135 and
+151 s, the bias deck 43 and 45 s, the CCO deck 31 and 30 s, the DAC delay deck 26 and 31 s, and
+the model's own runs 101 and 95 s, where the budget adds its runs of 262,144 clocks; at the seeded
+points the model's runs cost about 30 s).
 
 Every point of the model bench holds one of the loop bench's slots (Simulation) while it runs, at a
 priority of 7, its own length in loop cycles, so that its block runs do not crowd the loop's
@@ -599,13 +678,13 @@ the loop's own header and netlist, runs the model at −0.8, 0 and +0.8 FS for 6
 (seed 0, 512 settling clocks), and writes the long-run mean codes. The loop bench prints them as
 model_code_* and the largest difference from its own codes, over its full-scale code, as
 model_error_pct. A failed agreement job leaves that row without a figure, so the row fails while
-the transistors' rows are still judged. In the clean-clone .ci/run of commit ee9a618:
+the transistors' rows are still judged. In the clean-clone .ci/run of commit dfb94f4:
 
 | point | model code +0.8 / 0 / −0.8 FS | model error (% FS) |
 | --- | --- | --- |
-| tt nominal | 2.11752 / -0.00002 / -2.11751 | 0.558 |
-| slow nominal | 1.79832 / 0.00002 / -1.79831 | 0.732 |
-| fast nominal | 2.51733 / -0.00003 / -2.51733 | 0.361 |
+| tt nominal | 2.11743 / -0.00003 / -2.11746 | 0.560 |
+| slow nominal | 1.79828 / -0.00002 / -1.79828 | 0.733 |
+| fast nominal | 2.51732 / -0.00002 / -2.51732 | 0.361 |
 
 The planted SRO fault (`tests/faults/sro_high_current.patch`, every I_H leg at half width) gives fH
 4.22 MHz and a2 3.36 at tt in a `signoff sim` of the SRO bench, so the sro_gain row catches it. In
@@ -614,9 +693,11 @@ and 62.42 to 63.43 dB over the samples, about 2 dB below the same runs without i
 cannot catch the fault while it misses without it, so the fault names the sro_gain row and the
 pending list says so.
 
-The bench uses the Verilator build. A 65,536-clock record (with 512 settling clocks) took 0.25
-CPU-s in Verilator 5.046 and 69 CPU-s in Icarus Verilog 13.0, so the model's share of a point is
-about 1 CPU-s against about 150 CPU-s of characterisation. Both run the same sources to identical
+The bench uses the Verilator build. Before the flicker terms, a 65,536-clock record (with 512
+settling clocks) took 0.25 CPU-s in Verilator 5.046 and 69 CPU-s in Icarus Verilog 13.0. With the
+flicker sequences of the vbp and of every unit, a seeded point's model runs (the tone, the DR
+tone, the mismatch budget, the DC levels and the stability cases) cost about 30 CPU-s in Verilator and a nominal point's, with the budget, about 100 CPU-s
+(dfb94f4 run above), which Icarus would make hours. Both run the same sources to identical
 codes over the first 38,000 clocks of that record, after which rounding in the chaotic loop
 separates them (SNDR 64.97 and 65.03 dB); `tests/model.test` checks the two builds against each
 other and the model against the balanced-current code y = vin / (2 Idac (Rin + Rsource)).
