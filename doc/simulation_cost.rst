@@ -335,3 +335,10 @@ cycle, one segment was remade in the nine points, the spec check took 5,091 s an
 cost 192 to 230 CPU-s in a stopped run of commit 028325b an hour earlier and 206 to 255 CPU-s in
 this one, so the machine's speed moved by about a fifth between the two; the margin to the
 100 minutes is about that.
+
+The model bench grew with the noise budget and the 262,144-clock records: in the clean-clone
+.ci/run of commit 1f4603a a point cost 287 to 355 CPU-s (the model's own runs about 100 CPU-s at a
+nominal point, with the budget's runs, and about 30 at a seeded one), against 159 to 180 before.
+The loop cost 27.2 to 38.5 CPU-s a cycle there, one segment was remade in the nine points, the
+spec check took 5,150 s and the faults 258 s, and CI took 5,425 s (SIGNOFF PASS dac, SIGNOFF OPEN
+marvix), so the margin to the 100 minutes is about a tenth.

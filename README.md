@@ -32,6 +32,8 @@ what is open is listed below and in `signoff/pending`.
 All figures are from ngspice. The DAC array is simulated from its extracted netlist (capacitance
 only) in every bench that holds it; the other blocks are schematics with estimated wire loads and
 junction areas from the kit's device wrappers. The run that made each figure is named beside it.
+The clean-clone .ci/run of commit 1f4603a (5,425 s, SIGNOFF PASS dac, SIGNOFF OPEN marvix) printed
+every figure of the tables that name the run of dfb94f4 again, the CPU times aside.
 
 ### Loop at every point
 
@@ -303,7 +305,7 @@ Two commands do the set-up and the work on a fresh machine, from the project's r
 | command | what it does |
 | --- | --- |
 | `make loop-typ` | the main job: builds the netlists and the DAC layout and runs the loop bench at the typical nominal point as CI does (the 89-cycle start-up run, with the zero and −0.8 FS level runs branched from it, on up to three cores, about an hour), printing the loop figures |
-| `make test` | builds the netlists and the DAC layout, runs the measurement tests and runs `signoff run` whole on each configuration in `signoff/`, side by side; this is what CI runs (`.ci/run`), with the loop bench at all nine points (5,497 s, 92 minutes, of wall time on the 8 cores of this machine in the clean-clone .ci/run of commit dfb94f4, with an empty HOME: SIGNOFF PASS dac and SIGNOFF FAIL marvix, whose only failing item not on the pending list was the flow bench: the parallel make passed its job server to the flow's own make, whose steps then ran out of order; the flow bench now clears MAKEFLAGS before it calls the flow, and ran through under `make -j2` on its own after that) |
+| `make test` | builds the netlists and the DAC layout, runs the measurement tests and runs `signoff run` whole on each configuration in `signoff/`, side by side; this is what CI runs (`.ci/run`), with the loop bench at all nine points (5,425 s, 90 minutes, of wall time on the 8 cores of this machine in the clean-clone .ci/run of commit 1f4603a, with an empty HOME: 288 measurement tests passed and one listed miss, SIGNOFF PASS dac, SIGNOFF OPEN marvix with 28 of 36 spec items and 3 of 3 faults passed; the run of dfb94f4 before it stopped on the flow bench, because the parallel make passed its job server to the flow's own make, which the flow bench now prevents) |
 
 Other targets run one part:
 
