@@ -517,3 +517,16 @@ not allow: in the clean-clone .ci/run of commit dfb94f4 it stopped with "No rule
 list. The flow bench now clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow; under a
 scratch ``make -j2`` that runs the bench beside another job, the flow ran through (1,074 cells,
 150 CPU-s).
+
+PFD widths at a 0.25 ns step
+----------------------------
+
+The PFD bench took its widths from a transient with a 0.25 ns step ceiling, as the loop does. With
+inputs driven through the CCO's output stage from taps shaped like the ring's own (0 to the top
+voltage, about 5.4 ns rise and 1.5 ns fall), the same deck read up to 95 ps of width error at
+0.05 ns of phase at tt and 40 ps near a full cycle at slow, and stopped on a kit cell's Newton
+failure at tt and fast when its run was lengthened by 100 ns. At a 0.1 ns ceiling the errors are
+16.3, 10.9 and 14.8 ps at tt, slow and fast and no run stops (`signoff sim signoff/marvix.toml pfd
+--corner tt,slow,fast` on the bench's branch), and a 0.05 ns ceiling gave 7.3 ps at tt, so about
+half of the 0.1 ns figure is the step's. The bench runs its detectors at 0.1 ns, whose figures err
+high.
