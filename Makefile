@@ -21,13 +21,15 @@ build/xschem/%.spice: xschem/%.sch
 
 layout: build/layout/dac.gds
 
+# the kit's PCell library reads sys.stdin.encoding when it loads, which fails where the caller has
+# closed standard input, so the script reads /dev/null
 build/layout/dac.gds: layout/dac.py
 	@mkdir -p $(@D)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/dac.py $@
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/dac.py $@ < /dev/null
 
 # the committed picture of the array
 layout-png: build/layout/dac.gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/render.py $< doc/dac_layout.png
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/render.py $< doc/dac_layout.png < /dev/null
 
 # the real-number model and its driver, built by Verilator, which runs a 65,536-clock record in
 # well under a second where Icarus takes minutes

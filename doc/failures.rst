@@ -530,3 +530,11 @@ failure at tt and fast when its run was lengthened by 100 ns. At a 0.1 ns ceilin
 --corner tt,slow,fast` on the bench's branch), and a 0.05 ns ceiling gave 7.3 ps at tt, so about
 half of the 0.1 ns figure is the step's. The bench runs its detectors at 0.1 ns, whose figures err
 high.
+
+Layout script with standard input closed
+----------------------------------------
+
+A clean-clone .ci/run started with its standard input closed stopped at ``make layout``: the kit's
+PCell library reads ``sys.stdin.encoding`` when it loads, and Python sets ``sys.stdin`` to None
+when descriptor 0 is closed. The Makefile now gives the layout script ``/dev/null`` as its input,
+and ``make layout`` with standard input closed then wrote the array.
