@@ -154,9 +154,12 @@ blocks that hold the DAC array take its extracted netlist. Corners as in the loo
 | PFD pulse peak at zero phase (of vdd) | at least 0.9 | 1.000 | 1.017 | 0.977 |
 | PFD output while en is low (mV) | at most 100 | 0.40 | 0.31 | 0.54 |
 
-The PFD bench drives the PFD through the CCO's own level shifter and output inverter, whose inputs
-come from kit inverters; the ring's own taps, slower and lower, are not yet the drive (pfd_drive on
-the pending list).
+The PFD bench first runs the bias block, the extracted array at the balanced code and both CCOs to
+find the ring's tap swing, its 20 to 80% edges, its period and the output stage's delay at the
+corner. Its detector runs then drive the PFD through the CCO's own level shifter and output
+inverter from sources shaped like those taps, with the leading input 1 ns after en, at a 0.1 ns
+step ceiling: a 0.05 ns ceiling gave 7.3 ps of width error at tt against 16.3 ps, so the figures
+err high (Design failures).
 
 The SRO's low-current legs are the stronger retune, which holds the idle count 18 fL / fs within
 1.15 to 1.85 at the three corners. At crossings of process, supply and temperature (`signoff sim`
