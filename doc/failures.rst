@@ -538,3 +538,23 @@ A clean-clone .ci/run started with its standard input closed stopped at ``make l
 PCell library reads ``sys.stdin.encoding`` when it loads, and Python sets ``sys.stdin`` to None
 when descriptor 0 is closed. The Makefile now gives the layout script ``/dev/null`` as its input,
 and ``make layout`` with standard input closed then wrote the array.
+
+SRO ramp stages and the cost of the loop
+----------------------------------------
+
+A fifth SRO was built for the tap spacing: each stage copies its input to its tap after a ramp of
+its own, one MIM capacitor for the rising edge and one for the falling edge, both charged from one
+source on vbp (I_L, and I_H while ctl is high) through two switches and each ended by a trip
+inverter that sets or resets the tap's latch, so both edges share the source, the capacitor size
+and the trip. In `signoff sim` of the sro bench it met every sro row at tt, slow and fast (tap
+spacing 1.88, 3.09 and 1.05%, idle counts 1.30, 1.27 and 1.42, fH 6.48, 6.00 and 6.84 MHz), and at
+the crossings fH fell from 9.44 to 7.64 MHz at the fast process with a 1.08 V supply. The planted
+I_H fault gave a2 1.96 at tt, caught by sro_gain. The ring has 203 transistors against 95, and in
+`make step-study STEP_CYCLES=16` at tt, run for both builds side by side while a CI run held the
+cores, the first two 8-cycle segments cost 244 and 264 CPU-s against 210 and 223: 16 to 18% more
+a cycle. The loop decides CI's wall time, which was about 90 minutes, so the ring would take CI past
+its 100 minutes. It is not in the build; the loop must first become cheaper elsewhere, where the
+samplers' kit cells hold 1,340 of its transistors. The first ramp-stage ring gave every stage its
+own I_L and I_H sources; between ramps a source's drain rose to vdd and its long channel's charge
+lifted the next ramp by about 0.18 V, which compressed fH / fL to 2.06, so one source feeds
+whichever ramp runs (the ring has one edge in flight).
