@@ -38,12 +38,26 @@ xload load load 0 0 sg13_lv_nmos w=17u l=1u ng=1 m=1
 .options reltol=1e-3
 
 * Loop gain of the replica loop (Blackman): a unit ac current into vbp, the loop's only node outside
-* the block, gives the closed-loop impedance Zcl; a second run with 1 F on the amplifier's inputs
-* (rep and vr), which kills the loop for ac only and leaves the dc state alone, gives the dead
-* impedance Zd; T = Zd / Zcl - 1. Zero during the transient.
+* the block, gives the closed-loop impedance Zcl; a second run with the amplifier's inputs (rep and
+* vr) held gives the dead impedance Zd; T = Zd / Zcl - 1. Zero during the transient.
 iinj 0 vbp dc 0 ac 1
-ckillrep xdut.rep 0 1e-21
-ckillvr xdut.vr 0 1e-21
+
+* The operating point of each .ac is the end of its own settling transient, run with every source
+* at its time-zero value, so a plain 1 F on the inputs would hold them at 0 V through that settling
+* and linearise another state. Instead each input is tracked until 10 ns before the end of the
+* settling and then held by 10 S against its own sampled value, switched in only for the second run
+* (vkill), which leaves the amplifier and the mirrors at the same state.
+vkill kill 0 dc 0
+vtimer timer_source 0 dc 1
+rtimer timer_source timer 1k
+ctimer timer 0 1n
+bhold hold 0 v = min(1, max(0, (v(timer) - 0.9245) * 2000))
+bsamplerep 0 samplerep i = (v(xdut.rep) - v(samplerep)) * 1e-3 * (1 - v(hold))
+csamplerep samplerep 0 1p
+bsamplevr 0 samplevr i = (v(xdut.vr) - v(samplevr)) * 1e-3 * (1 - v(hold))
+csamplevr samplevr 0 1p
+bkillrep xdut.rep 0 i = v(kill) * v(hold) * 10 * (v(xdut.rep) - v(samplerep))
+bkillvr xdut.vr 0 i = v(kill) * v(hold) * 10 * (v(xdut.vr) - v(samplevr))
 
 .tran 0.1n 2.6u 0 0.25n
 .save i(vsense) i(vbias) v(top) v(xdut.rep) v(xdut.vr) v(vbp) v(vdd)
@@ -89,8 +103,7 @@ optran 0 0 0 0.25n 2.6u 0
 ac dec 20 1k 1g
 let zcl = v(vbp)
 set closedplot = "$curplot"
-alter ckillrep c = 1
-alter ckillvr c = 1
+alter vkill dc = 1
 ac dec 20 1k 1g
 let zdead = v(vbp)
 let loop = zdead / {$closedplot}.zcl - 1

@@ -558,3 +558,17 @@ samplers' kit cells hold 1,340 of its transistors. The first ramp-stage ring gav
 own I_L and I_H sources; between ramps a source's drain rose to vdd and its long channel's charge
 lifted the next ramp by about 0.18 V, which compressed fH / fL to 2.06, so one source feeds
 whichever ramp runs (the ring has one edge in flight).
+
+Bias loop gain linearised at another state
+------------------------------------------
+
+The bias bench took the dead impedance Zd from a second .ac with 1 F on the amplifier's inputs. Each
+.ac takes its operating point from its own settling transient (optran), run with every source at
+its time-zero value, so the 1 F held rep and vr at 0 V through that settling and Zd was read at
+another state: the printed margins were 81.35, 92.35 and 78.10 degrees at tt, slow and fast. The
+fault showed with an NMOS-input amplifier tried for the bias headroom, whose start-up path pulls
+vbp to ground while its inputs sit at 0 V: it read a flat loop gain and no unity-gain frequency.
+The bench now tracks rep and vr until 10 ns before the end of the settling and then holds each
+against its own sample through 10 S, switched in for the second run only, so both runs linearise
+the same state: 85.34, 88.74 and 86.83 degrees (`signoff sim signoff/marvix.toml bias` at each
+corner). The planted bias fault (inputs exchanged) still fails bias_idac at every corner.
