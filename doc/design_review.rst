@@ -315,7 +315,7 @@ design, and the slow and fast nominal points were run with the bench's earlier s
        dip and at slow it does not recover from the step. The margin is now read from the loop
        gain at vbp (Blackman's closed-loop and dead impedances), and a failed measure prints no
        figure.
-     - bias_pm row at every corner, now read from the loop gain at vbp (81, 92 and 78 degrees at
+     - bias_pm row at every corner, now read from the loop gain at vbp with the inputs held at their settled values (85, 89 and 87 degrees at
        tt, slow and fast); the kick is gone
    * - 6
      - The SRO taps alternate by 32% at fast, which costs about 5 dB of SQNR in a phase-domain

@@ -176,19 +176,22 @@ steeply with the supply:
 
 The bias bench reads the replica loop's phase margin from its loop gain at vbp, the loop's only
 node outside the block (Blackman): a unit ac current into vbp gives the closed-loop impedance Zcl, a
-second .ac with 1 F on the amplifier's inputs (switched in by alter, so the dc state is kept) gives
-the dead impedance Zd, and T = Zd / Zcl − 1. The replica ring oscillates, and its only dc solution
-holds it still (rep 80 mV off at tt) or latched (slow), so both .ac runs linearise the loop at the
-end of the 2.6 µs settling transient (optran). A failed measure prints no figure. From `signoff sim
-signoff/marvix.toml bias` at each corner on the bench's branch (commit c623ea8):
+second .ac with the amplifier's inputs held gives the dead impedance Zd, and T = Zd / Zcl − 1. The
+replica ring oscillates, and its only dc solution holds it still (rep 80 mV off at tt) or latched
+(slow), so both .ac runs linearise the loop at the end of the 2.6 µs settling transient (optran).
+Each .ac settles anew with its sources at their time-zero values, so the inputs are tracked until
+10 ns before the end of the settling and then held by 10 S against their own samples, switched in
+for the second run only; a plain 1 F on them held them at 0 V through the settling (Design
+failures). A failed measure prints no figure. From `signoff sim signoff/marvix.toml bias` at each
+corner at commit 4852b9f:
 
 | figure | tt | slow | fast |
 | --- | --- | --- | --- |
-| phase margin (deg) | 81.35 | 92.35 | 78.10 |
-| unity-gain frequency (MHz) | 1.727 | 0.422 | 1.392 |
-| loop gain at 1 kHz (dB) | 35.4 | 23.6 | 31.2 |
+| phase margin (deg) | 85.34 | 88.74 | 86.83 |
+| unity-gain frequency (MHz) | 1.721 | 0.448 | 1.525 |
+| loop gain at 1 kHz (dB) | 39.6 | 39.8 | 25.0 |
 | Idac (µA) | 7.729 | 8.339 | 7.138 |
-| settling to 1% (µs) | 0.630 | 1.534 | 0.483 |
+| settling to 1% (µs) | 0.631 | 1.535 | 0.482 |
 
 At tt a transient with a 20 nA, 1.5 MHz current into vbp gave a closed-loop impedance 11% larger and
 8 degrees later than the .ac (a margin of about 84 degrees), and ending the settling 12.5 or 25 ns
