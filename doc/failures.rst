@@ -572,3 +572,117 @@ The bench now tracks rep and vr until 10 ns before the end of the settling and t
 against its own sample through 10 S, switched in for the second run only, so both runs linearise
 the same state: 85.34, 88.74 and 86.83 degrees (`signoff sim signoff/marvix.toml bias` at each
 corner). The planted bias fault (inputs exchanged) still fails bias_idac at every corner.
+
+
+NMOS-input bias amplifier, first sizings
+----------------------------------------
+
+The NMOS input pair that gives the replica loop headroom at slow was first sized for flicker with
+the 20 um by 20 um MIM on vbp (the bias bench deck at tt with the kit's corner libraries, on a branch).
+Its gain-bandwidth put the unity-gain frequency above the set node's and the load mirror's poles:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair, load, MIM (um)
+     - unity gain (MHz)
+     - phase margin (deg)
+   * - 8/5, 6/6, 20 x 20
+     - 2.76
+     - 38.9
+   * - 8/5, 4/4, 30 x 30
+     - 2.62
+     - 51.7
+   * - 8/5, 6/6, 40 x 40
+     - 1.48
+     - 57.3
+   * - 6/3, 4/4, 30 x 30
+     - 2.87
+     - 60.1
+   * - 8/5, 4/4, 40 x 40
+     - 1.74
+     - 67.7
+
+The last met every bias row at the three corners, but at slow its pair's gate-source voltage of
+0.34 V put the tail at 0.27 V while vbp sat at 0.38 V, 0.11 V from the output device's source, so
+a replica top above about 0.62 V at slow would have pushed that device out of saturation. The pair
+was lengthened to 4 um by 10 um, which raises its gate-source voltage at slow to 0.38 V (tail 0.22 V).
+
+Reference noise with the NMOS-input amplifier
+---------------------------------------------
+
+With the NMOS-input amplifier (4 um by 10 um pair, 4 um by 4 um PMOS loads, 40 um by 40 um MIM) the
+noise bench read the reference noise at the tone's rms code as below (`signoff sim
+signoff/marvix.toml noise` at each corner on a branch with this amplifier, µVrms, estimates):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - reference noise, thermal and flicker
+     - 48.21
+     - 194.8
+     - 454.3
+   * - of it thermal / flicker
+     - 28.96 / 38.54
+     - 53.28 / 187.4
+     - 230.9 / 391.2
+   * - spread of the eight points, repeat ratio
+     - 1.61, 1.058
+     - 6.02, 1.613
+     - 24.4, 1.915
+
+The 15 µVrms limit is not met. At tt the amplifier's own devices give 18 µVrms of the 48.2, and
+the rest comes from outside it: the set branch's half unit (34 µVrms, its lower device's flicker
+and its upper device's thermal noise the larger parts), the replica ring's own devices (27 µVrms)
+and the set resistor (10 µVrms). At slow the replica ring's flicker gives 160 of the 195 µVrms. At
+fast one of the eight points reads 620 µVrms of thermal noise at code 2, against 25 to 60 µVrms at
+five others, with every source raised by the same factor, so at that instant the linearised
+replica's slope nearly equals the set resistor's and the loop's sense gain nearly vanishes. The
+PMOS-input amplifier, which held a 45 mV input error at fast and 39 mV at slow, had too little gain
+there to pass such points in full, which is why its estimate read lower (107.6 and 245.3 µVrms).
+The amplifier met the bias rows with headroom at slow, but Idac fell, and the noise bench's CCOs
+ran at 16.00 MHz at slow, under cco_f0's 16.5, without a new set resistor; it is not in the build,
+and the estimate at slow and fast is not trusted.
+
+Full-scale code against f0 over the corners
+-------------------------------------------
+
+The CCO ring (w 19.2 um and 38.4 um, l 0.5 um) was run alone with its top held at 0.35 to 0.75 V
+in steps of 80 mV at each corner (a scratch deck of the cell's own netlist, outside the project's
+benches). It reaches 20 MHz at a top voltage of about 0.41, 0.55 and 0.66 V at fast, tt and slow.
+The replica loop makes Idac proportional to the replica's top voltage over the set resistor, and
+Rin tracks that resistor, so the full-scale code goes as 1 / Vcco whenever the loop holds f0. A
+code within 3.0 to 3.4 needs Vcco within about 6% over the corners, where this ring moves by about
+20%. Every mix of the replica top, the input common mode and the set resistor that a linear model
+of the loop allowed (a tap towards the common mode, a share of the common-mode current in the set
+resistor) traded the f0 spread against the code spread, and none held both windows. Holding both
+needs a ring whose top voltage at f0 does not follow the device corners. Open.
+
+Share of the input common-mode current in the set resistor
+----------------------------------------------------------
+
+Beside the replica's own common-mode current (46 (Rin + source) from each input), a second pair of
+resistors fed half as much into the set node, which in the loop model lowers f0 at fast and raises
+it at slow. With the PMOS-input amplifier, `signoff sim` of the cco bench gave f0 20.49, 15.75
+and 24.53 MHz and Kcco Idac 0.730, 0.527 and 0.717 MHz at tt, slow and fast (set resistor 304 um);
+the slow figures come from the amplifier's lack of headroom there. With the NMOS-input amplifier
+in a scratch copy, fast gave 19.41 MHz and 0.363 MHz, with
+Idac near 3 uA, and slow 17.55 MHz and 0.758 MHz. The cause of the low Idac at fast was not found,
+and the pair was left out.
+
+Unsteered units into the CCO tops
+---------------------------------
+
+To bring Kcco Idac to the 0.72 MHz of a1 = 0.09, each CCO top was also fed by 2.5 unsteered units
+from vbp, the replica scaled to 1/23 took the input common-mode current through 46 (Rin + source)
+from each input, the NMOS-input amplifier drove vbp and the set resistor was 328 um. `signoff sim`
+of the cco and bias benches on that build gave Kcco Idac 0.742, 0.625 and 0.731 MHz at tt, slow
+and fast, within 0.61 to 0.83, but f0 20.06, 16.37 and 24.47 MHz, outside 16.5 to 23.75 at slow
+and fast, and a bias phase margin of 39.6 degrees at fast from the bench's earlier dead-impedance
+run (above). It is not in the build: holding f0 and the full-scale code with this ring needs a top
+voltage at f0 that does not follow the device corners (above).
+
