@@ -51,9 +51,13 @@ build/model/model_bench.vvp: $(MODEL_SOURCES)
 model-typ: netlist layout model
 	signoff sim signoff/marvix.toml model --corner tt
 
-# the measurement tests run beside the sign-off, which takes far longer
+# the measurement tests (about 100 s) and then the sign-off, one after the other, so that no make
+# job server reaches the benches
 test: netlist layout model
-	@$(MAKE) --no-print-directory -j2 unit signoff
+	@status=0; \
+	$(MAKE) --no-print-directory unit || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	exit $$status
 
 unit: model
 	tclsh tests/run.tcl
@@ -70,7 +74,13 @@ signoff: netlist layout model
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); cat build/$$name.signoff.log; \
 	  [ "$$(cat build/$$name.signoff.status)" = 0 ] || status=1; \
-	done; exit $$status
+	done; \
+	echo "failing items not on the pending list (repeated from the logs above):"; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  grep -E '^ +(fail|error) ' build/$$name.signoff.log | grep -v '\[open:' | sed "s/^ */$$name: /" | cut -c1-400; \
+	done; \
+	exit $$status
 
 # the decimator's bench around the model and its reset test, in Icarus
 logic:

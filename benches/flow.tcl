@@ -109,17 +109,41 @@ export POST_FINAL_REPORT_TCL = @work@/corner_slack.tcl
 foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
     unset -nocomplain ::env($name)
 }
+# the last lines of a log, for a failure's message
+proc log_tail {path count} {
+    if {[catch {open $path r} channel]} {
+        return "(no log: $channel)"
+    }
+    set lines [split [string trimright [read $channel]] \n]
+    close $channel
+    return [join [lrange $lines end-[expr {$count - 1}] end] \n]
+}
+
+# A flow that stops is run once more from a clean folder, and the figure flow_runs says so; the
+# first run's log is kept as flow_first.log. A flow that stops twice fails the bench with the end
+# of its log.
 set start [clock milliseconds]
 set cpu_before [children_cpu]
-set status [catch {
-    exec make -C $flow_home DESIGN_CONFIG=[file join $work config.mk] WORK_HOME=$work \
-        FLOW_HOME=$flow_home NUM_CORES=1 finish > [file join $work flow.log] 2>@1
-} message]
+set runs 0
+while 1 {
+    incr runs
+    foreach folder {objects logs reports results} {
+        file delete -force [file join $work $folder]
+    }
+    set status [catch {
+        exec make -C $flow_home DESIGN_CONFIG=[file join $work config.mk] WORK_HOME=$work \
+            FLOW_HOME=$flow_home NUM_CORES=1 finish > [file join $work flow.log] 2>@1
+    } message]
+    if {!$status} {
+        break
+    }
+    if {$runs >= 2} {
+        fail_run "the flow stopped twice; the end of [file join $work flow.log]:\n[log_tail [file join $work flow.log] 25]"
+    }
+    file rename -force [file join $work flow.log] [file join $work flow_first.log]
+}
 set cpu [expr {[children_cpu] - $cpu_before}]
 set wall [expr {([clock milliseconds] - $start) / 1000.0}]
-if {$status} {
-    fail_run "the flow stopped, see [file join $work flow.log]"
-}
 
 # figures
 set reports [file join $work reports $platform $design base]
@@ -142,3 +166,4 @@ puts "cells = [dict get $size cells]"
 puts "area_um2 = [dict get $size area_um2]"
 puts [format "cpu_s = %.1f" $cpu]
 puts [format "wall_s = %.1f" $wall]
+puts "flow_runs = $runs"

@@ -686,3 +686,18 @@ and fast, and a bias phase margin of 39.6 degrees at fast from the bench's earli
 run (above). It is not in the build: holding f0 and the full-scale code with this ring needs a top
 voltage at f0 that does not follow the device corners (above).
 
+
+Flow rows lost in the project's CI
+----------------------------------
+
+The project's CI of commit 090b856 ended SIGNOFF FAIL after 5,372 s, and the end of its output,
+the only part read here, listed the loop, model and logic benches among the commands whose
+figures were taken but not the flow, so the flow bench's run was voided and its locked rows
+failed. Its cause was not seen: a clean-clone .ci/run of the same commit here, with the CI's
+variables (CI=true, HOME=/root, standard input from /dev/null), was green in 5,284 s, and the flow
+bench ran through with TERM and TMPDIR unset and from a clone at a 97-character path. Three changes
+follow. The test target runs the measurement tests and then the sign-off, one after the other, so
+no make job server reaches any bench (the last project CI that passed ran them so). The flow bench
+runs a flow that stopped once more from clean folders and prints flow_runs, and one that stops
+twice fails with the end of its log in the message. The sign-off target prints, after every log,
+the failing items that are not on the pending list, so the end of CI's output names them.

@@ -311,7 +311,7 @@ Two commands do the set-up and the work on a fresh machine, from the project's r
 | command | what it does |
 | --- | --- |
 | `make loop-typ` | the main job: builds the netlists and the DAC layout and runs the loop bench at the typical nominal point as CI does (the 89-cycle start-up run, with the zero and −0.8 FS level runs branched from it, on up to three cores, about an hour), printing the loop figures |
-| `make test` | builds the netlists and the DAC layout, runs the measurement tests and runs `signoff run` whole on each configuration in `signoff/`, side by side; this is what CI runs (`.ci/run`), with the loop bench at all nine points (5,425 s, 90 minutes, of wall time on the 8 cores of this machine in the clean-clone .ci/run of commit 1f4603a, with an empty HOME: 288 measurement tests passed and one listed miss, SIGNOFF PASS dac, SIGNOFF OPEN marvix with 28 of 36 spec items and 3 of 3 faults passed; the run of dfb94f4 before it stopped on the flow bench, because the parallel make passed its job server to the flow's own make, which the flow bench now prevents) |
+| `make test` | builds the netlists and the DAC layout, runs the measurement tests and then `signoff run` whole on each configuration in `signoff/`, side by side, and prints the failing items that are not on the pending list last; this is what CI runs (`.ci/run`), with the loop bench at all nine points (5,425 s, 90 minutes, of wall time on the 8 cores of this machine in the clean-clone .ci/run of commit 1f4603a, with an empty HOME: 288 measurement tests passed and one listed miss, SIGNOFF PASS dac, SIGNOFF OPEN marvix with 28 of 36 spec items and 3 of 3 faults passed; the run of dfb94f4 before it stopped on the flow bench, because the parallel make passed its job server to the flow's own make, which the flow bench now prevents) |
 
 Other targets run one part:
 
@@ -496,8 +496,9 @@ blocks, which Icarus cannot read.
 
 `benches/flow.tcl` (`make flow`) takes the decimator through the stock OpenROAD-flow-scripts for
 ihp-sg13g2 at 62.5 ns in `build/flow/`, on one thread, with the slow and fast Liberty corners and a
-5% derate. In `signoff sim` runs of the logic and flow benches on the decimator's branch (commit
-7d0b3b5) the figures were:
+5% derate. A flow that stops is run once more from clean folders (flow_runs says how many ran),
+and one that stops twice fails the bench with the end of its log. In `signoff sim` runs of the
+logic and flow benches on the decimator's branch (commit 7d0b3b5) the figures were:
 
 | figure | slow | fast |
 | --- | --- | --- |
