@@ -421,13 +421,15 @@ bias at each corner.
        was a fixed 0.5 ns.
      - medium
      - The PFD bench drives its inputs through the CCO's own level shifter and output inverter,
-       fed from kit inverters. The model's DAC delay comes from a block run at the bench's corner
+       from sources shaped like the ring's taps at the corner (swing, edges, period and the
+       output stage's delay from a first run of the bias block, the array and both CCOs), at a
+       0.1 ns step ceiling. The model's DAC delay comes from a block run at the bench's corner
        and sample (clock through sampler A, the word select and a steering pair): 0.0133 of a
-       period, 0.83 ns, at tt. The ring's own slow, low taps as the drive are not built
-       (pfd_drive on the pending list).
-     - pfd rows at every corner (8.38, 16.67 and 8.57 ps of width error at tt, slow and fast in
-       the clean-clone .ci/run of dfb94f4); the model bench prints dac_delay_periods at every
-       point; characterisation tests of the delay reading
+       period, 0.83 ns, at tt.
+     - pfd rows at every corner (16.28, 10.89 and 14.76 ps of width error at tt, slow and fast in
+       the clean-clone .ci/run of a33ec1f; a 0.05 ns ceiling gave 7.3 ps at tt, so these err
+       high); the model bench prints dac_delay_periods at every point; characterisation tests
+       of the delay reading
    * - 8
      - The level windows were read over 8 cycles with an estimate whose error on transistor
        records was unknown.

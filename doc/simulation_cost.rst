@@ -342,3 +342,11 @@ nominal point, with the budget's runs, and about 30 at a seeded one), against 15
 The loop cost 27.2 to 38.5 CPU-s a cycle there, one segment was remade in the nine points, the
 spec check took 5,150 s and the faults 258 s, and CI took 5,425 s (SIGNOFF PASS dac, SIGNOFF OPEN
 marvix), so the margin to the 100 minutes is about a tenth.
+
+The PFD bench now runs the bias block, the array and both CCOs before its detectors, at a 0.1 ns
+ceiling: about 6 minutes of wall time a corner in the clean-clone .ci/run of commit a33ec1f, where
+the noise bench 12 to 14 minutes a corner; both have an hour. That run took 4,512 s (the spec
+check 4,224 s, the faults 194 s), with the measurement tests (about 100 s) before the sign-off
+instead of beside it. The clean-clone .ci/run of commit 090b856 took 5,284 s, with two loop step
+studies of four ngspice runs and a few block benches sharing the cores for its first 40 minutes.
+A loop with the ramp-stage SRO (Design failures) cost 16 to 18% more a cycle at tt.

@@ -32,8 +32,11 @@ what is open is listed below and in `signoff/pending`.
 All figures are from ngspice. The DAC array is simulated from its extracted netlist (capacitance
 only) in every bench that holds it; the other blocks are schematics with estimated wire loads and
 junction areas from the kit's device wrappers. The run that made each figure is named beside it.
-The clean-clone .ci/run of commit 1f4603a (5,425 s, SIGNOFF PASS dac, SIGNOFF OPEN marvix) printed
-every figure of the tables that name the run of dfb94f4 again, the CPU times aside.
+The clean-clone .ci/runs of commits 1f4603a (5,425 s), 090b856 (5,284 s, with CI=true, HOME=/root
+and standard input from /dev/null, other runs sharing the cores for part of it) and a33ec1f (4,512 s,
+the same conditions, nothing else running), each SIGNOFF PASS dac and SIGNOFF OPEN marvix, printed
+every figure of the tables that name the run of dfb94f4 again, the CPU times aside, except the PFD
+rows and the bias loop's margin, whose benches changed at a33ec1f and whose figures name that run.
 
 ### Loop at every point
 
@@ -133,7 +136,7 @@ make target exits with an error after printing the figures.
 
 ### Blocks at every corner
 
-Block benches (cco, sro, bias, pfd), run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run of commit dfb94f4 (5,497 s of wall time with an empty HOME, SIGNOFF PASS dac, SIGNOFF FAIL marvix only because the flow bench failed, Running it). The
+Block benches (cco, sro, bias, pfd), run by `signoff run signoff/marvix.toml` in the clean-clone .ci/run of commit dfb94f4 (5,497 s of wall time with an empty HOME, SIGNOFF PASS dac, SIGNOFF FAIL marvix only because the flow bench failed, Running it), except the three PFD rows and the bias loop's phase margin, from the clean-clone .ci/run of commit a33ec1f (4,512 s, SIGNOFF PASS dac, SIGNOFF OPEN marvix). The
 blocks that hold the DAC array take its extracted netlist. Corners as in the loop table.
 
 | figure | limit | tt | slow | fast |
@@ -149,10 +152,10 @@ blocks that hold the DAC array take its extracted netlist. Corners as in the loo
 | SRO tap spacing, worst deviation (%) | at most 10 | 18.97 (unmet) | 7.54 | 31.70 (unmet) |
 | Idac (µA) | 5 to 10 | 7.73 | 8.34 | 7.14 |
 | bias start-up from en to 1% (µs) | at most 1.875 | 0.63 | 1.53 | 0.48 |
-| bias loop phase margin (deg) | at least 45 | 81.35 | 92.35 | 78.10 |
-| PFD width error against phase, −49.4 to +49.4 ns (ps) | at most 25 | 8.38 | 16.67 | 8.57 |
-| PFD pulse peak at zero phase (of vdd) | at least 0.9 | 1.000 | 1.017 | 0.977 |
-| PFD output while en is low (mV) | at most 100 | 0.40 | 0.31 | 0.54 |
+| bias loop phase margin (deg) | at least 45 | 85.34 | 88.74 | 86.83 |
+| PFD width error against phase, −49.4 to +49.4 ns (ps) | at most 25 | 16.28 | 10.89 | 14.76 |
+| PFD pulse peak at zero phase (of vdd) | at least 0.9 | 1.006 | 1.001 | 0.918 |
+| PFD output while en is low (mV) | at most 100 | 0.061 | 0.046 | 0.055 |
 
 The PFD bench first runs the bias block, the extracted array at the balanced code and both CCOs to
 find the ring's tap swing, its 20 to 80% edges, its period and the output stage's delay at the
@@ -311,7 +314,7 @@ Two commands do the set-up and the work on a fresh machine, from the project's r
 | command | what it does |
 | --- | --- |
 | `make loop-typ` | the main job: builds the netlists and the DAC layout and runs the loop bench at the typical nominal point as CI does (the 89-cycle start-up run, with the zero and −0.8 FS level runs branched from it, on up to three cores, about an hour), printing the loop figures |
-| `make test` | builds the netlists and the DAC layout, runs the measurement tests and then `signoff run` whole on each configuration in `signoff/`, side by side, and prints the failing items that are not on the pending list last; this is what CI runs (`.ci/run`), with the loop bench at all nine points (5,425 s, 90 minutes, of wall time on the 8 cores of this machine in the clean-clone .ci/run of commit 1f4603a, with an empty HOME: 288 measurement tests passed and one listed miss, SIGNOFF PASS dac, SIGNOFF OPEN marvix with 28 of 36 spec items and 3 of 3 faults passed; the run of dfb94f4 before it stopped on the flow bench, because the parallel make passed its job server to the flow's own make, which the flow bench now prevents) |
+| `make test` | builds the netlists and the DAC layout, runs the measurement tests and then `signoff run` whole on each configuration in `signoff/`, side by side, and prints the failing items that are not on the pending list last; this is what CI runs (`.ci/run`), with the loop bench at all nine points (4,512 s, 75 minutes, of wall time on the 8 cores of this machine in the clean-clone .ci/run of commit a33ec1f, with CI=true, HOME=/root and standard input from /dev/null: 288 measurement tests passed and one listed miss, SIGNOFF PASS dac, SIGNOFF OPEN marvix with 28 of 36 spec items and 3 of 3 faults passed; the project's CI of commit 090b856 lost the flow bench's rows for a reason not seen, and a clean-clone run of that commit here was green in 5,284 s, Design failures) |
 
 Other targets run one part:
 
