@@ -44,9 +44,11 @@ iinj 0 vbp dc 0 ac 1
 
 * The operating point of each .ac is the end of its own settling transient, run with every source
 * at its time-zero value, so a plain 1 F on the inputs would hold them at 0 V through that settling
-* and linearise another state. Instead each input is tracked until 10 ns before the end of the
+* and linearise another state. Instead each input is tracked until 10 to 17 ns before the end of the
 * settling and then held by 10 S against its own sampled value, switched in only for the second run
-* (vkill), which leaves the amplifier and the mirrors at the same state.
+* (vkill), which leaves the amplifier and the mirrors at the same state. A pwl source would keep its
+* time-zero value there, so the hold comes from an RC of 1 us charging from a dc source: 1 - exp(-t /
+* 1 us) passes 0.9245 at 2.583 us and 0.925 at 2.590 us, against the settling's 2.6 us.
 vkill kill 0 dc 0
 vtimer timer_source 0 dc 1
 rtimer timer_source timer 1k

@@ -6,7 +6,9 @@ set design marvix_decimator
 set platform ihp-sg13g2
 set corners {slow fast}
 set flow_home [expr {[info exists env(FLOW_HOME)] && $env(FLOW_HOME) ne "" ? $env(FLOW_HOME) : "/opt/orfs/flow"}]
-set work [file join $root build flow]
+# the run folder; the bench's own test gives another, so that it leaves a sign-off's folder alone
+set work [expr {[info exists env(MARVIX_FLOW_WORK)] && $env(MARVIX_FLOW_WORK) ne "" \
+    ? [file normalize $env(MARVIX_FLOW_WORK)] : [file join $root build flow]}]
 set sources {rtl/ones_count.sv rtl/marvix_decimator.sv}
 
 proc fail_run {message} {

@@ -500,7 +500,8 @@ blocks, which Icarus cannot read.
 `benches/flow.tcl` (`make flow`) takes the decimator through the stock OpenROAD-flow-scripts for
 ihp-sg13g2 at 62.5 ns in `build/flow/`, on one thread, with the slow and fast Liberty corners and a
 5% derate. A flow that stops is run once more from clean folders (flow_runs says how many ran),
-and one that stops twice fails the bench with the end of its log. In `signoff sim` runs of the
+and one that stops twice fails the bench with the end of its log (`tests/flow.test` gives it a missing
+flow, in its own folder through MARVIX_FLOW_WORK, and expects that failure). In `signoff sim` runs of the
 logic and flow benches on the decimator's branch (commit 7d0b3b5) the figures were:
 
 | figure | slow | fast |
